@@ -1,0 +1,215 @@
+namespace eval punvar::figures {
+    variable columns {vctl gre gim}
+    variable window_low 0.825
+    variable window_high 2.475
+    variable window_tolerance 1e-9
+    variable degrees_per_radian [expr {180.0 / acos(-1.0)}]
+
+    namespace export read_table phase_deg loss_db phase_range_deg \
+        loss_variation_db loss_mean_db phase_error_deg figures
+}
+
+# A plain decimal with an optional exponent. Anything else, including the
+# nan, inf and 1.#IND spellings that ngspice or Tcl print, is refused here
+# because [string is double] would let NaN and Inf through.
+proc punvar::figures::number {token where column} {
+    if {[regexp -nocase {nan|inf|#ind} $token]} {
+        error "$where: $column is $token, not a finite number"
+    }
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]} {
+        error "$where: $column \"$token\" is not a number"
+    }
+    set value [expr {double($token)}]
+    if {abs($value) > 1.7976931348623157e308} {
+        error "$where: $column $token is out of range"
+    }
+    return $value
+}
+
+proc punvar::figures::read_table {path} {
+    variable columns
+
+    if {![file exists $path]} {
+        error "table $path does not exist"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
+        error "table $path can't be read"
+    }
+    try {
+        set channel [open $path r]
+        try {
+            set text [read $channel]
+        } finally {
+            close $channel
+        }
+    } on error {message} {
+        error "table $path can't be read: $message"
+    }
+
+    set table {}
+    set header ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[llength $tokens] == 0} {
+            continue
+        }
+        set where "$path line $number"
+
+        # header
+        if {$header eq ""} {
+            if {$tokens ne $columns} {
+                error "$where: header must be \"$columns\", found \"[string trim $line]\""
+            }
+            set header $tokens
+            continue
+        }
+
+        # data row
+        if {[llength $tokens] != 3} {
+            error "$where: expected 3 numbers (vctl gre gim), found [llength $tokens]"
+        }
+        set row {}
+        foreach token $tokens column $columns {
+            lappend row [number $token $where $column]
+        }
+        lassign $row vctl re im
+        if {[llength $table] > 0} {
+            set previous [lindex $table end 0]
+            if {$vctl <= $previous} {
+                error "$where: vctl $vctl does not exceed the previous point $previous"
+            }
+        }
+        if {$re == 0.0 && $im == 0.0} {
+            error "$where: Gamma is zero at vctl $vctl, so the loss is undefined"
+        }
+        lappend table $row
+    }
+
+    if {$header eq ""} {
+        error "table $path is empty"
+    }
+    if {[llength $table] == 0} {
+        error "table $path has no data rows"
+    }
+    if {[llength $table] < 2} {
+        error "table $path has one data row, at least 2 are needed"
+    }
+    return $table
+}
+
+proc punvar::figures::require_points {table} {
+    if {[llength $table] < 2} {
+        error "table has [llength $table] points, at least 2 are needed"
+    }
+}
+
+# Each phase is moved by whole turns to within 180 deg of the previous one.
+proc punvar::figures::phase_deg {table} {
+    variable degrees_per_radian
+    set phases {}
+    foreach row $table {
+        lassign $row vctl re im
+        set phase [expr {atan2($im, $re) * $degrees_per_radian}]
+        if {[llength $phases] > 0} {
+            set previous [lindex $phases end]
+            while {$phase - $previous > 180.0} {
+                set phase [expr {$phase - 360.0}]
+            }
+            while {$phase - $previous < -180.0} {
+                set phase [expr {$phase + 360.0}]
+            }
+        }
+        lappend phases $phase
+    }
+    return $phases
+}
+
+proc punvar::figures::loss_db {table} {
+    set losses {}
+    foreach row $table {
+        lassign $row vctl re im
+        set power [expr {$re * $re + $im * $im}]
+        if {$power == 0.0} {
+            error "Gamma is zero at vctl $vctl, so the loss is undefined"
+        }
+        lappend losses [expr {-10.0 * log10($power)}]
+    }
+    return $losses
+}
+
+proc punvar::figures::spread {values} {
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+proc punvar::figures::phase_range_deg {table} {
+    require_points $table
+    return [spread [phase_deg $table]]
+}
+
+proc punvar::figures::loss_variation_db {table} {
+    require_points $table
+    return [spread [loss_db $table]]
+}
+
+proc punvar::figures::loss_mean_db {table} {
+    require_points $table
+    set losses [loss_db $table]
+    return [expr {[tcl::mathop::+ {*}$losses] / double([llength $losses])}]
+}
+
+# The window bounds carry a small tolerance so that points written as
+# 0.05 * k are not lost to rounding at either edge.
+proc punvar::figures::phase_error_deg {table} {
+    variable window_low
+    variable window_high
+    variable window_tolerance
+    require_points $table
+
+    # points in the window
+    set xs {}
+    set ys {}
+    foreach row $table phase [phase_deg $table] {
+        set vctl [lindex $row 0]
+        if {$vctl >= $window_low - $window_tolerance
+                && $vctl <= $window_high + $window_tolerance} {
+            lappend xs $vctl
+            lappend ys $phase
+        }
+    }
+    set count [llength $xs]
+    if {$count < 2} {
+        error "phase error needs at least 2 points with vctl from $window_low to $window_high V, found $count"
+    }
+
+    # least-squares line
+    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+    }
+    set slope [expr {$sxy / $sxx}]
+
+    # largest deviation
+    set largest 0.0
+    foreach x $xs y $ys {
+        set deviation [expr {abs($y - $y_mean - $slope * ($x - $x_mean))}]
+        if {$deviation > $largest} {
+            set largest $deviation
+        }
+    }
+    return $largest
+}
+
+proc punvar::figures::figures {table} {
+    return [dict create \
+        phase_range_deg [phase_range_deg $table] \
+        loss_variation_db [loss_variation_db $table] \
+        loss_mean_db [loss_mean_db $table] \
+        phase_error_deg [phase_error_deg $table]]
+}

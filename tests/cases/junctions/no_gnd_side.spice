@@ -1,0 +1,6 @@
+* no finger on gnd
+.subckt pair rf ctl gnd
+X0 rf__1 tune__3 rf__2 gnd sky130_fd_pr__nfet_g5v0d10v5 ad=3.0 pd=18.0 as=0 ps=0 w=5 l=2
+X1 rf__4 tune__5 rf__4 gnd sky130_fd_pr__nfet_g5v0d10v5 ad=1.0 pd=6.0 as=0 ps=0 w=5 l=2
+R0 rf__1 rf__2 0.5
+.ends

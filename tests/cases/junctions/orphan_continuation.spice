@@ -1,0 +1,2 @@
++ ad=1.0
+* continuation first

@@ -1,0 +1,40 @@
+# punvar
+
+punvar designs `phase_term`, the phase-modulating termination of a 2.44 GHz backscatter tag on SKY130. The termination is a one-port between the antenna pad net `rf` and ground. Thick-oxide nFET varactors in anti-series set the phase of the reflection coefficient from the control voltage on `ctl`, and a high-resistance poly resistor across them keeps the reflected amplitude nearly constant. The design follows Design of Compact Broadband Phase Shifter with Constant Loss Variation (Section 2, the Type 2 termination without its inductor).
+
+punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout and abstract of the block from one parameter file, and the block is judged by `signoff`.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | builds every view from source into `build/` |
+| `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
+
+`make views` copies the built schematic, netlist and LEF over the committed copies after a design change. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, and prints `signoff/pending`.
+
+## Tools
+
+The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout, Netgen and `signoff`, with the sky130A kit under `$PDK_ROOT`. `signoff` runs DRC, LVS, extraction and the specification table over corners and mismatch on the extracted netlist. Its last line gives the verdict, and only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means every failing item is listed in `signoff/pending` with its reason.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf | inout | RF port, DC at ground through Rp, referenced to 50 ohm |
+| ctl | input | control voltage, 0 to 3.3 V, high impedance |
+| gnd | inout | ground and substrate |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| bin/punvar | the command (`figures`, `schematic`, `netlist`) |
+| lib/punvar/ | the Tcl package |
+| design/phase_term.tcl | the block's parameters |
+| layout/phase_term.tcl | the Magic script that draws the layout and writes GDS and LEF |
+| xschem/, netlist/, lef/ | committed views, generated |
+| benches/ | the ngspice decks that `signoff` runs |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table and reports |
+| tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
