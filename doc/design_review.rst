@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan of punvar was read in two reviews before and during design. Each
+row below gives a failing case that a review found, how serious it is, what
+was done about it, and the test or run that now covers it. A row whose part
+is not built yet names the pending row that holds it open.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Two per-device fingers in series describe the pair_n cell wrongly: the
+       rf-side nFET sends its gate charge to gnd in depletion and to rf in
+       inversion, so the predicted phase range was 28.6 deg where the cell
+       gives 50.8 deg.
+     - serious
+     - Each form is characterised as its whole unit cell seen from rf, with
+       its body ties and bias resistor, and checked against a direct N-cell
+       run at three biases and two corners.
+     - Not built yet (pending row punvar:fits).
+   * - 2
+     - The symbol's default junctions, the kit's zero defaults and a real
+       shared-diffusion array give one cell ratios of 2.50, 4.49 and 3.47.
+     - serious
+     - The junction area and perimeter of each finger are computed from the
+       layout's finger pitch and shared diffusion, and the schematic writes
+       them over the symbol's defaults. nrd and nrs take the kit card's
+       default, which is what the extracted fingers get.
+     - junctions-layout in tests/junctions.test holds the schematic against
+       Magic's extraction of the GDS with junctions shared evenly, within
+       1 %. The same comparison against signoff's own extraction fails by
+       50 % and is a listed miss (pending row punvar:tool:extracted_junctions).
+   * - 3
+     - With the thick-oxide marker removed the fingers read as legal thin
+       devices, so a DRC fault on the marker would never fail.
+     - serious
+     - Two faults. thick_oxide_cut opens the marker through one finger and
+       must fail drc; thick_oxide_removed deletes it and must fail lvs.
+     - The [[fault]] entries thick_oxide_cut and thick_oxide_removed, and
+       tests/faults.test for the script that damages the GDS.
+   * - 4
+     - With the channel as a distributed RC line no Rp balances the loss,
+       and Eq. (7) at the worst bias gives an Rp at which the kit model shows
+       3.5 dB.
+     - serious
+     - The kit model gates every row, and the physical estimate only steers
+       Rp and is printed as a risk.
+     - Not built yet (pending rows punvar:physical_model and punvar:sizing).
+   * - 5
+     - Cmin rises at 125 C, so the phase range of a short-channel pair falls
+       below 45 deg at the hot corners.
+     - serious
+     - The first termination uses L = 2 um and is checked at all nine
+       corners. The wiring capacitance at rf is budgeted at 100 fF beside the
+       50 fF detector load.
+     - signoff run, spec row phase_range at ff_hot. The first extraction
+       gives 73.9 fF at rf beyond the devices (doc/first_layout.rst).
+   * - 6
+     - A large input swings rf below ground, the n+ junctions clamp it, and
+       the phase step shrinks from 51.2 to 44.2 deg at 0 dBm.
+     - serious
+     - A transient study at -20, -10 and 0 dBm with the same figure
+       procedures.
+     - Not built yet (pending row punvar:large_signal).
+   * - 7
+     - The comparison of predictions with extracted figures ran before the
+       report it reads existed.
+     - serious
+     - make compare runs after signoff run in CI and reads its report.
+     - Not built yet (pending row punvar:compare). .ci/run already runs
+       signoff after make test.
+   * - 8
+     - The detector's 50 fF input was never put on the termination.
+     - major
+     - Every bench loads rf with 50 fF, and the datasheet gives the largest
+       extra pad capacitance for which 45 deg holds.
+     - The rf bench (CL on rf). The pad capacitance figure is not built yet
+       (pending row punvar:datasheet).
+   * - 9
+     - A single-varactor form cannot fit a bypass of ten times Cmax in the
+       area limit.
+     - major
+     - The bypass is sized from the phase budget with its series effect
+       included, about four to five times Cmax, and counted in the area.
+     - Not built yet (pending row punvar:form_comparison).
+   * - 10
+     - 360 ngspice runs for characterisation and an Rp trim on every
+       candidate overrun the time budgets.
+     - major
+     - One ngspice run per device type and process section, bisection on
+       the finger count, and the Rp trim for the winner only.
+     - Not built yet (pending rows punvar:fits and punvar:sizing).
+   * - 11
+     - A quarter of the length of Rp is not a quarter of its resistance, so
+       rp_quarter can leave the loss row met.
+     - major
+     - The fault is defined by resistance, with its length solved through
+       the head resistance and leff, and the tool predicts the faulted figure
+       before the run.
+     - Not built yet (pending row punvar:fault:rp_quarter).
+   * - 12
+     - Batch xschem writes the top level with its .subckt line commented out
+       and an absolute path in its first line.
+     - major
+     - punvar netlist runs xschem with top_is_subckt set through --tcl (the
+       name of the setting in xschem 3.4.7) and removes every line that
+       names a folder of the machine.
+     - [[rebuilt]] on netlist/phase_term.spice in signoff run, and the
+       netlist tests in tests/schematic.test.
+   * - 13
+     - ctl reaches only gates and the kit cards model no gate tunnelling, so
+       the leakage row cannot fail for pair_n.
+     - minor
+     - The leak bench still runs at every corner. The figure reads about
+       2e-7 nA and is printed as it is (as_printed in the bench).
+     - signoff run, spec row ctl_leakage. The datasheet note is not built
+       yet (pending row punvar:datasheet).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The detector's 5 mV target for -40 dBm was to be met with the
+       detector alone, but the termination always shares the pad. At
+       Vctl = 3.3 V it leaves about half of the open-circuit voltage at the
+       pad, so a square-law detector gives about a quarter of its output.
+     - major
+     - The detector is to be sized, and its 5 mV target held, with the
+       termination attached, at the worse of Vctl = 0 and 3.3 V over all
+       seven transistor corners.
+     - Not built yet. The rule stands in the pending row punvar:detector.

@@ -1,0 +1,223 @@
+First phase_term layout
+=======================
+
+The first termination is a pair_n form with a hand-chosen size. It was
+simulated at schematic level before layout, drawn by ``layout/phase_term.tcl``
+and taken through ``signoff run signoff/phase_term.toml``.
+
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Device
+     - Size
+   * - varactor, rf side
+     - 56 fingers of sky130_fd_pr__nfet_g5v0d10v5, nf = 1
+     - W = 5 um, L = 2 um
+   * - varactor, gnd side
+     - 56 fingers of sky130_fd_pr__nfet_g5v0d10v5, nf = 1
+     - W = 5 um, L = 2 um
+   * - Rp, rf to gnd
+     - sky130_fd_pr__res_high_po_1p41
+     - L = 3 um, about 0.97 kohm at tt
+   * - bias resistor, ctl to tune
+     - sky130_fd_pr__res_xhigh_po_0p69
+     - L = 10 um, about 31.5 kohm at tt
+
+The fingers stand in four row pairs of 14 gates. Each gate runs from a finger
+of the rf side across a poly bar to a finger of the gnd side, so the RF
+current of a pair crosses only 0.93 um of poly between the two channels. The
+bars carry the tune contacts and meet a local-interconnect line on the left,
+which also feeds the bias resistor. Source and drain regions of 0.29 um are
+shared between neighbouring fingers. Buses of stacked metal1 and metal2 run
+between the rows and alternate between rf and gnd. The rf buses end on a 5 um
+metal3 strap on the right and the gnd buses on a 5 um metal3 strap on the
+left. Both straps reach the top edge, where the pins rf and gnd are, with ctl
+on metal2 between them. Every gnd bus carries a p-tap, and a p-tap ring on gnd
+surrounds the block. Rp lies under the lowest bus and the bias resistor over
+the highest. The bounding box is 48.42 um by 60.09 um, 2909.6 um2.
+
+Schematic level
+---------------
+
+Run: ``signoff sim signoff/phase_term.toml rf --schematic --samples 0``, all
+nine corners, on netlist/phase_term.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase range (deg)
+     - Loss variation (dB)
+     - Mean loss (dB)
+   * - tt
+     - 72.9
+     - 0.45
+     - 0.44
+   * - tt_cold
+     - 77.0
+     - 0.48
+     - 0.46
+   * - tt_hot
+     - 58.1
+     - 0.37
+     - 0.41
+   * - ss_cold
+     - 76.8
+     - 0.48
+     - 0.47
+   * - ss_hot
+     - 60.0
+     - 0.38
+     - 0.41
+   * - ff_cold
+     - 77.3
+     - 0.47
+     - 0.46
+   * - ff_hot
+     - 56.1
+     - 0.35
+     - 0.41
+   * - passive_high_hot
+     - 58.1
+     - 0.32
+     - 0.36
+   * - passive_low_cold
+     - 77.0
+     - 0.56
+     - 0.53
+
+After extraction
+----------------
+
+Run: ``signoff run signoff/phase_term.toml`` in ``.ci/run`` on a clean
+clone, extracted netlist with parasitics "rc", all nine corners. The leakage
+reads between 1.1e-7 and 1.9e-7 nA at every corner, because ctl reaches only
+gates and the cards model no gate tunnelling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase range (deg)
+     - Loss variation (dB)
+     - Mean loss (dB)
+     - Phase error (deg)
+   * - tt
+     - 72.9
+     - 0.40
+     - 1.32
+     - 0.50
+   * - tt_cold
+     - 76.6
+     - 0.40
+     - 1.31
+     - 0.73
+   * - tt_hot
+     - 58.8
+     - 0.31
+     - 1.32
+     - 0.83
+   * - ss_cold
+     - 76.9
+     - 0.41
+     - 1.32
+     - 1.24
+   * - ss_hot
+     - 61.1
+     - 0.32
+     - 1.33
+     - 0.68
+   * - ff_cold
+     - 76.4
+     - 0.40
+     - 1.30
+     - 0.79
+   * - ff_hot
+     - 56.2
+     - 0.28
+     - 1.32
+     - 0.71
+   * - passive_high_hot
+     - 58.8
+     - 0.35
+     - 1.28
+     - 0.81
+   * - passive_low_cold
+     - 76.8
+     - 0.33
+     - 1.38
+     - 0.80
+
+The 30 mismatch samples at tt give phase ranges from 72.89 to 72.97 deg and
+loss variations from 0.384 to 0.406 dB. The stretch phase range of 80 deg is
+missed at every corner.
+
+Wiring
+------
+
+The capacitance at rf beyond the devices is the sum of the coupling
+capacitors on the pieces of rf in ``build/extracted/phase_term.spice``
+(``signoff extract signoff/phase_term.toml``): 20.9 fF to gnd and 52.9 fF to
+tune, 73.9 fF in all against the 100 fF wiring budget.
+
+The extraction adds series resistance that the kit cards lack. A nodal solve
+of the extracted resistors (ff_hot netlist, with every finger terminal of a
+side joined) gives 1.4 ohm from the rf pin to the rf-side fingers, 1.1 ohm
+from the gnd pin to the gnd-side fingers and 2.2 ohm of gate poly between
+the two sides. The kit cards give about 0.15 ohm for 56 fingers. An earlier
+floorplan that returned gnd through the 0.5 um guard ring had 9.3 ohm in
+all, 1.17 dB of loss variation at ss_cold and 1.6 dB of mean loss.
+
+Because the wiring sets the series loss, Rp was chosen on the extracted
+netlist. The table gives the figures with the length of Rp edited in that
+netlist (``signoff sim signoff/phase_term.toml rf --corner C --samples 0``,
+then ngspice on the edited copy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rp length (um)
+     - Rp at tt (ohm)
+     - Loss variation, ss_cold (dB)
+     - Mean loss, ss_cold (dB)
+     - Loss variation, ff_hot (dB)
+   * - 2
+     - 739
+     - 0.29
+     - 1.44
+     - 0.19
+   * - 3
+     - 969
+     - 0.41
+     - 1.32
+     - 0.28
+   * - 4
+     - 1200
+     - 0.50
+     - 1.24
+     - 0.35
+   * - 5
+     - 1430
+     - 0.56
+     - 1.18
+     - 0.40
+
+L = 3 um keeps the loss variation under half of its 1.0 dB limit with the
+mean loss near 1.3 dB.
+
+Junctions
+---------
+
+The schematic gives each finger ad = as = 0.777 um2 and pd = ps = 5.668 um,
+the diffusion of a row shared evenly between its fingers. Magic's extraction
+of the GDS with the same even split (``ext2spice -d``) agrees within 0.001 %
+(test junctions-layout). The netlist that ``signoff`` simulates carries half
+of that area and perimeter on each side, 43.5 of 87 um2, because its
+resistance extraction attributes each region once to fingers whose source
+and drain share a net. Its rf junction capacitance therefore reads low. This
+is listed as a miss of the test junctions-signoff-extracted and as a 'tool:'
+row of signoff/pending.

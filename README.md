@@ -36,5 +36,5 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 | xschem/, netlist/, lef/ | committed views, generated |
 | benches/ | the ngspice decks that `signoff` runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and reports |
+| doc/ | the design review table (design_review.rst) and the report on the first layout (first_layout.rst) |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
