@@ -1,4 +1,4 @@
-# Hand-written phase_term parameters for the first layout; punvar size will write this file once sizing exists.
+# Parameters of the first phase_term, entered directly until punvar size writes this file.
 set design {
     form pair_n
     device sky130_fd_pr__nfet_g5v0d10v5

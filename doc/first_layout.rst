@@ -1,9 +1,10 @@
 First phase_term layout
 =======================
 
-The first termination is a pair_n form with a hand-chosen size. It was
-simulated at schematic level before layout, drawn by ``layout/phase_term.tcl``
-and taken through ``signoff run signoff/phase_term.toml``.
+The first termination is a pair_n form whose size was chosen ahead of the
+sizing tool. It was simulated at schematic level before layout, drawn by
+``layout/phase_term.tcl`` and taken through
+``signoff run signoff/phase_term.toml``.
 
 Design
 ------

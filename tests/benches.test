@@ -31,7 +31,7 @@ proc run_bench {name} {
     return $run
 }
 
-# Gamma of the stand-in by hand: Z = 1 / (G + j w C) with G = 1 mS + 10 mS/V
+# Gamma of the stand-in in closed form: Z = 1 / (G + j w C) with G = 1 mS + 10 mS/V
 # times Vctl and C = 1 pF plus the bench's 50 fF, against 50 ohm
 proc gamma {vctl} {
     set w [expr {2 * acos(-1) * 2.44e9}]
@@ -46,26 +46,26 @@ proc gamma {vctl} {
     return [list [expr {($nr * $dr + $zi * $zi) / $dd}] [expr {($zi * $dr - $nr * $zi) / $dd}]]
 }
 
-test bench-rf-points {each Gamma point of the rf bench equals the hand value} -body {
+test bench-rf-points {each Gamma point of the rf bench equals the closed-form value} -body {
     set table [punvar::figures::read_table [file join [run_bench rf] gamma.txt]]
     set worst 0.0
     foreach row $table {
         lassign $row vctl re im
-        lassign [gamma $vctl] hand_re hand_im
-        set worst [expr {max($worst, abs($re - $hand_re), abs($im - $hand_im))}]
+        lassign [gamma $vctl] exact_re exact_im
+        set worst [expr {max($worst, abs($re - $exact_re), abs($im - $exact_im))}]
     }
     list [llength $table] [expr {$worst < 1e-5}]
 } -result {67 1}
 
-test bench-rf-figures {the rf figures equal those of the hand table} -body {
+test bench-rf-figures {the rf figures equal those of the closed-form table} -body {
     set table [punvar::figures::read_table [file join $folder rf gamma.txt]]
-    set hand {}
+    set exact {}
     for {set k 0} {$k < 67} {incr k} {
         set vctl [expr {0.05 * $k}]
-        lappend hand [list $vctl {*}[gamma $vctl]]
+        lappend exact [list $vctl {*}[gamma $vctl]]
     }
     set simulated [punvar::figures::figures $table]
-    set expected [punvar::figures::figures $hand]
+    set expected [punvar::figures::figures $exact]
     set result {}
     dict for {name value} $expected {
         lappend result $name [expr {abs([dict get $simulated $name] - $value) < 1e-3}]

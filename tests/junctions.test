@@ -21,7 +21,7 @@ proc worst {name} {
 }
 
 # 4 rows of 14 fingers, 15 regions of 0.29 um by 5 um in each row
-test junctions-formula {per-finger junctions of the design by hand} -body {
+test junctions-formula {per-finger junctions of the design, 87 um2 and 634.8 um a side over 112 terminals} -body {
     set design [punvar::design::load [file join $root design phase_term.tcl]]
     set values [punvar::geometry::junctions $design]
     list [format %.6f [dict get $values ad]] [format %.6f [dict get $values pd]] \
