@@ -46,8 +46,12 @@ proc gamma {vctl} {
     return [list [expr {($nr * $dr + $zi * $zi) / $dd}] [expr {($zi * $dr - $nr * $zi) / $dd}]]
 }
 
+# one run of each deck serves its tests
+set rf_run [run_bench rf]
+set leak_run [run_bench leak]
+
 test bench-rf-points {each Gamma point of the rf bench equals the closed-form value} -body {
-    set table [punvar::figures::read_table [file join [run_bench rf] gamma.txt]]
+    set table [punvar::figures::read_table [file join $rf_run gamma.txt]]
     set worst 0.0
     foreach row $table {
         lassign $row vctl re im
@@ -58,7 +62,7 @@ test bench-rf-points {each Gamma point of the rf bench equals the closed-form va
 } -result {67 1}
 
 test bench-rf-figures {the rf figures equal those of the closed-form table} -body {
-    set table [punvar::figures::read_table [file join $folder rf gamma.txt]]
+    set table [punvar::figures::read_table [file join $rf_run gamma.txt]]
     set exact {}
     for {set k 0} {$k < 67} {incr k} {
         set vctl [expr {0.05 * $k}]
@@ -75,7 +79,7 @@ test bench-rf-figures {the rf figures equal those of the closed-form table} -bod
 
 # 3.3 V across 1 Gohm is 3.3 nA at the top of the sweep
 test bench-leak {the leak bench prints the largest ctl current in nA} -body {
-    set channel [open [file join [run_bench leak] run.log] r]
+    set channel [open [file join $leak_run run.log] r]
     set log [read $channel]
     close $channel
     regexp -line {^ctl_leakage_na = (\S+)$} $log -> value
