@@ -55,7 +55,11 @@ First review
      - serious
      - The kit model gates every row, and the physical estimate only steers
        Rp and is printed as a risk.
-     - Not built yet (pending rows punvar:physical_model and punvar:sizing).
+     - Eq. (7) and (8) themselves are held by tests/equations.test against
+       a sympy solution of Eq. (6) and an ideal R, C termination in ngspice,
+       and the eq7_swap fault must fail those tests. The physical model and
+       the sizing are not built yet (pending rows punvar:physical_model and
+       punvar:sizing).
    * - 5
      - Cmin rises at 125 C, so the phase range of a short-channel pair falls
        below 45 deg at the hot corners.

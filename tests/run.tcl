@@ -10,7 +10,7 @@ switch -- [llength $argv] {
         set misses_path [file normalize [lindex $argv 1]]
     }
     default {
-        puts stderr "usage: tclsh tests/run.tcl ?TESTS_DIR? ?MISSES_FILE?"
+        puts stderr "usage: tclsh tests/run.tcl ?TESTS_DIR|TEST_FILE? ?MISSES_FILE?"
         exit 2
     }
 }
@@ -86,17 +86,24 @@ proc parse_output {output} {
     return [list $summary $failed $passed]
 }
 
+# one test file, with the misses file of its folder
+if {[file isfile $tests_dir]} {
+    set files [list $tests_dir]
+    set tests_dir [file dirname $tests_dir]
+} else {
+    set files [lsort [glob -nocomplain -types f -directory $tests_dir *.test]]
+    if {[llength $files] == 0} {
+        puts stderr "no test files in $tests_dir"
+        exit 2
+    }
+}
+
 try {
     set misses [read_misses \
         [expr {$misses_path eq "" ? [file join $tests_dir misses.txt] : $misses_path}] \
         [expr {$misses_path ne ""}]]
 } on error {message} {
     puts stderr $message
-    exit 2
-}
-set files [lsort [glob -nocomplain -types f -directory $tests_dir *.test]]
-if {[llength $files] == 0} {
-    puts stderr "no test files in $tests_dir"
     exit 2
 }
 

@@ -89,6 +89,21 @@ test run-11 {test files in subfolders are not run} -body {
 
 test run-12 {too many arguments} -body {
     runner a b c
-} -result {2 {} {usage: tclsh tests/run.tcl ?TESTS_DIR? ?MISSES_FILE?}}
+} -result {2 {} {usage: tclsh tests/run.tcl ?TESTS_DIR|TEST_FILE? ?MISSES_FILE?}}
+
+test run-13 {one test file alone} -body {
+    lassign [runner [file join $cases clean pass.test]] status stdout stderr
+    list $status [split $stdout \n] $stderr
+} -result {0 {{pass.test: 2 passed, 0 failed} {2 passed, 0 failed}} {}}
+
+test run-14 {one failing test file alone fails the run} -body {
+    lassign [runner [file join $cases mixed fail.test]] status stdout
+    list $status [file_lines $stdout] [last_line $stdout]
+} -result {1 {{fail.test: 1 passed, 1 failed (fail-2)}} {1 passed, 1 failed}}
+
+test run-15 {one test file with a misses file} -body {
+    lassign [runner [file join $cases mixed fail.test] [file join $cases misses_some.txt]] status stdout
+    list $status [last_line $stdout]
+} -result {0 {1 passed, 1 failed}}
 
 cleanupTests

@@ -1,5 +1,5 @@
 namespace eval punvar::cli {
-    namespace export figures
+    namespace export figures rp loss range
 }
 
 proc punvar::cli::figures {arguments} {
@@ -16,4 +16,63 @@ proc punvar::cli::figures {arguments} {
     dict for {name value} $values {
         puts [format "%s = %.6g" $name $value]
     }
+}
+
+# Options of the form --name value. Every option in defaults is allowed, and
+# an empty default makes it required; values are checked as numbers here and
+# against their ranges by the equations.
+proc punvar::cli::numbers {arguments defaults usage} {
+    set given [dict create]
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {![string match --* $word]} {
+            error "unexpected argument \"$word\"\n$usage"
+        }
+        set name [string range $word 2 end]
+        if {![dict exists $defaults $name]} {
+            error "unknown option $word\n$usage"
+        }
+        if {[dict exists $given $name]} {
+            error "$word is given twice\n$usage"
+        }
+        if {[llength $arguments] == 0} {
+            error "$word needs a value\n$usage"
+        }
+        set arguments [lassign $arguments value]
+        dict set given $name [punvar::rtps::real $word $value]
+    }
+    set values [dict create]
+    dict for {name default} $defaults {
+        if {[dict exists $given $name]} {
+            dict set values $name [dict get $given $name]
+        } elseif {$default eq ""} {
+            error "--$name is required\n$usage"
+        } else {
+            dict set values $name $default
+        }
+    }
+    return $values
+}
+
+proc punvar::cli::rp {arguments} {
+    set values [numbers $arguments {rs {} z0 50.0} "usage: punvar rp --rs OHM \[--z0 OHM\]"]
+    puts [format "Rp = %.1f ohm" [punvar::rtps::optimum_rp [dict get $values rs] [dict get $values z0]]]
+}
+
+proc punvar::cli::loss {arguments} {
+    set values [numbers $arguments {rs {} z0 50.0} "usage: punvar loss --rs OHM \[--z0 OHM\]"]
+    puts [format "loss = %.4f dB" [punvar::rtps::constant_loss_db [dict get $values rs] [dict get $values z0]]]
+}
+
+# Type 1 without --rp, Type 2 with it
+proc punvar::cli::range {arguments} {
+    set usage "usage: punvar range --rs OHM --cmin F --cmax F \[--rp OHM\] \[--l H\] \[--freq HZ\] \[--z0 OHM\]"
+    set values [numbers $arguments {rs {} cmin {} cmax {} rp none l 0.0 freq 2.44e9 z0 50.0} $usage]
+    dict with values {}
+    if {$rp eq "none"} {
+        set range [punvar::rtps::phase_range_type1_deg $rs $l $cmax $cmin $freq $z0]
+    } else {
+        set range [punvar::rtps::phase_range_type2_deg $rs $rp $l $cmax $cmin $freq $z0]
+    }
+    puts [format "phase range = %.3f deg" $range]
 }

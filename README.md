@@ -13,9 +13,21 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 
 `make views` copies the built schematic, netlist and LEF over the committed copies after a design change. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, and prints `signoff/pending`.
 
+## Equations
+
+`punvar rp`, `punvar loss` and `punvar range` evaluate Section 2 of Design of Compact Broadband Phase Shifter with Constant Loss Variation for a series branch Rs + jX shunted by Rp, with X = omega L - 1/(omega C). Values are given in ohm, farad, henry and hertz. Z0 defaults to 50 ohm and the frequency to 2.44 GHz.
+
+| Command | Prints |
+|---|---|
+| `punvar rp --rs OHM [--z0 OHM]` | the balancing Rp of Eq. (7) |
+| `punvar loss --rs OHM [--z0 OHM]` | the constant loss of Eq. (8), -10 log10 \|Gamma\|^2 in dB |
+| `punvar range --rs OHM --cmin F --cmax F [--rp OHM] [--l H] [--freq HZ] [--z0 OHM]` | the phase range of Eq. (9), from Eq. (5) with `--rp` and from Eq. (2) without |
+
+For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2.5` prints loss = 0.8671 dB. Eq. (2) and (5) give the phase of the transmission through a quadrature hybrid closed by two such terminations, which lags the phase of Gamma by 90 deg. Their arctangent form holds only while the real part of the numerator of Eq. (1) or (4) is negative (for Type 1, Rs below Z0), and the tool refuses values past that limit.
+
 ## Tools
 
-The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout, Netgen and `signoff`, with the sky130A kit under `$PDK_ROOT`. `signoff` runs DRC, LVS, extraction and the specification table over corners and mismatch on the extracted netlist. Its last line gives the verdict, and only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means every failing item is listed in `signoff/pending` with its reason.
+The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout, Netgen and `signoff`, with the sky130A kit under `$PDK_ROOT`. The equation tests also need Python 3 with sympy, which `.ci/run` installs. `signoff` runs DRC, LVS, extraction and the specification table over corners and mismatch on the extracted netlist. Its last line gives the verdict, and only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means every failing item is listed in `signoff/pending` with its reason.
 
 ## Pins
 
@@ -29,7 +41,7 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `schematic`, `netlist`) |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `schematic`, `netlist`) |
 | lib/punvar/ | the Tcl package |
 | design/phase_term.tcl | the block's parameters |
 | layout/phase_term.tcl | the Magic script that draws the layout and writes GDS and LEF |
