@@ -13,23 +13,7 @@ proc within {tolerance expected actual} {
     expr {abs($expected - $actual) <= $tolerance}
 }
 
-proc punvar_command {args} {
-    set script [file join $::root bin punvar]
-    close [file tempfile error_path]
-    set pipe [open |[list [info nameofexecutable] $script {*}$args 2> $error_path] r]
-    set stdout [string trimright [read $pipe] \n]
-    set status 0
-    try {
-        close $pipe
-    } trap CHILDSTATUS {message options} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    set channel [open $error_path]
-    set stderr [string trim [read $channel]]
-    close $channel
-    file delete $error_path
-    return [list $status $stdout $stderr]
-}
+source [file join $root tests command.tcl]
 
 # Gamma of Z against Z0 written out directly, for Rp parallel to Rs + jX
 proc direct_gamma {rs rp x z0} {
@@ -226,7 +210,7 @@ test equations-flat-3 {half the balancing Rp leaves the loss varying by over 0.1
 
 # With Rs = 0 and no Rp the best range for a ratio r is 2 (2 atan(sqrt(r)) - 90 deg),
 # reached when the geometric mean of the two reactances is Z0.
-test equations-range-1 {Eq. (9) for a lossless ratio of 4 centred on Z0, by hand} -body {
+test equations-range-1 {Eq. (9) for a lossless ratio of 4 centred on Z0, against the closed form} -body {
     set centre [expr {1.0 / ($::omega * 50.0)}]
     set cmin [expr {$centre / 2}]
     set cmax [expr {$centre * 2}]
@@ -345,11 +329,11 @@ test equations-cli-5 {punvar range with Rp and L} -body {
 
 test equations-cli-bad-1 {Rs of zero and below fails} -body {
     list [punvar_command rp --rs 0] [punvar_command loss --rs -2.5]
-} -result {{1 {} {punvar rp: Rs must be greater than 0 ohm, got 0.0}} {1 {} {punvar loss: Rs must be greater than 0 ohm, got -2.5}}}
+} -result {{1 {} {punvar rp: Rs must be greater than 0 ohm, got 0}} {1 {} {punvar loss: Rs must be greater than 0 ohm, got -2.5}}}
 
 test equations-cli-bad-2 {Z0 of zero and below fails} -body {
     list [punvar_command rp --rs 2.5 --z0 0] [punvar_command loss --rs 2.5 --z0 -50]
-} -result {{1 {} {punvar rp: Z0 must be greater than 0 ohm, got 0.0}} {1 {} {punvar loss: Z0 must be greater than 0 ohm, got -50.0}}}
+} -result {{1 {} {punvar rp: Z0 must be greater than 0 ohm, got 0}} {1 {} {punvar loss: Z0 must be greater than 0 ohm, got -50}}}
 
 test equations-cli-bad-3 {a value that is not a number fails} -body {
     list [punvar_command rp --rs two] [punvar_command loss --rs nan] [punvar_command rp --rs 2.5 --z0 50ohm]

@@ -39,7 +39,8 @@ proc punvar::cli::numbers {arguments defaults usage} {
             error "$word needs a value\n$usage"
         }
         set arguments [lassign $arguments value]
-        dict set given $name [punvar::rtps::real $word $value]
+        punvar::rtps::real $word $value
+        dict set given $name $value
     }
     set values [dict create]
     dict for {name default} $defaults {
