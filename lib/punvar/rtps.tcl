@@ -1,5 +1,4 @@
 namespace eval punvar::rtps {
-    variable z0 50.0
     variable degrees_per_radian [expr {180.0 / acos(-1.0)}]
 
     namespace export real reactance gamma_type1 phase_type1_deg gamma_type2 \
