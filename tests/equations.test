@@ -339,10 +339,6 @@ test equations-cli-bad-3 {a value that is not a number fails} -body {
     list [punvar_command rp --rs two] [punvar_command loss --rs nan] [punvar_command rp --rs 2.5 --z0 50ohm]
 } -result {{1 {} {punvar rp: --rs must be a number, got "two"}} {1 {} {punvar loss: --rs must be a number, got "nan"}} {1 {} {punvar rp: --z0 must be a number, got "50ohm"}}}
 
-test equations-cli-bad-4 {a missing value fails} -body {
-    lrange [punvar_command rp --rs] 0 1
-} -result {1 {}}
-
 test equations-cli-bad-5 {missing value, missing option, unknown option, repeated option and a bare word} -body {
     set first {}
     foreach arguments {{rp --rs} {loss} {rp --rs 2.5 --rp 1000} {loss --rs 2.5 --rs 4.5} {rp 2.5}
@@ -378,7 +374,7 @@ test equations-sympy {sympy solves Eq. (6) and agrees with punvar rp and punvar 
 # ideal R, C termination in ngspice
 
 proc ideal_run {} {
-    global root folder
+    global root folder ideal_rp
     set run [file join $folder ideal]
     file delete -force $run
     file mkdir $run
@@ -386,6 +382,7 @@ proc ideal_run {} {
     if {$status != 0 || ![regexp {^Rp = (\S+) ohm$} $stdout -> rp]} {
         error "punvar rp gave \"$stdout\" \"$stderr\""
     }
+    set ideal_rp $rp
     set channel [open [file join $root tests cases equations ideal_termination.sp]]
     set lines [split [read $channel] \n]
     close $channel
@@ -428,7 +425,7 @@ test equations-ideal-1 {ngspice: |Gamma|^2 over C is flat within 0.001 dB and eq
 } -result {11 1 1 1}
 
 test equations-ideal-2 {ngspice: the phase of Gamma less 90 deg equals Eq. (5) at three capacitances} -body {
-    set rp [punvar::rtps::optimum_rp 2.5]
+    set rp $::ideal_rp
     set result {}
     foreach index {0 5 10} {
         lassign [lindex $ideal $index] c re im
@@ -440,7 +437,7 @@ test equations-ideal-2 {ngspice: the phase of Gamma less 90 deg equals Eq. (5) a
 } -result {1 1 1}
 
 test equations-ideal-3 {ngspice: the decade of C spans the phase range of Eq. (9)} -body {
-    set rp [punvar::rtps::optimum_rp 2.5]
+    set rp $::ideal_rp
     lassign [lindex $ideal 0] c1 re1 im1
     lassign [lindex $ideal end] c2 re2 im2
     set simulated [expr {abs([phase_difference [expr {atan2($im1, $re1) * 180 / acos(-1)}] \

@@ -74,15 +74,19 @@ proc punvar::rtps::phase_type1_deg {rs x {z0 50.0}} {
         * (atan($x / ($rs - $z0)) - atan($x / ($rs + $z0)))}]
 }
 
+# real parts of the numerator and denominator of Eq. (4)
+proc punvar::rtps::real_parts {rs rp z0} {
+    return [list [expr {$rs * $rp - $rs * $z0 - $rp * $z0}] [expr {$rs * $rp + $rs * $z0 + $rp * $z0}]]
+}
+
 # Eq. (4)
 proc punvar::rtps::gamma_type2 {rs rp x {z0 50.0}} {
     set rs [not_negative Rs $rs ohm]
     set rp [positive Rp $rp ohm]
     set x [real X $x]
     set z0 [positive Z0 $z0 ohm]
-    set numerator [list [expr {$rs * $rp - $rs * $z0 - $rp * $z0}] [expr {$x * ($rp - $z0)}]]
-    set denominator [list [expr {$rs * $rp + $rs * $z0 + $rp * $z0}] [expr {$x * ($rp + $z0)}]]
-    return [punvar::complex::div $numerator $denominator]
+    lassign [real_parts $rs $rp $z0] a c
+    return [punvar::complex::div [list $a [expr {$x * ($rp - $z0)}]] [list $c [expr {$x * ($rp + $z0)}]]]
 }
 
 # Eq. (5)
@@ -92,8 +96,7 @@ proc punvar::rtps::phase_type2_deg {rs rp x {z0 50.0}} {
     set rp [positive Rp $rp ohm]
     set x [real X $x]
     set z0 [positive Z0 $z0 ohm]
-    set a [expr {$rs * $rp - $rs * $z0 - $rp * $z0}]
-    set c [expr {$rs * $rp + $rs * $z0 + $rp * $z0}]
+    lassign [real_parts $rs $rp $z0] a c
     if {$a >= 0.0} {
         return -code error -errorcode {PUNVAR RTPS LIMIT} \
             "Eq. (5) holds only while Rs Rp - Rs Z0 - Rp Z0 is negative, got $a ohm2 (Rs = $rs, Rp = $rp, Z0 = $z0 ohm)"
@@ -107,7 +110,8 @@ proc punvar::rtps::balance {rs rp {z0 50.0}} {
     set rs [not_negative Rs $rs ohm]
     set rp [positive Rp $rp ohm]
     set z0 [positive Z0 $z0 ohm]
-    set left [expr {(($rs * $rp - $rs * $z0 - $rp * $z0) / ($rs * $rp + $rs * $z0 + $rp * $z0)) ** 2}]
+    lassign [real_parts $rs $rp $z0] a c
+    set left [expr {($a / $c) ** 2}]
     set right [expr {(($rp - $z0) / ($rp + $z0)) ** 2}]
     return [expr {$left - $right}]
 }
