@@ -25,9 +25,12 @@ First review
        gives 50.8 deg.
      - serious
      - Each form is characterised as its whole unit cell seen from rf, with
-       its body ties and bias resistor, and checked against a direct N-cell
-       run at three biases and two corners.
-     - Not built yet (pending row punvar:fits).
+       its body ties, its share of the bias resistor and, for the singles,
+       its MIM bypass (doc/characterisation.rst).
+     - fit-direct-* in tests/characterise.test: 56 cells of every geometry
+       of every form, run directly at ff_hot and ss_cold at Vctl = 0, the
+       steepest point and 3.3 V, against the fit (within 0.21 % in C and
+       0.82 % in Re(Z), limits 1 % and 5 %).
    * - 2
      - The symbol's default junctions, the kit's zero defaults and a real
        shared-diffusion array give one cell ratios of 2.50, 4.49 and 3.47.
@@ -40,6 +43,8 @@ First review
        Magic's extraction of the GDS with junctions shared evenly, within
        1 %. The same comparison against signoff's own extraction fails by
        50 % and is a listed miss (pending row punvar:tool:extracted_junctions).
+       junctions-characterisation in tests/characterise.test holds the
+       characterisation decks' values equal to the schematic's.
    * - 3
      - With the thick-oxide marker removed the fingers read as legal thin
        devices, so a DRC fault on the marker would never fail.
@@ -57,8 +62,11 @@ First review
        Rp and is printed as a risk.
      - Eq. (7) and (8) themselves are held by tests/equations.test against
        a sympy solution of Eq. (6) and an ideal R, C termination in ngspice,
-       and the eq7_swap fault must fail those tests. The physical model and
-       the sizing are not built yet (pending rows punvar:physical_model and
+       and the eq7_swap fault must fail those tests. The physical estimate is
+       built (lib/punvar/fits.tcl) and held against an acnqsmod = 1 run by
+       physical-nqs-* in tests/characterise.test: the p forms agree within
+       5 %, the n forms are 45 % over and are listed misses (pending row
+       punvar:physical_model). The sizing is not built yet (pending row
        punvar:sizing).
    * - 5
      - Cmin rises at 125 C, so the phase range of a short-channel pair falls
@@ -103,7 +111,10 @@ First review
      - major
      - One ngspice run per device type and process section, bisection on
        the finger count, and the Rp trim for the winner only.
-     - Not built yet (pending rows punvar:fits and punvar:sizing).
+     - punvar characterise makes 10 runs on the kit cards and 2 with
+       acnqsmod = 1, in a pool of nproc workers; make prints the count and the
+       wall time in CI (62.1 s on 2 workers here). The sizing is not built
+       yet (pending row punvar:sizing).
    * - 11
      - A quarter of the length of Rp is not a quarter of its resistance, so
        rp_quarter can leave the loss row met.

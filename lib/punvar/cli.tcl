@@ -77,3 +77,67 @@ proc punvar::cli::range {arguments} {
     }
     puts [format "phase range = %.3f deg" $range]
 }
+
+# Options of the form --name value, taken as words. An empty default makes
+# an option required.
+proc punvar::cli::words {arguments defaults usage} {
+    set values $defaults
+    set given {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {![string match --* $word]} {
+            error "unexpected argument \"$word\"\n$usage"
+        }
+        set name [string range $word 2 end]
+        if {![dict exists $defaults $name]} {
+            error "unknown option $word\n$usage"
+        }
+        if {$name in $given} {
+            error "$word is given twice\n$usage"
+        }
+        if {[llength $arguments] == 0} {
+            error "$word needs a value\n$usage"
+        }
+        set arguments [lassign $arguments value]
+        lappend given $name
+        dict set values $name $value
+    }
+    dict for {name value} $values {
+        if {$value eq "" && $name ni $given} {
+            error "--$name is required\n$usage"
+        }
+    }
+    return $values
+}
+
+proc punvar::cli::characterise {root arguments} {
+    set usage "usage: punvar characterise \[--limits FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        limits [file join $root signoff phase_term.limits.toml] \
+        out [file join $root build fits] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    set kit [expr {[dict get $values kit] eq "-" ? "" : [dict get $values kit]}]
+    set workers [expr {[dict get $values workers] eq "-" ? "" : [dict get $values workers]}]
+    lassign [punvar::characterise::run [dict get $values limits] [dict get $values out] \
+        [dict get $values runs] $kit $workers] count kit nqs workers seconds
+    puts [format "characterise: %d ngspice runs (%d on the kit cards, %d with acnqsmod = 1) on %d workers in %.1f s" \
+        $count $kit $nqs $workers $seconds]
+}
+
+proc punvar::cli::report {root arguments} {
+    set usage "usage: punvar report characterisation \[--fits DIR\] --out FILE"
+    set arguments [lassign $arguments kind]
+    if {$kind ne "characterisation"} {
+        error "unknown report \"$kind\"\n$usage"
+    }
+    set values [words $arguments [dict create fits [file join $root build fits] out ""] $usage]
+    set text [punvar::report::characterisation [dict get $values fits]]
+    set path [dict get $values out]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts $channel $text
+    close $channel
+}

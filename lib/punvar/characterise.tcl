@@ -1,0 +1,597 @@
+namespace eval punvar::characterise {
+    variable lengths {0.5 0.75 1 1.25 1.5 2}
+    variable widths {2 3 5 7}
+    variable step 0.05
+    variable points 67
+    variable frequency 2.44e9
+
+    # forms by device, in the order their cells are instanced
+    variable forms {
+        sky130_fd_pr__nfet_g5v0d10v5 {pair_n single_n}
+        sky130_fd_pr__pfet_g5v0d10v5 {pair_p single_p}
+    }
+    variable short {sky130_fd_pr__nfet_g5v0d10v5 nfet sky130_fd_pr__pfet_g5v0d10v5 pfet}
+
+    # The unit cell is one finger of the first block's array (56 fingers a
+    # side in 4 rows), so its junctions are that array's and its share of the
+    # bias resistor is 56 times that block's res_xhigh_po_0p69 of 10 um.
+    variable array {fingers 56 rows 4}
+    variable bias {model sky130_fd_pr__res_xhigh_po_0p69 l 10 fingers 56}
+
+    # The MIM bypass of a single is 4.5 times the oxide capacitance of its
+    # finger: thick oxide 11.6 nm (toxe of the cards), MIM 2 fF/um2.
+    variable bypass_ratio 4.5
+    variable oxide_ff_um2 2.977
+    variable mim_ff_um2 2.0
+    variable mim_min_side 2.0
+
+    namespace export grid bypass_side run
+}
+
+proc punvar::characterise::grid {} {
+    variable step
+    variable points
+    set values {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend values [format %.2f [expr {$i * $step}]]
+    }
+    return $values
+}
+
+proc punvar::characterise::key {value} {
+    return [format %g $value]
+}
+
+proc punvar::characterise::bypass_side {w l} {
+    variable bypass_ratio
+    variable oxide_ff_um2
+    variable mim_ff_um2
+    variable mim_min_side
+    set side [expr {sqrt($bypass_ratio * $oxide_ff_um2 * $w * $l / $mim_ff_um2)}]
+    set side [expr {ceil($side * 100.0) / 100.0}]
+    return [format %.2f [expr {max($side, $mim_min_side)}]]
+}
+
+proc punvar::characterise::junction_values {w} {
+    variable array
+    set junctions [punvar::geometry::junctions [dict merge $array [dict create w $w]]]
+    set values {}
+    foreach key {ad pd nrd} {
+        lappend values $key [format %.6g [dict get $junctions $key]]
+    }
+    return $values
+}
+
+# Each form as a subcircuit from rf and tune to gnd. The share of the bias
+# resistor is put in by the deck, because tune is the node it feeds.
+proc punvar::characterise::subcircuits {device} {
+    set finger "w={w} l={l} nf=1 ad={ad} as={ad} pd={pd} ps={pd} nrd={nrd} nrs={nrd}"
+    set text ""
+    if {[string match *nfet* $device]} {
+        append text ".subckt pair_n rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0\n"
+        append text "XA rf tune rf gnd $device $finger\n"
+        append text "XB gnd tune gnd gnd $device $finger\n"
+        append text ".ends pair_n\n"
+        append text ".subckt single_n rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0 side=2\n"
+        append text "XA rf tune rf gnd $device $finger\n"
+        append text "XM tune gnd sky130_fd_pr__cap_mim_m3_1 w={side} l={side}\n"
+        append text ".ends single_n\n"
+    } else {
+        append text ".subckt pair_p rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0\n"
+        append text "XA tune rf tune tune $device $finger\n"
+        append text "XB tune gnd tune tune $device $finger\n"
+        append text ".ends pair_p\n"
+        append text ".subckt single_p rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0 side=2\n"
+        append text "XA tune rf tune tune $device $finger\n"
+        append text "XM tune gnd sky130_fd_pr__cap_mim_m3_1 w={side} l={side}\n"
+        append text ".ends single_p\n"
+    }
+    return $text
+}
+
+# the cells of one device, numbered from 1: {number form w l}
+proc punvar::characterise::cells {device} {
+    variable forms
+    variable widths
+    variable lengths
+    set cells {}
+    set number 0
+    foreach w $widths {
+        foreach l $lengths {
+            foreach form [dict get $forms $device] {
+                lappend cells [list [incr number] $form $w $l]
+            }
+        }
+    }
+    return $cells
+}
+
+proc punvar::characterise::instance {number form w l} {
+    set values [junction_values $w]
+    if {[string match single_* $form]} {
+        lappend values side [bypass_side $w $l]
+    }
+    set parameters "w=$w l=$l"
+    foreach {name value} $values {
+        append parameters " $name=$value"
+    }
+    return "V$number rf$number 0 dc 0 ac 1\nX$number rf$number tune$number 0 $form $parameters\nRB$number ctl tune$number 1e6\n"
+}
+
+# A finger biased as in its pair, with only its gate driven, so that the
+# gate capacitance includes the overlaps that the printed values leave out.
+proc punvar::characterise::probe {number device w l} {
+    set values [junction_values $w]
+    set parameters "w=$w l=$l nf=1"
+    foreach {name value} $values {
+        set other [string map {ad as pd ps nrd nrs} $name]
+        append parameters " $name=$value $other=$value"
+    }
+    if {[string match *nfet* $device]} {
+        return "VP$number p$number ctl dc 0 ac 1\nXP$number 0 p$number 0 0 $device $parameters\n"
+    }
+    return "VP$number p$number 0 dc 0 ac 1\nXP$number ctl p$number ctl ctl $device $parameters\n"
+}
+
+# the device whose small-signal values are printed: the first finger of the
+# pair, which has the same bias as the single's finger
+proc punvar::characterise::device_path {number device} {
+    return "@m.x$number.xa.m$device"
+}
+
+proc punvar::characterise::deck {device section corners library {nqs ""}} {
+    variable frequency
+    variable points
+    variable step
+    variable bias
+    set cells [cells $device]
+
+    set text "characterise $device, section $section[expr {$nqs ne "" ? ", acnqsmod = 1" : ""}]\n"
+    append text [join [punvar::ngspice::model_lines $library [lindex $corners 0] $nqs] \n]\n
+    append text ".temp [dict get [lindex $corners 0] temp]\n"
+    append text [subcircuits $device]
+    append text "VC ctl 0 dc 0\n"
+    append text "* the bias resistor whose share each cell carries\n"
+    append text "VREF ref 0 dc 1m\n"
+    append text "XREF ref 0 0 [dict get $bias model] l=[dict get $bias l]\n"
+    foreach cell $cells {
+        append text [instance {*}$cell]
+    }
+    append text "* one finger of each geometry with its gate driven, for the gate capacitance\n"
+    foreach cell $cells {
+        lassign $cell number form w l
+        if {[string match pair_* $form]} {
+            append text [probe $number $device $w $l]
+        }
+    }
+
+    set prints {}
+    set lets {}
+    foreach cell $cells {
+        lassign $cell number form w l
+        lappend lets "let g$number = real(-i(v$number))" "let b$number = imag(-i(v$number))"
+        lappend prints g$number b$number
+        if {[string match pair_* $form]} {
+            set m [device_path $number $device]
+            lappend lets \
+                "let cgc$number = -($m\[cgs\] + $m\[cgd\])" \
+                "let cbc$number = -($m\[cbs\] + $m\[cbd\])" \
+                "let cgb$number = -$m\[cgb\]" \
+                "let cj$number = $m\[capbs\] + $m\[capbd\]" \
+                "let gds$number = $m\[gds\]" \
+                "let cgt$number = imag(-i(vp$number)) / (2 * pi * $frequency)"
+            lappend prints cgc$number cbc$number cgb$number cj$number gds$number cgt$number
+        }
+    }
+    set temps {}
+    foreach corner $corners {
+        lappend temps [dict get $corner temp]
+    }
+
+    append text ".control\n"
+    append text "foreach celsius $temps\n"
+    append text "option temp = \$celsius\n"
+    append text "op\n"
+    append text "let share = [dict get $bias fingers] * 1e-3 / (-i(vref))\n"
+    append text "set share = \"\$&share\"\n"
+    append text "echo share \$celsius \$share\n"
+    append text "destroy\n"
+    foreach cell $cells {
+        append text "alter rb[lindex $cell 0] = \$share\n"
+    }
+    append text "let i = 0\n"
+    append text "while i < $points\n"
+    append text "let v = i * $step\n"
+    append text "alter vc dc = \$&v\n"
+    append text "ac lin 1 $frequency $frequency\n"
+    append text "echo point \$celsius \$&i\n"
+    append text [join $lets \n]\n
+    # print takes a limited line, so the values go in groups
+    foreach start [range 0 [llength $prints] 24] {
+        append text "print [join [lrange $prints $start [expr {$start + 23}]]]\n"
+    }
+    append text "destroy\n"
+    append text "let i = i + 1\n"
+    append text "end\n"
+    append text "end\n"
+    append text "echo $punvar::ngspice::done\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc punvar::characterise::range {first end step} {
+    set values {}
+    for {set i $first} {$i < $end} {incr i $step} {
+        lappend values $i
+    }
+    return $values
+}
+
+# Sorts one run's printed values into the fit dictionaries of its forms
+# and its device. Every cell must have every value at every point.
+proc punvar::characterise::parse {device section corners log fits} {
+    variable points
+    variable frequency
+    set name "$device $section"
+    set shares [dict create]
+    foreach {- temp value} [regexp -all -inline -line {^share\s+(\S+)\s+(\S+)\s*$} $log] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "ngspice run $name: the bias share at $temp C is \"$value\""
+        }
+        dict set shares [key $temp] $value
+    }
+    set by_temp [dict create]
+    foreach corner $corners {
+        set temp [key [dict get $corner temp]]
+        if {[dict exists $by_temp $temp]} {
+            error "corners [dict get $by_temp $temp] and [dict get $corner name] of section $section have one temperature"
+        }
+        dict set by_temp $temp [dict get $corner name]
+        if {![dict exists $shares $temp]} {
+            error "ngspice run $name printed no bias share at $temp C"
+        }
+    }
+
+    set table [dict create]
+    foreach {point values} [punvar::ngspice::read_prints $name $log] {
+        if {[llength $point] != 2} {
+            error "ngspice run $name: can't read the point \"$point\""
+        }
+        lassign $point temp index
+        set temp [key $temp]
+        if {![dict exists $by_temp $temp]} {
+            error "ngspice run $name: point at $temp C, which is no corner of section $section"
+        }
+        if {![string is integer -strict $index] || $index < 0 || $index >= $points} {
+            error "ngspice run $name: point index \"$index\" is off the grid"
+        }
+        if {[dict exists $table $temp $index]} {
+            error "ngspice run $name: point $index at $temp C is printed twice"
+        }
+        dict set table $temp $index $values
+    }
+
+    set omega [expr {2 * acos(-1) * $frequency}]
+    foreach cell [cells $device] {
+        lassign $cell number form w l
+        foreach temp [dict keys $by_temp] {
+            set corner [dict get $by_temp $temp]
+            set columns [dict create]
+            for {set i 0} {$i < $points} {incr i} {
+                if {![dict exists $table $temp $i]} {
+                    error "ngspice run $name printed no point $i at $temp C"
+                }
+                set values [dict get $table $temp $i]
+                set wanted {g b}
+                if {[string match pair_* $form]} {
+                    lappend wanted cgc cbc cgb cj gds cgt
+                }
+                foreach item $wanted {
+                    if {![dict exists $values $item$number]} {
+                        error "ngspice run $name printed no $item$number at point $i, $temp C"
+                    }
+                    set value [dict get $values $item$number]
+                    switch -- $item {
+                        g - gds {
+                            dict lappend columns $item [format %.5g [expr {$value * 1e6}]]
+                        }
+                        b {
+                            dict lappend columns c [format %.5g [expr {$value / $omega * 1e15}]]
+                        }
+                        default {
+                            dict lappend columns $item [format %.5g [expr {$value * 1e15}]]
+                        }
+                    }
+                }
+            }
+            dict set fits $form cells [key $w] [key $l] $corner \
+                [dict create g [dict get $columns g] c [dict get $columns c]]
+            dict set fits $form shares $corner [format %.6g [dict get $shares $temp]]
+            if {[string match pair_* $form]} {
+                set op [dict create]
+                foreach item {cgc cbc cgb cj gds cgt} {
+                    dict set op $item [dict get $columns $item]
+                }
+                dict set fits $device cells [key $w] [key $l] $corner $op
+            }
+        }
+    }
+    return $fits
+}
+
+proc punvar::characterise::header {kind name} {
+    variable frequency
+    variable array
+    variable bias
+    set lines [list "# generated by punvar characterise from the kit's ngspice cards, do not edit"]
+    if {$kind eq "form"} {
+        lappend lines "# Cell $name seen from rf at [format %g $frequency] Hz: admittance as g (uS) and c (fF)"
+        lappend lines "# on the Vctl grid, per finger width, gate length and corner. Junctions of a"
+        lappend lines "# [dict get $array fingers]-finger array in [dict get $array rows] rows; bias share [dict get $bias fingers] x [dict get $bias model] l=[dict get $bias l]."
+    } else {
+        lappend lines "# Small-signal values of one $name finger at Vds = 0, gate on tune or rf as in its"
+        lappend lines "# pair: cgc (gate to channel), cbc (body to channel), cgb, cj (junctions) and"
+        lappend lines "# cgt (whole gate, overlaps included, from an ac run) in fF, and gds in uS, on"
+        lappend lines "# the Vctl grid per finger width, gate length and corner."
+    }
+    return [join $lines \n]
+}
+
+proc punvar::characterise::write_fit {path kind name fit} {
+    set lines [list [header $kind $name] "set fit \{"]
+    foreach key {form device cards frequency grid shares bypass} {
+        if {[dict exists $fit $key]} {
+            lappend lines "    $key [list [dict get $fit $key]]"
+        }
+    }
+    lappend lines "    cells \{"
+    dict for {w by_l} [dict get $fit cells] {
+        lappend lines "        $w \{"
+        dict for {l by_corner} $by_l {
+            lappend lines "            $l \{"
+            dict for {corner columns} $by_corner {
+                lappend lines "                $corner \{"
+                dict for {item values} $columns {
+                    lappend lines "                    $item [list $values]"
+                }
+                lappend lines "                \}"
+            }
+            lappend lines "            \}"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}" "\}"
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    fconfigure $channel -translation lf
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc punvar::characterise::workers {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "nproc did not give the number of processors"
+    }
+    return $count
+}
+
+proc punvar::characterise::empty_fits {cards} {
+    variable forms
+    variable frequency
+    set fits [dict create]
+    dict for {device names} $forms {
+        foreach form $names {
+            dict set fits $form [dict create form $form device $device cards $cards \
+                frequency $frequency grid [grid]]
+            if {[string match single_* $form]} {
+                set sides [dict create]
+                foreach cell [cells $device] {
+                    lassign $cell - - w l
+                    dict set sides [key $w] [key $l] [bypass_side $w $l]
+                }
+                dict set fits $form bypass $sides
+            }
+        }
+        dict set fits $device [dict create device $device cards $cards frequency $frequency grid [grid]]
+    }
+    return $fits
+}
+
+proc punvar::characterise::write_all {fits out} {
+    variable forms
+    file mkdir $out
+    dict for {device names} $forms {
+        foreach form $names {
+            write_fit [file join $out $form.tcl] form $form [dict get $fits $form]
+        }
+        write_fit [file join $out $device.tcl] device $device [dict get $fits $device]
+    }
+}
+
+# One run per device and model section, and one per device at the typical
+# corner with the acnqsmod = 1 copy of the cards, in a pool. Writes one fit
+# file per form and per device into out, the typical NQS ones into out/nqs,
+# and returns the run counts and the wall time.
+proc punvar::characterise::run {limits out runs {kit ""} {workers ""}} {
+    variable forms
+    variable short
+    if {$workers eq ""} {
+        set workers [workers]
+    }
+    set library [punvar::ngspice::kit_library $kit]
+    set corners [punvar::corners::read $limits]
+    set groups [punvar::corners::groups $corners]
+    set typical [lsearch -inline -index 1 [lmap corner $corners {list $corner [dict get $corner name]}] tt]
+    if {$typical eq ""} {
+        error "limits file $limits has no corner named tt for the acnqsmod = 1 runs"
+    }
+    set typical [lindex $typical 0]
+    set card [punvar::ngspice::nqs_card $library [file join $runs characterise cards]]
+
+    set jobs {}
+    set runs_of [dict create]
+    dict for {device -} $forms {
+        dict for {section members} $groups {
+            set name [dict get $short $device]_$section
+            lappend jobs [dict create name $name folder [file join $runs characterise $name] \
+                deck [deck $device $section $members $library]]
+            dict set runs_of $name [list kit $device $section $members]
+        }
+        set name [dict get $short $device]_nqs_tt
+        lappend jobs [dict create name $name folder [file join $runs characterise $name] \
+            deck [deck $device tt [list $typical] $library $card]]
+        dict set runs_of $name [list nqs $device tt [list $typical]]
+    }
+
+    set start [clock milliseconds]
+    set logs [punvar::ngspice::run_pool $jobs $workers]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set fits [dict create kit [empty_fits kit] nqs [empty_fits "acnqsmod = 1 copy"]]
+    dict for {name run} $runs_of {
+        lassign $run model device section members
+        dict set fits $model [parse $device $section $members [dict get $logs $name] [dict get $fits $model]]
+    }
+    write_all [dict get $fits kit] $out
+    write_all [dict get $fits nqs] [file join $out nqs]
+    set nqs_runs [llength [dict keys $forms]]
+    return [list [llength $jobs] [expr {[llength $jobs] - $nqs_runs}] $nqs_runs $workers $seconds]
+}
+
+# The direct check of a fit: count unit cells of every geometry of one
+# device's forms, joined at rf and tune as in the block, with one bias
+# resistor of the first block, simulated at the given Vctl points of one
+# corner in a fresh run.
+proc punvar::characterise::direct_deck {device corner library values {count 56}} {
+    variable frequency
+    variable bias
+    set text "direct $count-cell run of $device at [dict get $corner name]\n"
+    append text [join [punvar::ngspice::model_lines $library $corner] \n]\n
+    append text ".temp [dict get $corner temp]\n"
+    append text "VC ctl 0 dc 0\n"
+    set prints {}
+    set lets {}
+    foreach cell [cells $device] {
+        lassign $cell number form w l
+        set finger "w=$w l=$l nf=1"
+        foreach {name value} [junction_values $w] {
+            set other [string map {ad as pd ps nrd nrs} $name]
+            append finger " $name=$value $other=$value"
+        }
+        append text "V$number rf$number 0 dc 0 ac 1\n"
+        append text "XR$number ctl tune$number 0 [dict get $bias model] l=[dict get $bias l]\n"
+        for {set j 1} {$j <= $count} {incr j} {
+            set a rf$number
+            set t tune$number
+            switch -- $form {
+                pair_n {
+                    append text "XA${number}_$j $a $t $a 0 $device $finger\n"
+                    append text "XB${number}_$j 0 $t 0 0 $device $finger\n"
+                }
+                single_n {
+                    append text "XA${number}_$j $a $t $a 0 $device $finger\n"
+                }
+                pair_p {
+                    append text "XA${number}_$j $t $a $t $t $device $finger\n"
+                    append text "XB${number}_$j $t 0 $t $t $device $finger\n"
+                }
+                single_p {
+                    append text "XA${number}_$j $t $a $t $t $device $finger\n"
+                }
+            }
+            if {[string match single_* $form]} {
+                set side [bypass_side $w $l]
+                append text "XM${number}_$j $t 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side\n"
+            }
+        }
+        lappend lets "let g$number = real(-i(v$number))" "let b$number = imag(-i(v$number))"
+        lappend prints g$number b$number
+    }
+    append text ".control\n"
+    append text "foreach vctl [join $values]\n"
+    append text "alter vc dc = \$vctl\n"
+    append text "ac lin 1 $frequency $frequency\n"
+    append text "echo point \$vctl\n"
+    append text [join $lets \n]\n
+    foreach start [range 0 [llength $prints] 24] {
+        append text "print [join [lrange $prints $start [expr {$start + 23}]]]\n"
+    }
+    append text "destroy\n"
+    append text "end\n"
+    append text "echo $punvar::ngspice::done\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# The Vctl points of the direct check of every geometry: 0, the steepest
+# point of the fit and 3.3 V. Returns {number {vctl ...}} for each cell.
+proc punvar::characterise::check_points {device fits corner} {
+    set points [dict create]
+    foreach cell [cells $device] {
+        lassign $cell number form w l
+        set fit [dict get $fits $form]
+        set grid [dict get $fit grid]
+        set steepest [lindex $grid [punvar::fits::steepest $fit $w $l $corner]]
+        dict set points $number [lsort -real -unique [list [lindex $grid 0] $steepest [lindex $grid end]]]
+    }
+    return $points
+}
+
+# Holds count times each fit against the direct run. Returns one row per
+# cell and point: form w l vctl C_fit C_direct Rs_fit Rs_direct, in fF and
+# ohm, with the relative errors.
+proc punvar::characterise::compare_direct {device fits corner log points {count 56}} {
+    variable frequency
+    set name "direct $device [dict get $corner name]"
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set printed [dict create]
+    foreach {point values} [punvar::ngspice::read_prints $name $log] {
+        dict set printed [format %.2f $point] $values
+    }
+    set rows {}
+    foreach cell [cells $device] {
+        lassign $cell number form w l
+        set fit [dict get $fits $form]
+        foreach vctl [dict get $points $number] {
+            set key [format %.2f $vctl]
+            foreach item {g b} {
+                if {![dict exists $printed $key $item$number]} {
+                    error "ngspice run $name printed no $item$number at Vctl $key V"
+                }
+            }
+            set y [list [dict get $printed $key g$number] [dict get $printed $key b$number]]
+            set z [punvar::complex::div {1.0 0.0} $y]
+            if {[lindex $z 1] >= 0} {
+                error "ngspice run $name: cell $number is not capacitive at Vctl $key V"
+            }
+            set c_direct [expr {-1e15 / ($omega * [lindex $z 1])}]
+            set r_direct [lindex $z 0]
+            set c_fit [expr {[punvar::fits::capacitance $fit $w $l [dict get $corner name] $vctl $count] * 1e15}]
+            set r_fit [punvar::fits::kit_rs $fit $w $l [dict get $corner name] $vctl $count]
+            lappend rows [list $form $w $l $key $c_fit $c_direct $r_fit $r_direct \
+                [expr {abs($c_fit / $c_direct - 1)}] [expr {abs($r_fit / $r_direct - 1)}]]
+        }
+    }
+    return $rows
+}
+
+# the relative difference of a from b, which must be non-zero
+proc punvar::characterise::deviation {a b} {
+    if {$b == 0} {
+        error "can't compare $a with zero"
+    }
+    return [expr {abs(double($a) / $b - 1.0)}]
+}
+
+# rows of compare_direct whose capacitance or series loss is off by more
+# than its limit
+proc punvar::characterise::beyond {rows c_limit r_limit} {
+    set failing {}
+    foreach row $rows {
+        lassign $row - - - - c_fit c_direct r_fit r_direct
+        if {[deviation $c_fit $c_direct] > $c_limit || [deviation $r_fit $r_direct] > $r_limit} {
+            lappend failing $row
+        }
+    }
+    return $failing
+}

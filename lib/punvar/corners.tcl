@@ -1,0 +1,129 @@
+namespace eval punvar::corners {
+    namespace export read groups
+}
+
+# The corners are read from the locked limits file, which is TOML. Only what
+# that file uses is understood: comments, [table] and [[array]] headers, and
+# key = value with a quoted string, a number, a boolean, or a one-line array
+# or table.
+# Any other line is an error, so a changed file is never half read.
+proc punvar::corners::value {text where} {
+    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> string]} {
+        return [string map {\\\" \" \\\\ \\} $string]
+    }
+    if {[regexp {^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$} $text]} {
+        return $text
+    }
+    if {$text in {true false}} {
+        return $text
+    }
+    if {[regexp {^\[.*\]$} $text] || [regexp {^\{.*\}$} $text]} {
+        return $text
+    }
+    error "$where: can't read the value $text"
+}
+
+proc punvar::corners::read {path} {
+    if {![file readable $path]} {
+        error "limits file $path can't be read"
+    }
+    set channel [open $path r]
+    set lines [split [::read $channel] \n]
+    close $channel
+
+    set corners {}
+    set current ""
+    set number 0
+    foreach line $lines {
+        incr number
+        set where "$path line $number"
+        # a # outside quotes starts a comment
+        regsub {^((?:[^"#]|"(?:[^"\\]|\\.)*")*)#.*$} $line {\1} line
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[\s*([A-Za-z_][\w.-]*)\s*\]\]$} $line -> table]} {
+            if {$current ne ""} {
+                lappend corners $current
+            }
+            set current [expr {$table eq "corner" ? [dict create line $number] : ""}]
+            continue
+        }
+        if {[regexp {^\[\s*([A-Za-z_][\w.-]*)\s*\]$} $line]} {
+            if {$current ne ""} {
+                lappend corners $current
+            }
+            set current ""
+            continue
+        }
+        if {![regexp {^([A-Za-z_][\w-]*)\s*=\s*(.+)$} $line -> key text]} {
+            error "$where: can't read \"$line\""
+        }
+        set text [value [string trim $text] $where]
+        if {$current ne ""} {
+            if {[dict exists $current $key]} {
+                error "$where: $key is given twice in one corner"
+            }
+            dict set current $key $text
+        }
+    }
+    if {$current ne ""} {
+        lappend corners $current
+    }
+
+    if {[llength $corners] == 0} {
+        error "limits file $path has no \[\[corner\]\]"
+    }
+    set names {}
+    set checked {}
+    foreach corner $corners {
+        set where "$path corner at line [dict get $corner line]"
+        foreach key {name process temp} {
+            if {![dict exists $corner $key]} {
+                error "$where has no $key"
+            }
+        }
+        set name [dict get $corner name]
+        if {$name in $names} {
+            error "$where: corner $name is given twice"
+        }
+        lappend names $name
+        if {[dict get $corner process] ni {tt ss ff sf fs}} {
+            error "$where: process [dict get $corner process] is not one of tt ss ff sf fs"
+        }
+        punvar::rtps::real "temp of corner $name" [dict get $corner temp]
+        foreach key {res cap} {
+            if {![dict exists $corner $key]} {
+                dict set corner $key typ
+            }
+            if {[dict get $corner $key] ni {typ low high}} {
+                error "$where: $key [dict get $corner $key] is not one of typ low high"
+            }
+        }
+        # the kit moves its passives together and only with typical transistors
+        if {([dict get $corner res] eq "typ") != ([dict get $corner cap] eq "typ")} {
+            error "$where: res and cap must both be typ or both be low or high"
+        }
+        if {[dict get $corner res] ne "typ" && [dict get $corner process] ne "tt"} {
+            error "$where: passive corners need process tt"
+        }
+        dict unset corner line
+        lappend checked $corner
+    }
+    return $checked
+}
+
+# Corners that share a model section are simulated in one run, with the
+# temperature looped inside it. Groups keep the order of the file.
+proc punvar::corners::groups {corners} {
+    set groups [dict create]
+    foreach corner $corners {
+        set section [dict get $corner process]
+        if {[dict get $corner res] ne "typ"} {
+            append section _res_[dict get $corner res]_cap_[dict get $corner cap]
+        }
+        dict lappend groups $section $corner
+    }
+    return $groups
+}

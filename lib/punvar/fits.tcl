@@ -1,0 +1,330 @@
+namespace eval punvar::fits {
+    # poly gate sheet resistance, from the kit's Magic technology file
+    # (extract section, allpolynonres, typical corner)
+    variable poly_ohm_sq 48.2
+    # the MIM card adds this to each side
+    variable mim_dw_um 0.15
+    variable mim_ff_um2 2.0
+
+    namespace export load column at admittance impedance kit_rs capacitance steepest physical
+}
+
+proc punvar::fits::load {path} {
+    if {![file readable $path]} {
+        error "fit file $path can't be read"
+    }
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp invokehidden source $path} message]} {
+            error "fit file $path can't be read as Tcl: $message"
+        }
+        if {[catch {$interp eval {set fit}} fit]} {
+            error "fit file $path sets no fit"
+        }
+    } finally {
+        interp delete $interp
+    }
+    if {[catch {dict size $fit}]} {
+        error "fit file $path holds no dictionary"
+    }
+    foreach key {device frequency grid cells} {
+        if {![dict exists $fit $key]} {
+            error "fit file $path has no $key"
+        }
+    }
+    set grid [dict get $fit grid]
+    if {[llength $grid] < 2} {
+        error "fit file $path has a grid of [llength $grid] points"
+    }
+    set previous ""
+    foreach value $grid {
+        if {![string is double -strict $value] || ($previous ne "" && $value <= $previous)} {
+            error "fit file $path has a grid that does not rise: $value after $previous"
+        }
+        set previous $value
+    }
+    dict for {w by_l} [dict get $fit cells] {
+        dict for {l by_corner} $by_l {
+            dict for {corner columns} $by_corner {
+                dict for {item values} $columns {
+                    if {[llength $values] != [llength $grid]} {
+                        error "fit file $path: $item of w $w, l $l, $corner has [llength $values] values for [llength $grid] grid points"
+                    }
+                    foreach value $values {
+                        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                            error "fit file $path: $item of w $w, l $l, $corner holds \"$value\""
+                        }
+                    }
+                }
+            }
+        }
+    }
+    dict set fit path $path
+    return $fit
+}
+
+proc punvar::fits::column {fit w l corner item} {
+    set w [format %g $w]
+    set l [format %g $l]
+    if {![dict exists $fit cells $w $l]} {
+        error "[dict get $fit path] has no cell of w $w, l $l"
+    }
+    if {![dict exists $fit cells $w $l $corner]} {
+        error "[dict get $fit path] has no corner $corner"
+    }
+    if {![dict exists $fit cells $w $l $corner $item]} {
+        error "[dict get $fit path] has no $item"
+    }
+    return [dict get $fit cells $w $l $corner $item]
+}
+
+# linear interpolation on the grid; outside it is an error
+proc punvar::fits::at {grid values vctl} {
+    set last [expr {[llength $grid] - 1}]
+    set low [lindex $grid 0]
+    set high [lindex $grid $last]
+    set tolerance 1e-9
+    if {$vctl < $low - $tolerance || $vctl > $high + $tolerance} {
+        error "Vctl $vctl V is outside the grid $low to $high V"
+    }
+    for {set i 0} {$i < $last} {incr i} {
+        set x1 [lindex $grid [expr {$i + 1}]]
+        if {$vctl <= $x1 + $tolerance || $i == $last - 1} {
+            set x0 [lindex $grid $i]
+            set y0 [lindex $values $i]
+            set y1 [lindex $values [expr {$i + 1}]]
+            set t [expr {min(max(($vctl - $x0) / ($x1 - $x0), 0.0), 1.0)}]
+            return [expr {$y0 + $t * ($y1 - $y0)}]
+        }
+    }
+}
+
+proc punvar::fits::omega {fit} {
+    return [expr {2 * acos(-1) * [dict get $fit frequency]}]
+}
+
+# admittance of count cells in parallel, in siemens
+proc punvar::fits::admittance {fit w l corner vctl {count 1}} {
+    set grid [dict get $fit grid]
+    set g [at $grid [column $fit $w $l $corner g] $vctl]
+    set c [at $grid [column $fit $w $l $corner c] $vctl]
+    return [list [expr {$count * $g * 1e-6}] [expr {$count * [omega $fit] * $c * 1e-15}]]
+}
+
+proc punvar::fits::impedance {fit w l corner vctl {count 1}} {
+    return [punvar::complex::div {1.0 0.0} [admittance $fit $w $l $corner $vctl $count]]
+}
+
+# the series loss and capacitance of the kit model, Z = Rs + 1/(j omega C)
+proc punvar::fits::kit_rs {fit w l corner vctl {count 1}} {
+    return [lindex [impedance $fit $w $l $corner $vctl $count] 0]
+}
+
+proc punvar::fits::capacitance {fit w l corner vctl {count 1}} {
+    set reactance [lindex [impedance $fit $w $l $corner $vctl $count] 1]
+    if {$reactance >= 0} {
+        error "the cell is not capacitive at Vctl $vctl V"
+    }
+    return [expr {-1.0 / ([omega $fit] * $reactance)}]
+}
+
+# The grid index where the series capacitance changes fastest with Vctl.
+# Differences are central inside the grid and one-sided at its ends; the
+# lower Vctl wins a tie.
+proc punvar::fits::steepest {fit w l corner} {
+    set grid [dict get $fit grid]
+    set values {}
+    foreach vctl $grid {
+        lappend values [capacitance $fit $w $l $corner $vctl]
+    }
+    return [steepest_of $grid $values]
+}
+
+proc punvar::fits::steepest_of {grid values} {
+    set last [expr {[llength $grid] - 1}]
+    if {$last < 1 || [llength $values] != [llength $grid]} {
+        error "the steepest point needs at least two points and one value a point"
+    }
+    set best -1
+    set index 0
+    for {set i 0} {$i <= $last} {incr i} {
+        set before [expr {max($i - 1, 0)}]
+        set after [expr {min($i + 1, $last)}]
+        set slope [expr {abs(([lindex $values $after] - [lindex $values $before]) \
+            / ([lindex $grid $after] - [lindex $grid $before]))}]
+        if {$slope > $best} {
+            set best $slope
+            set index $i
+        }
+    }
+    return $index
+}
+
+# The series impedance that a channel adds when it is taken as a uniform RC
+# line fed from both ends: (theta coth theta - 1) / (j omega C) with
+# theta = sqrt(j omega R C) / 2, R = 1/gds and C the capacitance of the
+# channel to gate and body. It tends to R/12 in strong inversion. A channel
+# with no capacitance or conductance adds nothing.
+proc punvar::fits::channel_z {omega gds ctotal} {
+    if {$gds <= 0 || $ctotal <= 0} {
+        return {0.0 0.0}
+    }
+    set theta [punvar::complex::scale [punvar::complex::sqrt [list 0.0 [expr {$omega * $ctotal / $gds}]]] 0.5]
+    return [punvar::complex::div [punvar::complex::theta_coth $theta] [list 0.0 [expr {$omega * $ctotal}]]]
+}
+
+proc punvar::fits::gate_ohm {w l} {
+    variable poly_ohm_sq
+    # a finger contacted at one end, so a third of its squares
+    return [expr {$poly_ohm_sq * $w / (3.0 * $l)}]
+}
+
+# The terminals of each finger of a cell: drain and source, gate, body.
+proc punvar::fits::fingers_of {form} {
+    switch -- $form {
+        pair_n {return {{rf tune gnd} {gnd tune gnd}}}
+        single_n {return {{rf tune gnd}}}
+        pair_p {return {{tune rf tune} {tune gnd tune}}}
+        single_p {return {{tune rf tune}}}
+    }
+    error "unknown form $form"
+}
+
+# The admittance from rf of a cell's network, built from the small-signal
+# values of its fingers. With distributed set, each channel carries its RC
+# line impedance and each gate its poly resistance (gate set); otherwise the
+# network is quasi-static. rf is driven at 1 V, and gnd and ctl are ground.
+proc punvar::fits::network {form op omega share bypass distributed gate w l} {
+    set branches {}
+    set index 0
+    foreach finger [fingers_of $form] {
+        lassign $finger sd g b
+        incr index
+        set channel $sd
+        set intrinsic $g
+        if {$distributed} {
+            set channel e$index
+            set z [channel_z $omega [dict get $op gds] [expr {[dict get $op cgc] + [dict get $op cbc]}]]
+            if {[punvar::complex::abs2 $z] > 0} {
+                lappend branches [list $sd $channel [punvar::complex::div {1.0 0.0} $z]]
+            } else {
+                set channel $sd
+            }
+        }
+        if {$gate} {
+            set intrinsic i$index
+            lappend branches [list $g $intrinsic [list [expr {1.0 / [gate_ohm $w $l]}] 0.0]]
+        }
+        lappend branches [list $channel $intrinsic [list 0.0 [expr {$omega * [dict get $op cgc]}]]]
+        lappend branches [list $channel $b [list 0.0 [expr {$omega * [dict get $op cbc]}]]]
+        lappend branches [list $intrinsic $b [list 0.0 [expr {$omega * [dict get $op cgb]}]]]
+        lappend branches [list $sd $b [list 0.0 [expr {$omega * [dict get $op cj]}]]]
+        # the overlaps reach drain and source without passing the channel
+        set overlap [expr {[dict get $op cgt] - [dict get $op cgc] - [dict get $op cgb]}]
+        lappend branches [list $sd $intrinsic [list 0.0 [expr {$omega * $overlap}]]]
+    }
+    lappend branches [list tune ctl [list [expr {1.0 / $share}] 0.0]]
+    if {$bypass ne ""} {
+        lappend branches [list tune gnd [list 0.0 [expr {$omega * $bypass}]]]
+    }
+
+    set fixed {rf {1.0 0.0} gnd {0.0 0.0} ctl {0.0 0.0}}
+    set nodes {}
+    foreach branch $branches {
+        foreach node [lrange $branch 0 1] {
+            if {![dict exists $fixed $node] && $node ni $nodes} {
+                lappend nodes $node
+            }
+        }
+    }
+    set n [llength $nodes]
+    set matrix [lrepeat $n [lrepeat $n {0.0 0.0}]]
+    set vector [lrepeat $n {0.0 0.0}]
+    set current {0.0 0.0}
+    foreach branch $branches {
+        lassign $branch a b y
+        if {$a eq $b} {
+            continue
+        }
+        set ia [lsearch -exact $nodes $a]
+        set ib [lsearch -exact $nodes $b]
+        foreach {i j other} [list $ia $ib $b $ib $ia $a] {
+            if {$i < 0} {
+                continue
+            }
+            lset matrix $i $i [punvar::complex::add [lindex $matrix $i $i] $y]
+            if {$j >= 0} {
+                lset matrix $i $j [punvar::complex::sub [lindex $matrix $i $j] $y]
+            } else {
+                lset vector $i [punvar::complex::add [lindex $vector $i] \
+                    [punvar::complex::mul $y [dict get $fixed $other]]]
+            }
+        }
+    }
+    set voltages [expr {$n > 0 ? [punvar::complex::solve $matrix $vector] : {}}]
+    foreach branch $branches {
+        lassign $branch a b y
+        foreach {here there} [list $a $b $b $a] {
+            if {$here ne "rf"} {
+                continue
+            }
+            if {[dict exists $fixed $there]} {
+                set v [dict get $fixed $there]
+            } else {
+                set v [lindex $voltages [lsearch -exact $nodes $there]]
+            }
+            set current [punvar::complex::add $current [punvar::complex::mul $y [punvar::complex::sub {1.0 0.0} $v]]]
+        }
+    }
+    return $current
+}
+
+proc punvar::fits::bypass_f {fit w l} {
+    variable mim_dw_um
+    variable mim_ff_um2
+    if {![dict exists $fit bypass]} {
+        return ""
+    }
+    set side [dict get $fit bypass [format %g $w] [format %g $l]]
+    return [expr {$mim_ff_um2 * 1e-15 * ($side + $mim_dw_um) ** 2}]
+}
+
+proc punvar::fits::op_at {device_fit w l corner vctl} {
+    set grid [dict get $device_fit grid]
+    set op [dict create]
+    foreach item {cgc cbc cgb cj cgt} {
+        dict set op $item [expr {[at $grid [column $device_fit $w $l $corner $item] $vctl] * 1e-15}]
+    }
+    dict set op gds [expr {[at $grid [column $device_fit $w $l $corner gds] $vctl] * 1e-6}]
+    return $op
+}
+
+# The physical model of count cells: the kit impedance plus what the
+# distributed channel and, with gate set, the poly gate add to the same
+# network. Returns the impedance as a complex number.
+proc punvar::fits::physical {fit device_fit w l corner vctl {count 1} {gate 1}} {
+    set form [dict get $fit form]
+    if {[dict get $fit device] ne [dict get $device_fit device]} {
+        error "form $form is made of [dict get $fit device], not [dict get $device_fit device]"
+    }
+    if {![dict exists $fit shares $corner]} {
+        error "[dict get $fit path] has no bias share at $corner"
+    }
+    set omega [omega $fit]
+    set op [op_at $device_fit $w $l $corner $vctl]
+    set share [dict get $fit shares $corner]
+    set bypass [bypass_f $fit $w $l]
+    set quasi [network $form $op $omega $share $bypass 0 0 $w $l]
+    set full [network $form $op $omega $share $bypass 1 $gate $w $l]
+    set added [punvar::complex::sub [punvar::complex::div {1.0 0.0} $full] [punvar::complex::div {1.0 0.0} $quasi]]
+    set z [punvar::complex::add [impedance $fit $w $l $corner $vctl] $added]
+    return [punvar::complex::scale $z [expr {1.0 / $count}]]
+}
+
+# the quasi-static network alone, to hold against the kit cell
+proc punvar::fits::quasi_static {fit device_fit w l corner vctl} {
+    set op [op_at $device_fit $w $l $corner $vctl]
+    set bypass [bypass_f $fit $w $l]
+    set y [network [dict get $fit form] $op [omega $fit] [dict get $fit shares $corner] $bypass 0 0 $w $l]
+    return [punvar::complex::div {1.0 0.0} $y]
+}

@@ -1,0 +1,5 @@
+kind = "analog"
+
+[[spec]]
+name = "phase_range"
+min = 45

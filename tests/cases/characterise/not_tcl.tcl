@@ -1,0 +1,2 @@
+set fit {
+    device sky130_fd_pr__nfet_g5v0d10v5

@@ -1,0 +1,458 @@
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require punvar
+
+set cases [file join $root tests cases characterise]
+set limits [file join $root signoff phase_term.limits.toml]
+set fits_folder [file join $root build fits]
+set runs [file join $root build tests characterise]
+set omega [expr {2 * acos(-1) * 2.44e9}]
+set nfet sky130_fd_pr__nfet_g5v0d10v5
+set pfet sky130_fd_pr__pfet_g5v0d10v5
+
+source [file join $root tests command.tcl]
+
+proc within {tolerance expected actual} {
+    expr {abs($expected - $actual) <= $tolerance}
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc corner_named {name} {
+    foreach corner [punvar::corners::read $::limits] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    error "no corner $name"
+}
+
+# corners
+
+test corners-locked {the locked limits give nine corners in five model sections} -body {
+    set groups [punvar::corners::groups [punvar::corners::read $limits]]
+    set sizes {}
+    dict for {section members} $groups {
+        lappend sizes $section [llength $members]
+    }
+    set sizes
+} -result {tt 3 ss 2 ff 2 tt_res_high_cap_high 1 tt_res_low_cap_low 1}
+
+test corners-passive {a passive corner keeps its res and cap} -body {
+    set corner [corner_named passive_low_cold]
+    list [dict get $corner process] [dict get $corner res] [dict get $corner cap] [dict get $corner temp]
+} -result {tt low low -40}
+
+test corners-missing {a limits file that is not there is an error} -body {
+    punvar::corners::read [file join $cases none.toml]
+} -returnCodes error -match glob -result {limits file * can't be read}
+
+test corners-garbled {a line that is no key = value is an error naming the line} -body {
+    punvar::corners::read [file join $cases garbled.toml]
+} -returnCodes error -match glob -result {*garbled.toml line 6: can't read "temp 27"}
+
+test corners-none {a limits file without corners is an error} -body {
+    punvar::corners::read [file join $cases no_corner.toml]
+} -returnCodes error -match glob -result {*has no \[\[corner\]\]}
+
+test corners-no-process {a corner without its process is an error} -body {
+    punvar::corners::read [file join $cases no_process.toml]
+} -returnCodes error -match glob -result {*has no process}
+
+test corners-res-only {res moved without cap is an error} -body {
+    punvar::corners::read [file join $cases res_only.toml]
+} -returnCodes error -match glob -result {*res and cap must both be typ*}
+
+test corners-passive-slow {passive corners on slow transistors are an error} -body {
+    punvar::corners::read [file join $cases passive_slow.toml]
+} -returnCodes error -match glob -result {*passive corners need process tt}
+
+# kit
+
+test kit-nokit {a kit that is not installed is an error} -body {
+    punvar::ngspice::kit_library nokit
+} -returnCodes error -match glob -result {kit nokit is not installed: */nokit is not a folder}
+
+test kit-no-root {a PDK_ROOT without the kit is an error} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $cases]
+} -body {
+    punvar::ngspice::kit_library sky130A
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {kit sky130A is not installed*}
+
+test kit-unset {an unset PDK_ROOT is an error} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    punvar::ngspice::kit_library sky130A
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set, so the kit can't be found}
+
+test kit-command-nokit {punvar characterise on the kit nokit exits with its reason} -body {
+    lassign [punvar_command characterise --kit nokit --out [file join $runs nokit_fits] \
+        --runs [file join $runs nokit_runs]] status stdout stderr
+    list $status [string match {*kit nokit is not installed*} $stderr]
+} -result {1 1}
+
+test kit-command-missing {punvar characterise without the kit's folder exits with its reason} -body {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $cases
+    try {
+        lassign [punvar_command characterise --out [file join $runs missing_fits] \
+            --runs [file join $runs missing_runs]] status stdout stderr
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+    list $status [string match {*is not installed*} $stderr]
+} -result {1 1}
+
+test kit-section {the typical section has absolute includes of the kit's cards} -body {
+    set lines [punvar::ngspice::model_lines [punvar::ngspice::kit_library] [corner_named tt]]
+    set text [join $lines \n]
+    list [string match "*.include [file normalize $env(PDK_ROOT)]/*models_fet.spice*" $text] \
+        [regexp {\.include [^/]} $text] [string match *res_nom* $text]
+} -result {1 0 1}
+
+test kit-section-passive {a passive corner swaps the nominal passives for its own} -body {
+    set text [join [punvar::ngspice::model_lines [punvar::ngspice::kit_library] [corner_named passive_high_hot]] \n]
+    list [string match *parameters_res_high.spice* $text] [string match *parameters_cap_high.spice* $text] \
+        [string match *res_high__cap_high.spice* $text] [string match *res_nom* $text]
+} -result {1 1 1 0}
+
+test kit-section-unknown {a section the library lacks is an error} -body {
+    punvar::ngspice::section_lines [punvar::ngspice::kit_library] nosection
+} -returnCodes error -match glob -result {model library * has no section nosection}
+
+test junctions-characterisation {the cells carry the junction values of the schematic} -body {
+    set netlist [read_file [file join $root netlist phase_term.spice]]
+    regexp {XM_A\[0\] rf tune rf gnd \S+ L=2 W=5 nf=1 ad=(\S+) as=\S+ pd=(\S+)} $netlist -> ad pd
+    set cell [punvar::characterise::junction_values 5]
+    list [within 1e-6 $ad [dict get $cell ad]] [within 1e-5 $pd [dict get $cell pd]]
+} -result {1 1}
+
+# the acnqsmod = 1 copy
+
+test nqs-card-lines {the copy differs from the kit's cards exactly in acnqsmod of the two thick-oxide devices} -body {
+    set library [punvar::ngspice::kit_library]
+    set copy [punvar::ngspice::nqs_card $library [file join $runs card]]
+    set kit [split [read_file [file join [file dirname $library] continuous models_fet.spice]] \n]
+    set new [split [read_file $copy] \n]
+    set subckt ""
+    set bad {}
+    set changed 0
+    foreach old $kit line $new {
+        if {[regexp {^\.subckt\s+(\S+)} $old -> name]} {
+            set subckt $name
+        }
+        if {$old ne $line} {
+            incr changed
+            if {$subckt ni [list $nfet $pfet] || [string map {{acnqsmod = 0} {acnqsmod = 1}} $old] ne $line} {
+                lappend bad $old
+            }
+        }
+    }
+    list [llength $kit] [llength $new] [expr {$changed > 0}] $bad
+} -match glob -result {* * 1 {}}
+
+test nqs-card-deck {the nqs model lines include the copy in place of the kit's cards} -body {
+    set library [punvar::ngspice::kit_library]
+    set copy [punvar::ngspice::nqs_card $library [file join $runs card]]
+    set text [join [punvar::ngspice::model_lines $library [corner_named tt] $copy] \n]
+    list [string match "*.include $copy*" $text] [string match */continuous/models_fet.spice* $text]
+} -result {1 0}
+
+test nqs-card-cardless {a kit without the thick-oxide cards fails with a clear message} -body {
+    punvar::ngspice::nqs_card [file join $cases cardless libs.tech combined sky130.lib.spice] [file join $runs cardless]
+} -returnCodes error -match glob -result {the kit's cards * have no subcircuit sky130_fd_pr__nfet_g5v0d10v5}
+
+# ngspice output
+
+test prints-read {printed values are read by point} -body {
+    punvar::ngspice::read_prints test [read_file [file join $cases prints.log]]
+} -result {{27 0} {g1 1.5000000e-06 b1 2.0000000e-04} {27 1} {g1 1.6000000e-06 b1 2.1000000e-04}}
+
+test prints-garbled {a garbled value is an error naming its line} -body {
+    punvar::ngspice::read_prints test [read_file [file join $cases garbled.log]]
+} -returnCodes error -result {ngspice run test line 3: b1 is "2.00x0000e-04", not a number}
+
+test prints-nan {a value that is not a number is an error} -body {
+    punvar::ngspice::read_prints test [read_file [file join $cases nan.log]]
+} -returnCodes error -result {ngspice run test line 2: g1 is "nan", not a number}
+
+test prints-twice {a value printed twice for one point is an error} -body {
+    punvar::ngspice::read_prints test [read_file [file join $cases twice.log]]
+} -returnCodes error -match glob -result {*g1 is printed twice for point 27 0}
+
+test log-error {a log that reports an error fails with the line} -body {
+    punvar::ngspice::check_log test [read_file [file join $cases error.log]]
+} -returnCodes error -result {ngspice run test reports: Error: unknown subckt: x1 rf1 tune1 0 nocell}
+
+test log-unfinished {a log without its last line fails} -body {
+    punvar::ngspice::check_log test [read_file [file join $cases unfinished.log]]
+} -returnCodes error -result {ngspice run test stopped before its end}
+
+test log-clean {a finished log passes} -body {
+    punvar::ngspice::check_log test [read_file [file join $cases prints.log]]
+} -result {}
+
+test parse-garbled {a run whose printed value is garbled fails the characterisation} -body {
+    set fits [punvar::characterise::empty_fits kit]
+    punvar::characterise::parse $nfet tt [list [corner_named tt]] \
+        "share 27 1.7e6\n[read_file [file join $cases garbled.log]]" $fits
+} -returnCodes error -match glob -result {*b1 is "2.00x0000e-04", not a number}
+
+test parse-short {a run that printed too few points fails the characterisation} -body {
+    set fits [punvar::characterise::empty_fits kit]
+    punvar::characterise::parse $nfet tt [list [corner_named tt]] \
+        "share 27 1.7e6\n[read_file [file join $cases prints.log]]" $fits
+} -returnCodes error -match glob -result {*printed no * at point 0, 27 C}
+
+test parse-no-share {a run that printed no bias share fails the characterisation} -body {
+    set fits [punvar::characterise::empty_fits kit]
+    punvar::characterise::parse $nfet tt [list [corner_named tt]] \
+        [read_file [file join $cases prints.log]] $fits
+} -returnCodes error -result "ngspice run $nfet tt printed no bias share at 27 C"
+
+test parse-one-temperature {two corners of one section at one temperature are an error} -body {
+    set fits [punvar::characterise::empty_fits kit]
+    punvar::characterise::parse $nfet tt [punvar::corners::read [file join $cases one_temp.toml]] \
+        "share 27 1.7e6\n" $fits
+} -returnCodes error -result {corners tt and tt_again of section tt have one temperature}
+
+test run-error {a run that reports an error fails with its message} -body {
+    punvar::ngspice::run_pool [list [dict create name error folder [file join $runs error] \
+        deck [read_file [file join $cases error.sp]]]] 1
+} -returnCodes error -match glob -result {ngspice run error exited with status 1: Error*nocell*}
+
+test run-no-ngspice {a missing ngspice is an error} -setup {
+    array unset ::auto_execs
+    set saved $env(PATH)
+    set env(PATH) [file join $cases]
+} -body {
+    punvar::ngspice::run_pool {} 1
+} -cleanup {
+    set env(PATH) $saved
+    array unset ::auto_execs
+} -returnCodes error -result {ngspice was not found on PATH}
+
+# fit tables
+
+test fit-missing {a fit file that is not there is an error} -body {
+    punvar::fits::load [file join $cases none.tcl]
+} -returnCodes error -match glob -result {fit file * can't be read}
+
+test fit-not-tcl {a fit file that is not Tcl is an error} -body {
+    punvar::fits::load [file join $cases not_tcl.tcl]
+} -returnCodes error -match glob -result {fit file * can't be read as Tcl*}
+
+test fit-short-column {a column shorter than the grid is an error} -body {
+    punvar::fits::load [file join $cases bad_values.tcl]
+} -returnCodes error -match glob -result {*g of w 2, l 0.5, tt has 2 values for 3 grid points}
+
+test fit-word {a word among the values is an error} -body {
+    punvar::fits::load [file join $cases text_value.tcl]
+} -returnCodes error -match glob -result {*g of w 2, l 0.5, tt holds "x"}
+
+test fit-interpolate {values between grid points are interpolated linearly} -body {
+    list [punvar::fits::at {0.0 0.05 0.1} {1.0 3.0 2.0} 0.025] \
+        [punvar::fits::at {0.0 0.05 0.1} {1.0 3.0 2.0} 0.075] \
+        [punvar::fits::at {0.0 0.05 0.1} {1.0 3.0 2.0} 0.1]
+} -result {2.0 2.5 2.0}
+
+test fit-outside {a point outside the grid is an error} -body {
+    punvar::fits::at {0.0 0.05 0.1} {1.0 3.0 2.0} 0.11
+} -returnCodes error -result {Vctl 0.11 V is outside the grid 0.0 to 0.1 V}
+
+test fit-steepest-early {the steepest point is found where the change is greatest, early} -body {
+    punvar::fits::steepest_of {0 1 2 3 4} {1.0 5.0 6.0 6.5 7.0}
+} -result 0
+
+test fit-steepest-late {the steepest point is found where the change is greatest, late} -body {
+    punvar::fits::steepest_of {0 1 2 3 4} {7.0 6.5 6.0 5.0 1.0}
+} -result 4
+
+test fit-steepest-tie {the lower Vctl wins a tie} -body {
+    punvar::fits::steepest_of {0 1 2 3} {0.0 1.0 2.0 3.0}
+} -result 0
+
+test fit-admittance-count {N cells are the cell admittance times N} -body {
+    set fit [punvar::fits::load [file join $fits_folder pair_n.tcl]]
+    set one [punvar::fits::admittance $fit 5 2 tt 1.0]
+    set many [punvar::fits::admittance $fit 5 2 tt 1.0 56]
+    list [within 1e-12 1.0 [expr {56 * [lindex $one 0] / [lindex $many 0]}]] \
+        [within 1e-12 1.0 [expr {56 * [lindex $one 1] / [lindex $many 1]}]]
+} -result {1 1}
+
+# physical model against closed-form values
+
+test channel-strong {a short RC line adds R/12, 83.33 ohm for 1 kohm and 1 fF} -body {
+    set z [punvar::fits::channel_z $omega 1e-3 1e-15]
+    list [within 0.001 83.3333 [lindex $z 0]] [within 0.0005 -0.0213 [lindex $z 1]]
+} -result {1 1}
+
+test channel-long {a line with omega R C = 4 adds 2160.58 - j143.58 ohm} -body {
+    set gds [expr {$omega * 10e-15 / 4}]
+    set z [punvar::fits::channel_z $omega $gds 10e-15]
+    list [within 0.05 2160.581 [lindex $z 0]] [within 0.05 -143.583 [lindex $z 1]]
+} -result {1 1}
+
+test channel-very-long {a line with omega R C = 400 adds 46122.7 - j39600.1 ohm} -body {
+    set gds [expr {$omega * 10e-15 / 400}]
+    set z [punvar::fits::channel_z $omega $gds 10e-15]
+    list [within 1.0 46122.70 [lindex $z 0]] [within 1.0 -39600.08 [lindex $z 1]]
+} -result {1 1}
+
+test channel-none {a channel without capacitance adds nothing} -body {
+    punvar::fits::channel_z $omega 1e-3 -1e-18
+} -result {0.0 0.0}
+
+test gate-poly {a 5 um finger of 2 um, contacted at one end, has 40.17 ohm of poly} -body {
+    format %.2f [punvar::fits::gate_ohm 5 2]
+} -result 40.17
+
+set capacitor_op {cgc 10e-15 cbc 0.0 cgb 0.0 cj 0.0 cgt 10e-15 gds 1e-3}
+
+test network-pair {two 10 fF gate capacitances in series give 5 fF} -body {
+    set y [punvar::fits::network pair_n $capacitor_op $omega 1e30 "" 0 0 5 2]
+    list [within 1e-12 0.0 [lindex $y 0]] [within 1e-19 5e-15 [expr {[lindex $y 1] / $omega}]]
+} -result {1 1}
+
+test network-pair-p {the pFET pair gives the same 5 fF} -body {
+    set y [punvar::fits::network pair_p $capacitor_op $omega 1e30 "" 0 0 5 2]
+    within 1e-19 5e-15 [expr {[lindex $y 1] / $omega}]
+} -result 1
+
+test network-single {10 fF over a 40 fF bypass gives 8 fF} -body {
+    set y [punvar::fits::network single_n $capacitor_op $omega 1e30 40e-15 0 0 5 2]
+    within 1e-19 8e-15 [expr {[lindex $y 1] / $omega}]
+} -result 1
+
+test network-share {the bias share loads tune: 2.4973e-6 + j7.6736e-5 S for 10 uS} -body {
+    set y [punvar::fits::network pair_n $capacitor_op $omega 1e5 "" 0 0 5 2]
+    list [within 1e-10 2.4973437e-06 [lindex $y 0]] [within 1e-9 7.6736308e-05 [lindex $y 1]]
+} -result {1 1}
+
+test network-distributed {with tune at ground the line and the poly add in series} -body {
+    set quasi [punvar::fits::network single_n $capacitor_op $omega 1e30 1.0 0 0 5 2]
+    set full [punvar::fits::network single_n $capacitor_op $omega 1e30 1.0 1 1 5 2]
+    set added [punvar::complex::sub [punvar::complex::div {1 0} $full] [punvar::complex::div {1 0} $quasi]]
+    set expected [punvar::complex::add [punvar::fits::channel_z $omega 1e-3 10e-15] [list [punvar::fits::gate_ohm 5 2] 0]]
+    list [within 1e-6 [lindex $expected 0] [lindex $added 0]] [within 1e-6 [lindex $expected 1] [lindex $added 1]]
+} -result {1 1}
+
+test solve-known {a 2 by 2 complex system} -body {
+    set x [punvar::complex::solve {{{0 0} {1 0}} {{2 0} {0 1}}} {{3 0} {2 3}}]
+    list [within 1e-12 1.0 [lindex $x 0 0]] [within 1e-12 0.0 [lindex $x 0 1]] \
+        [within 1e-12 3.0 [lindex $x 1 0]] [within 1e-12 0.0 [lindex $x 1 1]]
+} -result {1 1 1 1}
+
+test solve-singular {a singular network is an error} -body {
+    punvar::complex::solve {{{1 0} {1 0}} {{1 0} {1 0}}} {{1 0} {1 0}}
+} -returnCodes error -result {the network is singular}
+
+# limits of the checks
+
+test limit-direct {a fit just inside 1 % in C passes, just past fails, in both senses} -body {
+    set rows [list \
+        {pair_n 5 2 0.00 100.99 100.0 10.0 10.0} {pair_n 5 2 0.05 99.01 100.0 10.0 10.0} \
+        {pair_n 5 2 0.10 101.01 100.0 10.0 10.0} {pair_n 5 2 0.15 98.99 100.0 10.0 10.0}]
+    lmap row [punvar::characterise::beyond $rows 0.01 0.05] {lindex $row 3}
+} -result {0.10 0.15}
+
+test limit-direct-rs {a fit just inside 5 % in Rs passes, just past fails, in both senses} -body {
+    set rows [list \
+        {pair_n 5 2 0.00 100.0 100.0 10.499 10.0} {pair_n 5 2 0.05 100.0 100.0 9.501 10.0} \
+        {pair_n 5 2 0.10 100.0 100.0 10.501 10.0} {pair_n 5 2 0.15 100.0 100.0 9.499 10.0}]
+    lmap row [punvar::characterise::beyond $rows 0.01 0.05] {lindex $row 3}
+} -result {0.10 0.15}
+
+test limit-nqs {the physical estimate may be 20 % off the NQS run, not more} -body {
+    lmap {a b} {119.99 100.0 80.01 100.0 120.01 100.0 79.99 100.0} {
+        expr {[punvar::characterise::deviation $a $b] <= 0.2}
+    }
+} -result {1 1 0 0}
+
+# fits against direct N-cell runs
+
+set direct_checks {}
+proc direct_checks {} {
+    global direct_checks fits_folder runs nfet pfet
+    if {$direct_checks ne ""} {
+        return $direct_checks
+    }
+    set library [punvar::ngspice::kit_library]
+    set fits [dict create]
+    foreach name [list pair_n single_n pair_p single_p $nfet $pfet] {
+        dict set fits $name [punvar::fits::load [file join $fits_folder $name.tcl]]
+    }
+    set jobs {}
+    set meta {}
+    foreach name {ff_hot ss_cold} {
+        set corner [corner_named $name]
+        foreach device [list $nfet $pfet] {
+            set points [punvar::characterise::check_points $device $fits $name]
+            set values [lsort -real -unique [concat {*}[dict values $points]]]
+            set run direct_[dict get $punvar::characterise::short $device]_$name
+            lappend jobs [dict create name $run folder [file join $runs $run] \
+                deck [punvar::characterise::direct_deck $device $corner $::library_path $values]]
+            dict set meta $run [list $device $corner $points]
+        }
+    }
+    set logs [punvar::ngspice::run_pool $jobs [punvar::characterise::workers]]
+    set direct_checks [dict create]
+    dict for {run entry} $meta {
+        lassign $entry device corner points
+        foreach row [punvar::characterise::compare_direct $device $fits $corner [dict get $logs $run] $points] {
+            dict lappend direct_checks "[lindex $row 0] [dict get $corner name]" $row
+        }
+    }
+    return $direct_checks
+}
+set library_path [punvar::ngspice::kit_library]
+
+foreach form {pair_n single_n pair_p single_p} {
+    foreach corner {ff_hot ss_cold} {
+        test fit-direct-$form-$corner "56 cells of every $form geometry at $corner, Vctl 0, steepest and 3.3 V, against the fit: 1 % in C, 5 % in Re(Z)" -body {
+            set rows [dict get [direct_checks] "$form $corner"]
+            set worst_c 0
+            set worst_r 0
+            foreach row $rows {
+                set worst_c [expr {max($worst_c, [lindex $row 8])}]
+                set worst_r [expr {max($worst_r, [lindex $row 9])}]
+            }
+            puts [format "%s %s: %d points, largest difference %.3f %% in C, %.3f %% in Re(Z)" \
+                $form $corner [llength $rows] [expr {100 * $worst_c}] [expr {100 * $worst_r}]]
+            list [expr {[llength $rows] >= 48}] [punvar::characterise::beyond $rows 0.01 0.05]
+        } -result {1 {}}
+    }
+}
+
+# the physical estimate against the acnqsmod = 1 run
+
+foreach form {pair_n single_n pair_p single_p} device [list $nfet $nfet $pfet $pfet] {
+    test physical-nqs-$form "the physical Rs of a $form cell, W 5 um, L 2 um, at tt and 3.3 V is within 20 % of the acnqsmod = 1 run" -body {
+        set kit [punvar::fits::load [file join $fits_folder $form.tcl]]
+        set device_fit [punvar::fits::load [file join $fits_folder $device.tcl]]
+        set nqs [punvar::fits::load [file join $fits_folder nqs $form.tcl]]
+        # the NQS cards have no gate resistance (rgatemod = 0), so neither has the estimate here
+        set physical [lindex [punvar::fits::physical $kit $device_fit 5 2 tt 3.3 1 0] 0]
+        set reference [punvar::fits::kit_rs $nqs 5 2 tt 3.3]
+        puts [format "%s: physical %.1f ohm, acnqsmod = 1 %.1f ohm, kit %.1f ohm" $form $physical $reference \
+            [punvar::fits::kit_rs $kit 5 2 tt 3.3]]
+        expr {[punvar::characterise::deviation $physical $reference] <= 0.2}
+    } -result 1
+}
+
+cleanupTests

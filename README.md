@@ -11,7 +11,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`make views` copies the built schematic, netlist and LEF over the committed copies after a design change. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, and prints `signoff/pending`.
+`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, and `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, and prints `signoff/pending`.
 
 ## Equations
 
@@ -24,6 +24,15 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `punvar range --rs OHM --cmin F --cmax F [--rp OHM] [--l H] [--freq HZ] [--z0 OHM]` | the phase range of Eq. (9), from Eq. (5) with `--rp` and from Eq. (2) without |
 
 For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2.5` prints loss = 0.8671 dB. Eq. (2) and (5) give the phase of the transmission through a quadrature hybrid closed by two such terminations, which lags the phase of Gamma by 90 deg. Their arctangent form holds only while the real part of the numerator of Eq. (1) or (4) is negative (for Type 1, Rs below Z0), and the tool refuses values past that limit.
+
+## Characterisation
+
+`punvar characterise` simulates the unit cell of each form (pair_n, single_n, pair_p, single_p) at every corner of `signoff/phase_term.limits.toml`, over the control grid, for finger widths of 2, 3, 5 and 7 um and gate lengths of 0.5 to 2 um. It makes one ngspice run per device and model section, and one per device at tt with a run-time copy of the cards set to acnqsmod = 1, in a pool of `nproc` workers, and prints the run count and the wall time. The tables go to `build/fits/`, and `punvar report characterisation` writes their summary. `doc/characterisation.rst` describes the cells, the kit and physical loss models and their checks.
+
+| Command | Does |
+|---|---|
+| `punvar characterise [--limits FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the fit tables, from the kit under `$PDK_ROOT` |
+| `punvar report characterisation [--fits DIR] --out FILE` | the tables of the characterisation report |
 
 ## Tools
 
@@ -41,12 +50,13 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `schematic`, `netlist`) |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `schematic`, `netlist`) |
 | lib/punvar/ | the Tcl package |
 | design/phase_term.tcl | the block's parameters |
 | layout/phase_term.tcl | the Magic script that draws the layout and writes GDS and LEF |
 | xschem/, netlist/, lef/ | committed views, generated |
+| data/fits/ | the cell fit tables, generated |
 | benches/ | the ngspice decks that `signoff` runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table (design_review.rst) and the report on the first layout (first_layout.rst) |
+| doc/ | the design review table (design_review.rst), the report on the first layout (first_layout.rst) and the characterisation (characterisation.rst) |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
