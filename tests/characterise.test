@@ -180,49 +180,49 @@ test nqs-card-cardless {a kit without the thick-oxide cards fails with a clear m
 # ngspice output
 
 test prints-read {printed values are read by point} -body {
-    punvar::ngspice::read_prints test [read_file [file join $cases prints.log]]
+    punvar::ngspice::read_prints test [read_file [file join $cases prints.out]]
 } -result {{27 0} {g1 1.5000000e-06 b1 2.0000000e-04} {27 1} {g1 1.6000000e-06 b1 2.1000000e-04}}
 
 test prints-garbled {a garbled value is an error naming its line} -body {
-    punvar::ngspice::read_prints test [read_file [file join $cases garbled.log]]
+    punvar::ngspice::read_prints test [read_file [file join $cases garbled.out]]
 } -returnCodes error -result {ngspice run test line 3: b1 is "2.00x0000e-04", not a number}
 
 test prints-nan {a value that is not a number is an error} -body {
-    punvar::ngspice::read_prints test [read_file [file join $cases nan.log]]
+    punvar::ngspice::read_prints test [read_file [file join $cases nan.out]]
 } -returnCodes error -result {ngspice run test line 2: g1 is "nan", not a number}
 
 test prints-twice {a value printed twice for one point is an error} -body {
-    punvar::ngspice::read_prints test [read_file [file join $cases twice.log]]
+    punvar::ngspice::read_prints test [read_file [file join $cases twice.out]]
 } -returnCodes error -match glob -result {*g1 is printed twice for point 27 0}
 
 test log-error {a log that reports an error fails with the line} -body {
-    punvar::ngspice::check_log test [read_file [file join $cases error.log]]
+    punvar::ngspice::check_log test [read_file [file join $cases error.out]]
 } -returnCodes error -result {ngspice run test reports: Error: unknown subckt: x1 rf1 tune1 0 nocell}
 
 test log-unfinished {a log without its last line fails} -body {
-    punvar::ngspice::check_log test [read_file [file join $cases unfinished.log]]
+    punvar::ngspice::check_log test [read_file [file join $cases unfinished.out]]
 } -returnCodes error -result {ngspice run test stopped before its end}
 
 test log-clean {a finished log passes} -body {
-    punvar::ngspice::check_log test [read_file [file join $cases prints.log]]
+    punvar::ngspice::check_log test [read_file [file join $cases prints.out]]
 } -result {}
 
 test parse-garbled {a run whose printed value is garbled fails the characterisation} -body {
     set fits [punvar::characterise::empty_fits kit]
     punvar::characterise::parse $nfet tt [list [corner_named tt]] \
-        "share 27 1.7e6\n[read_file [file join $cases garbled.log]]" $fits
+        "share 27 1.7e6\n[read_file [file join $cases garbled.out]]" $fits
 } -returnCodes error -match glob -result {*b1 is "2.00x0000e-04", not a number}
 
 test parse-short {a run that printed too few points fails the characterisation} -body {
     set fits [punvar::characterise::empty_fits kit]
     punvar::characterise::parse $nfet tt [list [corner_named tt]] \
-        "share 27 1.7e6\n[read_file [file join $cases prints.log]]" $fits
+        "share 27 1.7e6\n[read_file [file join $cases prints.out]]" $fits
 } -returnCodes error -match glob -result {*printed no * at point 0, 27 C}
 
 test parse-no-share {a run that printed no bias share fails the characterisation} -body {
     set fits [punvar::characterise::empty_fits kit]
     punvar::characterise::parse $nfet tt [list [corner_named tt]] \
-        [read_file [file join $cases prints.log]] $fits
+        [read_file [file join $cases prints.out]] $fits
 } -returnCodes error -result "ngspice run $nfet tt printed no bias share at 27 C"
 
 test parse-one-temperature {two corners of one section at one temperature are an error} -body {
