@@ -206,7 +206,8 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
     append text "ac lin 1 $frequency $frequency\n"
     append text "echo point \$celsius \$&i\n"
     append text [join $lets \n]\n
-    # print takes a limited line, so the values go in groups
+    # ngspice drops values from a print line of a few thousand characters,
+    # so the values go in groups
     foreach start [range 0 [llength $prints] 24] {
         append text "print [join [lrange $prints $start [expr {$start + 23}]]]\n"
     }
@@ -421,11 +422,15 @@ proc punvar::characterise::run {limits out runs {kit ""} {workers ""}} {
     set library [punvar::ngspice::kit_library $kit]
     set corners [punvar::corners::read $limits]
     set groups [punvar::corners::groups $corners]
-    set typical [lsearch -inline -index 1 [lmap corner $corners {list $corner [dict get $corner name]}] tt]
+    set typical ""
+    foreach corner $corners {
+        if {[dict get $corner name] eq "tt"} {
+            set typical $corner
+        }
+    }
     if {$typical eq ""} {
         error "limits file $limits has no corner named tt for the acnqsmod = 1 runs"
     }
-    set typical [lindex $typical 0]
     set card [punvar::ngspice::nqs_card $library [file join $runs characterise cards]]
 
     set jobs {}

@@ -18,41 +18,10 @@ proc punvar::cli::figures {arguments} {
     }
 }
 
-# Options of the form --name value. Every option in defaults is allowed, and
-# an empty default makes it required; values are checked as numbers here and
-# against their ranges by the equations.
+# Options of the form --name value, checked as numbers here and against
+# their ranges by the equations. An empty default makes an option required.
 proc punvar::cli::numbers {arguments defaults usage} {
-    set given [dict create]
-    while {[llength $arguments] > 0} {
-        set arguments [lassign $arguments word]
-        if {![string match --* $word]} {
-            error "unexpected argument \"$word\"\n$usage"
-        }
-        set name [string range $word 2 end]
-        if {![dict exists $defaults $name]} {
-            error "unknown option $word\n$usage"
-        }
-        if {[dict exists $given $name]} {
-            error "$word is given twice\n$usage"
-        }
-        if {[llength $arguments] == 0} {
-            error "$word needs a value\n$usage"
-        }
-        set arguments [lassign $arguments value]
-        punvar::rtps::real $word $value
-        dict set given $name $value
-    }
-    set values [dict create]
-    dict for {name default} $defaults {
-        if {[dict exists $given $name]} {
-            dict set values $name [dict get $given $name]
-        } elseif {$default eq ""} {
-            error "--$name is required\n$usage"
-        } else {
-            dict set values $name $default
-        }
-    }
-    return $values
+    return [words $arguments $defaults $usage punvar::rtps::real]
 }
 
 proc punvar::cli::rp {arguments} {
@@ -79,8 +48,9 @@ proc punvar::cli::range {arguments} {
 }
 
 # Options of the form --name value, taken as words. An empty default makes
-# an option required.
-proc punvar::cli::words {arguments defaults usage} {
+# an option required, and check, where given, is called with each option
+# and its value.
+proc punvar::cli::words {arguments defaults usage {check ""}} {
     set values $defaults
     set given {}
     while {[llength $arguments] > 0} {
@@ -99,6 +69,9 @@ proc punvar::cli::words {arguments defaults usage} {
             error "$word needs a value\n$usage"
         }
         set arguments [lassign $arguments value]
+        if {$check ne ""} {
+            {*}$check $word $value
+        }
         lappend given $name
         dict set values $name $value
     }
