@@ -9,7 +9,7 @@ FIT_NAMES = pair_n single_n pair_p single_p sky130_fd_pr__nfet_g5v0d10v5 sky130_
 FITS = $(FIT_NAMES:%=build/fits/%.tcl)
 CHARACTERISE = $(addprefix lib/punvar/,characterise.tcl ngspice.tcl corners.tcl geometry.tcl)
 
-.PHONY: all views fits test clean
+.PHONY: all views fits test restored clean
 
 BUILT = build/views/xschem/phase_term.sch build/views/netlist/phase_term.spice build/lef/phase_term.lef
 
@@ -47,6 +47,12 @@ fits: $(FITS) build/doc/characterisation_tables.rst
 
 test: all
 	$(TCLSH) tests/run.tcl
+
+# after signoff run: its rc netlist with the drawn junctions put back, run at
+# every corner and, at three, with the acnqsmod = 1 copy of the cards
+restored: build/gds/phase_term.gds
+	signoff extract signoff/phase_term.toml
+	$(PUNVAR) restore
 
 clean:
 	rm -rf build

@@ -163,3 +163,76 @@ Second review
        termination attached, at the worse of Vctl = 0 and 3.3 V over all
        seven transistor corners.
      - Not built yet. The rule stands in the pending row punvar:detector.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the first block was signed off. One review read
+the revised plan and ran the first block's netlist with the kit cards and
+with an acnqsmod = 1 copy at five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 14
+     - The floorplan model was to be checked against path resistances from a
+       nodal solve with every finger terminal of a side joined. Those lumps
+       in the schematic give a mean loss of 0.80 dB and a loss variation of
+       0.08 dB where the extraction gives 1.32 and 0.40 dB, and they reverse
+       the trend of the loss variation with Rp.
+     - serious
+     - The floorplan model distributes bus, strap and poly resistance over
+       the fingers and is checked by its figures, at every corner and three
+       Rp values, against the restored netlist of two floorplans.
+     - Not built yet (pending row punvar:sizing).
+   * - 15
+     - Predictions, guard bands and NQS runs were held against signoff's rc
+       netlist, whose fingers carry half their junctions, so a correct tool
+       would look 2.7 deg pessimistic at ff_hot.
+     - serious
+     - punvar restore writes the rc netlist with the drawn junctions after
+       signoff run and holds the binding rf rows at the nine corners; a row
+       it misses fails CI. The NQS runs use the same netlist. It gives
+       53.51 deg at ff_hot and 69.37 deg at tt (doc/first_layout.rst).
+     - make restored in .ci/run, and restore-* and verdict-* in
+       tests/restore.test. make compare is not built yet (pending row
+       punvar:compare).
+   * - 16
+     - Eq. (7) on the cell's own Rs of 0.12 to 0.19 ohm gives 8 to 20 kohm,
+       at which cells that sign off with 969 ohm show 0.95 to 0.99 dB of
+       loss variation, so the search would return a larger count than
+       needed.
+     - major
+     - Eq. (7) takes the cell Rs plus the floorplan resistances, and a few
+       Rp values are tried inside the bisection as a shunt on the admittance
+       tables.
+     - Not built yet (pending row punvar:sizing).
+   * - 17
+     - The tie-break by the larger physical loss variation chose a design
+       with 1.8 times the channel resistance at equal gate area.
+     - major
+     - The smaller NQS loss variation breaks a tie.
+     - Not built yet (pending row punvar:sizing).
+   * - 18
+     - A trade table of passing counts only would hide the short gates, none
+       of which meets the kit rows at ff_hot.
+     - minor
+     - Where no count meets the rows, the table prints the count with the
+       best worst-corner phase range, marked as failing.
+     - Not built yet (pending row punvar:sizing).
+   * - 19
+     - The phase error row is met because the phase of an inversion-mode
+       pair barely moves over the mid half of the control range (1.96 of
+       69.37 deg at tt on the restored netlist), not because it is linear.
+     - major
+     - punvar figures also prints phase_span_mid_deg, the greatest minus the
+       least phase over 0.825 to 2.475 V, and the case that it spans at least
+       half of the phase range is written and left failing.
+     - figures-span-* in tests/figures.test; mid-span in tests/restore.test,
+       a listed miss, with the pending row punvar:linearity:phase_span_mid.

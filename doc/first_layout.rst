@@ -222,3 +222,145 @@ resistance extraction attributes each region once to fingers whose source
 and drain share a net. Its rf junction capacitance therefore reads low. This
 is listed as a miss of the test junctions-signoff-extracted and as a 'tool:'
 row of signoff/pending.
+
+Restored junctions and the NQS card
+-----------------------------------
+
+``punvar restore`` takes the rc netlist that ``signoff extract`` writes, gives
+every finger whose drain and source share a net the drawn junction area and
+perimeter of ``punvar::geometry::junctions``, and runs the project's rf and
+leak decks on it at the nine corners of the locked limits. This restored
+netlist is the project's reference for its own comparisons, and ``make
+restored`` runs it in ``.ci/run`` after ``signoff run``, where a binding rf row
+that it misses fails CI.
+
+Run: ``make restored`` on this block (the same as ``.ci/run`` prints), kit
+cards, rf and leak decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - Phase range (deg)
+     - Loss variation (dB)
+     - Mean loss (dB)
+     - Phase error (deg)
+     - Mid-half span (deg)
+   * - tt
+     - 69.37
+     - 0.381
+     - 1.353
+     - 0.71
+     - 1.96
+   * - tt_cold
+     - 73.24
+     - 0.397
+     - 1.343
+     - 0.70
+     - 1.85
+   * - tt_hot
+     - 55.42
+     - 0.273
+     - 1.361
+     - 0.69
+     - 2.05
+   * - ss_cold
+     - 72.96
+     - 0.397
+     - 1.353
+     - 0.85
+     - 2.08
+   * - ss_hot
+     - 57.16
+     - 0.290
+     - 1.373
+     - 0.78
+     - 2.22
+   * - ff_cold
+     - 73.52
+     - 0.396
+     - 1.331
+     - 0.58
+     - 1.66
+   * - ff_hot
+     - 53.51
+     - 0.253
+     - 1.347
+     - 0.61
+     - 1.91
+   * - passive_high_hot
+     - 55.40
+     - 0.310
+     - 1.321
+     - 0.69
+     - 2.05
+   * - passive_low_cold
+     - 73.28
+     - 0.331
+     - 1.407
+     - 0.70
+     - 1.85
+
+Putting the junctions back lowers the phase range by 3.6 deg at tt (72.9 to
+69.4 deg) and by 2.7 deg at ff_hot (56.2 to 53.5 deg). Against the figures of
+``signoff run`` it raises the mean loss by 0.027 to 0.042 dB and lowers the
+loss variation by 0.003 to 0.036 dB over the nine corners. Every binding row
+still holds. The schematic
+netlist at tt, with the same junctions and no wiring, gives 72.93 deg,
+0.451 dB and 0.441 dB for the phase range, loss variation and mean loss, so
+the wiring costs 3.6 deg of range and 0.91 dB of mean loss. The control
+leakage reads 1.1e-7 to 1.9e-7 nA.
+
+The same command runs the restored netlist with a copy of the thick-oxide
+cards in which every bin sets ``acnqsmod = 1``, written under ``build/`` at
+run time. The kit cards gate sign-off. The NQS figures stand beside them
+because the quasi-static cards hide the channel loss of the varactor.
+
+Run: ``make restored``, rf deck, kit cards beside the acnqsmod = 1 copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Phase range, kit (deg)
+     - Phase range, NQS (deg)
+     - Loss variation, kit (dB)
+     - Loss variation, NQS (dB)
+     - Mean loss, kit (dB)
+     - Mean loss, NQS (dB)
+   * - tt
+     - 69.37
+     - 73.49
+     - 0.381
+     - 4.45
+     - 1.353
+     - 2.43
+   * - ss_cold
+     - 72.96
+     - 73.51
+     - 0.397
+     - 4.59
+     - 1.353
+     - 2.28
+   * - ff_hot
+     - 53.51
+     - 72.00
+     - 0.253
+     - 3.88
+     - 1.347
+     - 2.66
+
+Under the NQS card the loss variation misses its 1.0 dB limit at all three
+corners, by up to 3.6 dB. The phase error rises to 12.9 deg at tt and the
+phase moves 19.1 deg over the mid half, because the channel loss peaks where
+the channel forms. The test nqs-rows states the rows under this card and is a
+listed miss, with the pending row punvar:silicon:nqs_loss_variation.
+
+Over the mid half of the control range (0.825 to 2.475 V) the phase of this
+block moves by only 1.66 to 2.22 deg on the kit cards, because an
+inversion-mode pair tunes almost wholly below 0.7 V. The stretch row
+phase_linearity is therefore met without any useful linearity. The test
+mid-span, which asks for at least half of the phase range over that window,
+is a listed miss with the pending row punvar:linearity:phase_span_mid.

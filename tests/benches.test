@@ -75,7 +75,7 @@ test bench-rf-figures {the rf figures equal those of the closed-form table} -bod
         lappend result $name [expr {abs([dict get $simulated $name] - $value) < 1e-3}]
     }
     set result
-} -result {phase_range_deg 1 loss_variation_db 1 loss_mean_db 1 phase_error_deg 1}
+} -result {phase_range_deg 1 loss_variation_db 1 loss_mean_db 1 phase_error_deg 1 phase_span_mid_deg 1}
 
 # 3.3 V across 1 Gohm is 3.3 nA at the top of the sweep
 test bench-leak {the leak bench prints the largest ctl current in nA} -body {

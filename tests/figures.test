@@ -49,23 +49,23 @@ test figures-read-2 {a full 67-point grid reads} -body {
 
 test figures-known-1 {rising phase, loss largest at the last point} -body {
     figures_of rising.txt
-} -match approx -result {phase_range_deg 80.0 loss_variation_db 6.0206 loss_mean_db 6.8807 phase_error_deg 6.6667}
+} -match approx -result {phase_range_deg 80.0 loss_variation_db 6.0206 loss_mean_db 6.8807 phase_error_deg 6.6667 phase_span_mid_deg 40.0}
 
 test figures-known-2 {falling phase, loss largest at the first point} -body {
     figures_of falling.txt
-} -match approx -result {phase_range_deg 80.0 loss_variation_db 6.0206 loss_mean_db 6.8807 phase_error_deg 6.6667}
+} -match approx -result {phase_range_deg 80.0 loss_variation_db 6.0206 loss_mean_db 6.8807 phase_error_deg 6.6667 phase_span_mid_deg 40.0}
 
 test figures-known-3 {phase maximum before minimum, loss minimum before maximum, both inside} -body {
     figures_of interior.txt
-} -match approx -result {phase_range_deg 40.0 loss_variation_db 9.0309 loss_mean_db 6.7732 phase_error_deg 0.0}
+} -match approx -result {phase_range_deg 40.0 loss_variation_db 9.0309 loss_mean_db 6.7732 phase_error_deg 0.0 phase_span_mid_deg 40.0}
 
 test figures-known-4 {phase minimum before maximum, loss maximum before minimum, both inside} -body {
     figures_of interior_swapped.txt
-} -match approx -result {phase_range_deg 40.0 loss_variation_db 9.0309 loss_mean_db 6.7732 phase_error_deg 0.0}
+} -match approx -result {phase_range_deg 40.0 loss_variation_db 9.0309 loss_mean_db 6.7732 phase_error_deg 0.0 phase_span_mid_deg 40.0}
 
 test figures-known-5 {a straight phase over the 67-point grid through 180 deg} -body {
     figures_of grid.txt
-} -match approx -result {phase_range_deg 66.0 loss_variation_db 0.0 loss_mean_db 6.0206 phase_error_deg 0.0}
+} -match approx -result {phase_range_deg 66.0 loss_variation_db 0.0 loss_mean_db 6.0206 phase_error_deg 0.0 phase_span_mid_deg 32.0}
 
 test figures-loss-1 {loss per point from the magnitude} -body {
     punvar::figures::loss_db [punvar::figures::read_table [case interior.txt]]
@@ -106,6 +106,28 @@ test figures-wrap-5 {a phase turning more than once keeps counting} -body {
 test figures-wrap-6 {a phase turning more than once spans all of it} -body {
     punvar::figures::phase_range_deg [punvar::figures::read_table [case turns.txt]]
 } -match approx -result 400.0
+
+# phase span over the mid half
+
+test figures-span-1 {the span is taken over the mid half only} -body {
+    punvar::figures::phase_span_mid_deg [punvar::figures::read_table [case span_known.txt]]
+} -match approx -result 20.0
+
+test figures-span-2 {a phase through 180 deg inside the window spans 20 deg} -body {
+    punvar::figures::phase_span_mid_deg [punvar::figures::read_table [case span_wrap.txt]]
+} -match approx -result 20.0
+
+test figures-span-3 {least before greatest} -body {
+    punvar::figures::phase_span_mid_deg [punvar::figures::read_table [case span_rising.txt]]
+} -match approx -result 30.0
+
+test figures-span-4 {greatest before least} -body {
+    punvar::figures::phase_span_mid_deg [punvar::figures::read_table [case span_falling.txt]]
+} -match approx -result 30.0
+
+test figures-span-5 {one point in the window is too few} -body {
+    punvar::figures::phase_span_mid_deg [punvar::figures::read_table [case window_short.txt]]
+} -returnCodes error -result {phase span needs at least 2 points with vctl from 0.825 to 2.475 V, found 1}
 
 # phase error window
 
@@ -217,9 +239,9 @@ test figures-bad-20 {loss of a zero Gamma given directly} -body {
 
 # command line
 
-test figures-command-1 {the four figures, one per line} -body {
+test figures-command-1 {the five figures, one per line} -body {
     punvar_command figures [case rising.txt]
-} -result [list 0 "phase_range_deg = 80\nloss_variation_db = 6.0206\nloss_mean_db = 6.88069\nphase_error_deg = 6.66667" ""]
+} -result [list 0 "phase_range_deg = 80\nloss_variation_db = 6.0206\nloss_mean_db = 6.88069\nphase_error_deg = 6.66667\nphase_span_mid_deg = 40" ""]
 
 test figures-command-2 {a missing table} -body {
     punvar_command figures [case absent.txt]

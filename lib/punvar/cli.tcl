@@ -114,3 +114,30 @@ proc punvar::cli::report {root arguments} {
     puts $channel $text
     close $channel
 }
+
+proc punvar::cli::restore {root arguments} {
+    set usage "usage: punvar restore \[--extracted FILE\] \[--design FILE\] \[--schematic FILE\] \[--limits FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        extracted [file join $root build extracted phase_term.spice] \
+        design [file join $root design phase_term.tcl] \
+        schematic [file join $root netlist phase_term.spice] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        out [file join $root build restored] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    set workers [dict get $values workers]
+    if {$workers eq "-"} {
+        set workers [punvar::characterise::workers]
+    }
+    lassign [punvar::restore::run [dict create root $root \
+        extracted [dict get $values extracted] design_path [dict get $values design] \
+        schematic [dict get $values schematic] limits [dict get $values limits] \
+        out [dict get $values out] runs [dict get $values runs] \
+        kit [expr {[dict get $values kit] eq "-" ? "" : [dict get $values kit]}] \
+        workers $workers]] text holds
+    puts $text
+    if {!$holds} {
+        error "a binding rf row is missed on the restored netlist"
+    }
+}

@@ -1,5 +1,5 @@
 namespace eval punvar::corners {
-    namespace export read groups
+    namespace export tables read groups
 }
 
 # The corners are read from the locked limits file, which is TOML. Only what
@@ -23,7 +23,9 @@ proc punvar::corners::value {text where} {
     error "$where: can't read the value $text"
 }
 
-proc punvar::corners::read {path} {
+# every [[name]] table of a TOML file, in order, each with the line it
+# starts on under the key line
+proc punvar::corners::tables {path name} {
     if {![file readable $path]} {
         error "limits file $path can't be read"
     }
@@ -31,7 +33,7 @@ proc punvar::corners::read {path} {
     set lines [split [::read $channel] \n]
     close $channel
 
-    set corners {}
+    set tables {}
     set current ""
     set number 0
     foreach line $lines {
@@ -45,14 +47,14 @@ proc punvar::corners::read {path} {
         }
         if {[regexp {^\[\[\s*([A-Za-z_][\w.-]*)\s*\]\]$} $line -> table]} {
             if {$current ne ""} {
-                lappend corners $current
+                lappend tables $current
             }
-            set current [expr {$table eq "corner" ? [dict create line $number] : ""}]
+            set current [expr {$table eq $name ? [dict create line $number] : ""}]
             continue
         }
         if {[regexp {^\[\s*([A-Za-z_][\w.-]*)\s*\]$} $line]} {
             if {$current ne ""} {
-                lappend corners $current
+                lappend tables $current
             }
             set current ""
             continue
@@ -63,15 +65,19 @@ proc punvar::corners::read {path} {
         set text [value [string trim $text] $where]
         if {$current ne ""} {
             if {[dict exists $current $key]} {
-                error "$where: $key is given twice in one corner"
+                error "$where: $key is given twice in one \[\[$name\]\]"
             }
             dict set current $key $text
         }
     }
     if {$current ne ""} {
-        lappend corners $current
+        lappend tables $current
     }
+    return $tables
+}
 
+proc punvar::corners::read {path} {
+    set corners [tables $path corner]
     if {[llength $corners] == 0} {
         error "limits file $path has no \[\[corner\]\]"
     }

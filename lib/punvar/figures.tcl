@@ -6,7 +6,7 @@ namespace eval punvar::figures {
     variable degrees_per_radian [expr {180.0 / acos(-1.0)}]
 
     namespace export read_table phase_deg loss_db phase_range_deg \
-        loss_variation_db loss_mean_db phase_error_deg figures
+        loss_variation_db loss_mean_db phase_error_deg phase_span_mid_deg figures
 }
 
 # A plain decimal with an optional exponent. Anything else, including the
@@ -160,29 +160,38 @@ proc punvar::figures::loss_mean_db {table} {
     return [expr {[tcl::mathop::+ {*}$losses] / double([llength $losses])}]
 }
 
-# The window bounds carry a small tolerance so that points written as
-# 0.05 * k are not lost to rounding at either edge.
-proc punvar::figures::phase_error_deg {table} {
+# The points of the mid half of the control range, as {vctl phase} pairs,
+# with the phase unwrapped along the whole grid. The window bounds carry a
+# small tolerance so that points written as 0.05 * k are not lost to
+# rounding at either edge.
+proc punvar::figures::window {table what} {
     variable window_low
     variable window_high
     variable window_tolerance
     require_points $table
-
-    # points in the window
-    set xs {}
-    set ys {}
+    set points {}
     foreach row $table phase [phase_deg $table] {
         set vctl [lindex $row 0]
         if {$vctl >= $window_low - $window_tolerance
                 && $vctl <= $window_high + $window_tolerance} {
-            lappend xs $vctl
-            lappend ys $phase
+            lappend points $vctl $phase
         }
     }
-    set count [llength $xs]
+    set count [expr {[llength $points] / 2}]
     if {$count < 2} {
-        error "phase error needs at least 2 points with vctl from $window_low to $window_high V, found $count"
+        error "$what needs at least 2 points with vctl from $window_low to $window_high V, found $count"
     }
+    return $points
+}
+
+proc punvar::figures::phase_error_deg {table} {
+    set xs {}
+    set ys {}
+    foreach {x y} [window $table "phase error"] {
+        lappend xs $x
+        lappend ys $y
+    }
+    set count [llength $xs]
 
     # least-squares line
     set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
@@ -206,10 +215,20 @@ proc punvar::figures::phase_error_deg {table} {
     return $largest
 }
 
+# greatest minus least phase over the same window as the phase error
+proc punvar::figures::phase_span_mid_deg {table} {
+    set phases {}
+    foreach {x y} [window $table "phase span"] {
+        lappend phases $y
+    }
+    return [spread $phases]
+}
+
 proc punvar::figures::figures {table} {
     return [dict create \
         phase_range_deg [phase_range_deg $table] \
         loss_variation_db [loss_variation_db $table] \
         loss_mean_db [loss_mean_db $table] \
-        phase_error_deg [phase_error_deg $table]]
+        phase_error_deg [phase_error_deg $table] \
+        phase_span_mid_deg [phase_span_mid_deg $table]]
 }

@@ -1,0 +1,355 @@
+namespace eval punvar::restore {
+    variable keys {ad as pd ps}
+    # the corners of the acnqsmod = 1 runs
+    variable nqs_corners {tt ff_hot ss_cold}
+
+    namespace export netlist specs verdict run
+}
+
+# The extracted netlist with every finger of the device whose drain and
+# source lie on one net given the drawn junctions of the design. Cards are
+# written on one line each. Returns the text and the counts of fingers
+# restored and left as they were.
+proc punvar::restore::netlist {path design} {
+    variable keys
+    if {![file readable $path] || [file isdirectory $path]} {
+        error "netlist $path can't be read"
+    }
+    set model [dict get $design device]
+    set drawn [punvar::geometry::junctions $design]
+    set cards {}
+    set number 0
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        incr number
+        if {[string index $line 0] eq "+"} {
+            if {[llength $cards] == 0} {
+                error "$path line $number: continuation with no card before it"
+            }
+            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
+        } else {
+            lappend cards [list $number $line]
+        }
+    }
+    close $channel
+
+    set lines {}
+    set restored 0
+    set left 0
+    foreach card $cards {
+        lassign $card number line
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+        set index [lsearch -exact -nocase $words $model]
+        if {$index < 0 || ![string match -nocase x* [lindex $words 0]]} {
+            lappend lines $line
+            continue
+        }
+        if {$index != 5} {
+            error "$path line $number: $model instance without four nets"
+        }
+        set found {}
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
+                error "$path line $number: '$word' is no parameter"
+            }
+            set key [string tolower $key]
+            if {$key in $keys} {
+                if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                    error "$path line $number: $key=$value is not a number"
+                }
+                lappend found $key
+            }
+        }
+        foreach key $keys {
+            if {$key ni $found} {
+                error "$path line $number: $model instance has no $key"
+            }
+        }
+        if {[punvar::junctions::net [lindex $words 1]] ne [punvar::junctions::net [lindex $words 3]]} {
+            incr left
+            lappend lines $line
+            continue
+        }
+        set parameters {}
+        foreach word [lrange $words 6 end] {
+            regexp {^([A-Za-z_]+)=(.*)$} $word -> key value
+            if {[string tolower $key] ni $keys} {
+                lappend parameters $word
+            }
+        }
+        foreach key $keys {
+            lappend parameters "$key=[format %.10g [dict get $drawn $key]]"
+        }
+        lappend lines [join [concat [lrange $words 0 5] $parameters]]
+        incr restored
+    }
+    if {$restored + $left == 0} {
+        error "$path holds no $model instance"
+    }
+    return [list "[join $lines \n]\n" $restored $left]
+}
+
+# the [[spec]] rows of a limits file
+proc punvar::restore::specs {path} {
+    set rows {}
+    foreach table [punvar::corners::tables $path spec] {
+        foreach key {name figure} {
+            if {![dict exists $table $key]} {
+                error "limits file $path has a \[\[spec\]\] without $key"
+            }
+        }
+        if {![dict exists $table min] && ![dict exists $table max]} {
+            error "limits file $path: spec [dict get $table name] has neither min nor max"
+        }
+        lappend rows $table
+    }
+    return $rows
+}
+
+# the rows that the restored netlist stands in for: binding rows of the
+# rf bench at the corners, without the mismatch samples
+proc punvar::restore::binding_rf {specs} {
+    set rows {}
+    foreach spec $specs {
+        if {![string match rf.* [dict get $spec figure]]} {
+            continue
+        }
+        if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
+            continue
+        }
+        if {[dict exists $spec samples]} {
+            continue
+        }
+        lappend rows $spec
+    }
+    return $rows
+}
+
+# Each row against its limit at every corner. figures maps corner to a
+# dictionary of figure names. Returns one row a spec: name, the worst value,
+# its corner, the limit as text, and pass or fail. A missing figure is an
+# error.
+proc punvar::restore::verdict {specs figures} {
+    set rows {}
+    foreach spec $specs {
+        set name [dict get $spec name]
+        set figure [lindex [split [dict get $spec figure] .] end]
+        set worst ""
+        set where ""
+        set failed 0
+        dict for {corner values} $figures {
+            if {![dict exists $values $figure]} {
+                error "corner $corner has no figure $figure for row $name"
+            }
+            set value [dict get $values $figure]
+            if {![string is double -strict $value]} {
+                error "corner $corner: $figure is \"$value\", not a number"
+            }
+            foreach bound {min max} {
+                if {![dict exists $spec $bound]} {
+                    continue
+                }
+                set limit [dict get $spec $bound]
+                if {($bound eq "min" && $value < $limit) || ($bound eq "max" && $value > $limit)} {
+                    set failed 1
+                }
+                if {$worst eq "" || ($bound eq "min" && $value < $worst) || ($bound eq "max" && $value > $worst)} {
+                    set worst $value
+                    set where $corner
+                }
+            }
+        }
+        if {$worst eq ""} {
+            error "row $name has no corner to judge"
+        }
+        set limits {}
+        foreach {bound word} {min "at least" max "at most"} {
+            if {[dict exists $spec $bound]} {
+                lappend limits "$word [dict get $spec $bound]"
+            }
+        }
+        lappend rows [list $name $worst $where [join $limits " and "] [expr {$failed ? "fail" : "pass"}]]
+    }
+    return $rows
+}
+
+proc punvar::restore::read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# A bench deck with the models of a corner and a netlist put in after its
+# title line, and the line that marks a finished run at the end of its
+# control section.
+proc punvar::restore::deck {bench library corner netlist {nqs ""}} {
+    set lines [split [read_text $bench] \n]
+    set end [lsearch -regexp -all $lines {^\.endc}]
+    if {[llength $end] == 0} {
+        error "bench $bench has no control section"
+    }
+    set lines [linsert $lines [lindex $end end] "echo $punvar::ngspice::done"]
+    set text "[lindex $lines 0]\n"
+    append text [join [punvar::ngspice::model_lines $library $corner $nqs] \n]\n
+    append text ".temp [dict get $corner temp]\n"
+    append text ".include [file normalize $netlist]\n"
+    append text [join [lrange $lines 1 end] \n]
+    return $text
+}
+
+# The figures of finished runs: the rf deck's from its Gamma table, the
+# leak deck's from its printed line.
+proc punvar::restore::rf_figures {folder} {
+    set table [file join $folder gamma.txt]
+    return [punvar::figures::figures [punvar::figures::read_table $table]]
+}
+
+proc punvar::restore::leak_figures {name log} {
+    if {![regexp -line {^ctl_leakage_na = (\S+)\s*$} $log -> value]} {
+        error "ngspice run $name printed no ctl_leakage_na"
+    }
+    if {![string is double -strict $value]} {
+        error "ngspice run $name: ctl_leakage_na is \"$value\", not a number"
+    }
+    return [dict create ctl_leakage_na $value]
+}
+
+# Runs the rf and leak decks on a netlist at the given corners, and the rf
+# deck with the acnqsmod = 1 card copy at those of nqs_corners, in a pool.
+# Returns {kit {corner figures} nqs {corner figures}}.
+proc punvar::restore::simulate {netlist corners root runs library workers {nqs_corners {}} {tag restored}} {
+    set rf [file join $root benches phase_term_rf.sp]
+    set leak [file join $root benches phase_term_leak.sp]
+    set names [lmap corner $corners {dict get $corner name}]
+    foreach wanted $nqs_corners {
+        if {$wanted ni $names} {
+            error "no corner $wanted for the acnqsmod = 1 runs"
+        }
+    }
+    set jobs {}
+    set kinds [dict create]
+    set card ""
+    if {[llength $nqs_corners] > 0} {
+        set card [punvar::ngspice::nqs_card $library [file join $runs $tag cards]]
+    }
+    foreach corner $corners {
+        set name [dict get $corner name]
+        foreach {kind bench} [list rf $rf leak $leak] {
+            set job ${tag}_${kind}_$name
+            lappend jobs [dict create name $job folder [file join $runs $tag $job] \
+                deck [deck $bench $library $corner $netlist]]
+            dict set kinds $job [list kit $kind $name]
+        }
+        if {$name in $nqs_corners} {
+            set job ${tag}_nqs_rf_$name
+            lappend jobs [dict create name $job folder [file join $runs $tag $job] \
+                deck [deck $rf $library $corner $netlist $card]]
+            dict set kinds $job [list nqs rf $name]
+        }
+    }
+    set logs [punvar::ngspice::run_pool $jobs $workers]
+    set results [dict create kit {} nqs {}]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set results kit $name {}
+        if {$name in $nqs_corners} {
+            dict set results nqs $name {}
+        }
+    }
+    dict for {job entry} $kinds {
+        lassign $entry model kind name
+        if {$kind eq "rf"} {
+            set values [rf_figures [file join $runs $tag $job]]
+        } else {
+            set values [leak_figures $job [dict get $logs $job]]
+        }
+        dict set results $model $name [dict merge [dict get $results $model $name] $values]
+    }
+    return $results
+}
+
+proc punvar::restore::table {title figures names} {
+    set lines [list $title]
+    set header [format "%-18s" corner]
+    foreach name $names {
+        append header [format " %20s" $name]
+    }
+    lappend lines $header
+    dict for {corner values} $figures {
+        set line [format "%-18s" $corner]
+        foreach name $names {
+            append line [format " %20.4g" [dict get $values $name]]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc punvar::restore::verdict_lines {rows} {
+    set lines {}
+    foreach row $rows {
+        lassign $row name worst corner limit result
+        lappend lines [format "  %-16s %-14s worst %.4g at %-18s %s" $name $limit $worst $corner $result]
+    }
+    return [join $lines \n]
+}
+
+# The restored netlist, its runs and its tables. Returns the text to print
+# and whether every binding rf row holds on the kit cards.
+proc punvar::restore::run {options} {
+    variable nqs_corners
+    dict with options {}
+    set design [punvar::design::load $design_path]
+    lassign [netlist $extracted $design] text restored left
+    file mkdir $out
+    set path [file join $out phase_term.spice]
+    set channel [open $path w]
+    puts -nonewline $channel "* generated by punvar restore from [file tail $extracted], the drawn junctions put back\n$text"
+    close $channel
+
+    set library [punvar::ngspice::kit_library $kit]
+    set corners [punvar::corners::read $limits]
+    set rows [binding_rf [specs $limits]]
+    set results [simulate $path $corners $root $runs $library $workers $nqs_corners restored]
+    set typical {}
+    foreach corner $corners {
+        if {[dict get $corner name] eq "tt"} {
+            set typical [list $corner]
+        }
+    }
+    if {$typical eq ""} {
+        error "limits file $limits has no corner named tt"
+    }
+    set direct [simulate $schematic $typical $root $runs $library $workers {} schematic]
+
+    set names {phase_range_deg loss_variation_db loss_mean_db phase_error_deg phase_span_mid_deg ctl_leakage_na}
+    set kit_rows [verdict $rows [dict get $results kit]]
+    set lines {}
+    lappend lines "restored netlist $path: $restored fingers given their drawn junctions, $left left as extracted"
+    lappend lines [table "kit cards, $restored fingers restored (punvar restore, rf and leak decks)" [dict get $results kit] $names]
+    lappend lines "binding rf rows on the kit cards:" [verdict_lines $kit_rows]
+
+    set beside [dict create]
+    dict for {corner values} [dict get $results nqs] {
+        set merged [dict create]
+        foreach name {phase_range_deg loss_variation_db loss_mean_db phase_error_deg phase_span_mid_deg} {
+            dict set merged "$name kit" [dict get $results kit $corner $name]
+            dict set merged "$name nqs" [dict get $values $name]
+        }
+        dict set beside $corner $merged
+    }
+    set nqs_names {}
+    foreach name {phase_range_deg loss_variation_db loss_mean_db phase_error_deg phase_span_mid_deg} {
+        lappend nqs_names "$name kit" "$name nqs"
+    }
+    lappend lines [table "acnqsmod = 1 copy of the cards beside the kit cards (punvar restore, rf deck)" $beside $nqs_names]
+    lappend lines "binding rf rows with acnqsmod = 1 (printed only; the kit cards gate sign-off):" \
+        [verdict_lines [verdict $rows [dict get $results nqs]]]
+
+    set compare [dict create "restored tt" [dict get $results kit tt] "schematic tt" [dict get $direct kit tt]]
+    lappend lines [table "the schematic netlist at tt, with the same junctions and no wiring, beside the restored one" \
+        $compare [lrange $names 0 4]]
+    set holds [expr {[llength [lsearch -all -index 4 $kit_rows fail]] == 0}]
+    return [list [join $lines \n] $holds]
+}

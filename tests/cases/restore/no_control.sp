@@ -1,0 +1,3 @@
+a bench without a control section
+X1 rf ctl 0 phase_term
+.end

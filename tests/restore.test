@@ -1,0 +1,158 @@
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require punvar
+
+set cases [file join $root tests cases restore]
+set limits [file join $root signoff phase_term.limits.toml]
+set runs [file join $root build tests restore]
+set design {device sky130_fd_pr__nfet_g5v0d10v5 w 5 fingers 56 rows 4}
+
+source [file join $root tests command.tcl]
+
+proc restored {path} {
+    lassign [punvar::restore::netlist $path $::design] text restored left
+    return [list [split [string trim $text] \n] $restored $left]
+}
+
+# netlist
+
+test restore-split {fingers with drain and source on one net get the drawn junctions} -body {
+    lassign [restored [file join $cases split.spice]] lines restored left
+    list $restored $left [lindex $lines 2] [lindex $lines 3]
+} -result {2 1 {X0 rf__a tune__a rf__a gnd__a sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.7767857143 as=0.7767857143 pd=5.667857143 ps=5.667857143} {X1 rf__b tune__b rf__c gnd__a sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.7767857143 as=0.7767857143 pd=5.667857143 ps=5.667857143}}
+
+test restore-other-nets {a finger with drain and source on different nets is left as it is} -body {
+    lassign [restored [file join $cases split.spice]] lines restored left
+    lindex $lines 4
+} -result {X2 rf__d tune__c gnd__b gnd__b sky130_fd_pr__nfet_g5v0d10v5 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=2}
+
+test restore-wiring {the wiring is kept} -body {
+    lassign [restored [file join $cases split.spice]] lines restored left
+    lrange $lines 5 7
+} -result {{Rw0 rf__a rf__b 0.25} {C0 rf__a gnd 1e-15} .ends}
+
+test restore-missing {a netlist that is not there is an error} -body {
+    restored [file join $cases none.spice]
+} -returnCodes error -match glob -result {netlist * can't be read}
+
+test restore-garbled {a garbled junction value is an error} -body {
+    restored [file join $cases garbled.spice]
+} -returnCodes error -match glob -result {*garbled.spice line 2: ad=0.7x5 is not a number}
+
+test restore-no-ps {a finger without ps is an error} -body {
+    restored [file join $cases no_ps.spice]
+} -returnCodes error -match glob -result {*no_ps.spice line 2: sky130_fd_pr__nfet_g5v0d10v5 instance has no ps}
+
+test restore-three-nets {a finger with three nets is an error} -body {
+    restored [file join $cases three_nets.spice]
+} -returnCodes error -match glob -result {*three_nets.spice line 2: sky130_fd_pr__nfet_g5v0d10v5 instance without four nets}
+
+test restore-no-fingers {a netlist without fingers is an error} -body {
+    restored [file join $cases no_fingers.spice]
+} -returnCodes error -match glob -result {* holds no sky130_fd_pr__nfet_g5v0d10v5 instance}
+
+test restore-no-control {a bench without a control section is an error} -body {
+    punvar::restore::deck [file join $cases no_control.sp] [punvar::ngspice::kit_library] \
+        {name tt process tt res typ cap typ temp 27} [file join $cases split.spice]
+} -returnCodes error -match glob -result {bench * has no control section}
+
+test restore-nokit {punvar restore on the kit nokit exits with its reason} -body {
+    lassign [punvar_command restore --extracted [file join $cases split.spice] --kit nokit \
+        --out [file join $runs nokit] --runs [file join $runs nokit_runs] --workers 1] status stdout stderr
+    list $status [string match {*kit nokit is not installed*} $stderr]
+} -result {1 1}
+
+# rows and limits
+
+test specs-binding {the binding rf rows at the corners are phase range, loss variation and mean loss} -body {
+    lmap row [punvar::restore::binding_rf [punvar::restore::specs $limits]] {dict get $row name}
+} -result {phase_range loss_variation loss_mean}
+
+set phase_row {name phase_range figure rf.phase_range_deg min 45}
+set loss_row {name loss_variation figure rf.loss_variation_db max 1.0}
+
+test verdict-min-past {a phase range just under 45 deg fails, at its corner} -body {
+    punvar::restore::verdict [list $phase_row] {a {phase_range_deg 45.01} b {phase_range_deg 44.99}}
+} -result {{phase_range 44.99 b {at least 45} fail}}
+
+test verdict-min-order {the least phase range is found in either order} -body {
+    punvar::restore::verdict [list $phase_row] {a {phase_range_deg 44.99} b {phase_range_deg 45.01}}
+} -result {{phase_range 44.99 a {at least 45} fail}}
+
+test verdict-min-inside {a phase range of 45 deg passes} -body {
+    punvar::restore::verdict [list $phase_row] {a {phase_range_deg 50.0} b {phase_range_deg 45.0}}
+} -result {{phase_range 45.0 b {at least 45} pass}}
+
+test verdict-max-past {a loss variation just over 1 dB fails, at its corner} -body {
+    punvar::restore::verdict [list $loss_row] {a {loss_variation_db 0.99} b {loss_variation_db 1.01}}
+} -result {{loss_variation 1.01 b {at most 1.0} fail}}
+
+test verdict-max-order {the greatest loss variation is found in either order} -body {
+    punvar::restore::verdict [list $loss_row] {a {loss_variation_db 1.01} b {loss_variation_db 0.99}}
+} -result {{loss_variation 1.01 a {at most 1.0} fail}}
+
+test verdict-max-inside {a loss variation of 1 dB passes} -body {
+    punvar::restore::verdict [list $loss_row] {a {loss_variation_db 1.0} b {loss_variation_db 0.5}}
+} -result {{loss_variation 1.0 a {at most 1.0} pass}}
+
+test verdict-missing {a corner without the figure is an error} -body {
+    punvar::restore::verdict [list $loss_row] {a {phase_range_deg 50}}
+} -returnCodes error -result {corner a has no figure loss_variation_db for row loss_variation}
+
+test verdict-garbled {a figure that is not a number is an error} -body {
+    punvar::restore::verdict [list $loss_row] {a {loss_variation_db 0.5x}}
+} -returnCodes error -result {corner a: loss_variation_db is "0.5x", not a number}
+
+test leak-missing {a leak run that printed no figure is an error} -body {
+    punvar::restore::leak_figures leak_tt "ctl_current = 1\n"
+} -returnCodes error -result {ngspice run leak_tt printed no ctl_leakage_na}
+
+# the first block's restored netlist under the acnqsmod = 1 card
+
+set block ""
+proc block {} {
+    global block root runs limits
+    if {$block ne ""} {
+        return $block
+    }
+    cd $root
+    exec signoff extract signoff/phase_term.toml 2>@1
+    set design [punvar::design::load [file join $root design phase_term.tcl]]
+    lassign [punvar::restore::netlist [file join $root build extracted phase_term.spice] $design] text
+    file mkdir $runs
+    set path [file join $runs phase_term.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set corners {}
+    foreach corner [punvar::corners::read $limits] {
+        if {[dict get $corner name] in {tt ff_hot ss_cold}} {
+            lappend corners $corner
+        }
+    }
+    set block [punvar::restore::simulate $path $corners $root $runs [punvar::ngspice::kit_library] \
+        [punvar::characterise::workers] {tt ff_hot ss_cold} block]
+    return $block
+}
+
+test nqs-rows {every binding rf row holds on the restored netlist with acnqsmod = 1 at tt, ff_hot and ss_cold} -body {
+    set rows [punvar::restore::binding_rf [punvar::restore::specs $limits]]
+    set verdict [punvar::restore::verdict $rows [dict get [block] nqs]]
+    foreach row $verdict {
+        puts [format "%s: worst %.4g at %s (%s), %s" {*}$row]
+    }
+    lsearch -all -inline -index 4 $verdict fail
+} -result {}
+
+test mid-span {the phase over the mid half spans at least half of the phase range, restored netlist at tt} -body {
+    set figures [dict get [block] kit tt]
+    puts [format "phase span over 0.825 to 2.475 V: %.2f deg of a %.2f deg range" \
+        [dict get $figures phase_span_mid_deg] [dict get $figures phase_range_deg]]
+    expr {[dict get $figures phase_span_mid_deg] >= 0.5 * [dict get $figures phase_range_deg]}
+} -result 1
+
+cleanupTests

@@ -11,7 +11,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, and `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, and prints `signoff/pending`.
+`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, and `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml` and `make restored`, and prints `signoff/pending`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at the nine corners and, at tt, ff_hot and ss_cold, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables. A binding rf row that the restored netlist misses fails it.
 
 ## Equations
 
@@ -33,6 +33,7 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 |---|---|
 | `punvar characterise [--limits FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the fit tables, from the kit under `$PDK_ROOT` |
 | `punvar report characterisation [--fits DIR] --out FILE` | the tables of the characterisation report |
+| `punvar restore [--extracted FILE] [--design FILE] [--workers N] ...` | the restored netlist, its figures at every corner and the NQS figures |
 
 ## Tools
 
@@ -50,7 +51,7 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `schematic`, `netlist`) |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `schematic`, `netlist`) |
 | lib/punvar/ | the Tcl package |
 | design/phase_term.tcl | the block's parameters |
 | layout/phase_term.tcl | the Magic script that draws the layout and writes GDS and LEF |
