@@ -13,6 +13,10 @@ set design {device sky130_fd_pr__nfet_g5v0d10v5 w 5 fingers 56 rows 4}
 
 source [file join $root tests command.tcl]
 
+proc card {lines name} {
+    lsearch -inline -glob $lines "$name *"
+}
+
 proc restored {path} {
     lassign [punvar::restore::netlist $path $::design] text restored left
     return [list [split [string trim $text] \n] $restored $left]
@@ -22,17 +26,17 @@ proc restored {path} {
 
 test restore-split {fingers with drain and source on one net get the drawn junctions} -body {
     lassign [restored [file join $cases split.spice]] lines restored left
-    list $restored $left [lindex $lines 2] [lindex $lines 3]
+    list $restored $left [card $lines X0] [card $lines X1]
 } -result {2 1 {X0 rf__a tune__a rf__a gnd__a sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.7767857143 as=0.7767857143 pd=5.667857143 ps=5.667857143} {X1 rf__b tune__b rf__c gnd__a sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=0.7767857143 as=0.7767857143 pd=5.667857143 ps=5.667857143}}
 
 test restore-other-nets {a finger with drain and source on different nets is left as it is} -body {
     lassign [restored [file join $cases split.spice]] lines restored left
-    lindex $lines 4
+    card $lines X2
 } -result {X2 rf__d tune__c gnd__b gnd__b sky130_fd_pr__nfet_g5v0d10v5 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=2}
 
 test restore-wiring {the wiring is kept} -body {
     lassign [restored [file join $cases split.spice]] lines restored left
-    lrange $lines 5 7
+    list [card $lines Rw0] [card $lines C0] [lindex $lines end]
 } -result {{Rw0 rf__a rf__b 0.25} {C0 rf__a gnd 1e-15} .ends}
 
 test restore-missing {a netlist that is not there is an error} -body {

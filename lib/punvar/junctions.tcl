@@ -42,36 +42,55 @@ proc punvar::junctions::net {name} {
     return [string tolower $name]
 }
 
+# The words of a card if it is an instance of the device model, else an
+# empty list. The junction values must all be there and be numbers.
+proc punvar::junctions::finger_words {path number line model} {
+    variable keys
+    set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+    set index [lsearch -exact -nocase $words $model]
+    if {$index < 0 || ![string match -nocase x* [lindex $words 0]]} {
+        return {}
+    }
+    if {$index != 5} {
+        error "$path line $number: $model instance without four nets"
+    }
+    set found {}
+    foreach word [lrange $words 6 end] {
+        if {![regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
+            error "$path line $number: '$word' is no parameter"
+        }
+        set key [string tolower $key]
+        if {$key in $keys} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "$path line $number: $key=$value is not a number"
+            }
+            lappend found $key
+        }
+    }
+    foreach key $keys {
+        if {$key ni $found} {
+            error "$path line $number: $model instance has no $key"
+        }
+    }
+    return $words
+}
+
 # every instance of the device model, with its nets and junction values
 proc punvar::junctions::read_fingers {path model} {
     variable keys
     set fingers {}
     foreach card [cards $path] {
         lassign $card number line
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-        set index [lsearch -exact -nocase $words $model]
-        if {$index < 0 || ![string match -nocase x* [lindex $words 0]]} {
+        set words [finger_words $path $number $line $model]
+        if {[llength $words] == 0} {
             continue
-        }
-        if {$index != 5} {
-            error "$path line $number: $model instance without four nets"
         }
         set finger [dict create drain [net [lindex $words 1]] source [net [lindex $words 3]]]
         foreach word [lrange $words 6 end] {
-            if {![regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
-                error "$path line $number: '$word' is no parameter"
-            }
+            regexp {^([A-Za-z_]+)=(.*)$} $word -> key value
             set key [string tolower $key]
             if {$key in $keys} {
-                if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                    error "$path line $number: $key=$value is not a number"
-                }
                 dict set finger $key $value
-            }
-        }
-        foreach key $keys {
-            if {![dict exists $finger $key]} {
-                error "$path line $number: $model instance has no $key"
             }
         }
         lappend fingers $finger

@@ -8,62 +8,21 @@ namespace eval punvar::restore {
 
 # The extracted netlist with every finger of the device whose drain and
 # source lie on one net given the drawn junctions of the design. Cards are
-# written on one line each. Returns the text and the counts of fingers
-# restored and left as they were.
+# written on one line each, and comments are dropped. Returns the text and
+# the counts of fingers restored and left as they were.
 proc punvar::restore::netlist {path design} {
     variable keys
-    if {![file readable $path] || [file isdirectory $path]} {
-        error "netlist $path can't be read"
-    }
     set model [dict get $design device]
     set drawn [punvar::geometry::junctions $design]
-    set cards {}
-    set number 0
-    set channel [open $path r]
-    foreach line [split [read $channel] \n] {
-        incr number
-        if {[string index $line 0] eq "+"} {
-            if {[llength $cards] == 0} {
-                error "$path line $number: continuation with no card before it"
-            }
-            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
-        } else {
-            lappend cards [list $number $line]
-        }
-    }
-    close $channel
-
     set lines {}
     set restored 0
     set left 0
-    foreach card $cards {
+    foreach card [punvar::junctions::cards $path] {
         lassign $card number line
-        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
-        set index [lsearch -exact -nocase $words $model]
-        if {$index < 0 || ![string match -nocase x* [lindex $words 0]]} {
+        set words [punvar::junctions::finger_words $path $number $line $model]
+        if {[llength $words] == 0} {
             lappend lines $line
             continue
-        }
-        if {$index != 5} {
-            error "$path line $number: $model instance without four nets"
-        }
-        set found {}
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^([A-Za-z_]+)=(.*)$} $word -> key value]} {
-                error "$path line $number: '$word' is no parameter"
-            }
-            set key [string tolower $key]
-            if {$key in $keys} {
-                if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-                    error "$path line $number: $key=$value is not a number"
-                }
-                lappend found $key
-            }
-        }
-        foreach key $keys {
-            if {$key ni $found} {
-                error "$path line $number: $model instance has no $key"
-            }
         }
         if {[punvar::junctions::net [lindex $words 1]] ne [punvar::junctions::net [lindex $words 3]]} {
             incr left
