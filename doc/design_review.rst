@@ -169,7 +169,8 @@ Review of the revised plan
 
 The plan was revised after the first block was signed off. One review read
 the revised plan and ran the first block's netlist with the kit cards and
-with an acnqsmod = 1 copy at five corners.
+with an acnqsmod = 1 copy at five corners. Row 20 was found later, by probes
+of the restored netlist.
 
 .. list-table::
    :header-rows: 1
@@ -236,3 +237,15 @@ with an acnqsmod = 1 copy at five corners.
        half of the phase range is written and left failing.
      - figures-span-* in tests/figures.test; mid-span in tests/restore.test,
        a listed miss, with the pending row punvar:linearity:phase_span_mid.
+   * - 20
+     - The floorplan model is planned with bus, strap and gate-poly
+       resistance only, but most of the extracted loss of the first block
+       sits between the finger bodies and gnd. Scaling down the gnd
+       resistors of 100 ohm and above lowers the mean loss at tt from 1.35
+       to 0.77 dB and the loss variation from 0.38 to 0.09 dB.
+     - serious
+     - The floorplan model of the sizing must include the path from the
+       finger bodies to the p-taps. A series resistance alone cannot give
+       both loss rows of the extraction.
+     - The probes in doc/first_layout.rst (Wiring). The model is not built
+       yet (pending row punvar:sizing).

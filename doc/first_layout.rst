@@ -210,6 +210,57 @@ then ngspice on the edited copy).
 L = 3 um keeps the loss variation under half of its 1.0 dB limit with the
 mean loss near 1.3 dB.
 
+Most of the wiring loss is on the gnd side, and most of that is not in the
+buses. Two probes of the restored netlist at tt (below) scaled every
+resistor of one group by 1e-6 and ran the rf deck again, on edited copies
+of the netlist made outside the project's commands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistors scaled down
+     - Phase range (deg)
+     - Loss variation (dB)
+     - Mean loss (dB)
+   * - none
+     - 69.37
+     - 0.381
+     - 1.353
+   * - all of rf (242)
+     - 69.45
+     - 0.195
+     - 1.102
+   * - all of tune (566)
+     - 69.29
+     - 0.320
+     - 1.262
+   * - all of gnd (638)
+     - 69.84
+     - 0.091
+     - 0.766
+   * - gnd, below 100 ohm (173)
+     - 69.64
+     - 0.155
+     - 1.067
+   * - gnd, 100 ohm and above (465)
+     - 69.83
+     - 0.086
+     - 0.770
+
+420 of the 465 gnd resistors of 100 ohm and above end on one of the 16 body
+nodes of the fingers or on a gnd-side drain or source. The fits with a
+lumped series resistance and 74 fF at rf cannot give both loss rows of the
+extraction: 5 and 6 ohm give mean losses of 1.28 and 1.45 dB, about the
+extracted 1.35 dB, but loss variations of 0.43 and 0.61 dB against the
+extracted 0.38 dB, and 3 ohm gives 0.94 and 0.08 dB. With about 10 ohm
+between the finger bodies and gnd (560 ohm a finger) and 2 ohm in series,
+added to the kit cell impedance through the quasi-static cell network in the
+way the physical estimate adds its channel, the same fits give
+69.09 deg, 0.393 dB and 1.286 dB at tt, close to the restored 69.37 deg,
+0.381 dB and 1.353 dB. The floorplan model of the sizing therefore needs the
+path from the finger bodies to the p-taps as well as the buses, straps and
+gate poly.
+
 Junctions
 ---------
 
