@@ -206,11 +206,7 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
     append text "ac lin 1 $frequency $frequency\n"
     append text "echo point \$celsius \$&i\n"
     append text [join $lets \n]\n
-    # ngspice drops values from a print line of a few thousand characters,
-    # so the values go in groups
-    foreach start [range 0 [llength $prints] 24] {
-        append text "print [join [lrange $prints $start [expr {$start + 23}]]]\n"
-    }
+    append text [print_lines $prints]
     append text "destroy\n"
     append text "let i = i + 1\n"
     append text "end\n"
@@ -220,12 +216,14 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
     return $text
 }
 
-proc punvar::characterise::range {first end step} {
-    set values {}
-    for {set i $first} {$i < $end} {incr i $step} {
-        lappend values $i
+# ngspice drops values from a print line of a few thousand characters, so
+# the values go in groups
+proc punvar::characterise::print_lines {names} {
+    set text ""
+    for {set start 0} {$start < [llength $names]} {incr start 24} {
+        append text "print [join [lrange $names $start [expr {$start + 23}]]]\n"
     }
-    return $values
+    return $text
 }
 
 # Sorts one run's printed values into the fit dictionaries of its forms
@@ -518,9 +516,7 @@ proc punvar::characterise::direct_deck {device corner library values {count 56}}
     append text "ac lin 1 $frequency $frequency\n"
     append text "echo point \$vctl\n"
     append text [join $lets \n]\n
-    foreach start [range 0 [llength $prints] 24] {
-        append text "print [join [lrange $prints $start [expr {$start + 23}]]]\n"
-    }
+    append text [print_lines $prints]
     append text "destroy\n"
     append text "end\n"
     append text "echo $punvar::ngspice::done\n"
