@@ -111,6 +111,10 @@ test verdict-garbled {a figure that is not a number is an error} -body {
     punvar::restore::verdict [list $loss_row] {a {loss_variation_db 0.5x}}
 } -returnCodes error -result {corner a: loss_variation_db is "0.5x", not a number}
 
+test named-missing {a corner that the limits lack is an error} -body {
+    punvar::restore::named [punvar::corners::read $limits] {tt nocorner}
+} -returnCodes error -result {the limits have 1 of the corners tt, nocorner}
+
 test leak-missing {a leak run that printed no figure is an error} -body {
     punvar::restore::leak_figures leak_tt "ctl_current = 1\n"
 } -returnCodes error -result {ngspice run leak_tt printed no ctl_leakage_na}
@@ -132,14 +136,10 @@ proc block {} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
-    set corners {}
-    foreach corner [punvar::corners::read $limits] {
-        if {[dict get $corner name] in {tt ff_hot ss_cold}} {
-            lappend corners $corner
-        }
-    }
-    set block [punvar::restore::simulate $path $corners $root $runs [punvar::ngspice::kit_library] \
-        [punvar::characterise::workers] {tt ff_hot ss_cold} block]
+    set corners [punvar::corners::read $limits]
+    set block [punvar::restore::simulate $path [punvar::restore::named $corners tt] \
+        [punvar::restore::named $corners {tt ff_hot ss_cold}] $root $runs \
+        [punvar::ngspice::kit_library] [punvar::characterise::workers] block]
     return $block
 }
 

@@ -174,48 +174,38 @@ proc punvar::restore::leak_figures {name log} {
     return [dict create ctl_leakage_na $value]
 }
 
-# Runs the rf and leak decks on a netlist at the given corners, and the rf
-# deck with the acnqsmod = 1 card copy at those of nqs_corners, in a pool.
+# Runs the rf and leak decks on a netlist at each of kit_corners, and the
+# rf deck with the acnqsmod = 1 card copy at each of nqs_corners, in a pool.
 # Returns {kit {corner figures} nqs {corner figures}}.
-proc punvar::restore::simulate {netlist corners root runs library workers {nqs_corners {}} {tag restored}} {
+proc punvar::restore::simulate {netlist kit_corners nqs_corners root runs library workers tag} {
     set rf [file join $root benches phase_term_rf.sp]
     set leak [file join $root benches phase_term_leak.sp]
-    set names [lmap corner $corners {dict get $corner name}]
-    foreach wanted $nqs_corners {
-        if {$wanted ni $names} {
-            error "no corner $wanted for the acnqsmod = 1 runs"
-        }
-    }
-    set jobs {}
-    set kinds [dict create]
     set card ""
     if {[llength $nqs_corners] > 0} {
         set card [punvar::ngspice::nqs_card $library [file join $runs $tag cards]]
     }
-    foreach corner $corners {
+    set jobs {}
+    set kinds [dict create]
+    set results [dict create kit {} nqs {}]
+    foreach corner $kit_corners {
         set name [dict get $corner name]
+        dict set results kit $name {}
         foreach {kind bench} [list rf $rf leak $leak] {
             set job ${tag}_${kind}_$name
             lappend jobs [dict create name $job folder [file join $runs $tag $job] \
                 deck [deck $bench $library $corner $netlist]]
             dict set kinds $job [list kit $kind $name]
         }
-        if {$name in $nqs_corners} {
-            set job ${tag}_nqs_rf_$name
-            lappend jobs [dict create name $job folder [file join $runs $tag $job] \
-                deck [deck $rf $library $corner $netlist $card]]
-            dict set kinds $job [list nqs rf $name]
-        }
+    }
+    foreach corner $nqs_corners {
+        set name [dict get $corner name]
+        dict set results nqs $name {}
+        set job ${tag}_nqs_rf_$name
+        lappend jobs [dict create name $job folder [file join $runs $tag $job] \
+            deck [deck $rf $library $corner $netlist $card]]
+        dict set kinds $job [list nqs rf $name]
     }
     set logs [punvar::ngspice::run_pool $jobs $workers]
-    set results [dict create kit {} nqs {}]
-    foreach corner $corners {
-        set name [dict get $corner name]
-        dict set results kit $name {}
-        if {$name in $nqs_corners} {
-            dict set results nqs $name {}
-        }
-    }
     dict for {job entry} $kinds {
         lassign $entry model kind name
         if {$kind eq "rf"} {
@@ -226,6 +216,20 @@ proc punvar::restore::simulate {netlist corners root runs library workers {nqs_c
         dict set results $model $name [dict merge [dict get $results $model $name] $values]
     }
     return $results
+}
+
+# the corners of a list that are named in names, in the list's order
+proc punvar::restore::named {corners names} {
+    set found {}
+    foreach corner $corners {
+        if {[dict get $corner name] in $names} {
+            lappend found $corner
+        }
+    }
+    if {[llength $found] != [llength $names]} {
+        error "the limits have [llength $found] of the corners [join $names {, }]"
+    }
+    return $found
 }
 
 proc punvar::restore::table {title figures names} {
@@ -270,17 +274,8 @@ proc punvar::restore::run {options} {
     set library [punvar::ngspice::kit_library $kit]
     set corners [punvar::corners::read $limits]
     set rows [binding_rf [specs $limits]]
-    set results [simulate $path $corners $root $runs $library $workers $nqs_corners restored]
-    set typical {}
-    foreach corner $corners {
-        if {[dict get $corner name] eq "tt"} {
-            set typical [list $corner]
-        }
-    }
-    if {$typical eq ""} {
-        error "limits file $limits has no corner named tt"
-    }
-    set direct [simulate $schematic $typical $root $runs $library $workers {} schematic]
+    set results [simulate $path $corners [named $corners $nqs_corners] $root $runs $library $workers restored]
+    set direct [simulate $schematic [named $corners tt] {} $root $runs $library $workers schematic]
 
     set names {phase_range_deg loss_variation_db loss_mean_db phase_error_deg phase_span_mid_deg ctl_leakage_na}
     set kit_rows [verdict $rows [dict get $results kit]]
