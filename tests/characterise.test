@@ -167,8 +167,19 @@ test nqs-card-lines {the copy differs from the kit's cards exactly in acnqsmod o
             }
         }
     }
-    list [llength $kit] [llength $new] [expr {$changed > 0}] $bad
-} -match glob -result {* * 1 {}}
+    # no bin of the two devices keeps acnqsmod = 0
+    set kept 0
+    set subckt ""
+    foreach line $new {
+        if {[regexp {^\.subckt\s+(\S+)} $line -> name]} {
+            set subckt $name
+        }
+        if {$subckt in [list $nfet $pfet] && [regexp {\macnqsmod\s*=\s*0\M} $line]} {
+            incr kept
+        }
+    }
+    list [expr {[llength $kit] == [llength $new]}] [expr {$changed > 0}] $bad $kept
+} -result {1 1 {} 0}
 
 test nqs-card-deck {the nqs model lines include the copy in place of the kit's cards} -body {
     set library [punvar::ngspice::kit_library]
@@ -177,8 +188,13 @@ test nqs-card-deck {the nqs model lines include the copy in place of the kit's c
     list [string match "*.include $copy*" $text] [string match */continuous/models_fet.spice* $text]
 } -result {1 0}
 
-test nqs-card-cardless {a kit without the thick-oxide cards fails with a clear message} -body {
-    punvar::ngspice::nqs_card [file join $cases cardless libs.tech combined sky130.lib.spice] [file join $runs cardless]
+test nqs-card-nokit {a kit nokit without the thick-oxide cards fails with a clear message} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $cases
+} -body {
+    punvar::ngspice::nqs_card [punvar::ngspice::kit_library nokit] [file join $runs nokit_card]
+} -cleanup {
+    set env(PDK_ROOT) $saved
 } -returnCodes error -match glob -result {the kit's cards * have no subcircuit sky130_fd_pr__nfet_g5v0d10v5}
 
 # ngspice output

@@ -1,4 +1,0 @@
-* a model library whose transistor cards hold no thick-oxide devices
-.lib tt
-.include continuous/models_fet.spice
-.endl tt
