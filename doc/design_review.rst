@@ -245,7 +245,10 @@ of the restored netlist.
        to 0.77 dB and the loss variation from 0.38 to 0.09 dB.
      - serious
      - The floorplan model of the sizing must include the path from the
-       finger bodies to the p-taps. A series resistance alone cannot give
-       both loss rows of the extraction.
+       finger bodies to the p-taps. With the body path (9.68 ohm at block
+       level from a DC solve of the restored netlist) beside the bus and
+       poly lumps, the fits come within 0.09 dB of both loss rows of the
+       restored netlist at the nine corners; without it they give 0.05 dB
+       of loss variation against 0.38 dB at tt.
      - The probes in doc/first_layout.rst (Wiring). The model is not built
        yet (pending row punvar:sizing).

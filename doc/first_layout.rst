@@ -248,18 +248,38 @@ of the netlist made outside the project's commands.
      - 0.770
 
 420 of the 465 gnd resistors of 100 ohm and above end on one of the 16 body
-nodes of the fingers or on a gnd-side drain or source. The fits with a
-lumped series resistance and 74 fF at rf cannot give both loss rows of the
-extraction: 5 and 6 ohm give mean losses of 1.28 and 1.45 dB, about the
-extracted 1.35 dB, but loss variations of 0.43 and 0.61 dB against the
-extracted 0.38 dB, and 3 ohm gives 0.94 and 0.08 dB. With about 10 ohm
-between the finger bodies and gnd (560 ohm a finger) and 2 ohm in series,
-added to the kit cell impedance through the quasi-static cell network in the
-way the physical estimate adds its channel, the same fits give
-69.09 deg, 0.393 dB and 1.286 dB at tt, close to the restored 69.37 deg,
-0.381 dB and 1.353 dB. The floorplan model of the sizing therefore needs the
-path from the finger bodies to the p-taps as well as the buses, straps and
-gate poly.
+nodes of the fingers or on a gnd-side drain or source. A DC solve of the
+restored netlist's resistors, with the current of each path shared equally
+over its 56 fingers and the loss taken as the power it dissipates (a probe
+outside the project's commands), gives these effective resistances.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Effective resistance (ohm)
+   * - rf pin to the rf-side drains and sources
+     - 1.41
+   * - gnd-side drains and sources to the gnd pin
+     - 1.13
+   * - finger bodies to the gnd pin
+     - 9.68
+   * - shared by the last two
+     - 0.69
+   * - gate poly from the rf-side to the gnd-side gates
+     - 2.15
+
+The first, second and last are the 1.4, 1.1 and 2.2 ohm above. The body path,
+which the nodal solve left out, is the largest. These five lumps, with the
+rf coupling of 20.9 fF to gnd and 52.9 fF to tune, were added to the kit
+cell impedance through the quasi-static cell network, in the way the
+physical estimate adds its channel. At tt the fits then give 68.68 deg,
+0.460 dB and 1.443 dB against the restored 69.37 deg, 0.381 dB and 1.353 dB,
+and the differences stay within 0.46 to 0.75 deg, 0.058 to 0.089 dB and
+0.086 to 0.093 dB at the nine corners. Without the body path they give
+69.29 deg, 0.054 dB and 0.893 dB at tt, much as the lumps of the nodal solve
+did. The floorplan model of the sizing therefore needs the path from the
+finger bodies to the p-taps as well as the buses, straps and gate poly.
 
 Junctions
 ---------
