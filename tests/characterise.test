@@ -245,6 +245,12 @@ test parse-no-share {a run that printed no bias share fails the characterisation
         [read_file [file join $cases prints.out]] $fits
 } -returnCodes error -result "ngspice run $nfet tt printed no bias share at 27 C"
 
+test parse-share-inf {a bias share printed as Inf fails the characterisation} -body {
+    set fits [punvar::characterise::empty_fits kit]
+    punvar::characterise::parse $nfet tt [list [corner_named tt]] \
+        "share 27 Inf\n[read_file [file join $cases prints.out]]" $fits
+} -returnCodes error -result "ngspice run $nfet tt: the bias share at 27 C is \"Inf\""
+
 test parse-one-temperature {two corners of one section at one temperature are an error} -body {
     set fits [punvar::characterise::empty_fits kit]
     punvar::characterise::parse $nfet tt [punvar::corners::read [file join $cases one_temp.toml]] \

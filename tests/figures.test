@@ -4,6 +4,7 @@ configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases figures]
+source [file join $root lib punvar rtps.tcl]
 source [file join $root lib punvar figures.tcl]
 
 proc case {name} {

@@ -115,6 +115,15 @@ test named-missing {a corner that the limits lack is an error} -body {
     punvar::restore::named [punvar::corners::read $limits] {tt nocorner}
 } -returnCodes error -result {the limits have 1 of the corners tt, nocorner}
 
+test verdict-not-finite {a figure of NaN or Inf is an error, not a pass} -body {
+    list [catch {punvar::restore::verdict [list $loss_row] {a {loss_variation_db NaN}}} message] $message \
+        [catch {punvar::restore::verdict [list $phase_row] {a {phase_range_deg Inf}}} message] $message
+} -result {1 {corner a: loss_variation_db is "NaN", not a number} 1 {corner a: phase_range_deg is "Inf", not a number}}
+
+test leak-nan {a leak figure of nan is an error} -body {
+    punvar::restore::leak_figures leak_tt "ctl_leakage_na = nan\n"
+} -returnCodes error -result {ngspice run leak_tt: ctl_leakage_na is "nan", not a number}
+
 test leak-missing {a leak run that printed no figure is an error} -body {
     punvar::restore::leak_figures leak_tt "ctl_current = 1\n"
 } -returnCodes error -result {ngspice run leak_tt printed no ctl_leakage_na}

@@ -234,7 +234,7 @@ proc punvar::characterise::parse {device section corners log fits} {
     set name "$device $section"
     set shares [dict create]
     foreach {- temp value} [regexp -all -inline -line {^share\s+(\S+)\s+(\S+)\s*$} $log] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![punvar::rtps::finite $value] || $value <= 0} {
             error "ngspice run $name: the bias share at $temp C is \"$value\""
         }
         dict set shares [key $temp] $value

@@ -11,7 +11,7 @@ proc punvar::corners::value {text where} {
     if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> string]} {
         return [string map {\\\" \" \\\\ \\} $string]
     }
-    if {[regexp {^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$} $text]} {
+    if {[punvar::rtps::finite $text]} {
         return $text
     }
     if {$text in {true false}} {

@@ -19,11 +19,10 @@ proc punvar::figures::number {token where column} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $token]} {
         error "$where: $column \"$token\" is not a number"
     }
-    set value [expr {double($token)}]
-    if {abs($value) > 1.7976931348623157e308} {
+    if {![punvar::rtps::finite $token]} {
         error "$where: $column $token is out of range"
     }
-    return $value
+    return [expr {double($token)}]
 }
 
 proc punvar::figures::read_table {path} {

@@ -38,7 +38,7 @@ proc punvar::fits::load {path} {
     }
     set previous ""
     foreach value $grid {
-        if {![string is double -strict $value] || ($previous ne "" && $value <= $previous)} {
+        if {![punvar::rtps::finite $value] || ($previous ne "" && $value <= $previous)} {
             error "fit file $path has a grid that does not rise: $value after $previous"
         }
         set previous $value
@@ -51,7 +51,7 @@ proc punvar::fits::load {path} {
                         error "fit file $path: $item of w $w, l $l, $corner has [llength $values] values for [llength $grid] grid points"
                     }
                     foreach value $values {
-                        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                        if {![punvar::rtps::finite $value]} {
                             error "fit file $path: $item of w $w, l $l, $corner holds \"$value\""
                         }
                     }

@@ -61,7 +61,7 @@ proc punvar::junctions::finger_words {path number line model} {
         }
         set key [string tolower $key]
         if {$key in $keys} {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            if {![punvar::rtps::finite $value]} {
                 error "$path line $number: $key=$value is not a number"
             }
             lappend found $key

@@ -157,7 +157,7 @@ proc punvar::ngspice::read_prints {name text} {
         if {$key eq ""} {
             continue
         }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        if {![punvar::rtps::finite $value]} {
             error "ngspice run $name line $number: $item is \"$value\", not a number"
         }
         if {[dict exists $values $item]} {

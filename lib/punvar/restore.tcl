@@ -1,5 +1,4 @@
 namespace eval punvar::restore {
-    variable keys {ad as pd ps}
     # the corners of the acnqsmod = 1 runs
     variable nqs_corners {tt ff_hot ss_cold}
 
@@ -11,7 +10,7 @@ namespace eval punvar::restore {
 # written on one line each, and comments are dropped. Returns the text and
 # the counts of fingers restored and left as they were.
 proc punvar::restore::netlist {path design} {
-    variable keys
+    set keys $punvar::junctions::keys
     set model [dict get $design device]
     set drawn [punvar::geometry::junctions $design]
     set lines {}
@@ -101,7 +100,7 @@ proc punvar::restore::verdict {specs figures} {
                 error "corner $corner has no figure $figure for row $name"
             }
             set value [dict get $values $figure]
-            if {![string is double -strict $value]} {
+            if {![punvar::rtps::finite $value]} {
                 error "corner $corner: $figure is \"$value\", not a number"
             }
             foreach bound {min max} {
@@ -132,18 +131,11 @@ proc punvar::restore::verdict {specs figures} {
     return $rows
 }
 
-proc punvar::restore::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A bench deck with the models of a corner and a netlist put in after its
 # title line, and the line that marks a finished run at the end of its
 # control section.
 proc punvar::restore::deck {bench library corner netlist {nqs ""}} {
-    set lines [split [read_text $bench] \n]
+    set lines [split [punvar::ngspice::read_text $bench] \n]
     set end [lsearch -regexp -all $lines {^\.endc}]
     if {[llength $end] == 0} {
         error "bench $bench has no control section"
@@ -168,7 +160,7 @@ proc punvar::restore::leak_figures {name log} {
     if {![regexp -line {^ctl_leakage_na = (\S+)\s*$} $log -> value]} {
         error "ngspice run $name printed no ctl_leakage_na"
     }
-    if {![string is double -strict $value]} {
+    if {![punvar::rtps::finite $value]} {
         error "ngspice run $name: ctl_leakage_na is \"$value\", not a number"
     }
     return [dict create ctl_leakage_na $value]

@@ -1,24 +1,30 @@
 namespace eval punvar::rtps {
     variable degrees_per_radian [expr {180.0 / acos(-1.0)}]
 
-    namespace export real reactance gamma_type1 phase_type1_deg gamma_type2 \
+    namespace export finite real reactance gamma_type1 phase_type1_deg gamma_type2 \
         phase_type2_deg balance optimum_rp constant_loss constant_loss_db \
         phase_range_type1_deg phase_range_type2_deg
 }
 
 # A plain decimal with an optional exponent, finite. [string is double]
 # alone would let nan, inf and hexadecimal through.
+proc punvar::rtps::finite {value} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        return 0
+    }
+    return [expr {abs(double($value)) <= 1.7976931348623157e308}]
+}
+
 proc punvar::rtps::real {name value} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         return -code error -errorcode {PUNVAR RTPS VALUE} \
             "$name must be a number, got \"$value\""
     }
-    set number [expr {double($value)}]
-    if {abs($number) > 1.7976931348623157e308} {
+    if {![finite $value]} {
         return -code error -errorcode {PUNVAR RTPS VALUE} \
             "$name $value is out of range"
     }
-    return $number
+    return [expr {double($value)}]
 }
 
 proc punvar::rtps::positive {name value unit} {
