@@ -5,19 +5,25 @@ PUNVAR = $(TCLSH) bin/punvar
 DESIGN = design/phase_term.tcl
 LIB = $(wildcard lib/punvar/*.tcl)
 LIMITS = signoff/phase_term.limits.toml
-FIT_NAMES = pair_n single_n pair_p single_p sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5
+FIT_NAMES = pair_n single_n pair_p single_p sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__res_high_po
 FITS = $(FIT_NAMES:%=build/fits/%.tcl)
 CHARACTERISE = $(addprefix lib/punvar/,characterise.tcl ngspice.tcl corners.tcl geometry.tcl)
+SIZING = $(addprefix lib/punvar/,size.tcl predict.tcl floorplan.tcl capacitance.tcl compare.tcl fits.tcl figures.tcl geometry.tcl) design/margins.tcl
+SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst
 
-.PHONY: all views fits test restored clean
+.PHONY: all views fits size test restored compare benchmark clean
 
 BUILT = build/views/xschem/phase_term.sch build/views/netlist/phase_term.spice build/lef/phase_term.lef
 
-all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst
+all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE)
 
 # cell fits on the kit cards, with the typical acnqsmod = 1 ones in build/fits/nqs
 $(FITS) &: $(CHARACTERISE) $(LIMITS)
 	$(PUNVAR) characterise --limits $(LIMITS) --out build/fits --runs build/runs
+
+# the smallest pair over the corners, on the fits with the floorplan model
+$(SIZE) &: $(FITS) $(SIZING) $(LIMITS)
+	$(PUNVAR) size --fits build/fits --design build/size/phase_term.tcl --table build/size/sizing_tables.rst
 
 build/doc/characterisation_tables.rst: $(FITS) lib/punvar/report.tcl lib/punvar/fits.tcl
 	$(PUNVAR) report characterisation --fits build/fits --out $@
@@ -45,6 +51,11 @@ fits: $(FITS) build/doc/characterisation_tables.rst
 	cp $(FITS) data/fits/
 	cp build/doc/characterisation_tables.rst doc/characterisation_tables.rst
 
+# copy the sized design and its tables over the committed ones
+size: $(SIZE)
+	cp build/size/phase_term.tcl design/phase_term.tcl
+	cp build/size/sizing_tables.rst doc/sizing_tables.rst
+
 test: all
 	$(TCLSH) tests/run.tcl
 
@@ -53,6 +64,15 @@ test: all
 restored: build/gds/phase_term.gds
 	signoff extract signoff/phase_term.toml
 	$(PUNVAR) restore
+
+# after restored: predictions against the restored netlist and signoff's
+# figures, and the floorplan model against two extracted floorplans
+compare: build/gds/phase_term.gds
+	$(PUNVAR) compare
+
+# table bisection against the same bisection in ngspice, on one geometry
+benchmark: $(FITS)
+	$(PUNVAR) benchmark
 
 clean:
 	rm -rf build

@@ -79,12 +79,16 @@ at Vds = 0. The printed BSIM4 capacitances leave the overlaps out, so a probe
 finger of each geometry, biased as in its pair, has its gate driven in the same
 ac run and gives the whole gate capacitance (cgt).
 
-That makes ten runs on the kit cards. Two more run the typical corner on a copy
-of the transistor cards with ``acnqsmod = 1`` in every bin of the two devices,
-written under ``build/runs/characterise/cards`` at run time and never
-committed; their tables go to ``build/fits/nqs``. The runs go to a pool of
+That makes ten runs on the kit cards. Six more run the corners tt, ff_hot and
+ss_cold, one each per device, on a copy of the transistor cards with
+``acnqsmod = 1`` in every bin of the two devices, written under
+``build/runs/characterise/cards`` at run time and never committed; their tables
+go to ``build/fits/nqs``, and the sizing reads them for the NQS figures of every
+candidate. The nfet runs on the kit cards also hold the kit's five fixed
+res_high_po widths at 1, 3 and 10 um, biased at 1 mV, and write the Rp table
+``sky130_fd_pr__res_high_po.tcl`` per corner. The runs go to a pool of
 ``nproc`` workers, one thread and one folder under ``build/runs/characterise``
-each. ``punvar characterise --workers 2`` took 62.1 s for the 12 runs on this
+each. ``punvar characterise --workers 4`` took 42.3 s for the 16 runs on this
 machine, and ``make`` prints the count and the time of every build in CI.
 
 The fit files hold the admittance as g (uS) and c (fF) on the Vctl grid, and the

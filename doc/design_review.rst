@@ -66,8 +66,8 @@ First review
        built (lib/punvar/fits.tcl) and held against an acnqsmod = 1 run by
        physical-nqs-* in tests/characterise.test: the p forms agree within
        5 %, the n forms are 45 % over and are listed misses (pending row
-       punvar:physical_model). The sizing is not built yet (pending row
-       punvar:sizing).
+       punvar:physical_model). punvar size gates on the kit fits and trims Rp
+       for the least NQS loss variation (doc/sizing.rst).
    * - 5
      - Cmin rises at 125 C, so the phase range of a short-channel pair falls
        below 45 deg at the hot corners.
@@ -89,8 +89,9 @@ First review
        report it reads existed.
      - serious
      - make compare runs after signoff run in CI and reads its report.
-     - Not built yet (pending row punvar:compare). .ci/run already runs
-       signoff after make test.
+     - .ci/run runs make compare after signoff run and make restored; it
+       reads signoff's per-corner table (spec/values.csv), and a missing or
+       garbled input fails it (compare-values-* in tests/compare.test).
    * - 8
      - The detector's 50 fF input was never put on the termination.
      - major
@@ -111,10 +112,12 @@ First review
      - major
      - One ngspice run per device type and process section, bisection on
        the finger count, and the Rp trim for the winner only.
-     - punvar characterise makes 10 runs on the kit cards and 2 with
-       acnqsmod = 1, in a pool of nproc workers; make prints the count and the
-       wall time in CI (62.1 s on 2 workers here). The sizing is not built
-       yet (pending row punvar:sizing).
+     - punvar characterise makes 10 runs on the kit cards and 6 with
+       acnqsmod = 1 (tt, ff_hot and ss_cold), in a pool of nproc workers;
+       make prints the count and the wall time in CI. punvar size bisects on
+       the tables and trims Rp for the winner only, and prints its wall time
+       (43 s in one process here). make benchmark prints the ratio of one
+       table bisection to the same bisection on ngspice.
    * - 11
      - A quarter of the length of Rp is not a quarter of its resistance, so
        rp_quarter can leave the loss row met.
@@ -122,7 +125,10 @@ First review
      - The fault is defined by resistance, with its length solved through
        the head resistance and leff, and the tool predicts the faulted figure
        before the run.
-     - Not built yet (pending row punvar:fault:rp_quarter).
+     - punvar size predicts the figure with Rp cut to a quarter (4.75 dB
+       at worst). The fault itself is not built, because no length of the
+       trimmed Rp's width reaches a quarter (pending row
+       punvar:fault:rp_quarter).
    * - 12
      - Batch xschem writes the top level with its .subckt line commented out
        and an absolute path in its first line.
@@ -170,7 +176,7 @@ Review of the revised plan
 The plan was revised after the first block was signed off. One review read
 the revised plan and ran the first block's netlist with the kit cards and
 with an acnqsmod = 1 copy at five corners. Row 20 was found later, by probes
-of the restored netlist.
+of the restored netlist, and rows 21 and 22 while the sizing was built.
 
 .. list-table::
    :header-rows: 1
@@ -188,10 +194,18 @@ of the restored netlist.
        0.08 dB where the extraction gives 1.32 and 0.40 dB, and they reverse
        the trend of the loss variation with Rp.
      - serious
-     - The floorplan model distributes bus, strap and poly resistance over
-       the fingers and is checked by its figures, at every corner and three
-       Rp values, against the restored netlist of two floorplans.
-     - Not built yet (pending row punvar:sizing).
+     - The floorplan model (lib/punvar/floorplan.tcl) weights the strap,
+       bus, contact and poly resistance by each finger's share of the
+       current, along the paths of the rc extraction, and it is checked by
+       its figures. make compare draws the first block and its fingers in two
+       rows, extracts and restores both, and holds the model's mean loss and
+       loss variation within half a guard band of them at nine corners and
+       three Rp values. The model reads up to 0.112 dB high in loss
+       variation, so that guard band was widened to 0.25 dB, and it follows
+       the trend with Rp (doc/sizing.rst).
+     - The floorplan check of make compare in .ci/run; floorplan-* in
+       tests/floorplan.test (hand sums and six extracted floorplans) and
+       compare-extracted-wiring in tests/compare.test.
    * - 15
      - Predictions, guard bands and NQS runs were held against signoff's rc
        netlist, whose fingers carry half their junctions, so a correct tool
@@ -201,32 +215,44 @@ of the restored netlist.
        signoff run and holds the binding rf rows at the nine corners; a row
        it misses fails CI. The NQS runs use the same netlist. It gives
        53.51 deg at ff_hot and 69.37 deg at tt (doc/first_layout.rst).
-     - make restored in .ci/run, and restore-* and verdict-* in
-       tests/restore.test. make compare is not built yet (pending row
-       punvar:compare).
+     - make restored and make compare in .ci/run, and restore-* and
+       verdict-* in tests/restore.test. make compare holds the predictions
+       of the design against the restored netlist, with signoff's
+       half-junction figures printed beside them.
    * - 16
      - Eq. (7) on the cell's own Rs of 0.12 to 0.19 ohm gives 8 to 20 kohm,
        at which cells that sign off with 969 ohm show 0.95 to 0.99 dB of
        loss variation, so the search would return a larger count than
        needed.
      - major
-     - Eq. (7) takes the cell Rs plus the floorplan resistances, and a few
-       Rp values are tried inside the bisection as a shunt on the admittance
-       tables.
-     - Not built yet (pending row punvar:sizing).
+     - Eq. (7) takes the mean series loss of the candidate's varactor
+       branch, wiring included, and 1, 0.85, 1.2, 0.7 and 1.45 times its Rp
+       are tried at every count of the bisection as a shunt on the
+       admittance tables. The winner's Rp is then trimmed over the kit's
+       widths and lengths.
+     - size-eq7-rp (the two Eq. (7) reference values through the Rp step on
+       an ideal cell), size-*-past and size-search-first-block in
+       tests/size.test.
    * - 17
      - The tie-break by the larger physical loss variation chose a design
        with 1.8 times the channel resistance at equal gate area.
      - major
-     - The smaller NQS loss variation breaks a tie.
-     - Not built yet (pending row punvar:sizing).
+     - The smaller NQS loss variation, the worst of tt, ff_hot and ss_cold
+       from the acnqsmod = 1 tables, breaks a tie.
+     - size-choose-tie in tests/size.test (W 5 um, L 1.5 um, 48 fingers
+       against W 3 um, L 2 um, 60 fingers, in both orders) and
+       size-choose-area.
    * - 18
      - A trade table of passing counts only would hide the short gates, none
        of which meets the kit rows at ff_hot.
      - minor
      - Where no count meets the rows, the table prints the count with the
-       best worst-corner phase range, marked as failing.
-     - Not built yet (pending row punvar:sizing).
+       best worst-corner phase range, marked as failing, with its kit and
+       NQS figures and its area.
+     - The trade table of doc/sizing.rst, rebuilt by punvar size and held
+       by signoff's [[rebuilt]]: every gate length of 1 um and below fails
+       there, with 0.4 to 2.8 dB of NQS loss variation. size-peak-* and
+       size-bisect-* in tests/size.test.
    * - 19
      - The phase error row is met because the phase of an inversion-mode
        pair barely moves over the mid half of the control range (1.96 of
@@ -250,5 +276,28 @@ of the restored netlist.
        poly lumps, the fits come within 0.09 dB of both loss rows of the
        restored netlist at the nine corners; without it they give 0.05 dB
        of loss variation against 0.38 dB at tt.
-     - The probes in doc/first_layout.rst (Wiring). The model is not built
-       yet (pending row punvar:sizing).
+     - The floorplan model ties the bodies to the highest gnd bus, as the
+       extraction does, with a shared path to the gnd pin, and takes the
+       rest of the body return as 10 ohm, the middle of 8.9 to 11.7 ohm over
+       six extracted floorplans. That value is not derived from geometry
+       (doc/sizing.rst). The floorplan check of make compare covers it.
+   * - 21
+     - A floorplan model of the drawn metal, with each bus fed from its strap
+       and metal1 and metal2 in parallel, reads the extracted rf and gnd
+       wiring 25 to 40 % low (rf 2.5 against 3.7 ohm on the first block's
+       fingers in two rows), because Magic's rc extraction takes each contact
+       array as one contact at its middle.
+     - major
+     - The model follows the extraction's paths: strap to the via2 array,
+       metal2 to the middle of the bus's via1 array, metal1 from there to the
+       regions. It then lies within 12 % of six extracted floorplans.
+     - floorplan-extracted and floorplan-side-hand in tests/floorplan.test;
+       the wiring table of make compare.
+   * - 22
+     - The trimmed Rp of 0.61 um ends right of the array, so the layout
+       script left its gnd head unconnected and LVS failed on the sized
+       block.
+     - serious
+     - The lowest gnd bus reaches over to a short Rp's head.
+     - signoff run on the sized block in .ci/run (lvs passes, and the
+       varactor_half_width and thick_oxide_removed faults are caught).

@@ -4,7 +4,10 @@ First phase_term layout
 The first termination is a pair_n form whose size was chosen ahead of the
 sizing tool. It was simulated at schematic level before layout, drawn by
 ``layout/phase_term.tcl`` and taken through
-``signoff run signoff/phase_term.toml``.
+``signoff run signoff/phase_term.toml``. ``design/phase_term.tcl`` now holds
+the block that ``punvar size`` chose (doc/sizing.rst), 40 fingers a side
+with a shorter Rp. This report keeps the first block's figures, and the
+floorplan check of ``make compare`` still draws the first block.
 
 Design
 ------

@@ -1,7 +1,14 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib/punvar/design.tcl]
 source [file join $root lib/punvar/geometry.tcl]
-set design [punvar::design::load [file join $root design/phase_term.tcl]]
+source [file join $root lib/punvar/floorplan.tcl]
+if {![info exists design_path]} {
+    set design_path [file join $root design/phase_term.tcl]
+}
+if {![info exists gds_path]} {
+    set gds_path [file join $root build/gds/phase_term.gds]
+}
+set design [punvar::design::load $design_path]
 
 foreach key {w l fingers rows rp_w rp_l rbias_w rbias_l} {
     set $key [dict get $design $key]
@@ -9,25 +16,19 @@ foreach key {w l fingers rows rp_w rp_l rbias_w rbias_l} {
 if {[dict get $design form] ne "pair_n"} {
     error "layout/phase_term.tcl draws pair_n only, not [dict get $design form]"
 }
-set per_row [expr {$fingers / $rows}]
-set pitch [punvar::geometry::pitch $l]
-set sd $punvar::geometry::sd_length
+
+# dimensions and positions, shared with the floorplan model
+foreach key {bus_height bus_gap bar_gap bar_height endcap ring_width ring_clear strap_width tune_width head_length pin_height} {
+    set $key [set punvar::floorplan::$key]
+}
+set place [punvar::floorplan::place $design]
+foreach key {per_row pitch sd gnd_x tune_x array_x array_end rf_x ring_x width rp_y buses rbias_y ring_y height} {
+    set $key [dict get $place $key]
+}
 set contact $punvar::geometry::contact
-
-# vertical budget of one row pair
-set bus_height 1.5
-set bus_gap 0.25
-set bar_gap 0.3
-set bar_height 0.33
-set endcap 0.15
-set unit_height [expr {2 * $bus_gap + 2 * $w + 2 * $bar_gap + $bar_height}]
-
-# widths and clearances
-set ring_width 0.5
-set ring_clear 0.7
-set strap_width 5.0
-set tune_width 0.5
-set head_length 2.16
+foreach {key value} $punvar::floorplan::drawn {
+    set $key $value
+}
 
 # Magic works on a 0.005 um grid, so every coordinate is rounded to it.
 proc grid {value} {
@@ -60,13 +61,13 @@ proc tower {x1 y1 x2 y2} {
 # Poly resistor lying along x with a contact head at each end. The kit
 # counts 0.16 um of the heads into the length, so the body is drawn shorter.
 proc resistor {body x y width length} {
-    global head_length
-    set drawn [expr {$length - 0.16}]
+    global head_length body_short head_inset_x head_inset_y
+    set drawn [expr {$length - $body_short}]
     set right [expr {$x + 2 * $head_length + $drawn}]
     set y2 [expr {$y + $width}]
     foreach {x1 x2} [list $x [expr {$x + $head_length}] [expr {$right - $head_length}] $right] {
         rect xpolycontact $x1 $y $x2 $y2
-        rect metal1 [expr {$x1 + 0.025}] [expr {$y + 0.05}] [expr {$x2 - 0.025}] [expr {$y2 - 0.05}]
+        rect metal1 [expr {$x1 + $head_inset_x}] [expr {$y + $head_inset_y}] [expr {$x2 - $head_inset_x}] [expr {$y2 - $head_inset_y}]
         rect viali [expr {$x1 + 0.09}] [expr {$y + 0.08}] [expr {$x2 - 0.09}] [expr {$y2 - 0.08}]
     }
     rect $body [expr {$x + $head_length}] $y [expr {$right - $head_length}] $y2
@@ -78,35 +79,10 @@ file delete phase_term.mag
 load phase_term -silent
 snap internal
 
-# x positions, left to right: ring, gnd strap, tune strap, array, rf strap, ring
-set gnd_x [expr {$ring_width + 0.5}]
-set tune_x [expr {$gnd_x + $strap_width + 0.5}]
-set array_x [expr {$tune_x + $tune_width + 1.5}]
-set array_end [expr {$array_x + $per_row * $pitch + $sd}]
-set rf_x [expr {$array_end + 1.0}]
-set ring_x [expr {$rf_x + $strap_width + $ring_clear}]
-set width [expr {$ring_x + $ring_width}]
-
-# Rp lies under the lowest bus, so the buses start above it
-set rp_y [expr {$ring_width + $ring_clear}]
-set bus_y0 [expr {$rp_y + $rp_w + 1.0}]
-set buses {}
-for {set k 0} {$k <= $rows} {incr k} {
-    set y [expr {$bus_y0 + $k * ($bus_height + $unit_height)}]
-    lappend buses [list [expr {$k % 2 == 0 ? "gnd" : "rf"}] $y [expr {$y + $bus_height}]]
-}
-
-# the bias resistor lies over the highest bus
-set rbias_y [expr {[lindex $buses end 2] + 1.0}]
-set ring_y [expr {$rbias_y + $rbias_w + $ring_clear}]
-set height [expr {$ring_y + $ring_width}]
-
 # varactor rows
 set bars {}
 for {set u 0} {$u < $rows} {incr u} {
-    set lower [expr {[lindex $buses $u 2] + $bus_gap}]
-    set bar [expr {$lower + $w + $bar_gap}]
-    set upper [expr {$bar + $bar_height + $bar_gap}]
+    lassign [lindex [dict get $place strips] $u] lower bar upper
     set top [expr {$upper + $w}]
     lappend bars $bar
 
@@ -123,10 +99,10 @@ for {set u 0} {$u < $rows} {incr u} {
 
     # gate bar and its contacts to the tune line
     rect poly [expr {$array_x + $sd}] $bar [expr {$array_end - $sd}] [expr {$bar + $bar_height}]
-    rect polycont [expr {$array_x + $sd + 0.08}] [expr {$bar + 0.08}] \
-        [expr {$array_end - $sd - 0.08}] [expr {$bar + $bar_height - 0.08}]
-    rect locali $tune_x [expr {$bar + 0.08}] [expr {$array_end - $sd}] \
-        [expr {$bar + $bar_height - 0.08}]
+    rect polycont [expr {$array_x + $sd + $bar_inset}] [expr {$bar + $bar_inset}] \
+        [expr {$array_end - $sd - $bar_inset}] [expr {$bar + $bar_height - $bar_inset}]
+    rect locali $tune_x [expr {$bar + $bar_inset}] [expr {$array_end - $sd}] \
+        [expr {$bar + $bar_height - $bar_inset}]
 
     # source and drain regions with straps to the bus on the far side
     foreach {yd bus_low bus_high} [list \
@@ -136,14 +112,14 @@ for {set u 0} {$u < $rows} {incr u} {
             set sx [expr {$array_x + $j * $pitch}]
             set cx [expr {$sx + $sd / 2.0}]
             rect mvndiff $sx $yd [expr {$sx + $sd}] [expr {$yd + $w}]
-            rect mvndc [expr {$cx - $contact / 2}] [expr {$yd + 0.06}] \
-                [expr {$cx + $contact / 2}] [expr {$yd + $w - 0.06}]
-            rect locali [expr {$cx - $contact / 2}] [expr {$yd - 0.02}] \
-                [expr {$cx + $contact / 2}] [expr {$yd + $w + 0.02}]
-            rect viali [expr {$cx - $contact / 2}] [expr {$yd + 0.06}] \
-                [expr {$cx + $contact / 2}] [expr {$yd + $w - 0.06}]
-            rect metal1 [expr {$cx - 0.115}] [expr {min($yd, $bus_low)}] \
-                [expr {$cx + 0.115}] [expr {max($yd + $w, $bus_high)}]
+            rect mvndc [expr {$cx - $contact / 2}] [expr {$yd + $cut_inset}] \
+                [expr {$cx + $contact / 2}] [expr {$yd + $w - $cut_inset}]
+            rect locali [expr {$cx - $contact / 2}] [expr {$yd - $overhang}] \
+                [expr {$cx + $contact / 2}] [expr {$yd + $w + $overhang}]
+            rect viali [expr {$cx - $contact / 2}] [expr {$yd + $cut_inset}] \
+                [expr {$cx + $contact / 2}] [expr {$yd + $w - $cut_inset}]
+            rect metal1 [expr {$cx - $strap / 2}] [expr {min($yd, $bus_low)}] \
+                [expr {$cx + $strap / 2}] [expr {max($yd + $w, $bus_high)}]
         }
     }
 }
@@ -160,8 +136,8 @@ foreach bus $buses {
         tower $gnd_x $y1 [expr {$gnd_x + $strap_width}] $y2
 
         # a tap under every gnd bus keeps each finger within the latch-up distance
-        set tap_y1 [expr {$y1 + 0.2}]
-        set tap_y2 [expr {$y2 - 0.2}]
+        set tap_y1 [expr {$y1 + $tap_inset}]
+        set tap_y2 [expr {$y2 - $tap_inset}]
         rect mvpsubdiff $array_x $tap_y1 $array_end $tap_y2
         rect locali $array_x $tap_y1 $array_end $tap_y2
         rect mvpsubdiffcont [expr {$array_x + 0.165}] [expr {$tap_y1 + 0.165}] \
@@ -172,10 +148,14 @@ foreach bus $buses {
 }
 
 # Rp from the lowest gnd bus to the foot of the rf strap
-set rp_x [expr {$rf_x + $strap_width - 0.5 - (2 * $head_length + $rp_l - 0.16)}]
+set rp_x [expr {$rf_x + $strap_width - $rp_inset - (2 * $head_length + $rp_l - $body_short)}]
 lassign [resistor xhrpoly $rp_x $rp_y $rp_w $rp_l] p0 p1 p2 p3
-rect metal1 [expr {$p0 + 0.025}] [expr {$rp_y + 0.05}] [expr {$p1 - 0.025}] [lindex $buses 0 2]
-tower [expr {$p2 + 0.025}] [expr {$rp_y + 0.05}] [expr {$p3 - 0.025}] [expr {$rp_y + $rp_w - 0.05}]
+rect metal1 [expr {$p0 + $head_inset_x}] [expr {$rp_y + $head_inset_y}] [expr {$p1 - $head_inset_x}] [lindex $buses 0 2]
+# a short Rp ends right of the array, so the lowest bus reaches over to it
+if {$p1 - $head_inset_x > $array_end} {
+    rect metal1 $array_end [lindex $buses 0 1] [expr {$p1 - $head_inset_x}] [lindex $buses 0 2]
+}
+tower [expr {$p2 + $head_inset_x}] [expr {$rp_y + $head_inset_y}] [expr {$p3 - $head_inset_x}] [expr {$rp_y + $rp_w - $head_inset_y}]
 rect metal3 $rf_x [expr {$rp_y + 0.05}] [expr {$rf_x + $strap_width}] [lindex $buses 1 1]
 
 # bias resistor from the tune strap to ctl
@@ -219,7 +199,7 @@ proc pin {name layer x1 y1 x2 y2 index use class} {
     port use $use
     port class $class
 }
-set pin_y [expr {$height - 0.5}]
+set pin_y [expr {$height - $pin_height}]
 pin rf metal3 $rf_x $pin_y [expr {$rf_x + $strap_width}] $height 1 signal inout
 pin ctl metal2 $ctl_x1 $pin_y $ctl_x2 $height 2 signal input
 pin gnd metal3 $gnd_x $pin_y [expr {$gnd_x + $strap_width}] $height 3 ground inout
@@ -228,9 +208,11 @@ box [grid $tune_x]um [grid $tune_y]um [grid [expr {$tune_x + $tune_width}]]um [g
 label tune c locali
 
 select top cell
-gds write [file join $root build/gds/phase_term.gds]
-file mkdir [file join $root build/lef]
-set lef_path [file join $root build/lef/phase_term.lef]
+gds write $gds_path
+if {![info exists lef_path]} {
+    set lef_path [file join $root build/lef/phase_term.lef]
+}
+file mkdir [file dirname $lef_path]
 lef write $lef_path
 
 # mark the abstract as generated

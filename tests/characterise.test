@@ -139,12 +139,17 @@ test kit-section-unknown {a section the library lacks is an error} -body {
     punvar::ngspice::section_lines [punvar::ngspice::kit_library] nosection
 } -returnCodes error -match glob -result {model library * has no section nosection}
 
-test junctions-characterisation {the cells carry the junction values of the schematic} -body {
-    set netlist [read_file [file join $root netlist phase_term.spice]]
-    regexp {XM_A\[0\] rf tune rf gnd \S+ L=2 W=5 nf=1 ad=(\S+) as=\S+ pd=(\S+)} $netlist -> ad pd
+test junctions-characterisation {the cells carry the junctions of the characterised array, which the prediction rescales} -body {
+    set array [dict merge {w 5} $punvar::characterise::array]
+    set drawn [punvar::geometry::junctions $array]
     set cell [punvar::characterise::junction_values 5]
-    list [within 1e-6 $ad [dict get $cell ad]] [within 1e-5 $pd [dict get $cell pd]]
-} -result {1 1}
+    set design [punvar::design::load [file join $root design phase_term.tcl]]
+    set scale [punvar::predict::junction_scale [dict replace $design w 5]]
+    set schematic [punvar::geometry::junctions [dict replace $design w 5]]
+    # the cells are written with six digits
+    list [within 1e-6 [dict get $drawn ad] [dict get $cell ad]] [within 1e-5 [dict get $drawn pd] [dict get $cell pd]] \
+        [within 1e-6 [expr {[dict get $drawn ad] * $scale}] [dict get $schematic ad]]
+} -result {1 1 1}
 
 # the acnqsmod = 1 copy
 
@@ -250,6 +255,58 @@ test parse-share-inf {a bias share printed as Inf fails the characterisation} -b
     punvar::characterise::parse $nfet tt [list [corner_named tt]] \
         "share 27 Inf\n[read_file [file join $cases prints.out]]" $fits
 } -returnCodes error -result "ngspice run $nfet tt: the bias share at 27 C is \"Inf\""
+
+# Rp candidates in the nfet runs on the kit cards
+
+proc rp_lines {skip value} {
+    set lines {}
+    foreach {suffix w} $punvar::characterise::resistor_widths {
+        foreach l $punvar::characterise::resistor_lengths {
+            if {"$w $l" ne $skip} {
+                lappend lines "rp 27 $w $l $value"
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+test parse-rp-table {every Rp candidate printed at a corner's temperature enters the table} -body {
+    set resistances [dict create]
+    foreach line [split [rp_lines {} 950.0] \n] {
+        lassign $line - temp w l value
+        dict set resistances [punvar::characterise::key $temp] [punvar::characterise::key $w] \
+            [punvar::characterise::key $l] $value
+    }
+    set fits [punvar::characterise::resistor_fit test [dict create 27 tt] $resistances {}]
+    list [dict size [dict get $fits sky130_fd_pr__res_high_po cells]] \
+        [dict get $fits sky130_fd_pr__res_high_po cells 1.41 3 tt]
+} -result {5 950}
+
+test parse-rp-missing {an Rp candidate left unprinted fails the characterisation} -body {
+    set fits [punvar::characterise::empty_fits kit]
+    punvar::characterise::parse $nfet tt [list [corner_named tt]] \
+        "share 27 1.7e6\n[rp_lines {1.41 3} 950.0]\n" $fits 1
+} -returnCodes error -result "ngspice run $nfet tt printed no Rp of w 1.41, l 3 at 27 C"
+
+test parse-rp-nan {an Rp printed as nan fails the characterisation} -body {
+    set fits [punvar::characterise::empty_fits kit]
+    punvar::characterise::parse $nfet tt [list [corner_named tt]] \
+        "share 27 1.7e6\n[rp_lines {} nan]\n" $fits 1
+} -returnCodes error -result "ngspice run $nfet tt: Rp of w 0.35, l 1 at 27 C is \"nan\""
+
+test parse-rp-unasked {Rp values in a run that was not asked for them fail} -body {
+    set fits [punvar::characterise::empty_fits kit]
+    punvar::characterise::parse $nfet tt [list [corner_named tt]] \
+        "share 27 1.7e6\n[rp_lines {} 950.0]\n" $fits 0
+} -returnCodes error -result "ngspice run $nfet tt printed Rp values it was not asked for"
+
+test deck-rp {the nfet deck on the kit cards measures every Rp candidate, the NQS deck none} -body {
+    set library [punvar::ngspice::kit_library]
+    set kit [punvar::characterise::deck $nfet tt [list [corner_named tt]] $library]
+    set nqs [punvar::characterise::deck $nfet tt [list [corner_named tt]] $library /dev/null]
+    list [llength [regexp -all -inline -line {^XRP\d+ rp\d+ 0 0 sky130_fd_pr__res_high_po_\dp\d\d l=\d+$} $kit]] \
+        [llength [regexp -all -inline -line {^XRP} $nqs]]
+} -result {15 0}
 
 test parse-one-temperature {two corners of one section at one temperature are an error} -body {
     set fits [punvar::characterise::empty_fits kit]

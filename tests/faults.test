@@ -6,6 +6,8 @@ set script [file join $root tests faults thick_oxide.py]
 set built [file join $root build gds phase_term.gds]
 set folder [file join $root build tests faults]
 file mkdir $folder
+source [file join $root lib punvar design.tcl]
+set gates [expr {2 * [dict get [punvar::design::load [file join $root design phase_term.tcl]] fingers]}]
 
 # gates wholly inside, partly inside and wholly outside the marker
 set census {
@@ -41,15 +43,15 @@ proc damaged {mode} {
 
 test thick-oxide-built {every gate of the built layout lies in the marker} -body {
     exec python3 -c $census $built
-} -result {112 0 0}
+} -result [list $gates 0 0]
 
 test thick-oxide-cut {cut leaves exactly one gate across the marker's edge} -body {
     exec python3 -c $census [damaged cut]
-} -result {111 1 0}
+} -result [list [expr {$gates - 1}] 1 0]
 
 test thick-oxide-remove {remove leaves every gate outside the marker} -body {
     exec python3 -c $census [damaged remove]
-} -result {0 0 112}
+} -result [list 0 0 $gates]
 
 test thick-oxide-missing {a missing GDS fails} -body {
     exec python3 $script cut [file join $folder absent.gds]

@@ -20,10 +20,10 @@ proc worst {name} {
     return [format %.3f [lindex [punvar::junctions::compare $want $got] 1]]
 }
 
-# 4 rows of 14 fingers, 15 regions of 0.29 um by 5 um in each row
-test junctions-formula {per-finger junctions of the design, 87 um2 and 634.8 um a side over 112 terminals} -body {
-    set design [punvar::design::load [file join $root design phase_term.tcl]]
-    set values [punvar::geometry::junctions $design]
+# the first block: 4 rows of 14 fingers, 15 regions of 0.29 um by 5 um in
+# each row
+test junctions-formula {per-finger junctions of the first block, 87 um2 and 634.8 um a side over 112 terminals} -body {
+    set values [punvar::geometry::junctions {w 5 fingers 56 rows 4}]
     list [format %.6f [dict get $values ad]] [format %.6f [dict get $values pd]] \
         [format %.4f [dict get $values nrd]]
 } -result {0.776786 5.667857 0.0280}

@@ -25,6 +25,15 @@ namespace eval punvar::characterise {
     variable mim_ff_um2 2.0
     variable mim_min_side 2.0
 
+    # Rp candidates: the kit's fixed res_high_po widths at three lengths,
+    # measured in the nfet runs at 1 mV, the small-signal point of Rp
+    variable resistor sky130_fd_pr__res_high_po
+    variable resistor_widths {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73}
+    variable resistor_lengths {1 3 10}
+
+    # corners of the acnqsmod = 1 runs
+    variable nqs_corners {tt ff_hot ss_cold}
+
     namespace export grid bypass_side run
 }
 
@@ -144,7 +153,11 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
     variable points
     variable step
     variable bias
+    variable resistor
+    variable resistor_widths
+    variable resistor_lengths
     set cells [cells $device]
+    set resistors [expr {$nqs eq "" && $device eq "sky130_fd_pr__nfet_g5v0d10v5"}]
 
     set text "characterise $device, section $section[expr {$nqs ne "" ? ", acnqsmod = 1" : ""}]\n"
     append text [join [punvar::ngspice::model_lines $library [lindex $corners 0] $nqs] \n]\n
@@ -154,6 +167,17 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
     append text "* the bias resistor whose share each cell carries\n"
     append text "VREF ref 0 dc 1m\n"
     append text "XREF ref 0 0 [dict get $bias model] l=[dict get $bias l]\n"
+    if {$resistors} {
+        append text "* Rp candidates\n"
+        set number 0
+        foreach {suffix w} $resistor_widths {
+            foreach l $resistor_lengths {
+                incr number
+                append text "VRP$number rp$number 0 dc 1m\n"
+                append text "XRP$number rp$number 0 0 ${resistor}_$suffix l=$l\n"
+            }
+        }
+    }
     foreach cell $cells {
         append text [instance {*}$cell]
     }
@@ -195,6 +219,17 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
     append text "let share = [dict get $bias fingers] * 1e-3 / (-i(vref))\n"
     append text "set share = \"\$&share\"\n"
     append text "echo share \$celsius \$share\n"
+    if {$resistors} {
+        set number 0
+        foreach {suffix w} $resistor_widths {
+            foreach l $resistor_lengths {
+                incr number
+                append text "let rp = 1e-3 / (-i(vrp$number))\n"
+                append text "set rp = \"\$&rp\"\n"
+                append text "echo rp \$celsius $w $l \$rp\n"
+            }
+        }
+    }
     append text "destroy\n"
     foreach cell $cells {
         append text "alter rb[lindex $cell 0] = \$share\n"
@@ -228,7 +263,7 @@ proc punvar::characterise::print_lines {names} {
 
 # Sorts one run's printed values into the fit dictionaries of its forms
 # and its device. Every cell must have every value at every point.
-proc punvar::characterise::parse {device section corners log fits} {
+proc punvar::characterise::parse {device section corners log fits {resistors 0}} {
     variable points
     variable frequency
     set name "$device $section"
@@ -238,6 +273,13 @@ proc punvar::characterise::parse {device section corners log fits} {
             error "ngspice run $name: the bias share at $temp C is \"$value\""
         }
         dict set shares [key $temp] $value
+    }
+    set resistances [dict create]
+    foreach {- temp w l value} [regexp -all -inline -line {^rp\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $log] {
+        if {![punvar::rtps::finite $value] || $value <= 0} {
+            error "ngspice run $name: Rp of w $w, l $l at $temp C is \"$value\""
+        }
+        dict set resistances [key $temp] [key $w] [key $l] $value
     }
     set by_temp [dict create]
     foreach corner $corners {
@@ -249,6 +291,12 @@ proc punvar::characterise::parse {device section corners log fits} {
         if {![dict exists $shares $temp]} {
             error "ngspice run $name printed no bias share at $temp C"
         }
+    }
+
+    if {$resistors} {
+        set fits [resistor_fit $name $by_temp $resistances $fits]
+    } elseif {[dict size $resistances] > 0} {
+        error "ngspice run $name printed Rp values it was not asked for"
     }
 
     set table [dict create]
@@ -318,6 +366,26 @@ proc punvar::characterise::parse {device section corners log fits} {
     return $fits
 }
 
+# Rp of every candidate width and length at each corner of a run, in ohm.
+# Every one must be printed at every temperature.
+proc punvar::characterise::resistor_fit {name by_temp resistances fits} {
+    variable resistor
+    variable resistor_widths
+    variable resistor_lengths
+    dict for {temp corner} $by_temp {
+        foreach {suffix w} $resistor_widths {
+            foreach l $resistor_lengths {
+                if {![dict exists $resistances $temp [key $w] [key $l]]} {
+                    error "ngspice run $name printed no Rp of w $w, l $l at $temp C"
+                }
+                dict set fits $resistor cells [key $w] [key $l] $corner \
+                    [format %.6g [dict get $resistances $temp [key $w] [key $l]]]
+            }
+        }
+    }
+    return $fits
+}
+
 proc punvar::characterise::header {kind name} {
     variable frequency
     variable array
@@ -327,6 +395,9 @@ proc punvar::characterise::header {kind name} {
         lappend lines "# Cell $name seen from rf at [format %g $frequency] Hz: admittance as g (uS) and c (fF)"
         lappend lines "# on the Vctl grid, per finger width, gate length and corner. Junctions of a"
         lappend lines "# [dict get $array fingers]-finger array in [dict get $array rows] rows; bias share [dict get $bias fingers] x [dict get $bias model] l=[dict get $bias l]."
+    } elseif {$kind eq "resistor"} {
+        lappend lines "# Resistance in ohm of the kit's $name at 1 mV, per fixed width, drawn"
+        lappend lines "# length and corner."
     } else {
         lappend lines "# Small-signal values of one $name finger at Vds = 0, gate on tune or rf as in its"
         lappend lines "# pair: cgc (gate to channel), cbc (body to channel), cgb, cj (junctions) and"
@@ -349,6 +420,10 @@ proc punvar::characterise::write_fit {path kind name fit} {
         dict for {l by_corner} $by_l {
             lappend lines "            $l \{"
             dict for {corner columns} $by_corner {
+                if {$kind eq "resistor"} {
+                    lappend lines "                $corner $columns"
+                    continue
+                }
                 lappend lines "                $corner \{"
                 dict for {item values} $columns {
                     lappend lines "                    $item [list $values]"
@@ -405,29 +480,39 @@ proc punvar::characterise::write_all {fits out} {
         }
         write_fit [file join $out $device.tcl] device $device [dict get $fits $device]
     }
+    variable resistor
+    if {[dict exists $fits $resistor]} {
+        write_fit [file join $out $resistor.tcl] resistor $resistor [dict create device $resistor cells [dict get $fits $resistor cells]]
+    }
 }
 
-# One run per device and model section, and one per device at the typical
-# corner with the acnqsmod = 1 copy of the cards, in a pool. Writes one fit
-# file per form and per device into out, the typical NQS ones into out/nqs,
+# One run per device and model section, and one per device at each of
+# nqs_corners with the acnqsmod = 1 copy of the cards, in a pool. Writes one
+# fit file per form and per device and the Rp table into out, the NQS ones
+# into out/nqs,
 # and returns the run counts and the wall time.
 proc punvar::characterise::run {limits out runs {kit ""} {workers ""}} {
     variable forms
     variable short
+    variable nqs_corners
     if {$workers eq ""} {
         set workers [workers]
     }
     set library [punvar::ngspice::kit_library $kit]
     set corners [punvar::corners::read $limits]
     set groups [punvar::corners::groups $corners]
-    set typical ""
-    foreach corner $corners {
-        if {[dict get $corner name] eq "tt"} {
-            set typical $corner
+    set nqs_runs {}
+    foreach wanted $nqs_corners {
+        set found ""
+        foreach corner $corners {
+            if {[dict get $corner name] eq $wanted} {
+                set found $corner
+            }
         }
-    }
-    if {$typical eq ""} {
-        error "limits file $limits has no corner named tt for the acnqsmod = 1 runs"
+        if {$found eq ""} {
+            error "limits file $limits has no corner named $wanted for the acnqsmod = 1 runs"
+        }
+        lappend nqs_runs $found
     }
     set card [punvar::ngspice::nqs_card $library [file join $runs characterise cards]]
 
@@ -440,10 +525,13 @@ proc punvar::characterise::run {limits out runs {kit ""} {workers ""}} {
                 deck [deck $device $section $members $library]]
             dict set runs_of $name [list kit $device $section $members]
         }
-        set name [dict get $short $device]_nqs_tt
-        lappend jobs [dict create name $name folder [file join $runs characterise $name] \
-            deck [deck $device tt [list $typical] $library $card]]
-        dict set runs_of $name [list nqs $device tt [list $typical]]
+        foreach corner $nqs_runs {
+            set section [dict get $corner name]
+            set name [dict get $short $device]_nqs_$section
+            lappend jobs [dict create name $name folder [file join $runs characterise $name] \
+                deck [deck $device $section [list $corner] $library $card]]
+            dict set runs_of $name [list nqs $device $section [list $corner]]
+        }
     }
 
     set start [clock milliseconds]
@@ -453,12 +541,13 @@ proc punvar::characterise::run {limits out runs {kit ""} {workers ""}} {
     set fits [dict create kit [empty_fits kit] nqs [empty_fits "acnqsmod = 1 copy"]]
     dict for {name run} $runs_of {
         lassign $run model device section members
-        dict set fits $model [parse $device $section $members [dict get $logs $name] [dict get $fits $model]]
+        set resistors [expr {$model eq "kit" && $device eq "sky130_fd_pr__nfet_g5v0d10v5"}]
+        dict set fits $model [parse $device $section $members [dict get $logs $name] [dict get $fits $model] $resistors]
     }
     write_all [dict get $fits kit] $out
     write_all [dict get $fits nqs] [file join $out nqs]
-    set nqs_runs [llength [dict keys $forms]]
-    return [list [llength $jobs] [expr {[llength $jobs] - $nqs_runs}] $nqs_runs $workers $seconds]
+    set nqs_count [expr {[llength [dict keys $forms]] * [llength $nqs_runs]}]
+    return [list [llength $jobs] [expr {[llength $jobs] - $nqs_count}] $nqs_count $workers $seconds]
 }
 
 # The direct check of a fit: count unit cells of every geometry of one

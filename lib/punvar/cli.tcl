@@ -141,3 +141,57 @@ proc punvar::cli::restore {root arguments} {
         error "a binding rf row is missed on the restored netlist"
     }
 }
+
+proc punvar::cli::compare {root arguments} {
+    set usage "usage: punvar compare \[--design FILE\] \[--margins FILE\] \[--fits DIR\] \[--restored FILE\] \[--values FILE\] \[--limits FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        design [file join $root design phase_term.tcl] \
+        margins [file join $root design margins.tcl] \
+        fits [file join $root build fits] \
+        restored [file join $root build restored figures.tcl] \
+        values [file join $root build signoff phase_term spec values.csv] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        out [file join $root build floorplan] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    set workers [dict get $values workers]
+    if {$workers eq "-"} {
+        set workers [punvar::characterise::workers]
+    }
+    puts [punvar::compare::run [dict create root $root \
+        design_path [dict get $values design] margins_path [dict get $values margins] \
+        fits_folder [dict get $values fits] restored_path [dict get $values restored] \
+        values_path [dict get $values values] \
+        limits [dict get $values limits] out [dict get $values out] runs [dict get $values runs] \
+        kit [expr {[dict get $values kit] eq "-" ? "" : [dict get $values kit]}] \
+        workers $workers]]
+}
+
+proc punvar::cli::size {root arguments} {
+    set usage "usage: punvar size \[--margins FILE\] \[--fits DIR\] \[--limits FILE\] \[--design FILE\] \[--table FILE\] \[--out DIR\]"
+    set defaults [dict create \
+        margins [file join $root design margins.tcl] \
+        fits [file join $root build fits] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        design [file join $root build size phase_term.tcl] \
+        table [file join $root build size sizing_tables.rst] \
+        out [file join $root build size]]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::size::run [dict create \
+        margins_path [dict get $values margins] fits_folder [dict get $values fits] \
+        limits [dict get $values limits] design_out [dict get $values design] \
+        table_path [dict get $values table] out [dict get $values out]]] winner design written seconds count
+    puts [format "size: %d geometries in %.1f s; winner %s W %g L %g, %d fingers a side, Rp %s l = %g um, written to %s" \
+        $count $seconds [dict get $winner form] [dict get $winner w] [dict get $winner l] \
+        [dict get $winner count] [dict get $design rp_model] [dict get $design rp_l] $written]
+}
+
+proc punvar::cli::benchmark {root arguments} {
+    set values [words $arguments {workers -} "usage: punvar benchmark \[--workers N\]"]
+    set workers [dict get $values workers]
+    if {$workers eq "-"} {
+        set workers [punvar::characterise::workers]
+    }
+    puts [punvar::benchmark::run $root $workers]
+}

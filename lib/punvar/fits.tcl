@@ -9,7 +9,7 @@ namespace eval punvar::fits {
     namespace export load column at admittance impedance kit_rs capacitance steepest physical
 }
 
-proc punvar::fits::load {path} {
+proc punvar::fits::read_fit {path} {
     if {![file readable $path]} {
         error "fit file $path can't be read"
     }
@@ -27,6 +27,35 @@ proc punvar::fits::load {path} {
     if {[catch {dict size $fit}]} {
         error "fit file $path holds no dictionary"
     }
+    return $fit
+}
+
+# the Rp table: ohm per width, length and corner
+proc punvar::fits::load_resistor {path} {
+    set fit [read_fit $path]
+    foreach key {device cells} {
+        if {![dict exists $fit $key]} {
+            error "fit file $path has no $key"
+        }
+    }
+    dict for {w by_l} [dict get $fit cells] {
+        dict for {l by_corner} $by_l {
+            if {![punvar::rtps::finite $l] || $l <= 0} {
+                error "fit file $path: length \"$l\" of width $w is not a positive number"
+            }
+            dict for {corner value} $by_corner {
+                if {![punvar::rtps::finite $value] || $value <= 0} {
+                    error "fit file $path: w $w, l $l, $corner holds \"$value\""
+                }
+            }
+        }
+    }
+    dict set fit path $path
+    return $fit
+}
+
+proc punvar::fits::load {path} {
+    set fit [read_fit $path]
     foreach key {device frequency grid cells} {
         if {![dict exists $fit $key]} {
             error "fit file $path has no $key"

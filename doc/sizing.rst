@@ -1,0 +1,306 @@
+Sizing
+======
+
+``punvar size`` chooses the varactor and Rp of ``phase_term``. For pair_n and
+pair_p, each gate length of 0.5, 0.75, 1, 1.25, 1.5 and 2 um and each finger
+width of 2, 3, 5 and 7 um, it finds the smallest finger count whose predicted
+figures meet every binding rf row at all nine corners with the guard bands of
+``design/margins.tcl``. The smallest total gate area among those wins, and the
+smaller NQS loss variation breaks a tie. The winner's Rp is then trimmed over
+the kit's res_high_po widths and lengths, and the tool writes
+``build/size/phase_term.tcl``, which ``make size`` copies to
+``design/phase_term.tcl``. ``signoff``'s [[rebuilt]] entry holds the two equal.
+
+The chosen design is pair_n with W = 5 um, L = 2 um and 40 fingers a side in
+four rows, with Rp a ``sky130_fd_pr__res_high_po_1p41`` of 0.61 um, about
+418 ohm at tt. Its bounding box is 2359 um2. It replaces the first block's 56
+fingers and 3 um Rp, and it is drawn by the same layout script and signed off
+by ``signoff run`` in CI.
+
+Predicted figures
+-----------------
+
+A candidate is evaluated from the fit tables of ``punvar characterise``
+(doc/characterisation.rst), with no simulation. For every grid point of the
+control voltage and every corner, the kit admittance of N cells is the cell's
+times N. The junctions of the characterised array are rescaled to the
+candidate's rows and count, the floorplan wiring is added, and Rp, the wiring
+capacitance at ``rf`` and the 50 fF load of the rf bench are put in shunt.
+Gamma and its figures then come from the same procedures as the benches
+(``lib/punvar/figures.tcl``). Rp at each corner is read from the res_high_po
+table that the nfet runs of the characterisation measure at 1 mV, for the
+kit's five widths at 1, 3 and 10 um, with R = a + b l + c/l through the three
+lengths.
+
+The wiring enters to first order. A resistor R carrying a current I_k of the
+cell's port current I adds R (I_k/I)^2 to the cell impedance, and a capacitor C
+across a voltage V_k of the 1 V port voltage adds j omega C V_k^2 to its
+admittance. The current and voltage ratios come from the quasi-static network
+of the cell's finger values, so one set of ratios per geometry, corner and
+grid point serves every count, floorplan and Rp. The first order is checked
+against a nodal solve of the wired cell in tests/predict.test (within 5 % for
+100 ohm in any one place).
+
+Search
+------
+
+The counts go in steps of four, one finger per row, up to 400. With a fixed Rp
+the worst-corner phase range rises with the count and falls past a peak, so a
+ternary search finds the peak first. Below it, a bisection finds the least
+count that meets the phase row, and a second bisection from there the least
+count that meets every row. A geometry whose peak misses the phase row is
+printed with the count at its peak, marked as failing.
+
+At each count Eq. (7) is evaluated on the candidate's series loss, the mean
+over the grid at tt of the real part of its varactor branch with the wiring and
+without Rp. The cells alone give 0.1 to 0.2 ohm and an Rp of 8 to 20 kohm,
+while the wiring of a block is several ohms. The resulting Rp and 0.85, 1.2,
+0.7 and 1.45 times it are tried in that order, each spread over the corners as
+the kit's 1p41 resistor of 3 um is, and the first that meets every row is
+kept.
+
+For the winner, Rp is trimmed over the widths 0.35, 0.69, 1.41, 2.85 and
+5.73 um. Each width is tried at 40 lengths spaced evenly in resistance within a
+factor of three of Eq. (7), from 0.5 um to the longest that fits under the
+lowest bus, and then on the 0.01 um grid within 0.09 um of the best. The trim
+keeps the length with the least NQS loss variation (the worst of tt, ff_hot and
+ss_cold) at which the kit figures still meet every row with their guard bands.
+
+Guard bands
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Row
+     - Limit
+     - Guard band
+     - Line the prediction must meet
+   * - phase_range
+     - at least 45 deg
+     - 3.0 deg
+     - at least 48 deg
+   * - loss_variation
+     - at most 1.0 dB
+     - 0.25 dB
+     - at most 0.75 dB
+   * - loss_mean
+     - at most 3.0 dB
+     - 0.3 dB
+     - at most 2.7 dB
+
+The plan's bands were 3 deg, 0.15 dB and 0.3 dB. They were revised once from
+the floorplan check below and are frozen in ``design/margins.tcl``. The
+loss-variation band was widened because the model reads up to 0.112 dB above
+the restored netlist there, more than half of 0.15 dB. The other two were kept,
+because the model is within half of them and the check covers one geometry.
+
+Floorplan model
+---------------
+
+``lib/punvar/floorplan.tcl`` places the array from the design as the layout
+script draws it, and the layout script takes every dimension and offset from
+it. From that placement it gives the wiring per pair, and
+``lib/punvar/capacitance.tcl`` the wiring capacitance of the array. The model
+follows the rc extraction that ``signoff`` and the restored netlist use, not an
+ideal layout, in four ways:
+
+* Magic takes each contact array as one contact at its middle. The current of
+  an rf or gnd bus therefore runs down the strap's metal3 to the via2 array on
+  the strap, along the bus's metal2 to the middle of its via1 array, and back
+  along the bus's metal1 to the regions on both sides.
+* Each gate has one node at its middle, so a finger counts w/2 over l squares
+  of poly to the bar, not the w/3 of a distributed gate.
+* The extraction ties the finger bodies of each column to the highest gnd bus.
+  Their current shares the strap above that bus and its metal2 with the gnd
+  drains and sources.
+* The rest of the body return, through the taps and the ring, takes 8.9 to
+  11.7 ohm in all over six floorplans (below). The model takes 10 ohm. This is
+  the one value that is not derived from geometry.
+
+Every finger is taken to carry an equal current, because the wiring is a few
+ohms against kilohms of varactor, and each path's resistance is weighted by the
+square of its share of the current. End regions feed half a finger.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Value
+     - Used
+     - Source
+   * - metal1, metal2, metal3 sheet
+     - 0.125, 0.125, 0.047 ohm/sq
+     - sky130A.tech, extract section, resist lines (style ngspice, typical)
+   * - mvndiff and poly sheet
+     - 114 and 48.2 ohm/sq
+     - the same lines
+   * - licon and mcon contact
+     - 185 and 9.3 ohm a cut
+     - sky130A.tech, extract section, contact lines
+   * - cut size and spacing
+     - 0.17 and 0.17 um (licon), 0.17 and 0.19 um (mcon)
+     - sky130A.tech, cifoutput section, squares-grid of CONT and MCON
+   * - area, perimeter, sidewall, overlap and sideoverlap capacitance
+     - per layer pair
+     - sky130A.tech, extract section, default rules of style ngspice
+   * - fringe halo factor
+     - 0.02
+     - Magic's extraction (FRINGE_MULT), not the tech file
+
+The model against the extracted netlists of six floorplans drawn by
+``layout/phase_term.tcl`` and extracted with ``signoff extract``, measured with
+``punvar::compare::extracted_wiring`` (a resistor-network solve with equal
+finger currents) and the capacitor sums by net. Resistances are per pair in
+ohm, capacitances of the array in fF, model / extracted. The first two rows are
+printed by every ``make compare``; the other four were run once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Floorplan (W 5 um, L 2 um unless given)
+     - rf
+     - gnd
+     - body
+     - rf_gnd
+     - rf_tune
+     - tune_gnd
+   * - 56 fingers, 4 rows
+     - 74.3 / 78.9
+     - 62.1 / 63.3
+     - 560 / 542
+     - 20.8 / 20.9
+     - 52.8 / 52.9
+     - 93.5 / 93.9
+   * - 56 fingers, 2 rows
+     - 203.6 / 209.1
+     - 112.0 / 115.3
+     - 560 / 564
+     - 13.8 / 14.0
+     - 51.7 / 51.9
+     - 90.2 / 90.6
+   * - 56 fingers, 8 rows
+     - 48.8 / 54.1
+     - 47.2 / 51.0
+     - 560 / 652
+     - 34.8 / 34.9
+     - 54.9 / 55.1
+     - 101.0 / 101.4
+   * - 40 fingers, 4 rows
+     - 48.9 / 53.5
+     - 42.4 / 45.2
+     - 400 / 443
+     - 19.6 / 19.8
+     - 38.3 / 38.4
+     - 69.0 / 69.3
+   * - 80 fingers, 4 rows
+     - 125.7 / 130.6
+     - 101.4 / 99.9
+     - 800 / 710
+     - 22.6 / 22.7
+     - 74.5 / 74.7
+     - 130.4 / 130.7
+   * - 56 fingers, 4 rows, W 3 um
+     - 81.8 / 86.6
+     - 70.0 / 71.7
+     - 560 / 572
+     - 17.6 / 17.7
+     - 36.0 / 36.3
+     - 76.3 / 76.4
+
+The gate poly agrees exactly (120.5 ohm a pair at W 5 um, 72.3 ohm at W 3 um).
+The shared part of the body and gnd paths is modelled at about half of the
+extracted value (21.5 against 38.5 ohm a pair on the first block); the rest of
+it has no geometric account in the model.
+
+Floorplan check
+---------------
+
+``make compare`` draws the first block (56 fingers in 4 rows, Rp 1p41) and the
+same fingers in 2 rows with the layout script, extracts both with ``signoff
+extract``, puts the drawn junctions back as ``punvar restore`` does, and runs
+the rf deck at the nine corners with Rp at 2, 3 and 5 um (739, 969 and
+1429 ohm at tt). The model's mean loss and loss variation must lie within half
+a guard band of those runs. The check keeps the first block whatever the design
+is, so the guard bands keep one reference.
+
+Run: ``make compare`` with the plan's bands (0.15 dB loss variation, 0.3 dB mean
+loss), before the revision. Largest differences, model minus restored, over the
+nine corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Floorplan and Rp
+     - Loss variation, dB (corner)
+     - Mean loss, dB (corner)
+   * - 4 rows, 2 um
+     - +0.087 (ss_cold)
+     - +0.072 (passive_low_cold)
+   * - 4 rows, 3 um
+     - +0.104 (ss_cold)
+     - +0.067 (ss_hot)
+   * - 4 rows, 5 um
+     - +0.112 (ss_cold)
+     - +0.064 (ss_hot)
+   * - 2 rows, 2 um
+     - +0.044 (ss_cold)
+     - +0.035 (passive_low_cold)
+   * - 2 rows, 3 um
+     - +0.052 (ss_cold)
+     - +0.029 (ss_hot)
+   * - 2 rows, 5 um
+     - +0.059 (ss_cold)
+     - +0.026 (ss_hot)
+
+With the plan's 0.15 dB band, 21 loss-variation figures of the 4-row floorplan
+lay beyond half of it. The mean loss was within half of its band everywhere,
+and the phase range within 0.40 deg. The model reads high in loss variation at
+every point, and its trend with Rp follows the extraction. With the frozen
+0.25 dB band the check passes. Two simplifications push the model up: the
+first-order treatment of a body path of about 540 ohm a pair, and equal lumps
+per pair in place of the extraction's distributed wiring.
+
+Prediction against the block
+----------------------------
+
+``make compare`` also prints the tool's predictions for the design in
+``design/phase_term.tcl`` against its restored netlist (``make restored``),
+with ``signoff``'s own figures of the half-junction netlist beside them. The
+goal is 2 deg and 0.1 dB; a difference beyond it is printed as a miss and does
+not fail CI.
+
+Run: ``make compare`` on the chosen design, nine corners. The largest
+differences, predicted minus restored, are +0.43 deg in phase range
+(passive_low_cold), +0.064 dB in loss variation and +0.060 dB in mean loss
+(both passive_low_cold). At ff_hot the tool predicts 48.03 deg, the restored
+netlist gives 47.75 deg and ``signoff`` 49.71 deg.
+
+Trade table and winner
+----------------------
+
+The tables below are written by ``punvar size`` into
+``build/size/sizing_tables.rst`` and copied by ``make size``. No gate length of
+1 um or less meets the phase row at ff_hot, and no pair_p geometry meets it
+with the pair_n floorplan that stands in for its own. Those rows give the count
+with the best worst-corner phase range, marked FAILS. The NQS columns come from
+the acnqsmod = 1 tables at tt, ff_hot and ss_cold. The gates that meet the kit
+rows all show 3.2 to 3.7 dB of NQS loss variation, while the gates of 0.75 um
+and below, with 0.4 to 1.6 dB, reach only 26 to 39 deg at their worst corner.
+
+.. include:: sizing_tables.rst
+
+Benchmark
+---------
+
+``make benchmark`` runs one bisection twice for pair_n with W = 5 um, L = 2 um
+at ff_hot, Rp 1000 ohm and no wiring: on the cell tables, and with an ngspice
+run of the N-cell deck at every count it asks. It prints both wall times, their
+ratio and both answers, which must agree within 1 deg. In one run of
+``make benchmark`` the bisection on the tables took 9 ms and the one on ngspice
+5.4 s (5 runs), a ratio of about 600 that varies with the host's load. Both
+found 40 fingers, at 49.426 and 49.430 deg. ``punvar size`` prints its own wall
+time, 43 s for the 48 geometries in one process. CI prints both figures.

@@ -1,0 +1,581 @@
+namespace eval punvar::compare {
+    # The floorplan check runs on the first signed-off block and on the same
+    # fingers in two rows, whatever design/phase_term.tcl holds, so the
+    # guard bands set from it keep one reference.
+    variable first_block {
+        form pair_n device sky130_fd_pr__nfet_g5v0d10v5 w 5 l 2 fingers 56 rows 4
+        rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 3.0
+        rbias_model sky130_fd_pr__res_xhigh_po_0p69 rbias_w 0.69 rbias_l 10.0
+    }
+    variable floorplans {rows4 {rows 4} rows2 {rows 2}}
+    # Rp lengths of the floorplan check, in um, at the block's width
+    variable rp_lengths {2.0 3.0 5.0}
+    # goal of the prediction against the restored netlist
+    variable goal {phase_range_deg 2.0 loss_variation_db 0.1 loss_mean_db 0.1}
+    variable names {phase_range_deg loss_variation_db loss_mean_db}
+
+    namespace export predict floorplan_check design_check
+}
+
+# The fits a prediction needs, from one folder
+proc punvar::compare::fits {folder form {resistor_folder ""}} {
+    if {$resistor_folder eq ""} {
+        set resistor_folder $folder
+    }
+    set form_fit [punvar::fits::load [file join $folder $form.tcl]]
+    set device_fit [punvar::fits::load [file join $folder [dict get $form_fit device].tcl]]
+    set resistor [punvar::fits::load_resistor [file join $resistor_folder sky130_fd_pr__res_high_po.tcl]]
+    return [dict create form $form_fit device $device_fit resistor $resistor]
+}
+
+# The predicted rf figures of a design at the named corners, with the Rp
+# of the design unless rp_l is given
+proc punvar::compare::predict {design fits corners {rp_l ""}} {
+    set form_fit [dict get $fits form]
+    if {[dict get $form_fit form] ne [dict get $design form]} {
+        error "the fits are of [dict get $form_fit form], the design is [dict get $design form]"
+    }
+    if {$rp_l eq ""} {
+        set rp_l [dict get $design rp_l]
+    }
+    set wiring [punvar::predict::wiring $design]
+    set scale [punvar::predict::junction_scale $design]
+    set omega [punvar::fits::omega $form_fit]
+    set figures [dict create]
+    foreach corner $corners {
+        set terms [punvar::predict::terms $form_fit [dict get $fits device] \
+            [dict get $design w] [dict get $design l] $corner]
+        set rp [punvar::predict::rp_ohm [dict get $fits resistor] [dict get $design rp_w] $rp_l $corner]
+        set table [punvar::predict::gamma $terms [dict get $design fingers] $wiring $rp $omega $scale]
+        dict set figures $corner [punvar::figures::figures $table]
+    }
+    return $figures
+}
+
+# A netlist's Rp given another drawn length. The Rp instance is the one
+# card of the design's Rp model.
+proc punvar::compare::with_rp {text model length} {
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^x\\S*\\s.*\\m$model\\M" $line]} {
+            if {![regsub -nocase {\ml=\S+} $line "l=$length" line]} {
+                error "the $model card gives no l: $line"
+            }
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "the netlist holds $found cards of $model, not one"
+    }
+    return [join $lines \n]
+}
+
+# Draws a design with the layout script into folder, writes its schematic
+# netlist and extracts the layout with signoff extract, which matches it
+# against that netlist. Returns the extracted netlist.
+proc punvar::compare::draw_and_extract {root design folder} {
+    file mkdir $folder
+    set design_path [file join $folder phase_term.tcl]
+    set channel [open $design_path w]
+    puts $channel "# a floorplan of the floorplan check, written by punvar compare"
+    puts $channel "set design [list $design]"
+    close $channel
+    set schematic [file join $folder phase_term.sch]
+    set spice [file join $folder phase_term.spice]
+    punvar::schematic::write $design [punvar::schematic::relative $root $design_path] $schematic
+    punvar::schematic::netlist $root $schematic $spice
+    set gds [file join $folder phase_term.gds]
+    set script [join [list \
+        "set design_path [list [file normalize $design_path]]" \
+        "set gds_path [list [file normalize $gds]]" \
+        "set lef_path [list [file normalize [file join $folder phase_term.lef]]]" \
+        "source [list [file join $root layout phase_term.tcl]]"] \n]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $folder
+    try {
+        if {[catch {exec magic -dnull -noconsole -rcfile $rc << $script > magic.log 2>@1} message]} {
+            error "magic could not draw the floorplan in $folder: $message"
+        }
+    } finally {
+        cd $here
+    }
+    if {![file exists $gds]} {
+        error "magic wrote no $gds (see [file join $folder magic.log])"
+    }
+    cd $root
+    try {
+        if {[catch {exec signoff extract signoff/phase_term.toml -D layout=[file normalize $gds] \
+                -D schematic=[file normalize $spice] \
+                --to [file normalize [file join $folder extracted]] \
+                --out [file normalize [file join $folder signoff]] 2>@1} message]} {
+            error "signoff extract failed on $gds: $message"
+        }
+    } finally {
+        cd $here
+    }
+    set netlist [file join $folder extracted phase_term.spice]
+    if {![file exists $netlist]} {
+        error "signoff extract wrote no $netlist"
+    }
+    return $netlist
+}
+
+# The rf deck on each restored netlist at every corner, in one pool.
+# netlists maps a tag to a path. Returns {tag {corner figures}}.
+proc punvar::compare::simulate {root netlists corners library runs workers} {
+    set rf [file join $root benches phase_term_rf.sp]
+    set jobs {}
+    set kinds [dict create]
+    dict for {tag path} $netlists {
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set job compare_${tag}_$name
+            lappend jobs [dict create name $job folder [file join $runs compare $job] \
+                deck [punvar::restore::deck $rf $library $corner $path]]
+            dict set kinds $job [list $tag $name]
+        }
+    }
+    punvar::ngspice::run_pool $jobs $workers
+    set results [dict create]
+    dict for {job entry} $kinds {
+        lassign $entry tag name
+        dict set results $tag $name [punvar::restore::rf_figures [file join $runs compare $job]]
+    }
+    return $results
+}
+
+# Rows of one comparison: for each corner and figure the prediction, the
+# reference and the difference, and whether it lies within its bound.
+proc punvar::compare::rows {predicted reference bounds} {
+    set rows {}
+    dict for {corner values} $reference {
+        if {![dict exists $predicted $corner]} {
+            error "no prediction at corner $corner"
+        }
+        dict for {name bound} $bounds {
+            foreach {which source} [list reference $values prediction [dict get $predicted $corner]] {
+                if {![dict exists $source $name]} {
+                    error "the $which at $corner has no $name"
+                }
+                if {![punvar::rtps::finite [dict get $source $name]]} {
+                    error "the $which at $corner gives $name as \"[dict get $source $name]\""
+                }
+            }
+            set value [dict get $predicted $corner $name]
+            set against [dict get $values $name]
+            set difference [expr {$value - $against}]
+            lappend rows [list $corner $name $value $against $difference \
+                [expr {abs($difference) <= $bound ? "within" : "MISS"}]]
+        }
+    }
+    return $rows
+}
+
+proc punvar::compare::lines {rows {extra {}}} {
+    set lines {}
+    foreach row $rows {
+        lassign $row corner name value against difference verdict
+        set line [format "  %-18s %-18s %9.3f %9.3f %+8.3f" $corner $name $value $against $difference]
+        if {[dict exists $extra $corner $name]} {
+            append line [format " %9.3f" [dict get $extra $corner $name]]
+        } else {
+            append line [format " %9s" -]
+        }
+        lappend lines "$line  $verdict"
+    }
+    return $lines
+}
+
+# signoff's own per-corner figures of the rf rows, from its values.csv.
+# Returns {corner {figure value}} for the rows named in rows, which maps a
+# spec row to a figure.
+proc punvar::compare::signoff_values {path rows} {
+    if {![file readable $path]} {
+        error "signoff's table $path can't be read; run signoff run first"
+    }
+    set lines [split [string trim [punvar::ngspice::read_text $path]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not begin with the header row,where,value,unit,netlist"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: can't read the line \"$line\""
+        }
+        lassign $fields row where value unit netlist
+        if {![dict exists $rows $row] || $netlist ne "layout"} {
+            continue
+        }
+        if {![punvar::rtps::finite $value]} {
+            error "$path: $row at $where is \"$value\", not a number"
+        }
+        dict set values $where [dict get $rows $row] $value
+    }
+    if {[dict size $values] == 0} {
+        error "$path holds none of the rows [join [dict keys $rows] {, }]"
+    }
+    return $values
+}
+
+# the kit figures that punvar restore saved
+proc punvar::compare::restored_values {path} {
+    if {![file readable $path]} {
+        error "the restored figures $path can't be read; run make restored first"
+    }
+    set interp [interp create -safe]
+    try {
+        if {[catch {$interp invokehidden source $path} message]} {
+            error "the restored figures $path can't be read as Tcl: $message"
+        }
+        if {[catch {$interp eval {set figures}} figures]} {
+            error "the restored figures $path set no figures"
+        }
+    } finally {
+        interp delete $interp
+    }
+    if {[catch {dict size $figures}] || [dict size $figures] == 0} {
+        error "the restored figures $path hold no corners"
+    }
+    return $figures
+}
+
+# The design's predictions per corner against the restored netlist, with
+# signoff's own figures beside them. Returns the lines to print and the
+# count of misses.
+proc punvar::compare::design_check {design fits restored signoff} {
+    variable goal
+    set predicted [predict $design $fits [dict keys $restored]]
+    set rows [rows $predicted $restored $goal]
+    set lines [list "prediction against the restored netlist (goal within 2 deg and 0.1 dB), signoff's figure beside" \
+        [format "  %-18s %-18s %9s %9s %8s %9s" corner figure predicted restored diff signoff]]
+    lappend lines {*}[lines $rows $signoff]
+    set misses [llength [lsearch -all -index 5 $rows MISS]]
+    return [list $lines $misses $rows]
+}
+
+# The floorplan check: the model's mean loss and loss variation against
+# restored netlists of two floorplans at three Rp lengths, within half a
+# guard band. references maps a tag to {design netlist}. Returns the lines,
+# the misses and the largest difference of each figure.
+proc punvar::compare::floorplan_check {root references fits corners margins library runs workers} {
+    variable rp_lengths
+    variable names
+    set netlists [dict create]
+    set designs [dict create]
+    dict for {tag entry} $references {
+        lassign $entry design path
+        set model [dict get $design rp_model]
+        lassign [punvar::restore::netlist $path $design] text
+        foreach length $rp_lengths {
+            set name ${tag}_rp[string map {. p} $length]
+            set netlist [file join $runs compare $name.spice]
+            file mkdir [file dirname $netlist]
+            set channel [open $netlist w]
+            puts -nonewline $channel "* $tag restored, Rp l=$length, written by punvar compare\n[with_rp $text $model $length]\n"
+            close $channel
+            dict set netlists $name $netlist
+            dict set designs $name [list $design $length]
+        }
+    }
+    set results [simulate $root $netlists $corners $library $runs $workers]
+
+    set bounds [dict create]
+    foreach name {loss_variation_db loss_mean_db} {
+        dict set bounds $name [expr {[dict get $margins $name] / 2.0}]
+    }
+    set lines [list "floorplan check: model against restored netlists, within half a guard band\
+        ([format %.3f [dict get $bounds loss_variation_db]] dB loss variation, [format %.3f [dict get $bounds loss_mean_db]] dB mean loss)" \
+        [format "  %-18s %-18s %9s %9s %8s" corner figure model restored diff]]
+    set misses 0
+    set largest [dict create]
+    foreach name $names {
+        dict set largest $name 0.0
+    }
+    dict for {name entry} $designs {
+        lassign $entry design length
+        set corner_names {}
+        foreach corner $corners {
+            lappend corner_names [dict get $corner name]
+        }
+        set predicted [predict $design $fits $corner_names $length]
+        set rows [rows $predicted [dict get $results $name] $bounds]
+        lappend lines "  $name ([dict get $design rows] rows, [dict get $design fingers] fingers, Rp l = $length um)"
+        lappend lines {*}[lines $rows]
+        incr misses [llength [lsearch -all -index 5 $rows MISS]]
+        foreach row [punvar::compare::rows $predicted [dict get $results $name] \
+                [dict create phase_range_deg 1e9 loss_variation_db 1e9 loss_mean_db 1e9]] {
+            lassign $row corner figure value against difference
+            if {abs($difference) > [dict get $largest $figure]} {
+                dict set largest $figure [expr {abs($difference)}]
+            }
+        }
+    }
+    set summary "largest differences:"
+    foreach name $names {
+        append summary [format " %s %.3f" $name [dict get $largest $name]]
+    }
+    lappend lines $summary
+    return [list $lines $misses $largest]
+}
+
+# the wiring capacitance of an extracted netlist by net pair, in farads
+proc punvar::compare::extracted_caps {path} {
+    set sums [dict create rf_gnd 0.0 rf_tune 0.0 tune_gnd 0.0]
+    foreach card [punvar::junctions::cards $path] {
+        lassign $card number line
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase c* [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] < 4 || ![punvar::rtps::finite [lindex $words 3]]} {
+            error "$path line $number: can't read the capacitor \"$line\""
+        }
+        set nets [lsort [list [punvar::junctions::net [lindex $words 1]] [punvar::junctions::net [lindex $words 2]]]]
+        set key [switch -- [join $nets " "] {
+            "gnd rf" {string cat rf_gnd}
+            "rf tune" {string cat rf_tune}
+            "gnd tune" {string cat tune_gnd}
+            default {string cat ""}
+        }]
+        if {$key ne ""} {
+            dict set sums $key [expr {[dict get $sums $key] + [lindex $words 3]}]
+        }
+    }
+    return $sums
+}
+
+# The floorplan model's wiring beside that of the extracted netlists
+proc punvar::compare::wiring_lines {references model} {
+    set names {rf gnd gate body shared}
+    set lines [list "wiring per pair (ohm) and of the array (fF), floorplan model / extracted netlist"]
+    set header [format "  %-8s" floorplan]
+    foreach name [concat $names {rf_gnd rf_tune tune_gnd}] {
+        append header [format " %17s" $name]
+    }
+    lappend lines $header
+    dict for {tag entry} $references {
+        lassign $entry design path
+        set predicted [punvar::predict::wiring $design]
+        set measured [dict merge [extracted_wiring $path $model] [extracted_caps $path]]
+        set line [format "  %-8s" $tag]
+        foreach name $names {
+            append line [format " %8.2f/%-8.2f" [dict get $predicted $name] [dict get $measured $name]]
+        }
+        foreach name {rf_gnd rf_tune tune_gnd} {
+            append line [format " %8.2f/%-8.2f" [expr {[dict get $predicted $name] * 1e15}] [expr {[dict get $measured $name] * 1e15}]]
+        }
+        lappend lines $line
+    }
+    return $lines
+}
+
+# punvar compare: both checks, after make restored
+proc punvar::compare::run {options} {
+    variable first_block
+    variable floorplans
+    dict with options {}
+    set design [punvar::design::load $design_path]
+    set margins [punvar::design::margins $margins_path]
+    set fits [fits $fits_folder [dict get $design form]]
+    set restored [restored_values $restored_path]
+    set signoff [signoff_values $values_path \
+        {phase_range phase_range_deg loss_variation loss_variation_db loss_mean loss_mean_db}]
+    lassign [design_check $design $fits $restored $signoff] lines misses
+
+    set library [punvar::ngspice::kit_library $kit]
+    set corners [punvar::corners::read $limits]
+    set references [dict create]
+    dict for {tag change} $floorplans {
+        set floorplan [dict merge $first_block $change]
+        set netlist [draw_and_extract $root $floorplan [file join $out $tag]]
+        dict set references $tag [list $floorplan $netlist]
+    }
+    lappend lines {*}[wiring_lines $references [dict get $first_block device]]
+    set block_fits [fits $fits_folder [dict get $first_block form]]
+    lassign [floorplan_check $root $references $block_fits $corners $margins $library $runs $workers] \
+        floorplan floorplan_misses
+    lappend lines {*}$floorplan
+    lappend lines "compare: $misses of [expr {3 * [dict size $restored]}] predictions beyond the goal,\
+        $floorplan_misses floorplan figures beyond half a guard band"
+    return [join $lines \n]
+}
+
+# The power that injected currents dissipate in a resistor network whose
+# node ground is held at 0 V, which is the injections' effective
+# resistance for a unit total. Nodes are eliminated one at a time, the one
+# with the fewest neighbours first; eliminating node k adds I_k^2 / G_kk to
+# the power and passes its current and conductance to its neighbours.
+proc punvar::compare::power {resistors injections ground} {
+    set links [dict create]
+    foreach resistor $resistors {
+        lassign $resistor a b ohm
+        if {$a eq $b} {
+            continue
+        }
+        if {![punvar::rtps::finite $ohm] || $ohm <= 0} {
+            error "resistor $a to $b has \"$ohm\" ohm"
+        }
+        set g [expr {1.0 / $ohm}]
+        foreach {x y} [list $a $b $b $a] {
+            link links $x $y $g
+        }
+    }
+    if {![dict exists $links $ground]} {
+        error "the network has no node $ground"
+    }
+    set current [dict create]
+    dict for {node value} $injections {
+        if {![dict exists $links $node]} {
+            error "node $node carries current but no resistor"
+        }
+        dict set current $node $value
+    }
+
+    # only the nodes joined to ground take part
+    set reached [dict create $ground 1]
+    set stack [list $ground]
+    while {[llength $stack] > 0} {
+        set node [lindex $stack end]
+        set stack [lrange $stack 0 end-1]
+        dict for {next -} [dict get $links $node] {
+            if {![dict exists $reached $next]} {
+                dict set reached $next 1
+                lappend stack $next
+            }
+        }
+    }
+    dict for {node -} $current {
+        if {![dict exists $reached $node]} {
+            error "node $node is not joined to $ground"
+        }
+    }
+
+    set power 0.0
+    set left [dict create]
+    dict for {node -} $reached {
+        if {$node ne $ground} {
+            dict set left $node [dict size [dict get $links $node]]
+        }
+    }
+    while {[dict size $left] > 0} {
+        # the node with the fewest neighbours
+        set best ""
+        dict for {node degree} $left {
+            if {$best eq "" || $degree < $least} {
+                set best $node
+                set least $degree
+            }
+        }
+        set neighbours [dict get $links $best]
+        set total 0.0
+        dict for {next g} $neighbours {
+            set total [expr {$total + $g}]
+        }
+        set injected [expr {[dict exists $current $best] ? [dict get $current $best] : 0.0}]
+        set power [expr {$power + $injected * $injected / $total}]
+        set others [dict keys $neighbours]
+        foreach x $others {
+            dict unset links $x $best
+        }
+        foreach x $others {
+            set gx [dict get $neighbours $x]
+            if {$injected != 0.0} {
+                add current $x [expr {$injected * $gx / $total}]
+            }
+            foreach y $others {
+                if {$y ne $x} {
+                    link links $x $y [expr {$gx * [dict get $neighbours $y] / $total}]
+                }
+            }
+            if {[dict exists $left $x]} {
+                dict set left $x [dict size [dict get $links $x]]
+            }
+        }
+        dict unset links $best
+        dict unset left $best
+        dict unset current $best
+    }
+    return $power
+}
+
+proc punvar::compare::link {name x y value} {
+    upvar 1 $name table
+    set old [expr {[dict exists $table $x $y] ? [dict get $table $x $y] : 0.0}]
+    dict set table $x $y [expr {$old + $value}]
+}
+
+proc punvar::compare::add {name key value} {
+    upvar 1 $name table
+    set old [expr {[dict exists $table $key] ? [dict get $table $key] : 0.0}]
+    dict set table $key [expr {$old + $value}]
+}
+
+# The wiring of an extracted pair_n netlist as the floorplan model gives
+# it: per pair, each side's effective resistance, the bodies' and their
+# shared part with the gnd drains and sources, and the gate poly, with
+# every finger carrying an equal current.
+proc punvar::compare::extracted_wiring {path model} {
+    set resistors {}
+    set fingers {}
+    foreach card [punvar::junctions::cards $path] {
+        lassign $card number line
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase r* [lindex $words 0]] && [llength $words] >= 4} {
+            lappend resistors [lrange $words 1 3]
+            continue
+        }
+        set finger [punvar::junctions::finger_words $path $number $line $model]
+        if {[llength $finger] > 0} {
+            lappend fingers [lrange $finger 1 4]
+        }
+    }
+    set rf_fingers {}
+    set gnd_fingers {}
+    foreach finger $fingers {
+        lassign $finger drain gate source body
+        switch -- [punvar::junctions::net $drain] {
+            rf {lappend rf_fingers $finger}
+            gnd {lappend gnd_fingers $finger}
+            default {error "$path: a finger with its drain on [punvar::junctions::net $drain]"}
+        }
+    }
+    set pairs [llength $rf_fingers]
+    if {$pairs == 0 || [llength $gnd_fingers] != $pairs} {
+        error "$path holds $pairs rf and [llength $gnd_fingers] gnd fingers, not a pair array"
+    }
+    set share [expr {1.0 / $pairs}]
+    set rf [dict create]
+    set gnd [dict create]
+    set body [dict create]
+    set gate [dict create]
+    foreach finger $rf_fingers {
+        lassign $finger drain g source b
+        add rf $drain [expr {$share / 2}]
+        add rf $source [expr {$share / 2}]
+        add body $b $share
+        add gate $g $share
+    }
+    foreach finger $gnd_fingers {
+        lassign $finger drain g source b
+        add gnd $drain [expr {$share / 2}]
+        add gnd $source [expr {$share / 2}]
+        add gate $g [expr {-$share}]
+    }
+    set both $gnd
+    dict for {node value} $body {
+        add both $node $value
+    }
+    set p_rf [power $resistors $rf rf]
+    set p_gnd [power $resistors $gnd gnd]
+    set p_body [power $resistors $body gnd]
+    set p_both [power $resistors $both gnd]
+    # the gate currents sum to zero, so any node of tune may be held
+    set p_gate [power $resistors $gate [lindex [dict keys $gate] 0]]
+    return [dict create rf [expr {$pairs * $p_rf}] gnd [expr {$pairs * $p_gnd}] \
+        body [expr {$pairs * $p_body}] shared [expr {$pairs * ($p_both - $p_gnd - $p_body) / 2.0}] \
+        gate [expr {$pairs * $p_gate}]]
+}

@@ -1,0 +1,268 @@
+namespace eval punvar::floorplan {
+    # vertical budget of one row pair
+    variable bus_height 1.5
+    variable bus_gap 0.25
+    variable bar_gap 0.3
+    variable bar_height 0.33
+    variable endcap 0.15
+
+    # widths and clearances
+    variable ring_width 0.5
+    variable ring_clear 0.7
+    variable strap_width 5.0
+    variable tune_width 0.5
+    variable head_length 2.16
+    variable pin_height 0.5
+    # Magic writes the thick-oxide marker this far past the guard ring,
+    # and the marker sets the bounding box of the GDS
+    variable marker_margin 0.185
+
+    # offsets inside the cells of the array: the metal1 strap's width, the
+    # locali overhang past a diffusion, the inset of its contacts, the
+    # inset of the bar's contact, the tap's inset in its bus, a resistor
+    # head's metal1 inset, the part of the heads the kit counts into a
+    # resistor's length, and Rp's clearance from the rf strap's edge
+    variable drawn {
+        strap 0.23 overhang 0.02 cut_inset 0.06 bar_inset 0.08 tap_inset 0.2
+        head_inset_x 0.025 head_inset_y 0.05 body_short 0.16 rp_inset 0.5
+    }
+
+    namespace export place area
+}
+
+# The coordinates of a pair array, in um, as the layout script draws it.
+# x runs left to right over ring, gnd strap, tune strap, array, rf strap
+# and ring; y runs up over Rp, the buses and rows, and the bias resistor.
+# Buses alternate gnd and rf from the bottom, and row u lies between bus u
+# and bus u + 1.
+proc punvar::floorplan::place {design} {
+    variable bus_height
+    variable bus_gap
+    variable bar_gap
+    variable bar_height
+    variable ring_width
+    variable ring_clear
+    variable strap_width
+    variable tune_width
+
+    foreach key {w l fingers rows rp_w rbias_w} {
+        set $key [dict get $design $key]
+    }
+    if {$rows < 1 || $fingers % $rows != 0} {
+        error "fingers ($fingers) must divide evenly into $rows rows"
+    }
+    set per_row [expr {$fingers / $rows}]
+    set pitch [punvar::geometry::pitch $l]
+    set sd $punvar::geometry::sd_length
+    set unit_height [expr {2 * $bus_gap + 2 * $w + 2 * $bar_gap + $bar_height}]
+
+    set gnd_x [expr {$ring_width + 0.5}]
+    set tune_x [expr {$gnd_x + $strap_width + 0.5}]
+    set array_x [expr {$tune_x + $tune_width + 1.5}]
+    set array_end [expr {$array_x + $per_row * $pitch + $sd}]
+    set rf_x [expr {$array_end + 1.0}]
+    set ring_x [expr {$rf_x + $strap_width + $ring_clear}]
+    set width [expr {$ring_x + $ring_width}]
+
+    # Rp lies under the lowest bus, so the buses start above it
+    set rp_y [expr {$ring_width + $ring_clear}]
+    set bus_y0 [expr {$rp_y + $rp_w + 1.0}]
+    set buses {}
+    for {set k 0} {$k <= $rows} {incr k} {
+        set y [expr {$bus_y0 + $k * ($bus_height + $unit_height)}]
+        lappend buses [list [expr {$k % 2 == 0 ? "gnd" : "rf"}] $y [expr {$y + $bus_height}]]
+    }
+
+    # the bias resistor lies over the highest bus
+    set rbias_y [expr {[lindex $buses end 2] + 1.0}]
+    set ring_y [expr {$rbias_y + $rbias_w + $ring_clear}]
+    set height [expr {$ring_y + $ring_width}]
+
+    # each row: its lower strip, gate bar and upper strip
+    set strips {}
+    for {set u 0} {$u < $rows} {incr u} {
+        set lower [expr {[lindex $buses $u 2] + $bus_gap}]
+        set bar [expr {$lower + $w + $bar_gap}]
+        set upper [expr {$bar + $bar_height + $bar_gap}]
+        lappend strips [list $lower $bar $upper]
+    }
+
+    return [dict create per_row $per_row pitch $pitch sd $sd unit_height $unit_height \
+        gnd_x $gnd_x tune_x $tune_x array_x $array_x array_end $array_end rf_x $rf_x \
+        ring_x $ring_x width $width rp_y $rp_y bus_y0 $bus_y0 buses $buses \
+        rbias_y $rbias_y ring_y $ring_y height $height strips $strips]
+}
+
+# the bounding box of the GDS, in um2
+proc punvar::floorplan::area {design} {
+    variable marker_margin
+    set place [place $design]
+    return [expr {([dict get $place width] + 2 * $marker_margin) * ([dict get $place height] + 2 * $marker_margin)}]
+}
+
+namespace eval punvar::floorplan {
+    # Sheet and contact resistances in ohm, from the kit's Magic technology
+    # file (sky130A.tech, extract section, style ngspice, resist and contact
+    # lines of the typical corner); contacts are per cut.
+    variable sheet {metal1 0.125 metal2 0.125 metal3 0.047 mvndiff 114.0 poly 48.2}
+    variable cut_ohm {licon 185.0 mcon 9.3}
+    # cut size, spacing and border in um, from the same file's cifoutput
+    # section (squares-grid of CONT and MCON)
+    variable cut_rule {licon {0.17 0.17 0.0} mcon {0.17 0.19 0.0}}
+
+    namespace export wiring cuts
+}
+
+# contact cuts that Magic places along a contact of the given length
+proc punvar::floorplan::cuts {kind length} {
+    variable cut_rule
+    lassign [dict get $cut_rule $kind] size spacing border
+    set count [expr {int(floor(($length - 2 * $border + $spacing) / ($size + $spacing) + 1e-9))}]
+    return [expr {max($count, 1)}]
+}
+
+# The resistance between one source or drain region and its bus: the
+# contacts in series with the metal1 strap over the gap and half the
+# diffusion's length.
+proc punvar::floorplan::region_ohm {w} {
+    variable sheet
+    variable cut_ohm
+    variable drawn
+    variable bus_gap
+    set strap_m1 [dict get $drawn strap]
+    set length [expr {$w - 2 * [dict get $drawn cut_inset]}]
+    set contacts [expr {[dict get $cut_ohm licon] / [cuts licon $length] \
+        + [dict get $cut_ohm mcon] / [cuts mcon $length]}]
+    set strap [expr {[dict get $sheet metal1] * ($bus_gap + $w / 2.0) / $strap_m1}]
+    return [expr {$contacts + $strap}]
+}
+
+# Power of one side's wiring (rf or gnd) with every finger of that side
+# carrying 1/fingers of a unit current, which is the side's effective
+# resistance. Equal finger currents hold because the wiring is a few ohms
+# against kilohms of varactor. The path follows the rc extraction, which
+# takes each contact array as one contact at its middle: the strap's
+# metal3 down to the via2 array at the strap, the bus's metal2 from there
+# to the middle of its via1 array, and the bus's metal1 from that point
+# out to the regions on both sides, then each region's contacts and each
+# finger's diffusion.
+proc punvar::floorplan::side_ohm {design place side} {
+    variable sheet
+    variable strap_width
+    variable pin_height
+    variable bus_height
+    set w [dict get $design w]
+    set fingers [dict get $design fingers]
+    set rows [dict get $design rows]
+    set per_row [dict get $place per_row]
+    set pitch [dict get $place pitch]
+    set sd [dict get $place sd]
+    set array_x [dict get $place array_x]
+    set buses [dict get $place buses]
+    set finger [expr {1.0 / $fingers}]
+
+    # the bus runs from bus_x1 to bus_x2, its via2 array on the strap
+    if {$side eq "rf"} {
+        set strap_x [dict get $place rf_x]
+        set bus_x1 $array_x
+        set bus_x2 [expr {$strap_x + $strap_width}]
+    } else {
+        set strap_x [dict get $place gnd_x]
+        set bus_x1 0.0
+        set bus_x2 [dict get $place array_end]
+    }
+    set tower [expr {$strap_x + $strap_width / 2.0}]
+    set middle [expr {($bus_x1 + $bus_x2) / 2.0}]
+    set pin [expr {[dict get $place height] - $pin_height / 2.0}]
+    set m1_um [expr {[dict get $sheet metal1] / $bus_height}]
+    set m2_um [expr {[dict get $sheet metal2] / $bus_height}]
+    set strap_um [expr {[dict get $sheet metal3] / $strap_width}]
+    set region [region_ohm $w]
+    set diffusion [expr {[dict get $sheet mvndiff] * $sd / 2.0 / $w}]
+
+    # the side's buses, top first, with the strips each one feeds
+    set served {}
+    for {set k $rows} {$k >= 0} {incr k -1} {
+        if {[lindex $buses $k 0] ne $side} {
+            continue
+        }
+        set strips [expr {($k > 0) + ($k < $rows)}]
+        lappend served [list $k $strips]
+    }
+
+    # the regions of a strip left and right of the middle, nearest first;
+    # end regions feed half a finger
+    set left {}
+    set right {}
+    for {set j 0} {$j <= $per_row} {incr j} {
+        set x [expr {$array_x + $j * $pitch + $sd / 2.0}]
+        set drawn [expr {($j == 0 || $j == $per_row ? 0.5 : 1.0) * $finger}]
+        if {$x < $middle} {
+            set left [linsert $left 0 [list $x $drawn]]
+        } else {
+            lappend right [list $x $drawn]
+        }
+    }
+
+    # The extraction ties the finger bodies to the highest gnd bus, so
+    # their current shares the strap above it and that bus's metal2 with
+    # the drain and source current; shared sums those resistances, each
+    # weighted by its drain and source current.
+    set power 0.0
+    set shared 0.0
+    set above $pin
+    set remaining 1.0
+    set first 1
+    foreach entry $served {
+        lassign $entry k strips
+        lassign [lindex $buses $k] - y1 y2
+        set centre [expr {($y1 + $y2) / 2.0}]
+        set power [expr {$power + $strap_um * abs($above - $centre) * $remaining ** 2}]
+        set share [expr {$strips * $per_row * $finger}]
+        if {$first} {
+            set shared [expr {$strap_um * abs($above - $centre) * $remaining \
+                + $m2_um * abs($tower - $middle) * $share}]
+            set first 0
+        }
+        set remaining [expr {$remaining - $share}]
+        set above $centre
+
+        set power [expr {$power + $m2_um * abs($tower - $middle) * $share ** 2}]
+        foreach half [list $left $right] {
+            set current 0.0
+            foreach item $half {
+                set current [expr {$current + $strips * [lindex $item 1]}]
+            }
+            set x $middle
+            foreach item $half {
+                lassign $item region_x drawn
+                set power [expr {$power + $m1_um * abs($x - $region_x) * $current ** 2}]
+                set power [expr {$power + $strips * $region * $drawn ** 2}]
+                set current [expr {$current - $strips * $drawn}]
+                set x $region_x
+            }
+        }
+    }
+    set power [expr {$power + $fingers * $diffusion / 2.0 * $finger ** 2}]
+    return [list $power $shared]
+}
+
+# The wiring of a pair array seen by one pair, in ohm: each side's
+# effective resistance times the pair count, the part of the gnd side that
+# the body current shares, and the gate poly between the two fingers. Magic gives each gate one node at its middle, so each finger
+# counts w/2 over l squares of poly to the bar.
+proc punvar::floorplan::wiring {design} {
+    variable sheet
+    set place [place $design]
+    set fingers [dict get $design fingers]
+    set wiring [dict create]
+    foreach side {rf gnd} {
+        lassign [side_ohm $design $place $side] power shared
+        dict set wiring $side [expr {$fingers * $power}]
+    }
+    dict set wiring shared [expr {$fingers * $shared}]
+    set w [dict get $design w]
+    set l [dict get $design l]
+    dict set wiring gate [expr {2.0 * [dict get $sheet poly] * $w / 2.0 / $l}]
+    return $wiring
+}

@@ -1,0 +1,246 @@
+namespace eval punvar::predict {
+    variable z0 50.0
+    # the rf bench's detector budget at rf
+    variable load_f 50e-15
+    # The rc extraction returns the finger bodies to gnd through the taps
+    # and the ring with 8.9 to 11.7 ohm in all, over six floorplans of
+    # 40 to 80 fingers, 2 to 8 rows and W 3 and 5 um (doc/sizing.rst). The
+    # model takes the middle of that range; it is not derived from geometry.
+    variable body_ohm 10.0
+
+    namespace export terms figures gamma rp_ohm
+}
+
+# The quasi-static currents of one cell with rf at 1 V and gnd and ctl at 0,
+# from the finger's small-signal values, as the ratios that the wiring of a
+# floorplan turns into impedance. A resistor R carrying the current I_k of
+# a port current I adds R (I_k/I)^2 to the port's impedance, and a
+# capacitor C across a voltage V_k adds j omega C V_k^2 to its admittance
+# (both to first order, for a reciprocal network). Returns a dictionary of
+# complex numbers: rf, gnd, gate and body (squared current ratios), shared
+# (twice the product of the gnd and body ratios), rf_tune and tune_gnd
+# (squared voltages).
+proc punvar::predict::cell_ratios {form op omega share} {
+    set cgc [dict get $op cgc]
+    set cgb [dict get $op cgb]
+    set overlap [expr {[dict get $op cgt] - $cgc - $cgb}]
+    set drive [expr {$cgc + $overlap}]
+    set bias [list [expr {1.0 / $share}] 0.0]
+    switch -- $form {
+        pair_n {
+            # both fingers at the bias of the pair; the rf finger's drain,
+            # source and body face rf and gnd, the gnd finger's only gnd
+            set whole [expr {$omega * 2 * ($drive + $cgb)}]
+            set tune [punvar::complex::div [list 0.0 [expr {$omega * $drive}]] [list [lindex $bias 0] $whole]]
+            set across [punvar::complex::sub {1.0 0.0} $tune]
+            set port [punvar::complex::add \
+                [punvar::complex::mul [list 0.0 [expr {$omega * $drive}]] $across] \
+                [list 0.0 [expr {$omega * ([dict get $op cbc] + [dict get $op cj])}]]]
+            set gnd_sd [punvar::complex::mul [list 0.0 [expr {$omega * $drive}]] $tune]
+            set gate_rf [punvar::complex::sub \
+                [punvar::complex::mul [list 0.0 [expr {$omega * $drive}]] $across] \
+                [punvar::complex::mul [list 0.0 [expr {$omega * $cgb}]] $tune]]
+            set gate_gnd [punvar::complex::mul [list 0.0 [expr {-$omega * ($drive + $cgb)}]] $tune]
+            set body [punvar::complex::add \
+                [list 0.0 [expr {$omega * ([dict get $op cbc] + [dict get $op cj])}]] \
+                [punvar::complex::mul [list 0.0 [expr {2 * $omega * $cgb}]] $tune]]
+        }
+        pair_p {
+            # gates at rf and gnd; drains, sources and well on tune
+            set side [expr {$drive + $cgb}]
+            set tune [punvar::complex::div [list 0.0 [expr {$omega * $side}]] \
+                [list [lindex $bias 0] [expr {2 * $omega * $side}]]]
+            set across [punvar::complex::sub {1.0 0.0} $tune]
+            set port [punvar::complex::mul [list 0.0 [expr {$omega * $side}]] $across]
+            set gnd_sd [punvar::complex::mul [list 0.0 [expr {$omega * $side}]] $tune]
+            set gate_rf $port
+            set gate_gnd $gnd_sd
+            set body {0.0 0.0}
+        }
+        default {
+            error "the floorplan model covers the pair forms, not $form"
+        }
+    }
+    set ratios [dict create]
+    foreach {name current} [list rf $port gnd $gnd_sd body $body] {
+        set ratio [punvar::complex::div $current $port]
+        dict set ratios $name [punvar::complex::mul $ratio $ratio]
+    }
+    # a resistance shared by the gnd drain and source and the bodies adds
+    # twice the product of their ratios as well
+    dict set ratios shared [punvar::complex::scale [punvar::complex::mul \
+        [punvar::complex::div $gnd_sd $port] [punvar::complex::div $body $port]] 2.0]
+    set rf_gate [punvar::complex::div $gate_rf $port]
+    set gnd_gate [punvar::complex::div $gate_gnd $port]
+    dict set ratios gate [punvar::complex::scale [punvar::complex::add \
+        [punvar::complex::mul $rf_gate $rf_gate] [punvar::complex::mul $gnd_gate $gnd_gate]] 0.5]
+    dict set ratios rf_tune [punvar::complex::mul $across $across]
+    dict set ratios tune_gnd [punvar::complex::mul $tune $tune]
+    return $ratios
+}
+
+# The kit impedance of one cell and its wiring ratios at every grid point
+# of one geometry and corner: a list of {z ratios cj}.
+proc punvar::predict::terms {form_fit device_fit w l corner} {
+    set form [dict get $form_fit form]
+    if {[dict get $form_fit device] ne [dict get $device_fit device]} {
+        error "form $form is made of [dict get $form_fit device], not [dict get $device_fit device]"
+    }
+    if {![dict exists $form_fit shares $corner]} {
+        error "[dict get $form_fit path] has no bias share at $corner"
+    }
+    set omega [punvar::fits::omega $form_fit]
+    set share [dict get $form_fit shares $corner]
+    set terms {}
+    foreach vctl [dict get $form_fit grid] {
+        set op [punvar::fits::op_at $device_fit $w $l $corner $vctl]
+        set z [punvar::fits::impedance $form_fit $w $l $corner $vctl]
+        lappend terms [list $vctl $z [cell_ratios $form $op $omega $share] [dict get $op cj]]
+    }
+    return $terms
+}
+
+# The junction of a design's rf finger against that of the characterised
+# array: Magic's regions a strip number one more than its gates, so the
+# share of a finger grows with the rows and falls with the count.
+proc punvar::predict::junction_scale {design} {
+    set array $punvar::characterise::array
+    set drawn [punvar::geometry::junctions $design]
+    set reference [punvar::geometry::junctions [dict merge $design $array]]
+    return [expr {[dict get $drawn ad] / [dict get $reference ad]}]
+}
+
+# The admittance of count cells with their wiring, without Rp and the
+# shunt capacitance at rf: rows of {vctl g b}. wiring holds the per-pair
+# resistances rf, gnd, gate, body and shared in ohm, and the capacitances
+# rf_gnd, rf_tune and tune_gnd of the whole array in farads.
+proc punvar::predict::admittances {terms count wiring omega {scale 1.0} {body 1}} {
+    set r_rf [dict get $wiring rf]
+    set r_gnd [dict get $wiring gnd]
+    set r_gate [dict get $wiring gate]
+    set r_body [expr {$body ? [dict get $wiring body] : 0.0}]
+    set r_shared [expr {$body ? [dict get $wiring shared] : 0.0}]
+    set b_rt [expr {$omega * [dict get $wiring rf_tune] / $count}]
+    set b_tg [expr {$omega * [dict get $wiring tune_gnd] / $count}]
+    set rows {}
+    foreach term $terms {
+        lassign $term vctl z ratios cj
+        lassign $z zr zi
+        lassign [dict get $ratios rf] ar ai
+        lassign [dict get $ratios gnd] br bi
+        lassign [dict get $ratios gate] cr ci
+        lassign [dict get $ratios body] dr di
+        lassign [dict get $ratios shared] hr hi
+        lassign [dict get $ratios rf_tune] er ei
+        lassign [dict get $ratios tune_gnd] fr fi
+        # series wiring on the cell, then its shunt capacitances
+        set zr [expr {$zr + $r_rf * $ar + $r_gnd * $br + $r_gate * $cr + $r_body * $dr + $r_shared * $hr}]
+        set zi [expr {$zi + $r_rf * $ai + $r_gnd * $bi + $r_gate * $ci + $r_body * $di + $r_shared * $hi}]
+        set m [expr {$zr * $zr + $zi * $zi}]
+        set yr [expr {$zr / $m - $b_rt * $ei - $b_tg * $fi}]
+        set yi [expr {-$zi / $m + $b_rt * $er + $b_tg * $fr + $omega * $cj * ($scale - 1.0)}]
+        lappend rows [list $vctl [expr {$yr * $count}] [expr {$yi * $count}]]
+    }
+    return $rows
+}
+
+# The Gamma table of count cells with their wiring, Rp, the wiring's
+# capacitance at rf and the bench load: rows of {vctl re im}.
+proc punvar::predict::gamma {terms count wiring rp omega {scale 1.0} {body 1}} {
+    variable z0
+    variable load_f
+    set g_shunt [expr {1.0 / $rp}]
+    set b_shunt [expr {$omega * ([dict get $wiring rf_gnd] + $load_f)}]
+    set table {}
+    foreach row [admittances $terms $count $wiring $omega $scale $body] {
+        lassign $row vctl yr yi
+        set yr [expr {($yr + $g_shunt) * $z0}]
+        set yi [expr {($yi + $b_shunt) * $z0}]
+        # Gamma = (1 - z0 Y) / (1 + z0 Y)
+        set nr [expr {1.0 - $yr}]
+        set ni [expr {-$yi}]
+        set dr [expr {1.0 + $yr}]
+        set di $yi
+        set m [expr {$dr * $dr + $di * $di}]
+        lappend table [list $vctl [expr {($nr * $dr + $ni * $di) / $m}] [expr {($ni * $dr - $nr * $di) / $m}]]
+    }
+    return $table
+}
+
+# The whole wiring of a pair array per pair, from the floorplan model
+proc punvar::predict::wiring {design} {
+    variable body_ohm
+    set fingers [dict get $design fingers]
+    set wiring [punvar::floorplan::wiring $design]
+    dict set wiring body [expr {$fingers * $body_ohm}]
+    dict for {name value} [punvar::floorplan::capacitances $design] {
+        dict set wiring $name $value
+    }
+    return $wiring
+}
+
+# Rp of a res_high_po width at one corner, in ohm, from the three lengths
+# of the table as R = a + b l + c / l; the last term carries the kit's
+# voltage coefficient of the heads, which scales with 1/l.
+proc punvar::predict::rp_ohm {table w l corner} {
+    set w [format %g $w]
+    if {![dict exists $table cells $w]} {
+        error "the Rp table has no width $w"
+    }
+    set points {}
+    dict for {length by_corner} [dict get $table cells $w] {
+        if {![dict exists $by_corner $corner]} {
+            error "the Rp table has no corner $corner"
+        }
+        lappend points $length [dict get $by_corner $corner]
+    }
+    if {[llength $points] != 6} {
+        error "the Rp table has [expr {[llength $points] / 2}] lengths of width $w, not 3"
+    }
+    lassign $points l1 r1 l2 r2 l3 r3
+    set matrix [list [list 1.0 $l1 [expr {1.0 / $l1}]] [list 1.0 $l2 [expr {1.0 / $l2}]] [list 1.0 $l3 [expr {1.0 / $l3}]]]
+    lassign [solve_real $matrix [list $r1 $r2 $r3]] a b c
+    if {$l <= 0} {
+        error "Rp length $l must be positive"
+    }
+    return [expr {$a + $b * $l + $c / $l}]
+}
+
+proc punvar::predict::solve_real {matrix vector} {
+    set n [llength $vector]
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {[lindex $matrix $pivot $k] == 0} {
+            error "the Rp table's lengths give a singular fit"
+        }
+        if {$pivot != $k} {
+            set row [lindex $matrix $k]
+            lset matrix $k [lindex $matrix $pivot]
+            lset matrix $pivot $row
+            set value [lindex $vector $k]
+            lset vector $k [lindex $vector $pivot]
+            lset vector $pivot $value
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+            for {set j $k} {$j < $n} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $vector $k]}]
+        }
+    }
+    set result [lrepeat $n 0.0]
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $vector $i]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    return $result
+}

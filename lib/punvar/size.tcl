@@ -1,0 +1,594 @@
+namespace eval punvar::size {
+    variable forms {pair_n pair_p}
+    variable lengths {0.5 0.75 1 1.25 1.5 2}
+    variable widths {2 3 5 7}
+    # every candidate has this many rows, so counts go in steps of it
+    variable row_count 4
+    variable most_fingers 400
+    # Rp tried around Eq. (7) inside the search, as factors
+    variable rp_factors {1.0 0.85 1.2 0.7 1.45}
+    # the kit's fixed res_high_po widths, and the length grid of the trim
+    variable rp_widths {0.35 0.69 1.41 2.85 5.73}
+    variable rp_step 0.01
+    variable rp_shortest 0.5
+    # the reference Rp whose corner spread scales an Rp value of the search
+    variable rp_reference {1.41 3}
+    variable nqs_corners {tt ff_hot ss_cold}
+    # the bias resistor of every candidate: 31 kohm, far above 20 times the
+    # largest series reactance of any candidate (about 1 kohm)
+    variable bias {rbias_model sky130_fd_pr__res_xhigh_po_0p69 rbias_w 0.69 rbias_l 10.0}
+
+    namespace export bisect peak choose run
+}
+
+# The smallest integer in low..high for which test is true, where test is
+# false below some point and true from it on. Returns "" if test fails at
+# high.
+proc punvar::size::bisect {low high test} {
+    if {$low > $high || ![{*}$test $high]} {
+        return ""
+    }
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$test $middle]} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    return $low
+}
+
+# The integer in low..high where a function that rises and then falls is
+# greatest, by ternary search; the lower one wins a tie.
+proc punvar::size::peak {low high value} {
+    while {$high - $low > 2} {
+        set one [expr {$low + ($high - $low) / 3}]
+        set two [expr {$high - ($high - $low) / 3}]
+        if {[{*}$value $one] < [{*}$value $two]} {
+            set low [expr {$one + 1}]
+        } else {
+            set high $two
+        }
+    }
+    set best $low
+    set best_value [{*}$value $low]
+    for {set k [expr {$low + 1}]} {$k <= $high} {incr k} {
+        set v [{*}$value $k]
+        if {$v > $best_value} {
+            set best $k
+            set best_value $v
+        }
+    }
+    return $best
+}
+
+# The binding rf rows of the limits with their guard bands: a list of
+# {figure bound limit} with bound min or max.
+proc punvar::size::rows {specs margins} {
+    set rows {}
+    foreach spec [punvar::restore::binding_rf $specs] {
+        set figure [lindex [split [dict get $spec figure] .] end]
+        if {![dict exists $margins $figure]} {
+            error "the margins have no guard band for $figure"
+        }
+        set band [dict get $margins $figure]
+        foreach bound {min max} {
+            if {[dict exists $spec $bound]} {
+                set limit [dict get $spec $bound]
+                set guarded [expr {$bound eq "min" ? $limit + $band : $limit - $band}]
+                lappend rows [list $figure $bound $guarded $limit]
+            }
+        }
+    }
+    return $rows
+}
+
+# the area limit of the specification, in um2
+proc punvar::size::area_limit {specs} {
+    foreach spec $specs {
+        if {[dict get $spec figure] eq "phase_term.area_um2"} {
+            return [dict get $spec max]
+        }
+    }
+    error "the limits have no area row"
+}
+
+# Whether figures at every corner meet every guarded row
+proc punvar::size::meets {figures rows} {
+    dict for {corner values} $figures {
+        foreach row $rows {
+            lassign $row figure bound guarded
+            set value [dict get $values $figure]
+            if {($bound eq "min" && $value < $guarded) || ($bound eq "max" && $value > $guarded)} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# the worst value of a figure over the corners, least for a min row
+proc punvar::size::worst {figures figure bound} {
+    set worst ""
+    dict for {corner values} $figures {
+        set value [dict get $values $figure]
+        if {$worst eq "" || ($bound eq "min" && $value < $worst) || ($bound eq "max" && $value > $worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# A candidate design of the search: the base design with the form's
+# device, the geometry and the count
+proc punvar::size::candidate {base form w l fingers} {
+    variable row_count
+    set device [expr {$form eq "pair_n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
+    return [dict replace $base form $form device $device w $w l $l fingers $fingers rows $row_count]
+}
+
+# The state of one geometry's search: its cell terms at every corner and
+# the Rp spread over the corners
+proc punvar::size::setup {fits nqs_fits form w l corners} {
+    variable nqs_corners
+    variable rp_reference
+    set state [dict create form $form w $w l $l omega [punvar::fits::omega [dict get $fits $form form]]]
+    foreach corner $corners {
+        dict set state terms $corner [punvar::predict::terms [dict get $fits $form form] \
+            [dict get $fits $form device] $w $l $corner]
+    }
+    foreach corner $nqs_corners {
+        dict set state nqs $corner [punvar::predict::terms [dict get $nqs_fits $form form] \
+            [dict get $nqs_fits $form device] $w $l $corner]
+    }
+    lassign $rp_reference rp_w rp_l
+    set table [dict get $fits resistor]
+    set typical [punvar::predict::rp_ohm $table $rp_w $rp_l tt]
+    foreach corner $corners {
+        dict set state spread $corner [expr {[punvar::predict::rp_ohm $table $rp_w $rp_l $corner] / $typical}]
+    }
+    return $state
+}
+
+# Figures of a candidate at the corners of terms. rp is either a typical
+# value in ohm, spread over the corners as the reference resistor, or a
+# dictionary of values per corner.
+proc punvar::size::figures {state design terms rp} {
+    set wiring [punvar::predict::wiring $design]
+    set scale [punvar::predict::junction_scale $design]
+    set figures [dict create]
+    dict for {corner corner_terms} $terms {
+        if {[llength $rp] == 1} {
+            set ohm [expr {$rp * [dict get $state spread $corner]}]
+        } else {
+            set ohm [dict get $rp $corner]
+        }
+        set table [punvar::predict::gamma $corner_terms [dict get $design fingers] $wiring $ohm \
+            [dict get $state omega] $scale]
+        dict set figures $corner [punvar::figures::figures $table]
+    }
+    return $figures
+}
+
+# Eq. (7) on the series loss of the whole candidate: the mean over the
+# grid at tt of the real part of its varactor branch, wiring included,
+# without Rp and the shunt capacitance at rf
+proc punvar::size::eq7_rp {state design} {
+    set wiring [punvar::predict::wiring $design]
+    set scale [punvar::predict::junction_scale $design]
+    set rows [punvar::predict::admittances [dict get $state terms tt] [dict get $design fingers] \
+        $wiring [dict get $state omega] $scale]
+    set sum 0.0
+    foreach row $rows {
+        lassign $row vctl g b
+        set sum [expr {$sum + $g / ($g * $g + $b * $b)}]
+    }
+    set rs [expr {$sum / [llength $rows]}]
+    return [list $rs [punvar::rtps::optimum_rp $rs $punvar::predict::z0]]
+}
+
+# Evaluates a count: the Rp of Eq. (7) and then the factors around it,
+# nearest first, keeping the first Rp that meets every row, or else the
+# one with the least worst loss variation. Returns a dictionary of the
+# count's result.
+proc punvar::size::evaluate {state base rows count} {
+    variable rp_factors
+    set design [candidate $base [dict get $state form] [dict get $state w] [dict get $state l] $count]
+    lassign [eq7_rp $state $design] rs rp0
+    set best ""
+    foreach factor $rp_factors {
+        set rp [expr {$rp0 * $factor}]
+        set figures [figures $state $design [dict get $state terms] $rp]
+        set ok [meets $figures $rows]
+        set lv [worst $figures loss_variation_db max]
+        if {$best eq "" || ($ok && ![dict get $best meets]) || \
+                ($ok == [dict get $best meets] && $lv < [dict get $best lv])} {
+            set best [dict create count $count rs $rs rp0 $rp0 rp $rp meets $ok lv $lv figures $figures]
+        }
+        if {$ok} {
+            break
+        }
+    }
+    return $best
+}
+
+# the worst-corner phase range of a count at the Rp of Eq. (7)
+proc punvar::size::phase_of {state base count} {
+    set design [candidate $base [dict get $state form] [dict get $state w] [dict get $state l] $count]
+    lassign [eq7_rp $state $design] rs rp0
+    return [worst [figures $state $design [dict get $state terms] $rp0] phase_range_deg min]
+}
+
+proc punvar::size::cached {cache key script} {
+    upvar #0 $cache memo
+    if {![info exists memo($key)]} {
+        set memo($key) [uplevel 1 $script]
+    }
+    return $memo($key)
+}
+
+# The search of one geometry. Returns a dictionary: count (the smallest
+# that meets every row, or the one with the best worst-corner phase range
+# where none does), meets, rp, figures, area and gate area.
+proc punvar::size::search {state base rows area_limit} {
+    variable most_fingers
+    set step $punvar::size::row_count
+    set most [expr {$most_fingers / $step}]
+    array unset ::punvar::size::phase_memo
+    array unset ::punvar::size::result_memo
+    set phase [list apply {{state base step units} {
+        punvar::size::cached ::punvar::size::phase_memo $units \
+            [list punvar::size::phase_of $state $base [expr {$units * $step}]]
+    }} $state $base $step]
+    set top [peak 1 $most $phase]
+    set phase_row [lsearch -inline -index 0 $rows phase_range_deg]
+    set guarded [lindex $phase_row 2]
+    set full [list apply {{state base rows step area_limit units} {
+        set result [punvar::size::cached ::punvar::size::result_memo $units \
+            [list punvar::size::evaluate $state $base $rows [expr {$units * $step}]]]
+        set design [punvar::size::candidate $base [dict get $state form] [dict get $state w] \
+            [dict get $state l] [expr {$units * $step}]]
+        return [expr {[dict get $result meets] && [punvar::floorplan::area $design] <= $area_limit}]
+    }} $state $base $rows $step $area_limit]
+    set units ""
+    if {[{*}$phase $top] >= $guarded} {
+        set first [bisect 1 $top [list apply {{phase guarded units} {
+            expr {[{*}$phase $units] >= $guarded}
+        }} $phase $guarded]]
+        set units [bisect $first $top $full]
+    }
+    set meets [expr {$units ne ""}]
+    if {!$meets} {
+        set units $top
+    }
+    set count [expr {$units * $step}]
+    set result [evaluate $state $base $rows $count]
+    set design [candidate $base [dict get $state form] [dict get $state w] [dict get $state l] $count]
+    dict set result meets $meets
+    dict set result area [punvar::floorplan::area $design]
+    dict set result gate_area [expr {2.0 * $count * [dict get $state w] * [dict get $state l]}]
+    dict set result nqs [figures $state $design [dict get $state nqs] [dict get $result rp]]
+    dict set result form [dict get $state form]
+    dict set result w [dict get $state w]
+    dict set result l [dict get $state l]
+    return $result
+}
+
+# the worst NQS loss variation of a result
+proc punvar::size::nqs_lv {result} {
+    return [worst [dict get $result nqs] loss_variation_db max]
+}
+
+# The winner among the results that meet the rows: the least gate area,
+# the smaller NQS loss variation on a tie. "" if none meets.
+proc punvar::size::choose {results} {
+    set best ""
+    foreach result $results {
+        if {![dict get $result meets]} {
+            continue
+        }
+        if {$best eq ""} {
+            set best $result
+            continue
+        }
+        set area [dict get $result gate_area]
+        set best_area [dict get $best gate_area]
+        if {$area < $best_area - 1e-9 || \
+                (abs($area - $best_area) <= 1e-9 && [nqs_lv $result] < [nqs_lv $best])} {
+            set best $result
+        }
+    }
+    return $best
+}
+
+# The longest Rp that fits under the lowest bus, from the gnd strap to the
+# foot of the rf strap
+proc punvar::size::longest_rp {design} {
+    set place [punvar::floorplan::place $design]
+    set head $punvar::floorplan::head_length
+    set room [expr {[dict get $place rf_x] + $punvar::floorplan::strap_width - 0.5 \
+        - [dict get $place gnd_x] - 2 * $head + 0.16}]
+    return [expr {floor($room * 100.0) / 100.0}]
+}
+
+# Lengths of one width whose typical Rp lies within a factor of three of
+# Eq. (7), 40 of them spaced evenly in resistance on the 0.01 um grid
+proc punvar::size::lengths {table rp_w rp0 shortest longest} {
+    set low [punvar::predict::rp_ohm $table $rp_w $shortest tt]
+    set high [punvar::predict::rp_ohm $table $rp_w $longest tt]
+    set from [expr {max($rp0 / 3.0, $low)}]
+    set to [expr {min($rp0 * 3.0, $high)}]
+    if {$from > $to} {
+        return {}
+    }
+    # the body part of Rp grows linearly with the length
+    set per_um [expr {($high - $low) / ($longest - $shortest)}]
+    set lengths {}
+    for {set i 0} {$i < 40} {incr i} {
+        set ohm [expr {$from * ($to / $from) ** ($i / 39.0)}]
+        set length [expr {$shortest + ($ohm - $low) / $per_um}]
+        set length [format %.2f [expr {min(max($length, $shortest), $longest)}]]
+        if {$length ni $lengths} {
+            lappend lengths $length
+        }
+    }
+    return $lengths
+}
+
+# Rp of the winner over the kit's widths and lengths: the least worst NQS
+# loss variation while the kit figures meet every row. A coarse pass is
+# refined on the 0.01 um grid around the best of each width.
+proc punvar::size::trim {state base rows result fits} {
+    variable rp_widths
+    variable rp_step
+    variable rp_shortest
+    set table [dict get $fits resistor]
+    set design [candidate $base [dict get $state form] [dict get $state w] [dict get $state l] [dict get $result count]]
+    set longest [longest_rp $design]
+    set best ""
+    foreach rp_w $rp_widths {
+        set score [list apply {{state design rows table rp_w length} {
+            set rp [dict create]
+            dict for {corner -} [dict get $state terms] {
+                dict set rp $corner [punvar::predict::rp_ohm $table $rp_w $length $corner]
+            }
+            set kit [punvar::size::figures $state $design [dict get $state terms] $rp]
+            if {![punvar::size::meets $kit $rows]} {
+                return ""
+            }
+            set nqs [punvar::size::figures $state $design [dict get $state nqs] $rp]
+            return [list [punvar::size::worst $nqs loss_variation_db max] $kit $nqs $rp]
+        }} $state $design $rows $table $rp_w]
+        set coarse ""
+        foreach length [lengths $table $rp_w [dict get $result rp0] $rp_shortest $longest] {
+            set value [{*}$score $length]
+            if {$value ne "" && ($coarse eq "" || [lindex $value 0] < [lindex $coarse 1 0])} {
+                set coarse [list $length $value]
+            }
+        }
+        if {$coarse eq ""} {
+            continue
+        }
+        set centre [lindex $coarse 0]
+        set found $coarse
+        for {set i -9} {$i <= 9} {incr i} {
+            set length [format %.2f [expr {$centre + $i * $rp_step}]]
+            if {$length < $rp_shortest || $length > $longest} {
+                continue
+            }
+            set value [{*}$score $length]
+            if {$value ne "" && [lindex $value 0] < [lindex $found 1 0]} {
+                set found [list $length $value]
+            }
+        }
+        lassign $found length value
+        if {$best eq "" || [lindex $value 0] < [dict get $best nqs_lv]} {
+            set best [dict create rp_w $rp_w rp_l $length nqs_lv [lindex $value 0] \
+                figures [lindex $value 1] nqs [lindex $value 2] rp [lindex $value 3]]
+        }
+    }
+    if {$best eq ""} {
+        error "no res_high_po width and length lets the winner meet every row"
+    }
+    return $best
+}
+
+proc punvar::size::suffix {rp_w} {
+    return [string map {. p} [format %.2f $rp_w]]
+}
+
+# the design file of a result with its trimmed Rp
+proc punvar::size::design_text {base result rp} {
+    set design [candidate $base [dict get $result form] [dict get $result w] [dict get $result l] [dict get $result count]]
+    dict set design rp_model sky130_fd_pr__res_high_po_[suffix [dict get $rp rp_w]]
+    dict set design rp_w [dict get $rp rp_w]
+    dict set design rp_l [dict get $rp rp_l]
+    set lines [list "# generated by punvar size from the kit fits and the floorplan model, do not edit" "set design \{"]
+    foreach key {form device w l fingers rows rp_model rp_w rp_l rbias_model rbias_w rbias_l} {
+        lappend lines "    $key [dict get $design $key]"
+    }
+    lappend lines "\}"
+    return [list "[join $lines \n]\n" $design]
+}
+
+proc punvar::size::cell {value format} {
+    return [format $format $value]
+}
+
+# The trade table: one row a form, gate length and finger width, with the
+# count that meets every row or, marked failing, the count with the best
+# worst-corner phase range
+proc punvar::size::trade_table {results} {
+    variable nqs_corners
+    set header {form L W count meets area "gate area" "phase kit" "lv kit" "mean kit"}
+    foreach corner $nqs_corners {
+        lappend header "phase nqs $corner"
+    }
+    foreach corner $nqs_corners {
+        lappend header "lv nqs $corner"
+    }
+    set rows [list $header]
+    foreach result $results {
+        set row [list [dict get $result form] [dict get $result l] [dict get $result w] \
+            [dict get $result count] [expr {[dict get $result meets] ? "yes" : "FAILS"}] \
+            [format %.0f [dict get $result area]] [format %.0f [dict get $result gate_area]] \
+            [format %.2f [worst [dict get $result figures] phase_range_deg min]] \
+            [format %.3f [worst [dict get $result figures] loss_variation_db max]] \
+            [format %.3f [worst [dict get $result figures] loss_mean_db max]]]
+        foreach corner $nqs_corners {
+            lappend row [format %.2f [dict get $result nqs $corner phase_range_deg]]
+        }
+        foreach corner $nqs_corners {
+            lappend row [format %.3f [dict get $result nqs $corner loss_variation_db]]
+        }
+        lappend rows $row
+    }
+    return [rst_table $rows]
+}
+
+# a reStructuredText simple table
+proc punvar::size::rst_table {rows} {
+    set widths {}
+    foreach row $rows {
+        for {set i 0} {$i < [llength $row]} {incr i} {
+            set length [string length [lindex $row $i]]
+            if {$i >= [llength $widths]} {
+                lappend widths $length
+            } elseif {$length > [lindex $widths $i]} {
+                lset widths $i $length
+            }
+        }
+    }
+    set rule {}
+    foreach width $widths {
+        lappend rule [string repeat = $width]
+    }
+    set lines [list [join $rule " "]]
+    set first 1
+    foreach row $rows {
+        set cells {}
+        for {set i 0} {$i < [llength $widths]} {incr i} {
+            lappend cells [format "%-*s" [lindex $widths $i] [lindex $row $i]]
+        }
+        lappend lines [string trimright [join $cells " "]]
+        if {$first} {
+            lappend lines [join $rule " "]
+            set first 0
+        }
+    }
+    lappend lines [join $rule " "]
+    return [join $lines \n]
+}
+
+# per-corner figures of a design as table rows
+proc punvar::size::corner_rows {kit nqs} {
+    set rows [list {corner "phase kit" "lv kit" "mean kit" "phase nqs" "lv nqs" "mean nqs"}]
+    dict for {corner values} $kit {
+        set row [list $corner [format %.2f [dict get $values phase_range_deg]] \
+            [format %.3f [dict get $values loss_variation_db]] [format %.3f [dict get $values loss_mean_db]]]
+        if {[dict exists $nqs $corner]} {
+            foreach name {phase_range_deg loss_variation_db loss_mean_db} format {%.2f %.3f %.3f} {
+                lappend row [format $format [dict get $nqs $corner $name]]
+            }
+        } else {
+            lappend row - - -
+        }
+        lappend rows $row
+    }
+    return [rst_table $rows]
+}
+
+# punvar size: every pair geometry, the winner, its Rp and the tables
+proc punvar::size::run {options} {
+    variable forms
+    variable lengths
+    variable widths
+    dict with options {}
+    variable bias
+    set start [clock milliseconds]
+    set base [dict merge {rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 3.0} $bias]
+    set margins [punvar::design::margins $margins_path]
+    set specs [punvar::restore::specs $limits]
+    set rows [rows $specs $margins]
+    set area_limit [area_limit $specs]
+    set corners {}
+    foreach corner [punvar::corners::read $limits] {
+        lappend corners [dict get $corner name]
+    }
+    set fits [dict create]
+    set nqs_fits [dict create]
+    foreach form $forms {
+        dict set fits $form [punvar::compare::fits $fits_folder $form]
+        dict set nqs_fits $form [punvar::compare::fits [file join $fits_folder nqs] $form $fits_folder]
+    }
+    dict set fits resistor [dict get $fits pair_n resistor]
+
+    set results {}
+    set states [dict create]
+    foreach form $forms {
+        foreach l $lengths {
+            foreach w $widths {
+                set state [setup $fits $nqs_fits $form $w $l $corners]
+                dict set states "$form $w $l" $state
+                lappend results [search $state $base $rows $area_limit]
+            }
+        }
+    }
+    set winner [choose $results]
+    if {$winner eq ""} {
+        error "no candidate meets every row"
+    }
+    set state [dict get $states "[dict get $winner form] [dict get $winner w] [dict get $winner l]"]
+    set rp [trim $state $base $rows $winner $fits]
+    lassign [design_text $base $winner $rp] text design
+
+    # the candidate meeting the kit rows with the least NQS loss variation
+    set quietest ""
+    foreach result $results {
+        if {[dict get $result meets] && ($quietest eq "" || [nqs_lv $result] < [nqs_lv $quietest])} {
+            set quietest $result
+        }
+    }
+
+    # the winner with Rp cut to a quarter
+    set quarter [dict create]
+    dict for {corner value} [dict get $rp rp] {
+        dict set quarter $corner [expr {$value / 4.0}]
+    }
+    set cut [figures $state $design [dict get $state terms] $quarter]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set tables [list ".. generated by punvar size, do not edit" "" \
+        "Trade table" "-----------" "" "Made by \`\`punvar size\`\` on the kit fits at every corner with the floorplan model;" \
+        "kit figures are the worst of the nine corners." "" [trade_table $results] "" \
+        "Winner" "------" "" \
+        "[dict get $winner form], W [dict get $winner w] um, L [dict get $winner l] um, [dict get $winner count] fingers a side\
+        in [dict get $design rows] rows, Rp [dict get $design rp_model] l = [dict get $design rp_l] um,\
+        bounding box [format %.0f [punvar::floorplan::area $design]] um2\
+        (\`\`punvar size\`\`, kit and acnqsmod = 1 fits):" "" \
+        [corner_rows [dict get $rp figures] [dict get $rp nqs]] "" \
+        "With Rp cut to a quarter the predicted loss variation is [format %.3f [worst $cut loss_variation_db max]] dB\
+        at worst ([format %.3f [dict get $cut tt loss_variation_db]] dB at tt)." "" \
+        "Least NQS loss variation" "------------------------" "" \
+        "Of the candidates that meet the kit rows, [dict get $quietest form] W [dict get $quietest w] um,\
+        L [dict get $quietest l] um with [dict get $quietest count] fingers a side has the least NQS loss variation,\
+        [format %.3f [nqs_lv $quietest]] dB at worst of tt, ff_hot and ss_cold, for [format %.0f [dict get $quietest gate_area]] um2\
+        of gate and a bounding box of [format %.0f [dict get $quietest area]] um2."]
+    file mkdir [file dirname $table_path]
+    set channel [open $table_path w]
+    fconfigure $channel -translation lf
+    puts $channel [join $tables \n]
+    close $channel
+
+    set written $design_out
+    if {[dict get $winner form] ne "pair_n"} {
+        set written [file join $out phase_term.tcl]
+    }
+    file mkdir [file dirname $written]
+    set channel [open $written w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $text
+    close $channel
+    return [list $winner $design $written $seconds [llength $results]]
+}

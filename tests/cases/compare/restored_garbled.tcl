@@ -1,0 +1,1 @@
+set figures {tt {phase_range_deg 69.37

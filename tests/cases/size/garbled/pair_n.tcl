@@ -1,0 +1,3 @@
+set fit {
+    form pair_n
+    device

@@ -1,0 +1,130 @@
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require punvar
+
+set design [punvar::design::load [file join $root design phase_term.tcl]]
+
+proc gds_area {path} {
+    exec python3 -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+box = layout.top_cell().dbbox()
+print("%.4f" % (box.width() * box.height()))
+} $path
+}
+
+# placement
+
+test floorplan-area-gds {the bounding box of the design equals that of the drawn GDS} -body {
+    set built [file join $root build gds phase_term.gds]
+    expr {abs([punvar::floorplan::area $::design] - [gds_area $built]) < 1e-3}
+} -result 1
+
+test floorplan-rows {the buses alternate gnd and rf, one more than the rows} -body {
+    set place [punvar::floorplan::place [dict replace $::design fingers 12 rows 3]]
+    list [dict get $place per_row] [lsearch -all -inline -index 0 [dict get $place buses] *] \
+        [llength [dict get $place strips]]
+} -match glob -result {4 {{gnd * *} {rf * *} {gnd * *} {rf * *}} 3}
+
+test floorplan-uneven {fingers that do not divide into the rows fail} -body {
+    punvar::floorplan::place [dict replace $::design fingers 10 rows 4]
+} -returnCodes error -result {fingers (10) must divide evenly into 4 rows}
+
+# wiring, against hand sums
+
+test floorplan-cuts {contact cuts follow the squares-grid of CONT and MCON} -body {
+    list [punvar::floorplan::cuts licon 4.88] [punvar::floorplan::cuts mcon 4.88] \
+        [punvar::floorplan::cuts licon 0.17] [punvar::floorplan::cuts licon 0.50] \
+        [punvar::floorplan::cuts licon 0.51]
+} -result {14 14 1 1 2}
+
+# 185/14 + 9.3/14 for the cuts, 0.125 ohm/sq over (0.25 + 2.5) um of a
+# 0.23 um strap
+test floorplan-region {one region's contacts and strap at W 5 um} -body {
+    format %.4f [punvar::floorplan::region_ohm 5]
+} -result [format %.4f [expr {185.0 / 14 + 9.3 / 14 + 0.125 * 2.75 / 0.23}]]
+
+# One row of two fingers (rows 1): the gnd bus 0 feeds the lower strip,
+# the rf bus 1 the upper. Each side is summed here power by power.
+test floorplan-side-hand {the rf side of a one-row array of two fingers} -body {
+    set small [dict replace $::design fingers 2 rows 1]
+    set place [punvar::floorplan::place $small]
+    set pitch [dict get $place pitch]
+    set array_x [dict get $place array_x]
+    set rf_x [dict get $place rf_x]
+    set height [dict get $place height]
+    lassign [lindex [dict get $place buses] 1] - y1 y2
+    set tower [expr {$rf_x + 2.5}]
+    set middle [expr {($array_x + $rf_x + 5.0) / 2.0}]
+    set regions {}
+    foreach j {0 1 2} share {0.25 0.5 0.25} {
+        lappend regions [list [expr {$array_x + $j * $pitch + 0.145}] $share]
+    }
+    # strap, then metal2 to the middle, with the whole current
+    set power [expr {0.047 / 5.0 * ($height - 0.25 - ($y1 + $y2) / 2.0)}]
+    set power [expr {$power + 0.125 / 1.5 * abs($tower - $middle)}]
+    # metal1 from the middle to the regions left and right of it
+    set left {}
+    set right {}
+    foreach region $regions {
+        if {[lindex $region 0] < $middle} {
+            set left [linsert $left 0 $region]
+        } else {
+            lappend right $region
+        }
+    }
+    foreach half [list $left $right] {
+        set current 0.0
+        foreach region $half {
+            set current [expr {$current + [lindex $region 1]}]
+        }
+        set x $middle
+        foreach region $half {
+            lassign $region at share
+            set power [expr {$power + 0.125 / 1.5 * abs($x - $at) * $current ** 2}]
+            set power [expr {$power + [punvar::floorplan::region_ohm 5] * $share ** 2}]
+            set current [expr {$current - $share}]
+            set x $at
+        }
+    }
+    # diffusion: 114 ohm/sq over 0.145 um of 5 um, both sides of each finger
+    set power [expr {$power + 2 * 114.0 * 0.145 / 5.0 / 2.0 * 0.25}]
+    lassign [punvar::floorplan::side_ohm $small $place rf] model
+    expr {abs($model - $power) < 1e-9 * $power}
+} -result 1
+
+test floorplan-gate {the gate poly of a pair counts w/2 over l squares a finger} -body {
+    dict get [punvar::floorplan::wiring $::design] gate
+} -result [expr {2.0 * 48.2 * [dict get $design w] / 2.0 / [dict get $design l]}]
+
+# against the extracted wiring of six floorplans, power-weighted under equal
+# finger currents (rf and gnd per pair, in ohm), within 12 %
+set extracted {
+    {rows 4 fingers 56 w 5} {78.89 63.34}
+    {rows 2 fingers 56 w 5} {209.14 115.30}
+    {rows 8 fingers 56 w 5} {54.14 51.05}
+    {rows 4 fingers 40 w 5} {53.55 45.22}
+    {rows 4 fingers 80 w 5} {130.60 99.85}
+    {rows 4 fingers 56 w 3} {86.59 71.72}
+}
+test floorplan-extracted {the rf and gnd wiring of six floorplans lie within 12 % of their extraction} -body {
+    set off {}
+    foreach {change reference} $::extracted {
+        set wiring [punvar::floorplan::wiring [dict merge $::design $change]]
+        foreach side {rf gnd} value $reference {
+            set ratio [expr {[dict get $wiring $side] / $value}]
+            if {abs($ratio - 1.0) > 0.12} {
+                lappend off [list $change $side [format %.3f $ratio]]
+            }
+        }
+    }
+    set off
+} -result {}
+
+cleanupTests

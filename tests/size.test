@@ -1,0 +1,197 @@
+package require tcltest 2
+namespace import tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require punvar
+
+set cases [file join $root tests cases size]
+set limits [file join $root signoff phase_term.limits.toml]
+set fits_folder [file join $root build fits]
+set margins [punvar::design::margins [file join $root design margins.tcl]]
+set specs [punvar::restore::specs $limits]
+set rows [punvar::size::rows $specs $margins]
+
+# bisection and peak
+
+# 60 - (k - 20)^2 / 10 rises to 60 deg at k = 20 and falls again; it
+# reaches 48 deg from k = 20 - sqrt(120) = 9.05 on
+proc arch {k} {
+    expr {60.0 - ($k - 20) ** 2 / 10.0}
+}
+
+test size-peak-arch {the peak of a phase range that rises and then falls} -body {
+    punvar::size::peak 1 100 arch
+} -result 20
+
+test size-bisect-arch {the smallest count below the peak reaching 48 deg} -body {
+    set top [punvar::size::peak 1 100 arch]
+    punvar::size::bisect 1 $top {apply {{k} {expr {[arch $k] >= 48.0}}}}
+} -result 10
+
+test size-bisect-never {a test that never holds gives no count} -body {
+    punvar::size::bisect 1 20 {apply {{k} {expr {[arch $k] >= 61.0}}}}
+} -result {}
+
+test size-peak-flat {on a flat top the lower count wins} -body {
+    punvar::size::peak 1 30 {apply {{k} {expr {min($k, 12)}}}}
+} -result 12
+
+# guarded rows, a case just past each limit
+
+proc corner_figures {phase lv mean} {
+    dict create tt [dict create phase_range_deg $phase loss_variation_db $lv loss_mean_db $mean]
+}
+
+test size-rows-guarded {the binding rf rows carry the guard bands} -body {
+    set rows
+} -result [list [list phase_range_deg min [expr {45 + [dict get $margins phase_range_deg]}] 45] \
+    [list loss_variation_db max [expr {1.0 - [dict get $margins loss_variation_db]}] 1.0] \
+    [list loss_mean_db max [expr {3.0 - [dict get $margins loss_mean_db]}] 3.0]]
+
+set phase_line [expr {45 + [dict get $margins phase_range_deg]}]
+set lv_line [expr {1.0 - [dict get $margins loss_variation_db]}]
+set mean_line [expr {3.0 - [dict get $margins loss_mean_db]}]
+
+test size-meets-lines {a candidate on every guarded line meets the rows} -body {
+    punvar::size::meets [corner_figures $phase_line $lv_line $mean_line] $rows
+} -result 1
+
+test size-phase-past {a phase range just under its guarded line fails} -body {
+    punvar::size::meets [corner_figures [expr {$phase_line - 0.001}] 0.1 0.5] $rows
+} -result 0
+
+test size-lv-past {a loss variation just over its guarded line fails} -body {
+    punvar::size::meets [corner_figures 70 [expr {$lv_line + 0.001}] 0.5] $rows
+} -result 0
+
+test size-mean-past {a mean loss just over its guarded line fails} -body {
+    punvar::size::meets [corner_figures 70 0.1 [expr {$mean_line + 0.001}]] $rows
+} -result 0
+
+test size-meets-any-corner {a row missed at one corner of two fails} -body {
+    set figures [dict merge [corner_figures 70 0.1 0.5] \
+        [dict create ff_hot [dict create phase_range_deg [expr {$phase_line - 0.5}] loss_variation_db 0.1 loss_mean_db 0.5]]]
+    punvar::size::meets $figures $rows
+} -result 0
+
+test size-worst-orders {the worst corner is found in either order} -body {
+    set a [dict create phase_range_deg 50 loss_variation_db 0.3]
+    set b [dict create phase_range_deg 60 loss_variation_db 0.2]
+    list [punvar::size::worst [dict create x $a y $b] phase_range_deg min] \
+        [punvar::size::worst [dict create y $b x $a] phase_range_deg min] \
+        [punvar::size::worst [dict create x $a y $b] loss_variation_db max] \
+        [punvar::size::worst [dict create y $b x $a] loss_variation_db max]
+} -result {50 50 0.3 0.3}
+
+# the winner
+
+proc result {name gate nqs_lv {meets 1}} {
+    dict create name $name meets $meets gate_area $gate \
+        nqs [dict create tt [dict create loss_variation_db $nqs_lv]]
+}
+
+test size-choose-area {the least gate area wins, in either order} -body {
+    set small [result small 360 3.5]
+    set large [result large 400 0.5]
+    list [dict get [punvar::size::choose [list $small $large]] name] \
+        [dict get [punvar::size::choose [list $large $small]] name]
+} -result {small small}
+
+test size-choose-tie {on equal gate area the smaller NQS loss variation wins, in either order} -body {
+    # W 5 um, L 1.5 um, 48 fingers against W 3 um, L 2 um, 60 fingers
+    set short [result short [expr {2 * 48 * 5 * 1.5}] 3.0]
+    set long [result long [expr {2 * 60 * 3 * 2.0}] 3.6]
+    list [dict get [punvar::size::choose [list $short $long]] name] \
+        [dict get [punvar::size::choose [list $long $short]] name]
+} -result {short short}
+
+test size-choose-failing {a failing candidate never wins, however small} -body {
+    dict get [punvar::size::choose [list [result tiny 100 0.1 0] [result fair 500 3.0]]] name
+} -result fair
+
+test size-choose-none {no winner where none meets the rows} -body {
+    punvar::size::choose [list [result tiny 100 0.1 0]]
+} -result {}
+
+# Eq. (7) through the Rp step, on the cell of an ideal resistor and
+# capacitor in series: its mean series loss is that resistor
+
+proc ideal_state {rs} {
+    set omega [expr {2 * acos(-1) * 2.44e9}]
+    set terms {}
+    set none {0.0 0.0}
+    set ratios [dict create rf $none gnd $none gate $none body $none shared $none rf_tune $none tune_gnd $none]
+    foreach vctl {0.0 1.0 2.0 3.3} c {1e-12 1.5e-12 2e-12 2.5e-12} {
+        lappend terms [list $vctl [list $rs [expr {-1.0 / ($omega * $c)}]] $ratios 0.0]
+    }
+    return [dict create omega $omega terms [dict create tt $terms]]
+}
+
+proc ideal_design {} {
+    dict create form pair_n w 5 l 2 fingers 1 rows 1 rp_w 1.41 rp_l 3.0
+}
+
+test size-eq7-rp {Eq. (7) on an ideal cell gives the reference values} -setup {
+    rename punvar::predict::wiring real_wiring
+    proc punvar::predict::wiring {design} {
+        dict create rf 0 gnd 0 gate 0 body 0 shared 0 rf_gnd 0 rf_tune 0 tune_gnd 0
+    }
+} -body {
+    set values {}
+    foreach rs {2.5 4.5} {
+        lassign [punvar::size::eq7_rp [ideal_state $rs] [ideal_design]] mean rp
+        lappend values [format %.4f $mean] [format %.1f $rp]
+    }
+    set values
+} -cleanup {
+    rename punvar::predict::wiring {}
+    rename real_wiring punvar::predict::wiring
+} -result {2.5000 1002.5 4.5000 560.0}
+
+# fit tables
+
+test size-fits-missing {a missing fit table fails} -body {
+    punvar::compare::fits [file join $cases absent] pair_n
+} -returnCodes error -match glob -result {fit file *absent/pair_n.tcl can't be read}
+
+test size-fits-garbled {a garbled fit table fails} -body {
+    punvar::compare::fits [file join $cases garbled] pair_n
+} -returnCodes error -match glob -result {fit file *garbled/pair_n.tcl can't be read as Tcl*}
+
+test size-fits-nokit {a form made of the device of kit nokit fails against the kit's device fit} -body {
+    set fits [punvar::compare::fits [file join $cases nokit] pair_n $fits_folder]
+    punvar::predict::terms [dict get $fits form] [dict get $fits device] 5 2 tt
+} -returnCodes error -result {form pair_n is made of nokit_nfet, not sky130_fd_pr__nfet_g5v0d10v5}
+
+test size-rp-table-garbled {an Rp table holding a word for a resistance fails} -body {
+    punvar::fits::load_resistor [file join $cases rp_garbled.tcl]
+} -returnCodes error -match glob -result {fit file *rp_garbled.tcl: w 1.41, l 3, tt holds "ohm"}
+
+test size-margins-missing {margins without the mean loss band fail} -body {
+    punvar::design::margins [file join $cases margins_short.tcl]
+} -returnCodes error -match glob -result {margins file *margins_short.tcl has no loss_mean_db}
+
+test size-margins-negative {a negative guard band fails} -body {
+    punvar::design::margins [file join $cases margins_negative.tcl]
+} -returnCodes error -match glob -result {margins file *: phase_range_deg is "-1.0", not a number of at least 0}
+
+# the search on the kit fits
+
+test size-search-first-block {the first block's geometry, W 5 um and L 2 um, needs fewer fingers than it has} -body {
+    set fits [dict create pair_n [punvar::compare::fits $fits_folder pair_n] \
+        resistor [punvar::fits::load_resistor [file join $fits_folder sky130_fd_pr__res_high_po.tcl]]]
+    set nqs [dict create pair_n [punvar::compare::fits [file join $fits_folder nqs] pair_n $fits_folder]]
+    set corners {}
+    foreach corner [punvar::corners::read $limits] {
+        lappend corners [dict get $corner name]
+    }
+    set state [punvar::size::setup $fits $nqs pair_n 5 2 $corners]
+    set base [dict merge {rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 3.0} $punvar::size::bias]
+    set found [punvar::size::search $state $base $rows 10000]
+    list [dict get $found meets] [expr {[dict get $found count] % 4}] [expr {[dict get $found count] < 56}] \
+        [expr {[punvar::size::worst [dict get $found figures] phase_range_deg min] >= $phase_line}]
+} -result {1 0 1 1}
+
+cleanupTests
