@@ -150,6 +150,33 @@ test size-eq7-rp {Eq. (7) on an ideal cell gives the reference values} -setup {
     rename real_wiring punvar::predict::wiring
 } -result {2.5000 1002.5 4.5000 560.0}
 
+# Rp lengths of the trim, on a table of R = 200 + 230 l + 6 / l
+
+set line_table {cells {1.41 {1 {tt 436.0} 2 {tt 663.0} 4 {tt 1121.5}}}}
+
+test size-lengths-window {the trim's lengths lie within a factor of three of Eq. (7), on the 0.01 um grid} -body {
+    set lengths [punvar::size::lengths $line_table 1.41 700.0 0.5 20.0]
+    set ohms {}
+    foreach length $lengths {
+        lappend ohms [punvar::predict::rp_ohm $line_table 1.41 $length tt]
+    }
+    set off {}
+    foreach length $lengths ohm $ohms {
+        if {$ohm < 700.0 / 3 * 0.99 || $ohm > 2100.0 * 1.01 || $length ne [format %.2f $length]} {
+            lappend off $length
+        }
+    }
+    list [expr {[llength $lengths] > 30}] $off [lindex $lengths 0] [expr {[lindex $lengths end] > 8.0}]
+} -result {1 {} 0.50 1}
+
+test size-lengths-clipped {a window past the longest Rp that fits is cut there} -body {
+    lindex [punvar::size::lengths $line_table 1.41 2000.0 0.5 3.0] end
+} -result 3.00
+
+test size-lengths-none {a window wholly above the longest Rp gives no length} -body {
+    punvar::size::lengths $line_table 1.41 9000.0 0.5 3.0
+} -result {}
+
 # fit tables
 
 test size-fits-missing {a missing fit table fails} -body {

@@ -91,7 +91,7 @@ proc punvar::cli::characterise {root arguments} {
         runs [file join $root build runs] \
         kit - workers -]
     set values [words $arguments $defaults $usage]
-    set kit [expr {[dict get $values kit] eq "-" ? "" : [dict get $values kit]}]
+    set kit [kit_name [dict get $values kit]]
     set workers [expr {[dict get $values workers] eq "-" ? "" : [dict get $values workers]}]
     lassign [punvar::characterise::run [dict get $values limits] [dict get $values out] \
         [dict get $values runs] $kit $workers] count kit nqs workers seconds
@@ -126,15 +126,12 @@ proc punvar::cli::restore {root arguments} {
         runs [file join $root build runs] \
         kit - workers -]
     set values [words $arguments $defaults $usage]
-    set workers [dict get $values workers]
-    if {$workers eq "-"} {
-        set workers [punvar::characterise::workers]
-    }
+    set workers [pool_size [dict get $values workers]]
     lassign [punvar::restore::run [dict create root $root \
         extracted [dict get $values extracted] design_path [dict get $values design] \
         schematic [dict get $values schematic] limits [dict get $values limits] \
         out [dict get $values out] runs [dict get $values runs] \
-        kit [expr {[dict get $values kit] eq "-" ? "" : [dict get $values kit]}] \
+        kit [kit_name [dict get $values kit]] \
         workers $workers]] text holds
     puts $text
     if {!$holds} {
@@ -155,16 +152,13 @@ proc punvar::cli::compare {root arguments} {
         runs [file join $root build runs] \
         kit - workers -]
     set values [words $arguments $defaults $usage]
-    set workers [dict get $values workers]
-    if {$workers eq "-"} {
-        set workers [punvar::characterise::workers]
-    }
+    set workers [pool_size [dict get $values workers]]
     puts [punvar::compare::run [dict create root $root \
         design_path [dict get $values design] margins_path [dict get $values margins] \
         fits_folder [dict get $values fits] restored_path [dict get $values restored] \
         values_path [dict get $values values] \
         limits [dict get $values limits] out [dict get $values out] runs [dict get $values runs] \
-        kit [expr {[dict get $values kit] eq "-" ? "" : [dict get $values kit]}] \
+        kit [kit_name [dict get $values kit]] \
         workers $workers]]
 }
 
@@ -189,9 +183,19 @@ proc punvar::cli::size {root arguments} {
 
 proc punvar::cli::benchmark {root arguments} {
     set values [words $arguments {workers -} "usage: punvar benchmark \[--workers N\]"]
-    set workers [dict get $values workers]
-    if {$workers eq "-"} {
-        set workers [punvar::characterise::workers]
-    }
+    set workers [pool_size [dict get $values workers]]
     puts [punvar::benchmark::run $root $workers]
+}
+
+# the option defaults of "-": as many workers as processors, and the kit
+# under PDK_ROOT
+proc punvar::cli::pool_size {value} {
+    if {$value eq "-"} {
+        return [punvar::characterise::workers]
+    }
+    return $value
+}
+
+proc punvar::cli::kit_name {value} {
+    return [expr {$value eq "-" ? "" : $value}]
 }

@@ -226,18 +226,8 @@ proc punvar::compare::restored_values {path} {
     if {![file readable $path]} {
         error "the restored figures $path can't be read; run make restored first"
     }
-    set interp [interp create -safe]
-    try {
-        if {[catch {$interp invokehidden source $path} message]} {
-            error "the restored figures $path can't be read as Tcl: $message"
-        }
-        if {[catch {$interp eval {set figures}} figures]} {
-            error "the restored figures $path set no figures"
-        }
-    } finally {
-        interp delete $interp
-    }
-    if {[catch {dict size $figures}] || [dict size $figures] == 0} {
+    set figures [punvar::design::read_data $path "the restored figures" figures]
+    if {[dict size $figures] == 0} {
         error "the restored figures $path hold no corners"
     }
     return $figures

@@ -1,18 +1,32 @@
 namespace eval punvar::design {
-    namespace export load margins
+    namespace export load margins read_data
 }
 
-proc punvar::design::load {path} {
+# The dictionary that a Tcl data file sets in name, read in a safe
+# interpreter. what names the file in messages.
+proc punvar::design::read_data {path what name} {
     if {![file readable $path]} {
-        error "design file $path can't be read"
+        error "$what $path can't be read"
     }
     set interp [interp create -safe]
     try {
-        $interp invokehidden source $path
-        set design [$interp eval {set design}]
+        if {[catch {$interp invokehidden source $path} message]} {
+            error "$what $path can't be read as Tcl: $message"
+        }
+        if {[catch {$interp eval [list set $name]} value]} {
+            error "$what $path sets no $name"
+        }
     } finally {
         interp delete $interp
     }
+    if {[catch {dict size $value}]} {
+        error "$what $path holds no dictionary"
+    }
+    return $value
+}
+
+proc punvar::design::load {path} {
+    set design [read_data $path "design file" design]
     foreach key {form device w l fingers rows rp_model rp_w rp_l rbias_model rbias_w rbias_l} {
         if {![dict exists $design $key]} {
             error "design file $path has no $key"
@@ -23,23 +37,7 @@ proc punvar::design::load {path} {
 
 # the guard bands of the binding rf rows
 proc punvar::design::margins {path} {
-    if {![file readable $path]} {
-        error "margins file $path can't be read"
-    }
-    set interp [interp create -safe]
-    try {
-        if {[catch {$interp invokehidden source $path} message]} {
-            error "margins file $path can't be read as Tcl: $message"
-        }
-        if {[catch {$interp eval {set margins}} margins]} {
-            error "margins file $path sets no margins"
-        }
-    } finally {
-        interp delete $interp
-    }
-    if {[catch {dict size $margins}]} {
-        error "margins file $path holds no dictionary"
-    }
+    set margins [read_data $path "margins file" margins]
     foreach key {phase_range_deg loss_variation_db loss_mean_db} {
         if {![dict exists $margins $key]} {
             error "margins file $path has no $key"

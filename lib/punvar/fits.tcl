@@ -10,24 +10,7 @@ namespace eval punvar::fits {
 }
 
 proc punvar::fits::read_fit {path} {
-    if {![file readable $path]} {
-        error "fit file $path can't be read"
-    }
-    set interp [interp create -safe]
-    try {
-        if {[catch {$interp invokehidden source $path} message]} {
-            error "fit file $path can't be read as Tcl: $message"
-        }
-        if {[catch {$interp eval {set fit}} fit]} {
-            error "fit file $path sets no fit"
-        }
-    } finally {
-        interp delete $interp
-    }
-    if {[catch {dict size $fit}]} {
-        error "fit file $path holds no dictionary"
-    }
-    return $fit
+    return [punvar::design::read_data $path "fit file" fit]
 }
 
 # the Rp table: ohm per width, length and corner

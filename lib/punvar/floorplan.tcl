@@ -256,10 +256,10 @@ proc punvar::floorplan::wiring {design} {
     set place [place $design]
     set fingers [dict get $design fingers]
     set wiring [dict create]
-    foreach side {rf gnd} {
-        lassign [side_ohm $design $place $side] power shared
-        dict set wiring $side [expr {$fingers * $power}]
-    }
+    lassign [side_ohm $design $place rf] power
+    dict set wiring rf [expr {$fingers * $power}]
+    lassign [side_ohm $design $place gnd] power shared
+    dict set wiring gnd [expr {$fingers * $power}]
     dict set wiring shared [expr {$fingers * $shared}]
     set w [dict get $design w]
     set l [dict get $design l]

@@ -198,49 +198,16 @@ proc punvar::predict::rp_ohm {table w l corner} {
         error "the Rp table has [expr {[llength $points] / 2}] lengths of width $w, not 3"
     }
     lassign $points l1 r1 l2 r2 l3 r3
-    set matrix [list [list 1.0 $l1 [expr {1.0 / $l1}]] [list 1.0 $l2 [expr {1.0 / $l2}]] [list 1.0 $l3 [expr {1.0 / $l3}]]]
-    lassign [solve_real $matrix [list $r1 $r2 $r3]] a b c
+    set matrix {}
+    foreach length [list $l1 $l2 $l3] {
+        lappend matrix [list {1.0 0.0} [list $length 0.0] [list [expr {1.0 / $length}] 0.0]]
+    }
+    if {[catch {punvar::complex::solve $matrix [list [list $r1 0.0] [list $r2 0.0] [list $r3 0.0]]} solution]} {
+        error "the Rp table's lengths of width $w give no fit"
+    }
+    lassign [lmap value $solution {lindex $value 0}] a b c
     if {$l <= 0} {
         error "Rp length $l must be positive"
     }
     return [expr {$a + $b * $l + $c / $l}]
-}
-
-proc punvar::predict::solve_real {matrix vector} {
-    set n [llength $vector]
-    for {set k 0} {$k < $n} {incr k} {
-        set pivot $k
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
-                set pivot $i
-            }
-        }
-        if {[lindex $matrix $pivot $k] == 0} {
-            error "the Rp table's lengths give a singular fit"
-        }
-        if {$pivot != $k} {
-            set row [lindex $matrix $k]
-            lset matrix $k [lindex $matrix $pivot]
-            lset matrix $pivot $row
-            set value [lindex $vector $k]
-            lset vector $k [lindex $vector $pivot]
-            lset vector $pivot $value
-        }
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
-            for {set j $k} {$j < $n} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
-            }
-            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $vector $k]}]
-        }
-    }
-    set result [lrepeat $n 0.0]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $vector $i]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set sum [expr {$sum - [lindex $matrix $i $j] * [lindex $result $j]}]
-        }
-        lset result $i [expr {$sum / [lindex $matrix $i $i]}]
-    }
-    return $result
 }

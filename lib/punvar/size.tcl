@@ -14,8 +14,10 @@ namespace eval punvar::size {
     # the reference Rp whose corner spread scales an Rp value of the search
     variable rp_reference {1.41 3}
     variable nqs_corners {tt ff_hot ss_cold}
-    # the bias resistor of every candidate: 31 kohm, far above 20 times the
-    # largest series reactance of any candidate (about 1 kohm)
+    # The bias resistor of every candidate, 31 kohm. The pair_n rows of the
+    # trade table that meet the rows reach at most 344 ohm of series
+    # reactance on the kit fits (W 5 um, L 2 um, 40 fingers, ff_cold, 0 V),
+    # so it is over 90 times that.
     variable bias {rbias_model sky130_fd_pr__res_xhigh_po_0p69 rbias_w 0.69 rbias_l 10.0}
 
     namespace export bisect peak choose run
