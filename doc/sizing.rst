@@ -211,9 +211,13 @@ printed by every ``make compare``; the other four were run once.
      - 76.3 / 76.4
 
 The gate poly agrees exactly (120.5 ohm a pair at W 5 um, 72.3 ohm at W 3 um).
-The shared part of the body and gnd paths is modelled at about half of the
-extracted value (21.5 against 38.5 ohm a pair on the first block); the rest of
-it has no geometric account in the model.
+The rf and gnd sides lie within 12 % (floorplan-extracted in
+tests/floorplan.test). The body return misses that bound with 8 rows and with
+80 fingers, and the shared part of the body and gnd paths is modelled at a
+quarter to four fifths of the extracted value (21.5 against 38.5 ohm a pair on
+the first block); the rest of it has no geometric account in the model. Both
+cases are written and listed as misses (floorplan-extracted-body and
+floorplan-extracted-shared).
 
 Floorplan check
 ---------------
@@ -269,11 +273,17 @@ Prediction against the block
 
 ``make compare`` also prints the tool's predictions for the design in
 ``design/phase_term.tcl`` against its restored netlist (``make restored``),
-with ``signoff``'s own figures of the half-junction netlist beside them. The
-goal is 2 deg and 0.1 dB; a difference beyond it is printed as a miss and does
-not fail CI.
+with ``signoff``'s own figures of the half-junction netlist beside them, and
+its predictions without wiring against the schematic netlist at the nine
+corners, which checks the tables and the junctions rescaled to the design's
+count. The goal is 2 deg and 0.1 dB; a difference beyond it is printed as a
+miss and does not fail CI.
 
-Run: ``make compare`` on the chosen design, nine corners. The largest
+Run: ``make compare`` on the chosen design, nine corners. Without wiring the
+predictions lie within 0.02 deg and 0.001 dB of the schematic netlist. The
+schematic netlist itself misses the loss-variation row at passive_low_cold
+(1.026 dB), because Rp is balanced against the wiring that it lacks; the
+restored block gives 0.266 dB there. With wiring, the largest
 differences, predicted minus restored, are +0.43 deg in phase range
 (passive_low_cold), +0.064 dB in loss variation and +0.060 dB in mean loss
 (both passive_low_cold). At ff_hot the tool predicts 48.03 deg, the restored

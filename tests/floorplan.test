@@ -103,28 +103,46 @@ test floorplan-gate {the gate poly of a pair counts w/2 over l squares a finger}
     dict get [punvar::floorplan::wiring $::design] gate
 } -result [expr {2.0 * 48.2 * [dict get $design w] / 2.0 / [dict get $design l]}]
 
-# against the extracted wiring of six floorplans, power-weighted under equal
-# finger currents (rf and gnd per pair, in ohm), within 12 %
+# The wiring of six floorplans of the first block's fingers, drawn by
+# layout/phase_term.tcl, extracted with signoff extract and measured with
+# punvar::compare::extracted_wiring: rf, gnd, body and shared per pair, in
+# ohm. make compare measures the first two again in every CI run.
 set extracted {
-    {rows 4 fingers 56 w 5} {78.89 63.34}
-    {rows 2 fingers 56 w 5} {209.14 115.30}
-    {rows 8 fingers 56 w 5} {54.14 51.05}
-    {rows 4 fingers 40 w 5} {53.55 45.22}
-    {rows 4 fingers 80 w 5} {130.60 99.85}
-    {rows 4 fingers 56 w 3} {86.59 71.72}
+    {rows 4 fingers 56 w 5} {78.89 63.34 541.99 38.46}
+    {rows 2 fingers 56 w 5} {209.14 115.30 563.83 97.81}
+    {rows 8 fingers 56 w 5} {54.14 51.05 652.34 27.78}
+    {rows 4 fingers 40 w 5} {53.55 45.22 443.30 21.68}
+    {rows 4 fingers 80 w 5} {130.60 99.85 709.82 73.02}
+    {rows 4 fingers 56 w 3} {86.59 71.72 571.72 36.78}
 }
-test floorplan-extracted {the rf and gnd wiring of six floorplans lie within 12 % of their extraction} -body {
+
+proc off_by {names limit} {
     set off {}
     foreach {change reference} $::extracted {
-        set wiring [punvar::floorplan::wiring [dict merge $::design $change]]
-        foreach side {rf gnd} value $reference {
-            set ratio [expr {[dict get $wiring $side] / $value}]
-            if {abs($ratio - 1.0) > 0.12} {
-                lappend off [list $change $side [format %.3f $ratio]]
+        set wiring [punvar::predict::wiring [dict merge $::design {fingers 56 rows 4 rp_l 3.0} $change]]
+        foreach name {rf gnd body shared} value $reference {
+            if {$name ni $names} {
+                continue
+            }
+            set ratio [expr {[dict get $wiring $name] / $value}]
+            if {abs($ratio - 1.0) > $limit} {
+                lappend off [list $change $name [format %.3f $ratio]]
             }
         }
     }
-    set off
+    return $off
+}
+
+test floorplan-extracted {the rf and gnd wiring of six floorplans lie within 12 % of their extraction} -body {
+    off_by {rf gnd} 0.12
+} -result {}
+
+test floorplan-extracted-body {the body return of six floorplans lies within 12 % of their extraction} -body {
+    off_by body 0.12
+} -result {}
+
+test floorplan-extracted-shared {the part of the body return shared with gnd lies within 12 % of its extraction} -body {
+    off_by shared 0.12
 } -result {}
 
 cleanupTests

@@ -140,12 +140,13 @@ proc punvar::cli::restore {root arguments} {
 }
 
 proc punvar::cli::compare {root arguments} {
-    set usage "usage: punvar compare \[--design FILE\] \[--margins FILE\] \[--fits DIR\] \[--restored FILE\] \[--values FILE\] \[--limits FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set usage "usage: punvar compare \[--design FILE\] \[--margins FILE\] \[--fits DIR\] \[--restored FILE\] \[--schematic FILE\] \[--values FILE\] \[--limits FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
     set defaults [dict create \
         design [file join $root design phase_term.tcl] \
         margins [file join $root design margins.tcl] \
         fits [file join $root build fits] \
         restored [file join $root build restored figures.tcl] \
+        schematic [file join $root build restored schematic.tcl] \
         values [file join $root build signoff phase_term spec values.csv] \
         limits [file join $root signoff phase_term.limits.toml] \
         out [file join $root build floorplan] \
@@ -156,6 +157,7 @@ proc punvar::cli::compare {root arguments} {
     puts [punvar::compare::run [dict create root $root \
         design_path [dict get $values design] margins_path [dict get $values margins] \
         fits_folder [dict get $values fits] restored_path [dict get $values restored] \
+        schematic_path [dict get $values schematic] \
         values_path [dict get $values values] \
         limits [dict get $values limits] out [dict get $values out] runs [dict get $values runs] \
         kit [kit_name [dict get $values kit]] \

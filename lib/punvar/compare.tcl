@@ -30,7 +30,7 @@ proc punvar::compare::fits {folder form {resistor_folder ""}} {
 
 # The predicted rf figures of a design at the named corners, with the Rp
 # of the design unless rp_l is given
-proc punvar::compare::predict {design fits corners {rp_l ""}} {
+proc punvar::compare::predict {design fits corners {rp_l ""} {wiring ""}} {
     set form_fit [dict get $fits form]
     if {[dict get $form_fit form] ne [dict get $design form]} {
         error "the fits are of [dict get $form_fit form], the design is [dict get $design form]"
@@ -38,7 +38,9 @@ proc punvar::compare::predict {design fits corners {rp_l ""}} {
     if {$rp_l eq ""} {
         set rp_l [dict get $design rp_l]
     }
-    set wiring [punvar::predict::wiring $design]
+    if {$wiring eq ""} {
+        set wiring [punvar::predict::wiring $design]
+    }
     set scale [punvar::predict::junction_scale $design]
     set omega [punvar::fits::omega $form_fit]
     set figures [dict create]
@@ -233,6 +235,20 @@ proc punvar::compare::restored_values {path} {
     return $figures
 }
 
+# The design's predictions without wiring per corner against its
+# schematic netlist, which checks the tables and the junctions rescaled to
+# the design's count and rows. Returns the lines and the count of misses.
+proc punvar::compare::schematic_check {design fits schematic} {
+    variable goal
+    set bare [dict create rf 0 gnd 0 gate 0 body 0 shared 0 rf_gnd 0 rf_tune 0 tune_gnd 0]
+    set predicted [predict $design $fits [dict keys $schematic] "" $bare]
+    set rows [rows $predicted $schematic $goal]
+    set lines [list "prediction without wiring against the schematic netlist (goal within 2 deg and 0.1 dB)" \
+        [format "  %-18s %-18s %9s %9s %8s" corner figure predicted schematic diff]]
+    lappend lines {*}[lines $rows]
+    return [list $lines [llength [lsearch -all -index 5 $rows MISS]]]
+}
+
 # The design's predictions per corner against the restored netlist, with
 # signoff's own figures beside them. Returns the lines to print and the
 # count of misses.
@@ -372,9 +388,12 @@ proc punvar::compare::run {options} {
     set margins [punvar::design::margins $margins_path]
     set fits [fits $fits_folder [dict get $design form]]
     set restored [restored_values $restored_path]
+    set schematic [restored_values $schematic_path]
     set signoff [signoff_values $values_path \
         {phase_range phase_range_deg loss_variation loss_variation_db loss_mean loss_mean_db}]
-    lassign [design_check $design $fits $restored $signoff] lines misses
+    lassign [schematic_check $design $fits $schematic] lines schematic_misses
+    lassign [design_check $design $fits $restored $signoff] design_lines misses
+    lappend lines {*}$design_lines
 
     set library [punvar::ngspice::kit_library $kit]
     set corners [punvar::corners::read $limits]
@@ -389,7 +408,8 @@ proc punvar::compare::run {options} {
     lassign [floorplan_check $root $references $block_fits $corners $margins $library $runs $workers] \
         floorplan floorplan_misses
     lappend lines {*}$floorplan
-    lappend lines "compare: $misses of [expr {3 * [dict size $restored]}] predictions beyond the goal,\
+    lappend lines "compare: $schematic_misses of [expr {3 * [dict size $schematic]}] predictions without wiring\
+        and $misses of [expr {3 * [dict size $restored]}] with it beyond the goal,\
         $floorplan_misses floorplan figures beyond half a guard band"
     return [join $lines \n]
 }
