@@ -309,7 +309,7 @@ Benchmark
 ``make benchmark`` runs one bisection twice for pair_n with W = 5 um, L = 2 um
 at ff_hot, Rp 1000 ohm and no wiring: on the cell tables, and with an ngspice
 run of the N-cell deck at every count it asks. It prints both wall times, their
-ratio and both answers, which must agree within 1 deg. In one run of
+ratio and both answers, and it fails if they differ by more than 1 deg. In one run of
 ``make benchmark`` the bisection on the tables took 9 ms and the one on ngspice
 5.4 s (5 runs), a ratio of about 600 that varies with the host's load. Both
 found 40 fingers, at 49.426 and 49.430 deg. ``punvar size`` prints its own wall

@@ -79,4 +79,11 @@ test benchmark-cache-once {a count is evaluated once however often it is asked} 
     list $::evaluations $punvar::benchmark::asked(ngspice) $punvar::benchmark::asked(table)
 } -result {2 {8 4} {}}
 
+# the verdict
+
+test benchmark-agree-bound {phase ranges 1 deg apart agree and 1.001 deg apart do not, in both orders} -body {
+    list [punvar::benchmark::agrees 49.0 50.0] [punvar::benchmark::agrees 50.0 49.0] \
+        [punvar::benchmark::agrees 49.0 50.001] [punvar::benchmark::agrees 50.001 49.0]
+} -result {1 1 0 0}
+
 cleanupTests

@@ -138,6 +138,12 @@ proc punvar::benchmark::corner_of {limits name} {
     error "limits file $limits has no corner named $name"
 }
 
+# whether two phase ranges agree within the benchmark's bound
+proc punvar::benchmark::agrees {one other} {
+    variable agreement_deg
+    expr {abs($one - $other) <= $agreement_deg}
+}
+
 proc punvar::benchmark::phase_text {figures} {
     if {$figures eq ""} {
         return -
@@ -146,7 +152,7 @@ proc punvar::benchmark::phase_text {figures} {
 }
 
 # The same bisection on the cell tables and on ngspice for one geometry.
-# Returns the text to print.
+# Returns the text to print and whether the two answers agree.
 proc punvar::benchmark::run {root workers} {
     variable form
     variable w
@@ -245,16 +251,18 @@ proc punvar::benchmark::run {root workers} {
             }
         }
         lappend text "benchmark: MISS the [join $missing { and }] bisection found no count up to [expr {$high * $rows}] fingers"
+        set agree 0
     } else {
         set difference [expr {[dict get $table_figures phase_range_deg] - [dict get $ngspice_figures phase_range_deg]}]
         set verdict [format "table and ngspice phase ranges at their found counts (%d and %d fingers, %.3f and %.3f deg)" \
             [expr {[dict get $found table] * $rows}] [expr {[dict get $found ngspice] * $rows}] \
             [dict get $table_figures phase_range_deg] [dict get $ngspice_figures phase_range_deg]]
-        if {abs($difference) <= $agreement_deg} {
+        set agree [agrees [dict get $table_figures phase_range_deg] [dict get $ngspice_figures phase_range_deg]]
+        if {$agree} {
             lappend text "benchmark: $verdict agree"
         } else {
             lappend text [format "benchmark: MISS %s differ by %.3f deg" $verdict [expr {abs($difference)}]]
         }
     }
-    return [join $text \n]
+    return [list [join $text \n] $agree]
 }

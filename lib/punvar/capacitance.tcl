@@ -53,10 +53,7 @@ namespace eval punvar::floorplan {
     variable plane_order {diff 0 poly 0 gate 0 li 1 m1 2 m2 3 m3 4}
 
     # signoff reads the layout back from GDS, where each viali holds only
-    # its mcon cuts: sky130A.tech, cifoutput section, layer MCON,
-    # squares-grid (border, size, spacing in um)
-    variable mcon_grid {0.0 0.17 0.19}
-
+    # its mcon cuts (cut_rule of floorplan.tcl)
 
     namespace export capacitances capacitance_terms
 }
@@ -92,10 +89,8 @@ proc punvar::floorplan::fringe_k {layer target} {
 
 # the part of a viali run that its mcon cuts cover
 proc punvar::floorplan::cut_cover {length} {
-    variable mcon_grid
-    lassign $mcon_grid border size spacing
-    set count [expr {int(floor(($length - 2 * $border + $spacing) / ($size + $spacing) + 1e-9))}]
-    return [expr {max($count, 1) * $size}]
+    variable cut_rule
+    return [expr {[cuts mcon $length] * [lindex [dict get $cut_rule mcon] 0]}]
 }
 
 # The bands that an edge at distance d0 beside the array sees, across a

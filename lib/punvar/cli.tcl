@@ -186,7 +186,11 @@ proc punvar::cli::size {root arguments} {
 proc punvar::cli::benchmark {root arguments} {
     set values [words $arguments {workers -} "usage: punvar benchmark \[--workers N\]"]
     set workers [pool_size [dict get $values workers]]
-    puts [punvar::benchmark::run $root $workers]
+    lassign [punvar::benchmark::run $root $workers] text agree
+    puts $text
+    if {!$agree} {
+        error "the table and ngspice bisections do not agree within $punvar::benchmark::agreement_deg deg"
+    }
 }
 
 # the option defaults of "-": as many workers as processors, and the kit
