@@ -53,8 +53,9 @@ printed with the count at its peak, marked as failing.
 
 At each count Eq. (7) is evaluated on the candidate's series loss, the mean
 over the grid at tt of the real part of its varactor branch with the wiring and
-without Rp. The cells alone give 0.1 to 0.2 ohm and an Rp of 8 to 20 kohm,
-while the wiring of a block is several ohms. The resulting Rp and 0.85, 1.2,
+without Rp. For the chosen design the cells alone would give a far higher Rp
+than the cells with their wiring (the winner's paragraph of the tables below
+gives both). The resulting Rp and 0.85, 1.2,
 0.7 and 1.45 times it are tried in that order, each spread over the corners as
 the kit's 1p41 resistor of 3 um is, and the first that meets every row is
 kept.
@@ -112,8 +113,9 @@ ideal layout, in four ways:
   along the bus's metal1 to the regions on both sides.
 * Each gate has one node at its middle, so a finger counts w/2 over l squares
   of poly to the bar, not the w/3 of a distributed gate.
-* The extraction ties the finger bodies of each column to the highest gnd bus.
-  Their current shares the strap above that bus and its metal2 with the gnd
+* The extraction gives the bodies of each column of fingers one node in the
+  top row, joined to the top of the array. In the model their current shares
+  the strap above the highest gnd bus and that bus's metal2 with the gnd
   drains and sources.
 * The rest of the body return, through the taps and the ring, takes 8.9 to
   11.7 ohm in all over six floorplans (below). The model takes 10 ohm. This is

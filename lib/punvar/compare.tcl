@@ -183,7 +183,7 @@ proc punvar::compare::lines {rows {extra {}}} {
         set line [format "  %-18s %-18s %9.3f %9.3f %+8.3f" $corner $name $value $against $difference]
         if {[dict exists $extra $corner $name]} {
             append line [format " %9.3f" [dict get $extra $corner $name]]
-        } else {
+        } elseif {[dict size $extra] > 0} {
             append line [format " %9s" -]
         }
         lappend lines "$line  $verdict"

@@ -8,7 +8,7 @@ namespace eval punvar::predict {
     # model takes the middle of that range; it is not derived from geometry.
     variable body_ohm 10.0
 
-    namespace export terms figures gamma rp_ohm
+    namespace export cell_ratios terms junction_scale admittances gamma wiring rp_ohm
 }
 
 # The quasi-static currents of one cell with rf at 1 V and gnd and ctl at 0,
@@ -101,7 +101,7 @@ proc punvar::predict::terms {form_fit device_fit w l corner} {
 }
 
 # The junction of a design's rf finger against that of the characterised
-# array: Magic's regions a strip number one more than its gates, so the
+# array. A strip has one more source or drain region than gates, so the
 # share of a finger grows with the rows and falls with the count.
 proc punvar::predict::junction_scale {design} {
     set array $punvar::characterise::array
@@ -114,12 +114,12 @@ proc punvar::predict::junction_scale {design} {
 # shunt capacitance at rf: rows of {vctl g b}. wiring holds the per-pair
 # resistances rf, gnd, gate, body and shared in ohm, and the capacitances
 # rf_gnd, rf_tune and tune_gnd of the whole array in farads.
-proc punvar::predict::admittances {terms count wiring omega {scale 1.0} {body 1}} {
+proc punvar::predict::admittances {terms count wiring omega {scale 1.0}} {
     set r_rf [dict get $wiring rf]
     set r_gnd [dict get $wiring gnd]
     set r_gate [dict get $wiring gate]
-    set r_body [expr {$body ? [dict get $wiring body] : 0.0}]
-    set r_shared [expr {$body ? [dict get $wiring shared] : 0.0}]
+    set r_body [dict get $wiring body]
+    set r_shared [dict get $wiring shared]
     set b_rt [expr {$omega * [dict get $wiring rf_tune] / $count}]
     set b_tg [expr {$omega * [dict get $wiring tune_gnd] / $count}]
     set rows {}
@@ -146,13 +146,13 @@ proc punvar::predict::admittances {terms count wiring omega {scale 1.0} {body 1}
 
 # The Gamma table of count cells with their wiring, Rp, the wiring's
 # capacitance at rf and the bench load: rows of {vctl re im}.
-proc punvar::predict::gamma {terms count wiring rp omega {scale 1.0} {body 1}} {
+proc punvar::predict::gamma {terms count wiring rp omega {scale 1.0}} {
     variable z0
     variable load_f
     set g_shunt [expr {1.0 / $rp}]
     set b_shunt [expr {$omega * ([dict get $wiring rf_gnd] + $load_f)}]
     set table {}
-    foreach row [admittances $terms $count $wiring $omega $scale $body] {
+    foreach row [admittances $terms $count $wiring $omega $scale] {
         lassign $row vctl yr yi
         set yr [expr {($yr + $g_shunt) * $z0}]
         set yi [expr {($yi + $b_shunt) * $z0}]
