@@ -145,4 +145,45 @@ test floorplan-extracted-shared {the part of the body return shared with gnd lie
     off_by shared 0.12
 } -result {}
 
+# the wiring capacitance of the same six floorplans by net pair, in fF, from
+# punvar::compare::extracted_caps
+set extracted_caps {
+    {rows 4 fingers 56 w 5} {20.94 52.94 93.89}
+    {rows 2 fingers 56 w 5} {13.98 51.88 90.57}
+    {rows 8 fingers 56 w 5} {34.86 55.05 101.35}
+    {rows 4 fingers 40 w 5} {19.78 38.42 69.34}
+    {rows 4 fingers 80 w 5} {22.68 74.71 130.73}
+    {rows 4 fingers 56 w 3} {17.73 36.27 76.41}
+}
+
+test floorplan-caps-extracted {the wiring capacitance of six floorplans lies within 3 % of their extraction} -body {
+    set off {}
+    foreach {change reference} $::extracted_caps {
+        set caps [punvar::floorplan::capacitances [dict merge $::design {fingers 56 rows 4 rp_l 3.0} $change]]
+        foreach name {rf_gnd rf_tune tune_gnd} value $reference {
+            set ratio [expr {[dict get $caps $name] * 1e15 / $value}]
+            if {abs($ratio - 1.0) > 0.03} {
+                lappend off [list $change $name [format %.3f $ratio]]
+            }
+        }
+    }
+    set off
+} -result {}
+
+test floorplan-caps-terms {the terms sum to the three capacitances} -body {
+    set caps [punvar::floorplan::capacitances $::design]
+    set sums [dict create rf_gnd 0.0 rf_tune 0.0 tune_gnd 0.0]
+    foreach term [punvar::floorplan::capacitance_terms $::design] {
+        lassign $term name pair value
+        dict set sums $pair [expr {[dict get $sums $pair] + $value * 1e-18}]
+    }
+    set off {}
+    foreach name {rf_gnd rf_tune tune_gnd} {
+        if {abs([dict get $sums $name] / [dict get $caps $name] - 1.0) > 1e-9} {
+            lappend off $name
+        }
+    }
+    set off
+} -result {}
+
 cleanupTests
