@@ -315,4 +315,5 @@ ratio and both answers, and it fails if they differ by more than 1 deg. In one r
 ``make benchmark`` the bisection on the tables took 9 ms and the one on ngspice
 5.4 s (5 runs), a ratio of about 600 that varies with the host's load. Both
 found 40 fingers, at 49.426 and 49.430 deg. ``punvar size`` prints its own wall
-time, 43 s for the 48 geometries in one process. CI prints both figures.
+time, 38.6 s for the 48 geometries in ``.ci/run`` on 2 cores. CI prints both
+figures.
