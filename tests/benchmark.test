@@ -27,21 +27,25 @@ proc gamma_text {points} {
 
 # deck
 
-test benchmark-deck-cells {the deck holds count pair_n cells on one bias resistor and one Rp} -body {
-    set text [punvar::benchmark::deck 12 {{* model lines}} 125]
-    list [llength [regexp -all -inline -line {^XA\d+ rf tune rf 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 } $text]] \
-        [llength [regexp -all -inline -line {^XB\d+ 0 tune 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 } $text]] \
-        [llength [regexp -all -inline -line {^XR ctl tune 0 sky130_fd_pr__res_xhigh_po_0p69 l=10$} $text]] \
-        [llength [regexp -all -inline -line {^RP rf 0 1000\.0$} $text]] \
-        [regexp -line {^\.temp 125$} $text]
-} -result {12 12 1 1 1}
+test benchmark-netlist-cells {the subcircuit holds count pair_n cells on one bias resistor and one Rp} -body {
+    set text [punvar::benchmark::netlist 12]
+    list [llength [regexp -all -inline -line {^XA\d+ rf tune rf gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 } $text]] \
+        [llength [regexp -all -inline -line {^XB\d+ gnd tune gnd gnd sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 nf=1 } $text]] \
+        [llength [regexp -all -inline -line {^XR ctl tune gnd sky130_fd_pr__res_xhigh_po_0p69 l=10$} $text]] \
+        [llength [regexp -all -inline -line {^RP rf gnd 1000\.0$} $text]] \
+        [regexp -line {^\.subckt phase_term rf ctl gnd$} $text] [regexp -line {^\.ends phase_term$} $text]
+} -result {12 12 1 1 1 1}
 
-test benchmark-deck-end {the deck writes the Gamma table and marks its end} -body {
-    set text [punvar::benchmark::deck 4 {} 27]
+test benchmark-deck-bench {the run is the rf bench with the subcircuit, the corner's models and its temperature} -body {
+    set path [write_file [file join $runs cells.spice] [punvar::benchmark::netlist 4]]
+    set corner {name ff_hot process ff res typ cap typ temp 125}
+    set text [punvar::restore::deck [file join $root benches phase_term_rf.sp] \
+        [punvar::ngspice::kit_library] $corner $path]
     list [regexp -line {^wrdata gamma.txt gre gim$} $text] \
         [regexp -line "^echo $punvar::ngspice::done\$" $text] \
-        [regexp -line {^let vctl = vector\(67\) \* 0.05$} $text]
-} -result {1 1 1}
+        [regexp -line {^\.temp 125$} $text] [regexp -line "^\\.include [file normalize $path]\$" $text] \
+        [regexp -line {^CL rf 0 50f$} $text]
+} -result {1 1 1 1 1}
 
 # gamma reader
 

@@ -11,7 +11,7 @@ namespace eval punvar::benchmark {
     variable most 64
     variable wiring {rf 0 gnd 0 gate 0 body 0 shared 0 rf_gnd 0 rf_tune 0 tune_gnd 0}
 
-    namespace export run deck read_gamma
+    namespace export run netlist read_gamma
 }
 
 # One evaluation per side and unit count; later asks return the first
@@ -44,65 +44,28 @@ proc punvar::benchmark::table_phase {terms omega count} {
     return [dict get [table_figures $terms $omega $count] phase_range_deg]
 }
 
-# The rf deck of count pair_n cells on one bias resistor, with the ideal Rp
-# and the bench's source and load. lines are the corner's model lines.
-proc punvar::benchmark::deck {count lines temp} {
+# A phase_term subcircuit of count pair_n cells on one bias resistor with
+# the ideal Rp, for the rf bench
+proc punvar::benchmark::netlist {count} {
     variable w
     variable l
     variable rp_ohm
     set device sky130_fd_pr__nfet_g5v0d10v5
     set bias $punvar::characterise::bias
-    set points $punvar::characterise::points
-    set step $punvar::characterise::step
-    set frequency $punvar::characterise::frequency
     set finger "w=$w l=$l nf=1"
     foreach {name value} [punvar::characterise::junction_values $w] {
         set other [string map {ad as pd ps nrd nrs} $name]
         append finger " $name=$value $other=$value"
     }
-
-    set text "benchmark: $count pair_n cells, W $w um, L $l um, Rp [format %g $rp_ohm] ohm\n"
-    append text [join $lines \n]\n
-    append text ".temp $temp\n"
-    append text "VS src 0 dc 0 ac 1\n"
-    append text "RS src rf 50\n"
-    append text "CL rf 0 [format %g [expr {$punvar::predict::load_f * 1e15}]]f\n"
-    append text "RP rf 0 $rp_ohm\n"
-    append text "VC ctl 0 dc 0\n"
-    append text "XR ctl tune 0 [dict get $bias model] l=[dict get $bias l]\n"
+    set text "* benchmark: $count pair_n cells, W $w um, L $l um, Rp [format %g $rp_ohm] ohm\n"
+    append text ".subckt phase_term rf ctl gnd\n"
+    append text "RP rf gnd $rp_ohm\n"
+    append text "XR ctl tune gnd [dict get $bias model] l=[dict get $bias l]\n"
     for {set j 1} {$j <= $count} {incr j} {
-        append text "XA$j rf tune rf 0 $device $finger\n"
-        append text "XB$j 0 tune 0 0 $device $finger\n"
+        append text "XA$j rf tune rf gnd $device $finger\n"
+        append text "XB$j gnd tune gnd gnd $device $finger\n"
     }
-
-    append text ".control\n"
-    append text "setplot new\n"
-    append text "set results = \$curplot\n"
-    append text "let vctl = vector($points) * $step\n"
-    append text "let gre = vector($points)\n"
-    append text "let gim = vector($points)\n"
-    append text "setscale vctl\n"
-    append text "let i = 0\n"
-    append text "while i < $points\n"
-    append text "let point = vctl\[i\]\n"
-    append text "alter vc dc = \$&point\n"
-    append text "ac lin 1 $frequency $frequency\n"
-    append text "let gamma = 2 * v(rf) / v(src) - 1\n"
-    append text "let gamma_re = real(gamma)\n"
-    append text "let gamma_im = imag(gamma)\n"
-    append text "set gamma_re = \"\$&gamma_re\"\n"
-    append text "set gamma_im = \"\$&gamma_im\"\n"
-    append text "destroy\n"
-    append text "setplot \$results\n"
-    append text "let gre\[i\] = \$gamma_re\n"
-    append text "let gim\[i\] = \$gamma_im\n"
-    append text "let i = i + 1\n"
-    append text "end\n"
-    append text "set wr_singlescale\n"
-    append text "set wr_vecnames\n"
-    append text "wrdata gamma.txt gre gim\n"
-    append text "echo $punvar::ngspice::done\n"
-    append text ".endc\n.end\n"
+    append text ".ends phase_term\n"
     return $text
 }
 
@@ -121,11 +84,18 @@ proc punvar::benchmark::read_gamma {path} {
     return $table
 }
 
-proc punvar::benchmark::simulate {runs lines temp count workers} {
+proc punvar::benchmark::simulate {root runs library corner count workers} {
     set name benchmark_$count
     set folder [file join $runs $name]
+    # the pool empties a run's folder first, so the netlist lies beside it
+    file mkdir $runs
+    set path [file join $runs $name.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [netlist $count]
+    close $channel
+    set bench [file join $root benches phase_term_rf.sp]
     punvar::ngspice::run_pool [list [dict create name $name folder $folder \
-        deck [deck $count $lines $temp]]] $workers
+        deck [punvar::restore::deck $bench $library $corner $path]]] $workers
     return [punvar::figures::figures [read_gamma [file join $folder gamma.txt]]]
 }
 
@@ -175,8 +145,6 @@ proc punvar::benchmark::run {root workers} {
     set omega [punvar::fits::omega [dict get $fits form]]
     set library [punvar::ngspice::kit_library ""]
     set kit_corner [corner_of $limits $corner]
-    set lines [punvar::ngspice::model_lines $library $kit_corner]
-    set temp [dict get $kit_corner temp]
 
     # With a fixed Rp the phase range rises with the count and falls again
     # past a peak, so the bisection stops at the table's peak to keep its
@@ -191,11 +159,11 @@ proc punvar::benchmark::run {root workers} {
             [list punvar::benchmark::table_figures $terms $omega [expr {$units * $rows}]]]
         expr {[dict get $figures phase_range_deg] >= $goal}
     }} $terms $omega $rows $goal_deg]
-    set ngspice_test [list apply {{runs lines temp rows workers goal units} {
+    set ngspice_test [list apply {{root runs library corner rows workers goal units} {
         set figures [punvar::benchmark::cached ngspice $units \
-            [list punvar::benchmark::simulate $runs $lines $temp [expr {$units * $rows}] $workers]]
+            [list punvar::benchmark::simulate $root $runs $library $corner [expr {$units * $rows}] $workers]]
         expr {[dict get $figures phase_range_deg] >= $goal}
-    }} $runs $lines $temp $rows $workers $goal_deg]
+    }} $root $runs $library $kit_corner $rows $workers $goal_deg]
 
     # the two bisections
     set found [dict create]

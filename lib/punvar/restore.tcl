@@ -166,10 +166,11 @@ proc punvar::restore::leak_figures {name log} {
     return [dict create ctl_leakage_na $value]
 }
 
-# Runs the rf and leak decks on a netlist at each of kit_corners, and the
-# rf deck with the acnqsmod = 1 card copy at each of nqs_corners, in a pool.
+# Runs the rf and leak decks (those named in benches) on a netlist at each
+# of kit_corners, and the rf deck with the acnqsmod = 1 card copy at each
+# of nqs_corners, in a pool.
 # Returns {kit {corner figures} nqs {corner figures}}.
-proc punvar::restore::simulate {netlist kit_corners nqs_corners root runs library workers tag} {
+proc punvar::restore::simulate {netlist kit_corners nqs_corners root runs library workers tag {benches {rf leak}}} {
     set rf [file join $root benches phase_term_rf.sp]
     set leak [file join $root benches phase_term_leak.sp]
     set card ""
@@ -183,6 +184,9 @@ proc punvar::restore::simulate {netlist kit_corners nqs_corners root runs librar
         set name [dict get $corner name]
         dict set results kit $name {}
         foreach {kind bench} [list rf $rf leak $leak] {
+            if {$kind ni $benches} {
+                continue
+            }
             set job ${tag}_${kind}_$name
             lappend jobs [dict create name $job folder [file join $runs $tag $job] \
                 deck [deck $bench $library $corner $netlist]]
@@ -267,7 +271,7 @@ proc punvar::restore::run {options} {
     set corners [punvar::corners::read $limits]
     set rows [binding_rf [specs $limits]]
     set results [simulate $path $corners [named $corners $nqs_corners] $root $runs $library $workers restored]
-    set direct [simulate $schematic $corners {} $root $runs $library $workers schematic]
+    set direct [simulate $schematic $corners {} $root $runs $library $workers schematic rf]
 
     foreach {file source figures} [list figures.tcl [file tail $path] [dict get $results kit] \
             schematic.tcl [file tail $schematic] [dict get $direct kit]] {
@@ -301,8 +305,8 @@ proc punvar::restore::run {options} {
     lappend lines "binding rf rows with acnqsmod = 1 (printed only; the kit cards gate sign-off):" \
         [verdict_lines [verdict $rows [dict get $results nqs]]]
 
-    lappend lines [table "the schematic netlist, with the same junctions and no wiring (punvar restore, rf and leak decks)" \
-        [dict get $direct kit] $names]
+    lappend lines [table "the schematic netlist, with the same junctions and no wiring (punvar restore, rf deck)" \
+        [dict get $direct kit] [lrange $names 0 4]]
     set compare [dict create "restored tt" [dict get $results kit tt] "schematic tt" [dict get $direct kit tt]]
     lappend lines [table "the schematic netlist at tt beside the restored one" $compare [lrange $names 0 4]]
     set holds [expr {[llength [lsearch -all -index 4 $kit_rows fail]] == 0}]
