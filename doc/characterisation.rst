@@ -69,7 +69,7 @@ Runs
 
 Every Vctl point from 0 to 3.3 V in steps of 0.05 V is an operating point
 followed by an ac point at 2.44 GHz. One run serves one device and one model
-section of the kit (tt, ss, ff, and tt with high or low passives), with the 24
+section of the kit (tt, ss, ff, sf, fs, and tt with high or low passives), with the 24
 geometries (W of 2, 3, 5 and 7 um, L of 0.5, 0.75, 1, 1.25, 1.5 and 2 um) of
 both forms instanced and the temperatures of the section's corners looped
 inside it. Each run records, for every cell and point, the admittance at
@@ -79,8 +79,9 @@ at Vds = 0. The printed BSIM4 capacitances leave the overlaps out, so a probe
 finger of each geometry, biased as in its pair, has its gate driven in the same
 ac run and gives the whole gate capacitance (cgt).
 
-That makes ten runs on the kit cards. Six more run the corners tt, ff_hot and
-ss_cold, one each per device, on a copy of the transistor cards with
+That makes fourteen runs on the kit cards for the thirteen locked corners.
+Eight more run the NQS corners tt, ss_cold, ff_hot and sf_hot, one each per
+device, on a copy of the transistor cards with
 ``acnqsmod = 1`` in every bin of the two devices, written under
 ``build/runs/characterise/cards`` at run time and never committed; their tables
 go to ``build/fits/nqs``, and the sizing reads them for the NQS figures of every
@@ -88,8 +89,9 @@ candidate. The nfet runs on the kit cards also hold the kit's five fixed
 res_high_po widths at 1, 3 and 10 um, biased at 1 mV, and write the Rp table
 ``sky130_fd_pr__res_high_po.tcl`` per corner. The runs go to a pool of
 ``nproc`` workers, one thread and one folder under ``build/runs/characterise``
-each. ``punvar characterise --workers 4`` took 42.3 s for the 16 runs on this
-machine, and ``make`` prints the count and the time of every build in CI.
+each. ``punvar characterise --workers 4`` took 67.0 s for the 22 runs on an
+8-core host shared with other jobs, and ``make`` prints the count and the time
+of every build in CI.
 
 The fit files hold the admittance as g (uS) and c (fF) on the Vctl grid, and the
 device files cgc, cbc, cgb, cj and cgt (fF) and gds (uS). Values between grid
@@ -152,6 +154,79 @@ The tests in ``tests/characterise.test`` hold the fits and the estimate.
   ``PDK_ROOT`` without the kit, a model library without the thick-oxide cards,
   a garbled or missing printed value, a run that stops early and a run that
   reports an error each fail with a message that names the cause.
+
+Sectioned channel
+-----------------
+
+The NQS figures rest on the acnqsmod = 1 copy of the cards, and ``punvar
+sections`` holds that copy against a simulation that does not use acnqsmod.
+The design's finger (W 5 um, L 2 um, nf = 1, ``sky130_fd_pr__nfet_g5v0d10v5``)
+is cut into four series sections of L/4 on the kit card, with internal nodes
+between them and the gates and bodies joined. Each section is quasi-static, so
+the channel resistance between the sections carries the gate current that the
+whole finger on the kit card sends straight to its source and drain. The whole
+finger is run once on the copy and once on the kit card for reference. Every
+instance has zero junction area and perimeter, and the section ends inside the
+channel have no diffusion squares, so the three decks differ only in the
+channel. The one-port is seen at the gate, with source, drain and body at
+ground, and R = Re(Z), C = -1/(omega Im(Z)) and Q = \|Im(Z)\| / Re(Z) are read
+at 2.44 GHz. A section must not be shorter than 0.5 um, the kit's shortest
+length of the device, so a finger below 2 um is refused before any run.
+
+Run: ``punvar sections --workers 2`` at tt (27 C, section tt of the kit's
+combined library), one thread and one folder under ``build/runs/sections`` for
+each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Case
+     - Vctl (V)
+     - R (ohm)
+     - C (fF)
+     - Q
+   * - acnqsmod = 1 copy
+     - 0.9
+     - 1594.13
+     - 27.12
+     - 1.51
+   * - acnqsmod = 1 copy
+     - 3.3
+     - 109.29
+     - 30.22
+     - 19.75
+   * - kit card
+     - 0.9
+     - 5.85
+     - 28.95
+     - 385.09
+   * - kit card
+     - 3.3
+     - 6.02
+     - 30.23
+     - 358.20
+   * - four sections, kit card
+     - 0.9
+     - 1381.50
+     - 21.54
+     - 2.19
+   * - four sections, kit card
+     - 3.3
+     - 116.50
+     - 34.03
+     - 16.45
+
+The ratio Re(Z) of the acnqsmod = 1 copy over Re(Z) of the sections at 3.3 V
+is 0.938. The check requires it to lie from 0.5 to 1.0, both included, and
+``tests/sections.test`` runs the same decks and holds it. The upper bound keeps
+the sense, with the sections at least as lossy as the copy. The lower bound is
+0.5, so that half of the measured ratio (0.469) fails. At 0.9 V the finger is
+near threshold, and the 0.5 um bin of the card that the sections use has a
+vth0 of 0.88 V against 0.75 to 0.79 V for 2 um, so the sections read 21.5 fF
+against 27.1 fF, and the figures at 0.9 V compare the two models only
+roughly. At 3.3 V every section carries its own gate overlaps and length offset,
+which together raise C by 3.8 fF.
 
 Tables
 ------

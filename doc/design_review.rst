@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of punvar was read in two reviews before and during design. Each
+The plan of punvar was read in reviews before and during design. Each
 row below gives a failing case that a review found, how serious it is, what
 was done about it, and the test or run that now covers it. A row whose part
 is not built yet names the pending row that holds it open.
@@ -122,13 +122,18 @@ First review
      - A quarter of the length of Rp is not a quarter of its resistance, so
        rp_quarter can leave the loss row met.
      - major
-     - The fault is defined by resistance, with its length solved through
-       the head resistance and leff, and the tool predicts the faulted figure
-       before the run.
-     - punvar size predicts the figure with Rp cut to a quarter (4.75 dB
-       at worst). The fault itself is not built, because no length of the
-       trimmed Rp's width reaches a quarter (pending row
-       punvar:fault:rp_quarter).
+     - The fault is defined by resistance. No length reaches a quarter,
+       because res_high_po reads about 400 ohm um over w at zero drawn
+       length, so the fault draws four parallel copies of the design's Rp in
+       the schematic and the layout both. LVS then matches, and Rp is
+       exactly a quarter at every corner. The trim is never narrowed to make
+       the fault drawable, and the tool predicts the faulted figure before
+       the run.
+     - The rp_quarter fault in signoff run, caught by loss_variation
+       (4.02 dB at worst, at passive_low_cold, on the 48-finger block,
+       against 4.96 dB that punvar size predicts; row 25). rp-quarter-* in
+       tests/faults.test draw and extract the patched block for the
+       committed design and for a 48-finger design with a 2p85 Rp.
    * - 12
      - Batch xschem writes the top level with its .subckt line commented out
        and an absolute path in its first line.
@@ -166,8 +171,8 @@ Second review
        pad, so a square-law detector gives about a quarter of its output.
      - major
      - The detector is to be sized, and its 5 mV target held, with the
-       termination attached, at the worse of Vctl = 0 and 3.3 V over all
-       seven transistor corners.
+       termination attached, at the worse of Vctl = 0 and 3.3 V, at every
+       locked corner with its passives (row 26).
      - Not built yet. The rule stands in the pending row punvar:detector.
 
 Review of the revised plan
@@ -199,8 +204,8 @@ of the restored netlist, and rows 21 and 22 while the sizing was built.
        current, along the paths of the rc extraction, and it is checked by
        its figures. make compare draws the first block and its fingers in two
        rows, extracts and restores both, and holds the model's mean loss and
-       loss variation within half a guard band of them at nine corners and
-       three Rp values. The model reads up to 0.112 dB high in loss
+       loss variation within half a guard band of them at every locked corner
+       and three Rp values. The model reads up to 0.112 dB high in loss
        variation, so that guard band was widened to 0.25 dB, and it follows
        the trend with Rp (doc/sizing.rst).
      - The floorplan check of make compare in .ci/run; floorplan-* in
@@ -212,7 +217,7 @@ of the restored netlist, and rows 21 and 22 while the sizing was built.
        would look 2.7 deg pessimistic at ff_hot.
      - serious
      - punvar restore writes the rc netlist with the drawn junctions after
-       signoff run and holds the binding rf rows at the nine corners; a row
+       signoff run and holds the binding rf rows at every locked corner; a row
        it misses fails CI. The NQS runs use the same netlist. It gives
        53.51 deg at ff_hot and 69.37 deg at tt (doc/first_layout.rst).
      - make restored and make compare in .ci/run, and restore-* and
@@ -237,8 +242,9 @@ of the restored netlist, and rows 21 and 22 while the sizing was built.
      - The tie-break by the larger physical loss variation chose a design
        with 1.8 times the channel resistance at equal gate area.
      - major
-     - The smaller NQS loss variation, the worst of tt, ff_hot and ss_cold
-       from the acnqsmod = 1 tables, breaks a tie.
+     - The smaller NQS loss variation, the worst of the NQS corners from
+       the acnqsmod = 1 tables, breaks a tie. Since row 24 the tie is one of
+       block area, not gate area.
      - size-choose-tie in tests/size.test (W 5 um, L 1.5 um, 48 fingers
        against W 3 um, L 2 um, 60 fingers, in both orders) and
        size-choose-area.
@@ -301,3 +307,99 @@ of the restored netlist, and rows 21 and 22 while the sizing was built.
      - The lowest gnd bus reaches over to a short Rp's head.
      - signoff run on the sized block in .ci/run (lvs passes, and the
        varactor_half_width and thick_oxide_removed faults are caught).
+
+Review after the pair sizing
+----------------------------
+
+Rows 23 and 24 were found by running the signed-off 40-finger block at more
+corners and by sizing it again in a copy, and rows 25 to 27 by one review of
+the requirements and the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - The locked corners missed the device's own extremes. The kit's sf
+       and fs sections move the threshold of nfet_g5v0d10v5 by 45 mV
+       against 20 mV in ss and ff, and the 40-finger block's restored
+       netlist gives 45.46 deg at sf and 125 C against 47.75 deg at ff_hot,
+       so the guard band was applied at a corner that is not the worst.
+     - serious
+     - sf and fs at -40 and 125 C are locked corners, thirteen in all. The
+       characterisation, the sizing, make restored, make compare and every
+       table they print take the corners from the locked limits. punvar
+       size picks a 48-finger block, and sf_hot holds its least phase range.
+     - signoff run in .ci/run (SIGNOFF PASS, worst phase range 50.90 deg at
+       sf_hot); make restored (48.76 deg at sf_hot on the restored netlist);
+       corners-locked and corners-nqs in tests/characterise.test.
+   * - 24
+     - The least gate area picked the larger block. W 2 um with 120 fingers
+       and W 5 um with 48 fingers tie at 960 um2 of gate a side, and the NQS
+       tie-break took W 2 um, whose bounding box is 3070 um2 against
+       2634 um2.
+     - major
+     - The winner is the least block area, the floorplan model's bounding
+       box with Rp; the smaller NQS loss variation breaks a tie.
+     - size-choose-area (two candidates whose gate-area and block-area
+       orders differ, in both orders) and size-choose-tie in
+       tests/size.test; the trade table of doc/sizing.rst, where W 2, 3 and
+       5 um at L 2 um tie on gate area and W 5 um wins with 2634 um2.
+   * - 25
+     - rp_quarter could not be drawn by length. The kit's res_high_po reads
+       about 400 ohm um over w at zero drawn length, so a quarter of a
+       trimmed Rp lies below what any length of its width gives.
+     - serious
+     - The head rule is dropped. The rp_quarter fault is a patch that makes
+       the schematic writer and the layout script draw four parallel copies
+       of the design's Rp, so LVS agrees and Rp is a quarter at every corner.
+       punvar size prints its predicted loss variation. The trim is never
+       narrowed to make the fault drawable.
+     - The rp_quarter [[fault]] (fails = "spec:loss_variation") in signoff
+       run, caught at 4.02 dB (passive_low_cold) on the 48-finger block;
+       rp-quarter-* in tests/faults.test. punvar size predicts 4.96 dB.
+       The prediction reads high: with four copies and no wiring it gives
+       the schematic netlist's 4.51 dB at tt within 0.01 dB, but its
+       first-order wiring lowers that only to 3.74 dB where the patched
+       block's extraction, junctions restored, gives 2.95 dB (probes, not
+       tests). At a quarter of Rp the wiring model runs far below the Rp
+       values of the floorplan check (739 to 1429 ohm).
+   * - 26
+     - The detector was to run at the seven transistor corners and the
+       large-signal run in CI at tt and ff_hot, but in weak inversion sf at
+       125 C carries about 1.7 times the ff_hot bias current, and sf_hot
+       holds the least phase range.
+     - serious
+     - The detector runs at every locked corner, passives included, and the
+       large-signal run in CI is at tt and sf_hot. The crossings for the
+       nFET forms are fs with low passives at -40 C and sf with high
+       passives at 125 C, with the senses reversed for the pFET forms.
+     - Not built yet. The rules stand in the pending rows punvar:detector,
+       punvar:large_signal and punvar:crossings.
+   * - 27
+     - The NQS-minimising trim stops where the predicted NQS mean loss
+       reaches its limit at the worst NQS corner, with NQS predictions that
+       were never compared with the restored netlist and a trim direction
+       that comes from the wiring model alone.
+     - serious
+     - The NQS rows (loss variation at most 1.0 dB, mean loss at most
+       3.0 dB at tt, ss_cold, ff_hot and sf_hot) are printed with their
+       verdicts by make restored. The trim holds every NQS row that the Rp of
+       Eq. (7) meets with the guard band of its kit row, the design file
+       names the rows kept, and make restored fails when a kept row is
+       missed. make compare holds the NQS predictions against the restored
+       NQS runs of the design and of the floorplan check at three Rp values.
+       On the 48-finger block the Rp of Eq. (7) already misses both NQS rows,
+       so the trim keeps none, and both rows are missed on the restored
+       netlist (4.05 dB at ss_cold, 3.14 dB at sf_hot).
+     - size-nqs-kept-* and size-admits-* (a figure just past each band) in
+       tests/size.test; kept-* in tests/restore.test; nqs-loss-variation and
+       nqs-loss-mean, listed misses, with the pending rows
+       punvar:silicon:nqs_loss_variation and punvar:silicon:nqs_loss_mean;
+       the NQS tables of make compare, whose loss variation reads 0.18 to
+       0.28 dB low, held open by punvar:compare:nqs_predictions.

@@ -4,17 +4,22 @@ Sizing
 ``punvar size`` chooses the varactor and Rp of ``phase_term``. For pair_n and
 pair_p, each gate length of 0.5, 0.75, 1, 1.25, 1.5 and 2 um and each finger
 width of 2, 3, 5 and 7 um, it finds the smallest finger count whose predicted
-figures meet every binding rf row at all nine corners with the guard bands of
-``design/margins.tcl``. The smallest total gate area among those wins, and the
-smaller NQS loss variation breaks a tie. The winner's Rp is then trimmed over
+figures meet every binding rf row at every locked corner with the guard bands of
+``design/margins.tcl``. The least block area among those wins, the bounding box
+that the floorplan model gives with Rp, because the area row and silicon cost
+both count the box and not the gate. The smaller NQS loss variation breaks a
+tie. The winner's Rp is then trimmed over
 the kit's res_high_po widths and lengths, and the tool writes
 ``build/size/phase_term.tcl``, which ``make size`` copies to
 ``design/phase_term.tcl``. ``signoff``'s [[rebuilt]] entry holds the two equal.
 
-The chosen design is pair_n with W = 5 um, L = 2 um and 40 fingers a side in
-four rows, with Rp a ``sky130_fd_pr__res_high_po_1p41`` of 0.61 um, about
-418 ohm at tt. Its bounding box is 2359 um2. It replaces the first block's 56
-fingers and 3 um Rp, and it is drawn by the same layout script and signed off
+The chosen design is pair_n with W = 5 um, L = 2 um and 48 fingers a side in
+four rows, with Rp a ``sky130_fd_pr__res_high_po_1p41`` of 0.67 um, about
+432 ohm at tt. Its bounding box is 2634 um2. It replaces the 40-finger block,
+which was sized for nine corners and left only 0.46 deg above the phase row at
+sf and 125 C on its restored netlist. The least gate area would have chosen
+W = 2 um with 120 fingers (960 um2 of gate a side, as here), whose bounding
+box is 3070 um2. The design is drawn by the same layout script and signed off
 by ``signoff run`` in CI.
 
 Predicted figures
@@ -64,8 +69,17 @@ For the winner, Rp is trimmed over the widths 0.35, 0.69, 1.41, 2.85 and
 5.73 um. Each width is tried at 40 lengths spaced evenly in resistance within a
 factor of three of Eq. (7), from 0.5 um to the longest that fits under the
 lowest bus, and then on the 0.01 um grid within 0.09 um of the best. The trim
-keeps the length with the least NQS loss variation (the worst of tt, ff_hot and
-ss_cold) at which the kit figures still meet every row with their guard bands.
+keeps the length with the least NQS loss variation (the worst of the NQS
+corners tt, ss_cold, ff_hot and sf_hot) at which the kit figures still meet
+every row with their guard bands. An NQS row (loss variation at most 1.0 dB,
+mean loss at most 3.0 dB, at the NQS corners) that the Rp of Eq. (7) meets
+with the guard band of its kit row must still be met that way at the trimmed
+length, because lowering Rp trades NQS mean loss for NQS loss variation. The
+design file names the rows so kept (``nqs_kept``), and ``make restored``
+fails when one of them is missed on the restored netlist with the acnqsmod = 1
+copy. For the chosen design the Rp of Eq. (7) already misses both NQS rows
+(3.83 dB and 3.15 dB predicted), so the trim keeps none; the winner's tables
+below give both rows before and after the trim.
 
 Guard bands
 -----------
@@ -227,14 +241,16 @@ Floorplan check
 ``make compare`` draws the first block (56 fingers in 4 rows, Rp 1p41) and the
 same fingers in 2 rows with the layout script, extracts both with ``signoff
 extract``, puts the drawn junctions back as ``punvar restore`` does, and runs
-the rf deck at the nine corners with Rp at 2, 3 and 5 um (739, 969 and
-1429 ohm at tt). The model's mean loss and loss variation must lie within half
-a guard band of those runs. The check keeps the first block whatever the design
-is, so the guard bands keep one reference.
+the rf deck at every locked corner with Rp at 2, 3 and 5 um (739, 969 and
+1429 ohm at tt), and at the NQS corners with the acnqsmod = 1 copy of the
+cards. The model's mean loss and loss variation must lie within half a guard
+band of those runs, from the kit tables on the kit cards and from the
+acnqsmod = 1 tables with the copy. The check keeps the first block whatever
+the design is, so the guard bands keep one reference.
 
 Run: ``make compare`` with the plan's bands (0.15 dB loss variation, 0.3 dB mean
-loss), before the revision. Largest differences, model minus restored, over the
-nine corners:
+loss), before the revision, at the nine corners that the specification then
+locked. Largest differences, model minus restored:
 
 .. list-table::
    :header-rows: 1
@@ -270,38 +286,69 @@ every point, and its trend with Rp follows the extraction. With the frozen
 first-order treatment of a body path of about 540 ohm a pair, and equal lumps
 per pair in place of the extraction's distributed wiring.
 
+Run: ``make compare`` with the frozen bands at the thirteen locked corners. On
+the kit cards no figure of the 156 lies beyond half a band; the largest
+differences are 0.403 deg in phase range, 0.113 dB in loss variation and
+0.072 dB in mean loss. With the acnqsmod = 1 copy at the four NQS corners the
+mean loss agrees within 0.041 dB, but the model reads the loss variation 0.18
+to 0.28 dB low, so 24 of the 48 figures lie beyond half a band, every one a
+loss variation. Without wiring the acnqsmod = 1 tables give the NQS figures of
+the schematic netlist within 0.002 dB (a probe at the four NQS corners, not a
+test), so the difference lies in the first-order wiring on a cell whose
+channel the copy makes lossy. The NQS predictions are optimistic by about
+0.2 dB of loss variation, and the pending row punvar:compare:nqs_predictions
+holds the miss. The guard bands stay frozen.
+
 Prediction against the block
 ----------------------------
 
 ``make compare`` also prints the tool's predictions for the design in
 ``design/phase_term.tcl`` against its restored netlist (``make restored``),
 with ``signoff``'s own figures of the half-junction netlist beside them, and
-its predictions without wiring against the schematic netlist at the nine
-corners, which checks the tables and the junctions rescaled to the design's
-count. The goal is 2 deg and 0.1 dB; a difference beyond it is printed as a
-miss and does not fail CI.
+its predictions without wiring against the schematic netlist at every locked
+corner, which checks the tables and the junctions rescaled to the design's
+count, and its NQS predictions against the restored netlist run with the
+acnqsmod = 1 copy at the NQS corners. The goal is 2 deg and 0.1 dB; a
+difference beyond it is printed as a miss and does not fail CI.
 
-Run: ``make compare`` on the chosen design, nine corners. Without wiring the
-predictions lie within 0.02 deg and 0.001 dB of the schematic netlist. The
+Run: ``make compare`` on the chosen design, thirteen corners. Without wiring
+the predictions lie within 0.02 deg and 0.001 dB of the schematic netlist. The
 schematic netlist itself misses the loss-variation row at passive_low_cold
-(1.026 dB), because Rp is balanced against the wiring that it lacks; the
-restored block gives 0.266 dB there. With wiring, the largest
-differences, predicted minus restored, are +0.43 deg in phase range
-(passive_low_cold), +0.064 dB in loss variation and +0.060 dB in mean loss
-(both passive_low_cold). At ff_hot the tool predicts 48.03 deg, the restored
-netlist gives 47.75 deg and ``signoff`` 49.71 deg.
+(1.171 dB), because Rp is balanced against the wiring that it lacks; the
+restored block gives 0.317 dB there. With wiring, the largest differences,
+predicted minus restored, are +0.46 deg in phase range, +0.035 dB in loss
+variation and +0.081 dB in mean loss (all at passive_low_cold). At sf_hot,
+the corner of the least phase range, the tool predicts 49.01 deg, the restored
+netlist gives 48.76 deg and ``signoff`` 50.90 deg. The NQS predictions lie
+within 0.35 deg and 0.025 dB of the restored NQS runs in phase range and mean
+loss, and 0.19 to 0.24 dB low in loss variation, four misses of the goal.
+
+``punvar size`` also predicts the rp_quarter fault, the block with four
+parallel copies of its Rp, at 4.96 dB of loss variation at worst and 3.74 dB at
+tt. ``signoff run`` catches the fault at 4.02 dB (passive_low_cold). Two probes
+of the patched block, not tests, place the difference. The schematic netlist
+with four copies and no wiring gives 4.51 dB at tt, as the prediction without
+wiring does (4.51 dB). The patched block's extracted netlist with its junctions
+restored gives 2.95 dB at tt and 3.92 dB at passive_low_cold, so the
+first-order wiring of the prediction takes off 0.8 dB where the extraction
+takes off 1.6 dB. A quarter of Rp, about 108 ohm at tt, lies far below the Rp
+values of the floorplan check, and the prediction of the faulted figure is
+therefore good to about 1 dB only.
 
 Trade table and winner
 ----------------------
 
 The tables below are written by ``punvar size`` into
-``build/size/sizing_tables.rst`` and copied by ``make size``. No gate length of
-1 um or less meets the phase row at ff_hot, and no pair_p geometry meets it
-with the pair_n floorplan that stands in for its own. Those rows give the count
-with the best worst-corner phase range, marked FAILS. The NQS columns come from
-the acnqsmod = 1 tables at tt, ff_hot and ss_cold. The gates that meet the kit
-rows all show 3.2 to 3.7 dB of NQS loss variation, while the gates of 0.75 um
-and below, with 0.4 to 1.6 dB, reach only 26 to 39 deg at their worst corner.
+``build/size/sizing_tables.rst`` and copied by ``make size``. With sf_hot
+among the corners, no gate length of 1.25 um or less meets the guarded phase
+row, and of 1.5 um only W = 7 um does. No pair_p geometry meets it with the
+pair_n floorplan that stands in for its own. Those rows give the count with the
+best worst-corner phase range, marked FAILS. The NQS columns come from the
+acnqsmod = 1 tables at the NQS corners. Every candidate that meets the kit rows
+predicts 3.74 to 3.98 dB of NQS loss variation at its worst NQS corner, while the gates of 0.75 um and
+below, with 0.4 to 1.6 dB, reach only 25 to 37 deg at their worst corner. At
+L = 2 um the widths of 2, 3 and 5 um tie at 960 um2 of gate a side, and their
+bounding boxes of 3070, 2741 and 2634 um2 decide.
 
 .. include:: sizing_tables.rst
 

@@ -38,14 +38,36 @@ proc corner_named {name} {
 
 # corners
 
-test corners-locked {the locked limits give nine corners in five model sections} -body {
+test corners-locked {the locked limits give thirteen corners in seven model sections} -body {
     set groups [punvar::corners::groups [punvar::corners::read $limits]]
     set sizes {}
     dict for {section members} $groups {
         lappend sizes $section [llength $members]
     }
     set sizes
-} -result {tt 3 ss 2 ff 2 tt_res_high_cap_high 1 tt_res_low_cap_low 1}
+} -result {tt 3 ss 2 ff 2 sf 2 fs 2 tt_res_high_cap_high 1 tt_res_low_cap_low 1}
+
+test corners-nqs {every NQS corner is a locked corner} -body {
+    lmap corner [punvar::corners::named [punvar::corners::read $limits] $punvar::corners::nqs] {dict get $corner name}
+} -result {tt ss_cold ff_hot sf_hot}
+
+# the least ratio of the report, in both orders
+
+test report-least-orders {the least value and its corner, whichever comes first} -body {
+    list [punvar::report::least {sf_hot 2.07 tt 2.5}] [punvar::report::least {tt 2.5 sf_hot 2.07}]
+} -result {{2.07 sf_hot} {2.07 sf_hot}}
+
+test report-least-tie {on a tie the earlier corner is named} -body {
+    punvar::report::least {ff_hot 2.1 sf_hot 2.1}
+} -result {2.1 ff_hot}
+
+test report-least-garbled {a ratio that is no number fails} -body {
+    punvar::report::least {tt 2.5 sf_hot NaN}
+} -returnCodes error -result {the value at sf_hot is "NaN", not a number}
+
+test report-least-empty {no corner fails} -body {
+    punvar::report::least {}
+} -returnCodes error -result {no value to take the least of}
 
 test corners-passive {a passive corner keeps its res and cap} -body {
     set corner [corner_named passive_low_cold]

@@ -112,7 +112,7 @@ test verdict-garbled {a figure that is not a number is an error} -body {
 } -returnCodes error -result {corner a: loss_variation_db is "0.5x", not a number}
 
 test named-missing {a corner that the limits lack is an error} -body {
-    punvar::restore::named [punvar::corners::read $limits] {tt nocorner}
+    punvar::corners::named [punvar::corners::read $limits] {tt nocorner}
 } -returnCodes error -result {the limits have 1 of the corners tt, nocorner}
 
 test verdict-not-finite {a figure of NaN or Inf is an error, not a pass} -body {
@@ -127,6 +127,42 @@ test leak-nan {a leak figure of nan is an error} -body {
 test leak-missing {a leak run that printed no figure is an error} -body {
     punvar::restore::leak_figures leak_tt "ctl_current = 1\n"
 } -returnCodes error -result {ngspice run leak_tt printed no ctl_leakage_na}
+
+# the NQS rows and the rows that the sizing's trim kept
+
+set nqs_specs [punvar::restore::nqs_rows [punvar::restore::specs $limits]]
+
+test nqs-rows-limits {the NQS rows are the loss variation and mean loss rows at their limits} -body {
+    lmap spec $nqs_specs {list [dict get $spec figure] [dict get $spec max]}
+} -result {{rf.loss_variation_db 1.0} {rf.loss_mean_db 3.0}}
+
+test nqs-rows-missing {limits without the mean loss row are an error} -body {
+    punvar::restore::nqs_rows [lrange [punvar::restore::specs $limits] 0 0]
+} -returnCodes error -result {the limits give 0 of the NQS rows on loss_variation_db, loss_mean_db}
+
+proc nqs_verdict {lv mean} {
+    punvar::restore::verdict $::nqs_specs [dict create tt [dict create loss_variation_db $lv loss_mean_db $mean]]
+}
+
+test kept-missed-just-past {a kept mean loss just over 3.0 dB is missed} -body {
+    punvar::restore::kept_missed [nqs_verdict 3.5 3.001] $nqs_specs loss_mean_db
+} -result {{loss_mean 3.001 tt {at most 3.0} fail}}
+
+test kept-held-on-limit {a kept mean loss of 3.0 dB holds} -body {
+    punvar::restore::kept_missed [nqs_verdict 3.5 3.0] $nqs_specs loss_mean_db
+} -result {}
+
+test kept-none {a failing row that was not kept is not missed} -body {
+    punvar::restore::kept_missed [nqs_verdict 3.5 3.2] $nqs_specs {}
+} -result {}
+
+test kept-both {both rows kept, the loss variation just over 1.0 dB} -body {
+    punvar::restore::kept_missed [nqs_verdict 1.001 2.9] $nqs_specs {loss_variation_db loss_mean_db}
+} -result {{loss_variation 1.001 tt {at most 1.0} fail}}
+
+test kept-unknown {a kept figure that is no NQS row is an error} -body {
+    punvar::restore::kept_missed [nqs_verdict 0.5 2.0] $nqs_specs phase_range_deg
+} -returnCodes error -result {the design keeps "phase_range_deg", which is not an NQS row}
 
 # the first block's restored netlist under the acnqsmod = 1 card
 
@@ -146,20 +182,23 @@ proc block {} {
     puts -nonewline $channel $text
     close $channel
     set corners [punvar::corners::read $limits]
-    set block [punvar::restore::simulate $path [punvar::restore::named $corners tt] \
-        [punvar::restore::named $corners {tt ff_hot ss_cold}] $root $runs \
+    set block [punvar::restore::simulate $path [punvar::corners::named $corners tt] \
+        [punvar::corners::named $corners $punvar::corners::nqs] $root $runs \
         [punvar::ngspice::kit_library] [punvar::characterise::workers] block]
     return $block
 }
 
-test nqs-rows {every binding rf row holds on the restored netlist with acnqsmod = 1 at tt, ff_hot and ss_cold} -body {
-    set rows [punvar::restore::binding_rf [punvar::restore::specs $limits]]
-    set verdict [punvar::restore::verdict $rows [dict get [block] nqs]]
-    foreach row $verdict {
-        puts [format "%s: worst %.4g at %s (%s), %s" {*}$row]
-    }
-    lsearch -all -inline -index 4 $verdict fail
-} -result {}
+foreach {name figure} {nqs-loss-variation loss_variation_db nqs-loss-mean loss_mean_db} {
+    test $name "the NQS row on $figure holds on the restored netlist with acnqsmod = 1 at [join $punvar::corners::nqs {, }]" -body {
+        set rows [punvar::restore::nqs_rows [punvar::restore::specs $limits]]
+        set rows [lsearch -all -inline -glob $rows "* rf.$figure *"]
+        set verdict [punvar::restore::verdict $rows [dict get [block] nqs]]
+        foreach row $verdict {
+            puts [format "%s: worst %.4g at %s (%s), %s" {*}$row]
+        }
+        lsearch -all -inline -index 4 $verdict fail
+    } -result {}
+}
 
 test mid-span {the phase over the mid half spans at least half of the phase range, restored netlist at tt} -body {
     set figures [dict get [block] kit tt]

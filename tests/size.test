@@ -87,33 +87,89 @@ test size-worst-orders {the worst corner is found in either order} -body {
 
 # the winner
 
-proc result {name gate nqs_lv {meets 1}} {
-    dict create name $name meets $meets gate_area $gate \
+proc result {name area gate nqs_lv {meets 1}} {
+    dict create name $name meets $meets area $area gate_area $gate \
         nqs [dict create tt [dict create loss_variation_db $nqs_lv]]
 }
 
-test size-choose-area {the least gate area wins, in either order} -body {
-    set small [result small 360 3.5]
-    set large [result large 400 0.5]
-    list [dict get [punvar::size::choose [list $small $large]] name] \
-        [dict get [punvar::size::choose [list $large $small]] name]
-} -result {small small}
+test size-choose-area {the least block area wins over the least gate area, in either order} -body {
+    # W 2 um with 120 fingers and W 5 um with 48 fingers at L 2 um
+    set narrow [result narrow 3070 960 3.74]
+    set wide [result wide 2634 960 3.83]
+    set more_gate [result more_gate 2700 1000 3.9]
+    list [dict get [punvar::size::choose [list $narrow $more_gate]] name] \
+        [dict get [punvar::size::choose [list $more_gate $narrow]] name] \
+        [dict get [punvar::size::choose [list $narrow $wide]] name] \
+        [dict get [punvar::size::choose [list $wide $narrow]] name]
+} -result {more_gate more_gate wide wide}
 
-test size-choose-tie {on equal gate area the smaller NQS loss variation wins, in either order} -body {
-    # W 5 um, L 1.5 um, 48 fingers against W 3 um, L 2 um, 60 fingers
-    set short [result short [expr {2 * 48 * 5 * 1.5}] 3.0]
-    set long [result long [expr {2 * 60 * 3 * 2.0}] 3.6]
-    list [dict get [punvar::size::choose [list $short $long]] name] \
-        [dict get [punvar::size::choose [list $long $short]] name]
-} -result {short short}
+test size-choose-tie {on equal block area the smaller NQS loss variation wins, in either order} -body {
+    set quiet [result quiet 2634 720 3.0]
+    set loud [result loud 2634 720 3.6]
+    list [dict get [punvar::size::choose [list $quiet $loud]] name] \
+        [dict get [punvar::size::choose [list $loud $quiet]] name]
+} -result {quiet quiet}
 
 test size-choose-failing {a failing candidate never wins, however small} -body {
-    dict get [punvar::size::choose [list [result tiny 100 0.1 0] [result fair 500 3.0]]] name
+    dict get [punvar::size::choose [list [result tiny 100 50 0.1 0] [result fair 500 250 3.0]]] name
 } -result fair
 
 test size-choose-none {no winner where none meets the rows} -body {
-    punvar::size::choose [list [result tiny 100 0.1 0]]
+    punvar::size::choose [list [result tiny 100 50 0.1 0]]
 } -result {}
+
+# the NQS rows that the trim keeps, and the Rp it may take, a case just
+# past each band
+
+proc nqs_result {lv mean} {
+    dict create nqs [dict create tt [dict create phase_range_deg 60 loss_variation_db $lv loss_mean_db $mean] \
+        sf_hot [dict create phase_range_deg 60 loss_variation_db 0.1 loss_mean_db 1.0]]
+}
+
+test size-nqs-kept-lines {NQS rows on their guarded lines are kept, the phase row never} -body {
+    lmap row [punvar::size::nqs_kept [nqs_result $lv_line $mean_line] $rows] {lindex $row 0}
+} -result {loss_variation_db loss_mean_db}
+
+test size-nqs-kept-past {NQS rows just past their guarded lines are not kept} -body {
+    list [lmap row [punvar::size::nqs_kept [nqs_result [expr {$lv_line + 0.001}] $mean_line] $rows] {lindex $row 0}] \
+        [lmap row [punvar::size::nqs_kept [nqs_result $lv_line [expr {$mean_line + 0.001}]] $rows] {lindex $row 0}]
+} -result {loss_mean_db loss_variation_db}
+
+set kit_on_lines [corner_figures $phase_line $lv_line $mean_line]
+set both_kept [punvar::size::nqs_kept [nqs_result $lv_line $mean_line] $rows]
+
+test size-admits-lines {an Rp with every figure on its guarded line is taken} -body {
+    punvar::size::admits $kit_on_lines [corner_figures 60 $lv_line $mean_line] $rows $both_kept
+} -result 1
+
+test size-admits-kit-past {an Rp with a kit figure just past its band is refused} -body {
+    set nqs [corner_figures 60 0.1 1.0]
+    list [punvar::size::admits [corner_figures [expr {$phase_line - 0.001}] $lv_line $mean_line] $nqs $rows {}] \
+        [punvar::size::admits [corner_figures $phase_line [expr {$lv_line + 0.001}] $mean_line] $nqs $rows {}] \
+        [punvar::size::admits [corner_figures $phase_line $lv_line [expr {$mean_line + 0.001}]] $nqs $rows {}]
+} -result {0 0 0}
+
+test size-admits-nqs-past {an Rp with a kept NQS figure just past its band is refused} -body {
+    list [punvar::size::admits $kit_on_lines [corner_figures 60 [expr {$lv_line + 0.001}] $mean_line] $rows $both_kept] \
+        [punvar::size::admits $kit_on_lines [corner_figures 60 $lv_line [expr {$mean_line + 0.001}]] $rows $both_kept]
+} -result {0 0}
+
+test size-admits-not-kept {an NQS row that was not kept does not bind the trim} -body {
+    punvar::size::admits $kit_on_lines [corner_figures 60 3.5 3.2] $rows {}
+} -result 1
+
+test size-design-kept {the design file names the kept NQS rows and reads back} -body {
+    set base [dict merge {rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 3.0} $punvar::size::bias]
+    set winner [dict create form pair_n w 5 l 2 count 48]
+    lassign [punvar::size::design_text $base $winner {rp_w 2.85 rp_l 2.2} $both_kept] text
+    set path [file join $root build tests size kept.tcl]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set design [punvar::design::load $path]
+    list [dict get $design nqs_kept] [dict get $design rp_model] [dict get $design fingers]
+} -result {{loss_variation_db loss_mean_db} sky130_fd_pr__res_high_po_2p85 48}
 
 # Eq. (7) through the Rp step, on the cell of an ideal resistor and
 # capacitor in series: its mean series loss is that resistor

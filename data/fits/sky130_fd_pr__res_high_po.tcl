@@ -13,6 +13,10 @@ set fit {
                 ss_hot 1975.54
                 ff_cold 1981.71
                 ff_hot 2097.24
+                sf_cold 1922.88
+                sf_hot 2034.52
+                fs_cold 1922.88
+                fs_hot 2034.52
                 passive_high_hot 2306.56
                 passive_low_cold 1655.17
             }
@@ -24,6 +28,10 @@ set fit {
                 ss_hot 4018.82
                 ff_cold 3982.33
                 ff_hot 4283.16
+                sf_cold 3856.02
+                sf_hot 4146.71
+                fs_cold 3856.02
+                fs_hot 4146.71
                 passive_high_hot 4711.21
                 passive_low_cold 3302.8
             }
@@ -35,6 +43,10 @@ set fit {
                 ss_hot 11170.3
                 ff_cold 10984.5
                 ff_hot 11933.9
+                sf_cold 10622
+                sf_hot 11539.4
+                fs_cold 10622
+                fs_hot 11539.4
                 passive_high_hot 13127.5
                 passive_low_cold 9069.52
             }
@@ -48,6 +60,10 @@ set fit {
                 ss_hot 1017.71
                 ff_cold 994.582
                 ff_hot 1048.29
+                sf_cold 979.925
+                sf_hot 1032.77
+                fs_cold 979.925
+                fs_hot 1032.77
                 passive_high_hot 1170.26
                 passive_low_cold 844.487
             }
@@ -59,6 +75,10 @@ set fit {
                 ss_hot 2001.85
                 ff_cold 1924.52
                 ff_hot 2064.36
+                sf_cold 1895.02
+                sf_hot 2032.62
+                fs_cold 1895.02
+                fs_hot 2032.62
                 passive_high_hot 2308.55
                 passive_low_cold 1624.43
             }
@@ -70,6 +90,10 @@ set fit {
                 ss_hot 5446.33
                 ff_cold 5179.31
                 ff_hot 5620.61
+                sf_cold 5097.84
+                sf_hot 5532.09
+                fs_cold 5097.84
+                fs_hot 5532.09
                 passive_high_hot 6292.57
                 passive_low_cold 4354.22
             }
@@ -83,6 +107,10 @@ set fit {
                 ss_hot 521.948
                 ff_cold 503.77
                 ff_hot 529.815
+                sf_cold 500.01
+                sf_hot 525.852
+                fs_cold 500.01
+                fs_hot 525.852
                 passive_high_hot 595.687
                 passive_low_cold 431.178
             }
@@ -94,6 +122,10 @@ set fit {
                 ss_hot 1007.09
                 ff_cold 954.771
                 ff_hot 1022.59
+                sf_cold 947.49
+                sf_hot 1014.78
+                fs_cold 947.49
+                fs_hot 1014.78
                 passive_high_hot 1152.31
                 passive_low_cold 812.568
             }
@@ -105,6 +137,10 @@ set fit {
                 ss_hot 2705.07
                 ff_cold 2533.27
                 ff_hot 2747.29
+                sf_cold 2513.67
+                sf_hot 2726.02
+                fs_cold 2513.67
+                fs_hot 2726.02
                 passive_high_hot 3100.49
                 passive_low_cold 2147.43
             }
@@ -118,6 +154,10 @@ set fit {
                 ss_hot 264.857
                 ff_cold 254.034
                 ff_hot 266.864
+                sf_cold 253.077
+                sf_hot 265.857
+                fs_cold 253.077
+                fs_hot 265.857
                 passive_high_hot 301.119
                 passive_low_cold 218.311
             }
@@ -129,6 +169,10 @@ set fit {
                 ss_hot 505.73
                 ff_cold 476.197
                 ff_hot 509.604
+                sf_cold 474.382
+                sf_hot 507.66
+                fs_cold 474.382
+                fs_hot 507.66
                 passive_high_hot 576.402
                 passive_low_cold 406.931
             }
@@ -140,6 +184,10 @@ set fit {
                 ss_hot 1348.79
                 ff_cold 1253.77
                 ff_hot 1359.19
+                sf_cold 1248.95
+                sf_hot 1353.97
+                fs_cold 1248.95
+                fs_hot 1353.97
                 passive_high_hot 1539.89
                 passive_low_cold 1067.1
             }
@@ -153,6 +201,10 @@ set fit {
                 ss_hot 133.488
                 ff_cold 127.628
                 ff_hot 133.995
+                sf_cold 127.385
+                sf_hot 133.741
+                fs_cold 127.385
+                fs_hot 133.741
                 passive_high_hot 151.468
                 passive_low_cold 109.905
             }
@@ -164,6 +216,10 @@ set fit {
                 ss_hot 253.504
                 ff_cold 237.893
                 ff_hot 254.474
+                sf_cold 237.439
+                sf_hot 253.988
+                fs_cold 237.439
+                fs_hot 253.988
                 passive_high_hot 288.365
                 passive_low_cold 203.705
             }
@@ -175,6 +231,10 @@ set fit {
                 ss_hot 673.563
                 ff_cold 623.823
                 ff_hot 676.149
+                sf_cold 622.628
+                sf_hot 674.853
+                fs_cold 622.628
+                fs_hot 674.853
                 passive_high_hot 767.504
                 passive_low_cold 532.004
             }

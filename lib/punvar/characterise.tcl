@@ -31,9 +31,6 @@ namespace eval punvar::characterise {
     variable resistor_widths {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73}
     variable resistor_lengths {1 3 10}
 
-    # corners of the acnqsmod = 1 runs
-    variable nqs_corners {tt ff_hot ss_cold}
-
     namespace export grid bypass_side run
 }
 
@@ -486,15 +483,14 @@ proc punvar::characterise::write_all {fits out} {
     }
 }
 
-# One run per device and model section, and one per device at each of
-# nqs_corners with the acnqsmod = 1 copy of the cards, in a pool. Writes one
+# One run per device and model section, and one per device at each NQS
+# corner with the acnqsmod = 1 copy of the cards, in a pool. Writes one
 # fit file per form and per device and the Rp table into out, the NQS ones
 # into out/nqs,
 # and returns the run counts and the wall time.
 proc punvar::characterise::run {limits out runs {kit ""} {workers ""}} {
     variable forms
     variable short
-    variable nqs_corners
     if {$workers eq ""} {
         set workers [workers]
     }
@@ -502,7 +498,7 @@ proc punvar::characterise::run {limits out runs {kit ""} {workers ""}} {
     set corners [punvar::corners::read $limits]
     set groups [punvar::corners::groups $corners]
     set nqs_runs {}
-    foreach wanted $nqs_corners {
+    foreach wanted $punvar::corners::nqs {
         set found ""
         foreach corner $corners {
             if {[dict get $corner name] eq $wanted} {

@@ -135,17 +135,18 @@ proc punvar::cli::restore {root arguments} {
         workers $workers]] text holds
     puts $text
     if {!$holds} {
-        error "a binding rf row is missed on the restored netlist"
+        error "a binding rf row on the kit cards, or an NQS row that the sizing kept, is missed on the restored netlist"
     }
 }
 
 proc punvar::cli::compare {root arguments} {
-    set usage "usage: punvar compare \[--design FILE\] \[--margins FILE\] \[--fits DIR\] \[--restored FILE\] \[--schematic FILE\] \[--values FILE\] \[--limits FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set usage "usage: punvar compare \[--design FILE\] \[--margins FILE\] \[--fits DIR\] \[--restored FILE\] \[--nqs FILE\] \[--schematic FILE\] \[--values FILE\] \[--limits FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
     set defaults [dict create \
         design [file join $root design phase_term.tcl] \
         margins [file join $root design margins.tcl] \
         fits [file join $root build fits] \
         restored [file join $root build restored figures.tcl] \
+        nqs [file join $root build restored nqs.tcl] \
         schematic [file join $root build restored schematic.tcl] \
         values [file join $root build signoff phase_term spec values.csv] \
         limits [file join $root signoff phase_term.limits.toml] \
@@ -157,6 +158,7 @@ proc punvar::cli::compare {root arguments} {
     puts [punvar::compare::run [dict create root $root \
         design_path [dict get $values design] margins_path [dict get $values margins] \
         fits_folder [dict get $values fits] restored_path [dict get $values restored] \
+        nqs_path [dict get $values nqs] \
         schematic_path [dict get $values schematic] \
         values_path [dict get $values values] \
         limits [dict get $values limits] out [dict get $values out] runs [dict get $values runs] \
@@ -177,10 +179,13 @@ proc punvar::cli::size {root arguments} {
     lassign [punvar::size::run [dict create \
         margins_path [dict get $values margins] fits_folder [dict get $values fits] \
         limits [dict get $values limits] design_out [dict get $values design] \
-        table_path [dict get $values table] out [dict get $values out]]] winner design written seconds count
+        table_path [dict get $values table] out [dict get $values out]]] winner design written seconds count quarter
     puts [format "size: %d geometries in %.1f s; winner %s W %g L %g, %d fingers a side, Rp %s l = %g um, written to %s" \
         $count $seconds [dict get $winner form] [dict get $winner w] [dict get $winner l] \
         [dict get $winner count] [dict get $design rp_model] [dict get $design rp_l] $written]
+    puts [format "size: NQS rows held by the trim: %s" \
+        [expr {[llength [dict get $design nqs_kept]] ? [join [dict get $design nqs_kept] {, }] : "none"}]]
+    puts [format "size: predicted loss variation of the rp_quarter fault (four parallel copies of Rp): %.3f dB at worst" $quarter]
 }
 
 proc punvar::cli::benchmark {root arguments} {
@@ -190,6 +195,22 @@ proc punvar::cli::benchmark {root arguments} {
     puts $text
     if {!$agree} {
         error "the table and ngspice bisections do not agree within $punvar::benchmark::agreement_deg deg"
+    }
+}
+
+proc punvar::cli::sections {root arguments} {
+    set usage "usage: punvar sections \[--design FILE\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        design [file join $root design phase_term.tcl] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::sections::run [dict get $values design] [dict get $values runs] \
+        [kit_name [dict get $values kit]] [pool_size [dict get $values workers]]] text - ratio holds
+    puts $text
+    if {!$holds} {
+        lassign $punvar::sections::bounds low high
+        error [format "the ratio %.3f lies outside %.1f to %.1f" $ratio $low $high]
     }
 }
 

@@ -125,26 +125,34 @@ proc punvar::compare::draw_and_extract {root design folder} {
     return $netlist
 }
 
-# The rf deck on each restored netlist at every corner, in one pool.
-# netlists maps a tag to a path. Returns {tag {corner figures}}.
-proc punvar::compare::simulate {root netlists corners library runs workers} {
+# The rf deck on each restored netlist at every corner of kit_corners on
+# the kit cards and at every corner of nqs_corners with the acnqsmod = 1
+# copy, in one pool. netlists maps a tag to a path. Returns
+# {kit {tag {corner figures}} nqs {tag {corner figures}}}.
+proc punvar::compare::simulate {root netlists kit_corners library runs workers {nqs_corners {}}} {
     set rf [file join $root benches phase_term_rf.sp]
+    set card ""
+    if {[llength $nqs_corners] > 0} {
+        set card [punvar::ngspice::nqs_card $library [file join $runs compare cards]]
+    }
     set jobs {}
     set kinds [dict create]
     dict for {tag path} $netlists {
-        foreach corner $corners {
-            set name [dict get $corner name]
-            set job compare_${tag}_$name
-            lappend jobs [dict create name $job folder [file join $runs compare $job] \
-                deck [punvar::restore::deck $rf $library $corner $path]]
-            dict set kinds $job [list $tag $name]
+        foreach {model corners} [list kit $kit_corners nqs $nqs_corners] {
+            foreach corner $corners {
+                set name [dict get $corner name]
+                set job compare_${tag}_[expr {$model eq "nqs" ? "nqs_" : ""}]$name
+                lappend jobs [dict create name $job folder [file join $runs compare $job] \
+                    deck [punvar::restore::deck $rf $library $corner $path [expr {$model eq "nqs" ? $card : ""}]]]
+                dict set kinds $job [list $model $tag $name]
+            }
         }
     }
     punvar::ngspice::run_pool $jobs $workers
-    set results [dict create]
+    set results [dict create kit {} nqs {}]
     dict for {job entry} $kinds {
-        lassign $entry tag name
-        dict set results $tag $name [punvar::restore::rf_figures [file join $runs compare $job]]
+        lassign $entry model tag name
+        dict set results $model $tag $name [punvar::restore::rf_figures [file join $runs compare $job]]
     }
     return $results
 }
@@ -263,11 +271,26 @@ proc punvar::compare::design_check {design fits restored signoff} {
     return [list $lines $misses $rows]
 }
 
+# The design's NQS predictions, from the acnqsmod = 1 fits, against the
+# restored netlist run with the acnqsmod = 1 copy at the NQS corners.
+# Returns the lines and the count of misses.
+proc punvar::compare::nqs_design_check {design nqs_fits restored} {
+    variable goal
+    set predicted [predict $design $nqs_fits [dict keys $restored]]
+    set rows [rows $predicted $restored $goal]
+    set lines [list "NQS prediction against the restored netlist with acnqsmod = 1 (goal within 2 deg and 0.1 dB)" \
+        [format "  %-18s %-18s %9s %9s %8s" corner figure predicted restored diff]]
+    lappend lines {*}[lines $rows]
+    return [list $lines [llength [lsearch -all -index 5 $rows MISS]]]
+}
+
 # The floorplan check: the model's mean loss and loss variation against
 # restored netlists of two floorplans at three Rp lengths, within half a
-# guard band. references maps a tag to {design netlist}. Returns the lines,
-# the misses and the largest difference of each figure.
-proc punvar::compare::floorplan_check {root references fits corners margins library runs workers} {
+# guard band, on the kit cards at every corner and with the acnqsmod = 1
+# copy at the NQS corners. references maps a tag to {design netlist}.
+# Returns the lines, the kit misses, the largest kit difference of each
+# figure, the NQS misses and the largest NQS differences.
+proc punvar::compare::floorplan_check {root references fits nqs_fits corners margins library runs workers} {
     variable rp_lengths
     variable names
     set netlists [dict create]
@@ -287,45 +310,49 @@ proc punvar::compare::floorplan_check {root references fits corners margins libr
             dict set designs $name [list $design $length]
         }
     }
-    set results [simulate $root $netlists $corners $library $runs $workers]
+    set nqs_corners [punvar::corners::named $corners $punvar::corners::nqs]
+    set results [simulate $root $netlists $corners $library $runs $workers $nqs_corners]
 
     set bounds [dict create]
     foreach name {loss_variation_db loss_mean_db} {
         dict set bounds $name [expr {[dict get $margins $name] / 2.0}]
     }
-    set lines [list "floorplan check: model against restored netlists, within half a guard band\
-        ([format %.3f [dict get $bounds loss_variation_db]] dB loss variation, [format %.3f [dict get $bounds loss_mean_db]] dB mean loss)" \
-        [format "  %-18s %-18s %9s %9s %8s" corner figure model restored diff]]
-    set misses 0
-    set largest [dict create]
-    foreach name $names {
-        dict set largest $name 0.0
-    }
-    dict for {name entry} $designs {
-        lassign $entry design length
-        set corner_names {}
-        foreach corner $corners {
-            lappend corner_names [dict get $corner name]
+    set lines {}
+    set outcome {}
+    foreach {model model_fits title} [list kit $fits "the kit cards at every corner" \
+            nqs $nqs_fits "the acnqsmod = 1 copy at [join $punvar::corners::nqs {, }]"] {
+        lappend lines "floorplan check on $title: model against restored netlists, within half a guard band\
+            ([format %.3f [dict get $bounds loss_variation_db]] dB loss variation, [format %.3f [dict get $bounds loss_mean_db]] dB mean loss)" \
+            [format "  %-18s %-18s %9s %9s %8s" corner figure model restored diff]
+        set misses 0
+        set largest [dict create]
+        foreach name $names {
+            dict set largest $name 0.0
         }
-        set predicted [predict $design $fits $corner_names $length]
-        set rows [rows $predicted [dict get $results $name] $bounds]
-        lappend lines "  $name ([dict get $design rows] rows, [dict get $design fingers] fingers, Rp l = $length um)"
-        lappend lines {*}[lines $rows]
-        incr misses [llength [lsearch -all -index 5 $rows MISS]]
-        foreach row [punvar::compare::rows $predicted [dict get $results $name] \
-                [dict create phase_range_deg 1e9 loss_variation_db 1e9 loss_mean_db 1e9]] {
-            lassign $row corner figure value against difference
-            if {abs($difference) > [dict get $largest $figure]} {
-                dict set largest $figure [expr {abs($difference)}]
+        dict for {name entry} $designs {
+            lassign $entry design length
+            set reference [dict get $results $model $name]
+            set predicted [predict $design $model_fits [dict keys $reference] $length]
+            set rows [rows $predicted $reference $bounds]
+            lappend lines "  $name ([dict get $design rows] rows, [dict get $design fingers] fingers, Rp l = $length um)"
+            lappend lines {*}[lines $rows]
+            incr misses [llength [lsearch -all -index 5 $rows MISS]]
+            foreach row [punvar::compare::rows $predicted $reference \
+                    [dict create phase_range_deg 1e9 loss_variation_db 1e9 loss_mean_db 1e9]] {
+                lassign $row corner figure value against difference
+                if {abs($difference) > [dict get $largest $figure]} {
+                    dict set largest $figure [expr {abs($difference)}]
+                }
             }
         }
+        set summary "largest differences ($model):"
+        foreach name $names {
+            append summary [format " %s %.3f" $name [dict get $largest $name]]
+        }
+        lappend lines $summary
+        lappend outcome $misses $largest
     }
-    set summary "largest differences:"
-    foreach name $names {
-        append summary [format " %s %.3f" $name [dict get $largest $name]]
-    }
-    lappend lines $summary
-    return [list $lines $misses $largest]
+    return [list $lines {*}$outcome]
 }
 
 # the wiring capacitance of an extracted netlist by net pair, in farads
@@ -391,9 +418,13 @@ proc punvar::compare::run {options} {
     set schematic [restored_values $schematic_path]
     set signoff [signoff_values $values_path \
         {phase_range phase_range_deg loss_variation loss_variation_db loss_mean loss_mean_db}]
+    set nqs_restored [restored_values $nqs_path]
+    set nqs_fits [fits [file join $fits_folder nqs] [dict get $design form] $fits_folder]
     lassign [schematic_check $design $fits $schematic] lines schematic_misses
     lassign [design_check $design $fits $restored $signoff] design_lines misses
     lappend lines {*}$design_lines
+    lassign [nqs_design_check $design $nqs_fits $nqs_restored] nqs_lines nqs_misses
+    lappend lines {*}$nqs_lines
 
     set library [punvar::ngspice::kit_library $kit]
     set corners [punvar::corners::read $limits]
@@ -405,12 +436,16 @@ proc punvar::compare::run {options} {
     }
     lappend lines {*}[wiring_lines $references [dict get $first_block device]]
     set block_fits [fits $fits_folder [dict get $first_block form]]
-    lassign [floorplan_check $root $references $block_fits $corners $margins $library $runs $workers] \
-        floorplan floorplan_misses
+    set block_nqs [fits [file join $fits_folder nqs] [dict get $first_block form] $fits_folder]
+    lassign [floorplan_check $root $references $block_fits $block_nqs $corners $margins $library $runs $workers] \
+        floorplan floorplan_misses - floorplan_nqs_misses
     lappend lines {*}$floorplan
+    set checked [expr {2 * [dict size $floorplans] * [llength $punvar::compare::rp_lengths]}]
     lappend lines "compare: $schematic_misses of [expr {3 * [dict size $schematic]}] predictions without wiring\
         and $misses of [expr {3 * [dict size $restored]}] with it beyond the goal,\
-        $floorplan_misses floorplan figures beyond half a guard band"
+        $nqs_misses of [expr {3 * [dict size $nqs_restored]}] NQS predictions beyond the goal;\
+        floorplan figures beyond half a guard band: $floorplan_misses of [expr {$checked * [llength $corners]}] on the kit cards,\
+        $floorplan_nqs_misses of [expr {$checked * [llength $punvar::corners::nqs]}] with acnqsmod = 1"
     return [join $lines \n]
 }
 

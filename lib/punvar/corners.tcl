@@ -1,5 +1,10 @@
 namespace eval punvar::corners {
-    namespace export tables read groups
+    # The corners of the acnqsmod = 1 runs and of the NQS rows: tt, the
+    # coldest slow corner, and the two hot corners that hold the least
+    # phase range (ff and the skewed sf, whose nfet threshold moves most).
+    variable nqs {tt ss_cold ff_hot sf_hot}
+
+    namespace export tables read groups named
 }
 
 # The corners are read from the locked limits file, which is TOML. Only what
@@ -132,4 +137,18 @@ proc punvar::corners::groups {corners} {
         dict lappend groups $section $corner
     }
     return $groups
+}
+
+# the corners of a list that are named in names, in the list's order
+proc punvar::corners::named {corners names} {
+    set found {}
+    foreach corner $corners {
+        if {[dict get $corner name] in $names} {
+            lappend found $corner
+        }
+    }
+    if {[llength $found] != [llength $names]} {
+        error "the limits have [llength $found] of the corners [join $names {, }]"
+    }
+    return $found
 }

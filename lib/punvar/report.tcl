@@ -5,7 +5,6 @@ namespace eval punvar::report {
         pair_p sky130_fd_pr__pfet_g5v0d10v5
         single_p sky130_fd_pr__pfet_g5v0d10v5
     }
-    variable ratio_corners {tt ff_hot ss_cold}
     variable loss_corner tt
 
     namespace export characterisation
@@ -33,11 +32,38 @@ proc punvar::report::ratio {fit w l corner} {
     return [list $low $high [expr {$high / $low}]]
 }
 
+# The least value of a dictionary and its key; the earlier key wins a tie
+proc punvar::report::least {values} {
+    set least ""
+    set where ""
+    dict for {key value} $values {
+        if {![punvar::rtps::finite $value]} {
+            error "the value at $key is \"$value\", not a number"
+        }
+        if {$least eq "" || $value < $least} {
+            set least $value
+            set where $key
+        }
+    }
+    if {$least eq ""} {
+        error "no value to take the least of"
+    }
+    return [list $least $where]
+}
+
+# the least ratio of a cell over every corner of its fit, and that corner
+proc punvar::report::least_ratio {fit w l} {
+    set ratios [dict create]
+    dict for {corner -} [dict get $fit shares] {
+        dict set ratios $corner [lindex [ratio $fit $w $l $corner] 2]
+    }
+    return [least $ratios]
+}
+
 # The tables of doc/characterisation.rst, from the fit files in folder and
 # the acnqsmod = 1 ones in folder/nqs.
 proc punvar::report::characterisation {folder} {
     variable forms
-    variable ratio_corners
     variable loss_corner
     set fits [dict create]
     foreach {form device} $forms {
@@ -59,21 +85,17 @@ proc punvar::report::characterisation {folder} {
         set rows {}
         dict for {w by_l} [dict get $kit cells] {
             dict for {l -} $by_l {
-                set row [list $w $l]
-                foreach corner $ratio_corners {
-                    lassign [ratio $kit $w $l $corner] low high value
-                    if {$corner eq $loss_corner} {
-                        lappend row [format %.2f [expr {$low * 1e15}]] [format %.2f [expr {$high * 1e15}]]
-                    }
-                    lappend row [format %.2f $value]
-                }
-                lappend rows $row
+                lassign [ratio $kit $w $l $loss_corner] low high value
+                lassign [least_ratio $kit $w $l] least where
+                lappend rows [list $w $l [format %.2f [expr {$low * 1e15}]] [format %.2f [expr {$high * 1e15}]] \
+                    [format %.2f $value] [format %.2f $least] $where]
             }
         }
-        set title "Capacitance of one $form cell and its ratio Cmax/Cmin over Vctl 0 to 3.3 V\
-            (punvar characterise, runs ${short}_tt, ${short}_ff and ${short}_ss)"
-        lappend parts [table $title {6 6 9 9 9 9 9} \
-            {"W (um)" "L (um)" "Cmin tt (fF)" "Cmax tt (fF)" "ratio tt" "ratio ff_hot" "ratio ss_cold"} $rows] ""
+        set title "Capacitance of one $form cell and its ratio Cmax/Cmin over Vctl 0 to 3.3 V at tt,\
+            and the least ratio over the [dict size [dict get $kit shares]] corners of the fit\
+            (punvar characterise, the ${short}_* runs on the kit cards)"
+        lappend parts [table $title {6 6 9 9 9 9 12} \
+            {"W (um)" "L (um)" "Cmin tt (fF)" "Cmax tt (fF)" "ratio tt" "least ratio" "at corner"} $rows] ""
 
         set rows {}
         dict for {w by_l} [dict get $kit cells] {

@@ -1,7 +1,4 @@
 namespace eval punvar::restore {
-    # the corners of the acnqsmod = 1 runs
-    variable nqs_corners {tt ff_hot ss_cold}
-
     namespace export netlist specs verdict run
 }
 
@@ -214,20 +211,6 @@ proc punvar::restore::simulate {netlist kit_corners nqs_corners root runs librar
     return $results
 }
 
-# the corners of a list that are named in names, in the list's order
-proc punvar::restore::named {corners names} {
-    set found {}
-    foreach corner $corners {
-        if {[dict get $corner name] in $names} {
-            lappend found $corner
-        }
-    }
-    if {[llength $found] != [llength $names]} {
-        error "the limits have [llength $found] of the corners [join $names {, }]"
-    }
-    return $found
-}
-
 proc punvar::restore::table {title figures names} {
     set lines [list $title]
     set header [format "%-18s" corner]
@@ -254,12 +237,52 @@ proc punvar::restore::verdict_lines {rows} {
     return [join $lines \n]
 }
 
+# The NQS rows: the binding rf rows whose figures the NQS study holds, with
+# their limits as the specification gives them
+proc punvar::restore::nqs_rows {specs} {
+    set rows {}
+    foreach spec [binding_rf $specs] {
+        if {[lindex [split [dict get $spec figure] .] end] in $punvar::size::nqs_figures} {
+            lappend rows $spec
+        }
+    }
+    if {[llength $rows] != [llength $punvar::size::nqs_figures]} {
+        error "the limits give [llength $rows] of the NQS rows on [join $punvar::size::nqs_figures {, }]"
+    }
+    return $rows
+}
+
+# The verdict rows of the NQS rows that the sizing reported as kept by its
+# trim and that fail. kept names figures; one that no NQS row carries is an
+# error.
+proc punvar::restore::kept_missed {verdict specs kept} {
+    set missed {}
+    foreach figure $kept {
+        set found 0
+        foreach spec $specs row $verdict {
+            if {[lindex [split [dict get $spec figure] .] end] eq $figure} {
+                set found 1
+                if {[lindex $row 4] eq "fail"} {
+                    lappend missed $row
+                }
+            }
+        }
+        if {!$found} {
+            error "the design keeps \"$figure\", which is not an NQS row"
+        }
+    }
+    return $missed
+}
+
 # The restored netlist, its runs and its tables. Returns the text to print
-# and whether every binding rf row holds on the kit cards.
+# and whether every binding rf row holds on the kit cards and every NQS row
+# that the sizing kept holds with the acnqsmod = 1 copy.
 proc punvar::restore::run {options} {
-    variable nqs_corners
     dict with options {}
     set design [punvar::design::load $design_path]
+    if {![dict exists $design nqs_kept]} {
+        error "design file $design_path has no nqs_kept"
+    }
     lassign [netlist $extracted $design] text restored left
     file mkdir $out
     set path [file join $out phase_term.spice]
@@ -270,7 +293,9 @@ proc punvar::restore::run {options} {
     set library [punvar::ngspice::kit_library $kit]
     set corners [punvar::corners::read $limits]
     set rows [binding_rf [specs $limits]]
-    set results [simulate $path $corners [named $corners $nqs_corners] $root $runs $library $workers restored]
+    set nqs_specs [nqs_rows [specs $limits]]
+    set results [simulate $path $corners [punvar::corners::named $corners $punvar::corners::nqs] \
+        $root $runs $library $workers restored]
     set direct [simulate $schematic $corners {} $root $runs $library $workers schematic rf]
 
     foreach {file source figures} [list figures.tcl [file tail $path] [dict get $results kit] \
@@ -302,13 +327,29 @@ proc punvar::restore::run {options} {
         lappend nqs_names "$name kit" "$name nqs"
     }
     lappend lines [table "acnqsmod = 1 copy of the cards beside the kit cards (punvar restore, rf deck)" $beside $nqs_names]
-    lappend lines "binding rf rows with acnqsmod = 1 (printed only; the kit cards gate sign-off):" \
-        [verdict_lines [verdict $rows [dict get $results nqs]]]
+    set nqs_verdict [verdict $nqs_specs [dict get $results nqs]]
+    set missed [kept_missed $nqs_verdict $nqs_specs [dict get $design nqs_kept]]
+    lappend lines "NQS rows with acnqsmod = 1 at [join $punvar::corners::nqs {, }]\
+        (the kit cards gate sign-off; a row kept by the sizing's trim must hold):" \
+        [verdict_lines $nqs_verdict]
+    if {[llength [dict get $design nqs_kept]] == 0} {
+        lappend lines "  the sizing's trim kept no NQS row"
+    } else {
+        lappend lines "  kept by the sizing's trim: [join [dict get $design nqs_kept] {, }]"
+    }
+    foreach row $missed {
+        lappend lines "  MISSED: [lindex $row 0] was kept by the sizing's trim"
+    }
 
     lappend lines [table "the schematic netlist, with the same junctions and no wiring (punvar restore, rf deck)" \
         [dict get $direct kit] [lrange $names 0 4]]
     set compare [dict create "restored tt" [dict get $results kit tt] "schematic tt" [dict get $direct kit tt]]
     lappend lines [table "the schematic netlist at tt beside the restored one" $compare [lrange $names 0 4]]
-    set holds [expr {[llength [lsearch -all -index 4 $kit_rows fail]] == 0}]
+    set saved [open [file join $out nqs.tcl] w]
+    puts $saved "# generated by punvar restore: acnqsmod = 1 figures of [file tail $path] per corner"
+    puts $saved "set figures [list [dict get $results nqs]]"
+    close $saved
+
+    set holds [expr {[llength [lsearch -all -index 4 $kit_rows fail]] == 0 && [llength $missed] == 0}]
     return [list [join $lines \n] $holds]
 }

@@ -13,7 +13,8 @@ namespace eval punvar::size {
     variable rp_shortest 0.5
     # the reference Rp whose corner spread scales an Rp value of the search
     variable rp_reference {1.41 3}
-    variable nqs_corners {tt ff_hot ss_cold}
+    # the rows that the NQS figures are held to
+    variable nqs_figures {loss_variation_db loss_mean_db}
     # The bias resistor of every candidate, 31 kohm. The pair_n rows of the
     # trade table that meet the rows reach at most 344 ohm of series
     # reactance on the kit fits (W 5 um, L 2 um, 40 fingers, ff_cold, 0 V),
@@ -133,14 +134,13 @@ proc punvar::size::candidate {base form w l fingers} {
 # The state of one geometry's search: its cell terms at every corner and
 # the Rp spread over the corners
 proc punvar::size::setup {fits nqs_fits form w l corners} {
-    variable nqs_corners
     variable rp_reference
     set state [dict create form $form w $w l $l omega [punvar::fits::omega [dict get $fits $form form]]]
     foreach corner $corners {
         dict set state terms $corner [punvar::predict::terms [dict get $fits $form form] \
             [dict get $fits $form device] $w $l $corner]
     }
-    foreach corner $nqs_corners {
+    foreach corner $punvar::corners::nqs {
         dict set state nqs $corner [punvar::predict::terms [dict get $nqs_fits $form form] \
             [dict get $nqs_fits $form device] $w $l $corner]
     }
@@ -284,8 +284,9 @@ proc punvar::size::nqs_lv {result} {
     return [worst [dict get $result nqs] loss_variation_db max]
 }
 
-# The winner among the results that meet the rows: the least gate area,
-# the smaller NQS loss variation on a tie. "" if none meets.
+# The winner among the results that meet the rows: the least block area,
+# the bounding box of the floorplan with Rp, and the smaller NQS loss
+# variation on a tie. "" if none meets.
 proc punvar::size::choose {results} {
     set best ""
     foreach result $results {
@@ -296,14 +297,27 @@ proc punvar::size::choose {results} {
             set best $result
             continue
         }
-        set area [dict get $result gate_area]
-        set best_area [dict get $best gate_area]
-        if {$area < $best_area - 1e-9 || \
-                (abs($area - $best_area) <= 1e-9 && [nqs_lv $result] < [nqs_lv $best])} {
+        set area [dict get $result area]
+        set best_area [dict get $best area]
+        if {$area < $best_area - 1e-6 || \
+                (abs($area - $best_area) <= 1e-6 && [nqs_lv $result] < [nqs_lv $best])} {
             set best $result
         }
     }
     return $best
+}
+
+# The NQS rows that a result meets with the guard bands of their kit rows,
+# as rows of the form that meets takes
+proc punvar::size::nqs_kept {result rows} {
+    variable nqs_figures
+    set kept {}
+    foreach row $rows {
+        if {[lindex $row 0] in $nqs_figures && [meets [dict get $result nqs] [list $row]]} {
+            lappend kept $row
+        }
+    }
+    return $kept
 }
 
 # The longest Rp that fits under the lowest bus, from the gnd strap to the
@@ -340,10 +354,17 @@ proc punvar::size::lengths {table rp_w rp0 shortest longest} {
     return $lengths
 }
 
+# Whether the trim may take an Rp: its kit figures meet every row and its
+# NQS figures every kept row, both with the guard bands
+proc punvar::size::admits {kit nqs rows kept} {
+    return [expr {[meets $kit $rows] && [meets $nqs $kept]}]
+}
+
 # Rp of the winner over the kit's widths and lengths: the least worst NQS
-# loss variation while the kit figures meet every row. A coarse pass is
-# refined on the 0.01 um grid around the best of each width.
-proc punvar::size::trim {state base rows result fits} {
+# loss variation while the kit figures meet every row and the NQS figures
+# every row of kept, both with the guard bands. A coarse pass is refined on
+# the 0.01 um grid around the best of each width.
+proc punvar::size::trim {state base rows result fits {kept {}}} {
     variable rp_widths
     variable rp_step
     variable rp_shortest
@@ -352,7 +373,7 @@ proc punvar::size::trim {state base rows result fits} {
     set longest [longest_rp $design]
     set best ""
     foreach rp_w $rp_widths {
-        set score [list apply {{state design rows table rp_w length} {
+        set score [list apply {{state design rows kept table rp_w length} {
             set rp [dict create]
             dict for {corner -} [dict get $state terms] {
                 dict set rp $corner [punvar::predict::rp_ohm $table $rp_w $length $corner]
@@ -362,8 +383,11 @@ proc punvar::size::trim {state base rows result fits} {
                 return ""
             }
             set nqs [punvar::size::figures $state $design [dict get $state nqs] $rp]
+            if {![punvar::size::admits $kit $nqs $rows $kept]} {
+                return ""
+            }
             return [list [punvar::size::worst $nqs loss_variation_db max] $kit $nqs $rp]
-        }} $state $design $rows $table $rp_w]
+        }} $state $design $rows $kept $table $rp_w]
         set coarse ""
         foreach length [lengths $table $rp_w [dict get $result rp0] $rp_shortest $longest] {
             set value [{*}$score $length]
@@ -393,7 +417,7 @@ proc punvar::size::trim {state base rows result fits} {
         }
     }
     if {$best eq ""} {
-        error "no res_high_po width and length lets the winner meet every row"
+        error "no res_high_po width and length lets the winner meet every kit row and the NQS rows its Eq. (7) Rp meets"
     }
     return $best
 }
@@ -402,15 +426,18 @@ proc punvar::size::suffix {rp_w} {
     return [string map {. p} [format %.2f $rp_w]]
 }
 
-# the design file of a result with its trimmed Rp
-proc punvar::size::design_text {base result rp} {
+# The design file of a result with its trimmed Rp. nqs_kept names the NQS
+# rows that the trim held, which make restored holds on the restored
+# netlist.
+proc punvar::size::design_text {base result rp kept} {
     set design [candidate $base [dict get $result form] [dict get $result w] [dict get $result l] [dict get $result count]]
     dict set design rp_model sky130_fd_pr__res_high_po_[suffix [dict get $rp rp_w]]
     dict set design rp_w [dict get $rp rp_w]
     dict set design rp_l [dict get $rp rp_l]
+    dict set design nqs_kept [lmap row $kept {lindex $row 0}]
     set lines [list "# generated by punvar size from the kit fits and the floorplan model, do not edit" "set design \{"]
-    foreach key {form device w l fingers rows rp_model rp_w rp_l rbias_model rbias_w rbias_l} {
-        lappend lines "    $key [dict get $design $key]"
+    foreach key {form device w l fingers rows rp_model rp_w rp_l rbias_model rbias_w rbias_l nqs_kept} {
+        lappend lines "    $key [list [dict get $design $key]]"
     }
     lappend lines "\}"
     return [list "[join $lines \n]\n" $design]
@@ -424,13 +451,13 @@ proc punvar::size::cell {value format} {
 # count that meets every row or, marked failing, the count with the best
 # worst-corner phase range
 proc punvar::size::trade_table {results} {
-    variable nqs_corners
-    set header {form L W count meets area "gate area" "phase kit" "lv kit" "mean kit"}
-    foreach corner $nqs_corners {
-        lappend header "phase nqs $corner"
-    }
+    set nqs_corners $punvar::corners::nqs
+    set header {form L W count meets area "gate area" "phase kit" "lv kit" "mean kit" "phase nqs"}
     foreach corner $nqs_corners {
         lappend header "lv nqs $corner"
+    }
+    foreach corner $nqs_corners {
+        lappend header "mean nqs $corner"
     }
     set rows [list $header]
     foreach result $results {
@@ -439,12 +466,13 @@ proc punvar::size::trade_table {results} {
             [format %.0f [dict get $result area]] [format %.0f [dict get $result gate_area]] \
             [format %.2f [worst [dict get $result figures] phase_range_deg min]] \
             [format %.3f [worst [dict get $result figures] loss_variation_db max]] \
-            [format %.3f [worst [dict get $result figures] loss_mean_db max]]]
-        foreach corner $nqs_corners {
-            lappend row [format %.2f [dict get $result nqs $corner phase_range_deg]]
-        }
+            [format %.3f [worst [dict get $result figures] loss_mean_db max]] \
+            [format %.2f [worst [dict get $result nqs] phase_range_deg min]]]
         foreach corner $nqs_corners {
             lappend row [format %.3f [dict get $result nqs $corner loss_variation_db]]
+        }
+        foreach corner $nqs_corners {
+            lappend row [format %.3f [dict get $result nqs $corner loss_mean_db]]
         }
         lappend rows $row
     }
@@ -544,8 +572,9 @@ proc punvar::size::run {options} {
         error "no candidate meets every row"
     }
     set state [dict get $states "[dict get $winner form] [dict get $winner w] [dict get $winner l]"]
-    set rp [trim $state $base $rows $winner $fits]
-    lassign [design_text $base $winner $rp] text design
+    set kept [nqs_kept $winner $rows]
+    set rp [trim $state $base $rows $winner $fits $kept]
+    lassign [design_text $base $winner $rp $kept] text design
 
     # the candidate meeting the kit rows with the least NQS loss variation
     set quietest ""
@@ -555,7 +584,7 @@ proc punvar::size::run {options} {
         }
     }
 
-    # the winner with Rp cut to a quarter
+    # the rp_quarter fault: four parallel copies of the trimmed Rp
     set quarter [dict create]
     dict for {corner value} [dict get $rp rp] {
         dict set quarter $corner [expr {$value / 4.0}]
@@ -566,9 +595,23 @@ proc punvar::size::run {options} {
     lassign [eq7_rp $state $design] wired_rs wired_rp
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
+    set nqs_names [join $punvar::corners::nqs {, }]
+    set nqs_rows [list {row limit "guarded line" "Eq. (7) Rp" "trimmed Rp" "held by the trim"}]
+    foreach row $rows {
+        lassign $row figure bound guarded limit
+        if {$figure ni $punvar::size::nqs_figures} {
+            continue
+        }
+        set word [expr {$bound eq "min" ? "at least" : "at most"}]
+        lappend nqs_rows [list $figure "$word $limit" [format %.2f $guarded] \
+            [format %.3f [worst [dict get $winner nqs] $figure $bound]] \
+            [format %.3f [worst [dict get $rp nqs] $figure $bound]] \
+            [expr {[lsearch -index 0 $kept $figure] >= 0 ? "yes" : "no, not met before the trim"}]]
+    }
     set tables [list ".. generated by punvar size, do not edit" "" \
-        "Trade table" "-----------" "" "Made by \`\`punvar size\`\` on the kit fits at every corner with the floorplan model;" \
-        "kit figures are the worst of the nine corners." "" [trade_table $results] "" \
+        "Trade table" "-----------" "" "Made by \`\`punvar size\`\` on the kit fits with the floorplan model." \
+        "The kit figures are the worst over the locked corners ([join $corners {, }]); the NQS figures are" \
+        "those of the acnqsmod = 1 fits, the phase range at worst of $nqs_names." "" [trade_table $results] "" \
         "Winner" "------" "" \
         "[dict get $winner form], W [dict get $winner w] um, L [dict get $winner l] um, [dict get $winner count] fingers a side\
         in [dict get $design rows] rows, Rp [dict get $design rp_model] l = [dict get $design rp_l] um,\
@@ -578,12 +621,14 @@ proc punvar::size::run {options} {
         "Eq. (7) on the cells alone gives Rs = [format %.3f $cell_rs] ohm and Rp = [format %.0f $cell_rp] ohm;\
         with the floorplan wiring, Rs = [format %.3f $wired_rs] ohm and Rp = [format %.0f $wired_rp] ohm\
         (tt, mean over the grid). The trim chose [format %.0f [dict get $rp rp tt]] ohm at tt." "" \
-        "With Rp cut to a quarter the predicted loss variation is [format %.3f [worst $cut loss_variation_db max]] dB\
-        at worst ([format %.3f [dict get $cut tt loss_variation_db]] dB at tt)." "" \
+        "The NQS rows at $nqs_names, worst over those corners. The trim keeps each row that the Rp of Eq. (7)\
+        meets within the guard band of its kit row:" "" [rst_table $nqs_rows] "" \
+        "With four parallel copies of the trimmed Rp (the rp_quarter fault) the predicted loss variation is\
+        [format %.3f [worst $cut loss_variation_db max]] dB at worst ([format %.3f [dict get $cut tt loss_variation_db]] dB at tt)." "" \
         "Least NQS loss variation" "------------------------" "" \
         "Of the candidates that meet the kit rows, [dict get $quietest form] W [dict get $quietest w] um,\
         L [dict get $quietest l] um with [dict get $quietest count] fingers a side has the least NQS loss variation,\
-        [format %.3f [nqs_lv $quietest]] dB at worst of tt, ff_hot and ss_cold, for [format %.0f [dict get $quietest gate_area]] um2\
+        [format %.3f [nqs_lv $quietest]] dB at worst of $nqs_names, for [format %.0f [dict get $quietest gate_area]] um2\
         of gate and a bounding box of [format %.0f [dict get $quietest area]] um2."]
     file mkdir [file dirname $table_path]
     set channel [open $table_path w]
@@ -600,5 +645,5 @@ proc punvar::size::run {options} {
     fconfigure $channel -translation lf
     puts -nonewline $channel $text
     close $channel
-    return [list $winner $design $written $seconds [llength $results]]
+    return [list $winner $design $written $seconds [llength $results] [worst $cut loss_variation_db max]]
 }

@@ -11,7 +11,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl` and `doc/sizing_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare` and `make benchmark`, and prints `signoff/pending`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at the nine corners and, at tt, ff_hot and ss_cold, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables. A binding rf row that the restored netlist misses fails it. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and runs the floorplan check on two extracted floorplans of the first block; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg.
+`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl` and `doc/sizing_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare` and `make benchmark`, and prints `signoff/pending`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block at three Rp values, on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg.
 
 ## Equations
 
@@ -27,17 +27,18 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 
 ## Characterisation
 
-`punvar characterise` simulates the unit cell of each form (pair_n, single_n, pair_p, single_p) at every corner of `signoff/phase_term.limits.toml`, over the control grid, for finger widths of 2, 3, 5 and 7 um and gate lengths of 0.5 to 2 um. It makes one ngspice run per device and model section, and one per device at tt, ff_hot and ss_cold with a run-time copy of the cards set to acnqsmod = 1, in a pool of `nproc` workers, and prints the run count and the wall time. The nfet runs on the kit cards also measure the kit's res_high_po widths at three lengths for the Rp table. The tables go to `build/fits/`, and `punvar report characterisation` writes their summary. `doc/characterisation.rst` describes the cells, the kit and physical loss models and their checks.
+`punvar characterise` simulates the unit cell of each form (pair_n, single_n, pair_p, single_p) at every corner of `signoff/phase_term.limits.toml`, over the control grid, for finger widths of 2, 3, 5 and 7 um and gate lengths of 0.5 to 2 um. It makes one ngspice run per device and model section, and one per device at each NQS corner (tt, ss_cold, ff_hot and sf_hot) with a run-time copy of the cards set to acnqsmod = 1, in a pool of `nproc` workers, and prints the run count and the wall time. The nfet runs on the kit cards also measure the kit's res_high_po widths at three lengths for the Rp table. The tables go to `build/fits/`, and `punvar report characterisation` writes their summary. `doc/characterisation.rst` describes the cells, the kit and physical loss models and their checks.
 
 | Command | Does |
 |---|---|
 | `punvar characterise [--limits FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the fit tables, from the kit under `$PDK_ROOT` |
 | `punvar report characterisation [--fits DIR] --out FILE` | the tables of the characterisation report |
 | `punvar restore [--extracted FILE] [--design FILE] [--workers N] ...` | the restored netlist, its figures at every corner and the NQS figures |
+| `punvar sections [--design FILE] [--runs DIR] [--kit NAME] [--workers N]` | the design's finger with acnqsmod = 1 against four series sections of L/4 on the kit card, at tt |
 
 ## Sizing
 
-`punvar size` searches the two pair forms over six gate lengths and four finger widths for the smallest finger count that meets every binding rf row at the nine corners with the guard bands of `design/margins.tcl`, predicting each candidate from the fit tables with the floorplan wiring added. The least gate area wins, the smaller NQS loss variation breaks a tie, and the winner's Rp is trimmed over the kit's res_high_po widths and lengths. It writes the design and the trade table under `build/size/` and prints its wall time. `doc/sizing.rst` describes the method, the floorplan model and its checks.
+`punvar size` searches the two pair forms over six gate lengths and four finger widths for the smallest finger count that meets every binding rf row at every locked corner with the guard bands of `design/margins.tcl`, predicting each candidate from the fit tables with the floorplan wiring added. The least block area (the floorplan's bounding box with Rp) wins, the smaller NQS loss variation breaks a tie, and the winner's Rp is trimmed over the kit's res_high_po widths and lengths. The trim keeps every kit row and every NQS row that the untrimmed Rp meets, each with the guard band of its kit row, and the design file names the NQS rows it kept (`nqs_kept`). It prints the predicted loss variation of the rp_quarter fault. It writes the design and the trade table under `build/size/` and prints its wall time. `doc/sizing.rst` describes the method, the floorplan model and its checks.
 
 | Command | Does |
 |---|---|
@@ -61,7 +62,7 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `compare`, `size`, `benchmark`, `schematic`, `netlist`) |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `compare`, `size`, `benchmark`, `sections`, `schematic`, `netlist`) |
 | lib/punvar/ | the Tcl package |
 | design/phase_term.tcl | the block's parameters, generated by `punvar size` |
 | design/margins.tcl | the guard bands of the sizing |
