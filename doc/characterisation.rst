@@ -89,9 +89,9 @@ candidate. The nfet runs on the kit cards also hold the kit's five fixed
 res_high_po widths at 1, 3 and 10 um, biased at 1 mV, and write the Rp table
 ``sky130_fd_pr__res_high_po.tcl`` per corner. The runs go to a pool of
 ``nproc`` workers, one thread and one folder under ``build/runs/characterise``
-each. ``punvar characterise --workers 4`` took 67.0 s for the 22 runs on an
-8-core host shared with other jobs, and ``make`` prints the count and the time
-of every build in CI.
+each. ``punvar characterise`` took 115.2 s for the 22 runs on 2 workers in
+``.ci/run`` on a clean clone pinned to two processors, and ``make`` prints the
+count and the time of every build in CI.
 
 The fit files hold the admittance as g (uS) and c (fF) on the Vctl grid, and the
 device files cgc, cbc, cgb, cj and cgt (fF) and gds (uS). Values between grid

@@ -362,5 +362,6 @@ ratio and both answers, and it fails if they differ by more than 1 deg. In one r
 ``make benchmark`` the bisection on the tables took 9 ms and the one on ngspice
 5.4 s (5 runs), a ratio of about 600 that varies with the host's load. Both
 found 40 fingers, at 49.426 and 49.430 deg. ``punvar size`` prints its own wall
-time, 38.6 s for the 48 geometries in ``.ci/run`` on 2 cores. CI prints both
+time, 51.0 s for the 48 geometries at the thirteen locked corners in
+``.ci/run`` on 2 cores (a clean clone, pinned to two processors). CI prints both
 figures.
