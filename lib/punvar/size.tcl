@@ -379,9 +379,6 @@ proc punvar::size::trim {state base rows result fits {kept {}}} {
                 dict set rp $corner [punvar::predict::rp_ohm $table $rp_w $length $corner]
             }
             set kit [punvar::size::figures $state $design [dict get $state terms] $rp]
-            if {![punvar::size::meets $kit $rows]} {
-                return ""
-            }
             set nqs [punvar::size::figures $state $design [dict get $state nqs] $rp]
             if {![punvar::size::admits $kit $nqs $rows $kept]} {
                 return ""
