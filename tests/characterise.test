@@ -100,7 +100,7 @@ test corners-passive-slow {passive corners on slow transistors are an error} -bo
 
 test corners-no-typical {limits without a corner named tt leave the acnqsmod = 1 runs without a corner} -body {
     punvar::characterise::run [file join $cases no_tt.toml] [file join $runs no_tt_fits] [file join $runs no_tt_runs]
-} -returnCodes error -match glob -result {limits file *no_tt.toml has no corner named tt for the acnqsmod = 1 runs}
+} -returnCodes error -match glob -result {limits file *no_tt.toml has no corner named tt, ff_hot, sf_hot for the acnqsmod = 1 runs}
 
 # kit
 

@@ -113,7 +113,7 @@ test verdict-garbled {a figure that is not a number is an error} -body {
 
 test named-missing {a corner that the limits lack is an error} -body {
     punvar::corners::named [punvar::corners::read $limits] {tt nocorner}
-} -returnCodes error -result {the limits have 1 of the corners tt, nocorner}
+} -returnCodes error -result {no corner named nocorner}
 
 test verdict-not-finite {a figure of NaN or Inf is an error, not a pass} -body {
     list [catch {punvar::restore::verdict [list $loss_row] {a {loss_variation_db NaN}}} message] $message \

@@ -497,18 +497,8 @@ proc punvar::characterise::run {limits out runs {kit ""} {workers ""}} {
     set library [punvar::ngspice::kit_library $kit]
     set corners [punvar::corners::read $limits]
     set groups [punvar::corners::groups $corners]
-    set nqs_runs {}
-    foreach wanted $punvar::corners::nqs {
-        set found ""
-        foreach corner $corners {
-            if {[dict get $corner name] eq $wanted} {
-                set found $corner
-            }
-        }
-        if {$found eq ""} {
-            error "limits file $limits has no corner named $wanted for the acnqsmod = 1 runs"
-        }
-        lappend nqs_runs $found
+    if {[catch {punvar::corners::named $corners $punvar::corners::nqs} nqs_runs]} {
+        error "limits file $limits has $nqs_runs for the acnqsmod = 1 runs"
     }
     set card [punvar::ngspice::nqs_card $library [file join $runs characterise cards]]
 

@@ -258,30 +258,22 @@ proc punvar::compare::schematic_check {design fits schematic} {
 }
 
 # The design's predictions per corner against the restored netlist, with
-# signoff's own figures beside them. Returns the lines to print and the
-# count of misses.
-proc punvar::compare::design_check {design fits restored signoff} {
+# signoff's own figures beside them where given. The kit fits go with the
+# kit-card runs and the acnqsmod = 1 fits with the runs on that copy.
+# Returns the lines to print and the count of misses.
+proc punvar::compare::design_check {design fits restored signoff {cards "the kit cards"}} {
     variable goal
     set predicted [predict $design $fits [dict keys $restored]]
     set rows [rows $predicted $restored $goal]
-    set lines [list "prediction against the restored netlist (goal within 2 deg and 0.1 dB), signoff's figure beside" \
-        [format "  %-18s %-18s %9s %9s %8s %9s" corner figure predicted restored diff signoff]]
-    lappend lines {*}[lines $rows $signoff]
+    set title "prediction against the restored netlist on $cards (goal within 2 deg and 0.1 dB)"
+    set header [format "  %-18s %-18s %9s %9s %8s" corner figure predicted restored diff]
+    if {[dict size $signoff] > 0} {
+        append title ", signoff's figure beside"
+        append header [format " %9s" signoff]
+    }
+    set lines [list $title $header {*}[lines $rows $signoff]]
     set misses [llength [lsearch -all -index 5 $rows MISS]]
     return [list $lines $misses $rows]
-}
-
-# The design's NQS predictions, from the acnqsmod = 1 fits, against the
-# restored netlist run with the acnqsmod = 1 copy at the NQS corners.
-# Returns the lines and the count of misses.
-proc punvar::compare::nqs_design_check {design nqs_fits restored} {
-    variable goal
-    set predicted [predict $design $nqs_fits [dict keys $restored]]
-    set rows [rows $predicted $restored $goal]
-    set lines [list "NQS prediction against the restored netlist with acnqsmod = 1 (goal within 2 deg and 0.1 dB)" \
-        [format "  %-18s %-18s %9s %9s %8s" corner figure predicted restored diff]]
-    lappend lines {*}[lines $rows]
-    return [list $lines [llength [lsearch -all -index 5 $rows MISS]]]
 }
 
 # The floorplan check: the model's mean loss and loss variation against
@@ -423,7 +415,7 @@ proc punvar::compare::run {options} {
     lassign [schematic_check $design $fits $schematic] lines schematic_misses
     lassign [design_check $design $fits $restored $signoff] design_lines misses
     lappend lines {*}$design_lines
-    lassign [nqs_design_check $design $nqs_fits $nqs_restored] nqs_lines nqs_misses
+    lassign [design_check $design $nqs_fits $nqs_restored {} "the acnqsmod = 1 copy"] nqs_lines nqs_misses
     lappend lines {*}$nqs_lines
 
     set library [punvar::ngspice::kit_library $kit]

@@ -142,13 +142,16 @@ proc punvar::corners::groups {corners} {
 # the corners of a list that are named in names, in the list's order
 proc punvar::corners::named {corners names} {
     set found {}
+    set known {}
     foreach corner $corners {
+        lappend known [dict get $corner name]
         if {[dict get $corner name] in $names} {
             lappend found $corner
         }
     }
-    if {[llength $found] != [llength $names]} {
-        error "the limits have [llength $found] of the corners [join $names {, }]"
+    set missing [lmap name $names {expr {$name in $known ? [continue] : $name}}]
+    if {[llength $missing] > 0} {
+        error "no corner named [join $missing {, }]"
     }
     return $found
 }
