@@ -5,11 +5,11 @@ PUNVAR = $(TCLSH) bin/punvar
 DESIGN = design/phase_term.tcl
 LIB = $(wildcard lib/punvar/*.tcl)
 LIMITS = signoff/phase_term.limits.toml
-FIT_NAMES = pair_n single_n pair_p single_p sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__res_high_po
+FIT_NAMES = pair_n single_n pair_p single_p sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__res_high_po sky130_fd_pr__cap_mim_m3_2
 FITS = $(FIT_NAMES:%=build/fits/%.tcl)
 CHARACTERISE = $(addprefix lib/punvar/,characterise.tcl ngspice.tcl corners.tcl geometry.tcl)
-SIZING = $(addprefix lib/punvar/,size.tcl predict.tcl floorplan.tcl capacitance.tcl compare.tcl fits.tcl figures.tcl geometry.tcl) design/margins.tcl
-SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst
+SIZING = $(addprefix lib/punvar/,size.tcl forms.tcl predict.tcl floorplan.tcl capacitance.tcl compare.tcl fits.tcl figures.tcl geometry.tcl schematic.tcl restore.tcl ngspice.tcl design.tcl) design/margins.tcl benches/phase_term_rf.sp
+SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/forms_tables.rst
 
 .PHONY: all views fits size test restored compare benchmark clean
 
@@ -21,9 +21,11 @@ all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables
 $(FITS) &: $(CHARACTERISE) $(LIMITS)
 	$(PUNVAR) characterise --limits $(LIMITS) --out build/fits --runs build/runs
 
-# the smallest pair over the corners, on the fits with the floorplan model
+# the least block of the four forms over the corners, on the fits with the
+# floorplan model, and each form's lumped schematic run against it
 $(SIZE) &: $(FITS) $(SIZING) $(LIMITS)
-	$(PUNVAR) size --fits build/fits --design build/size/phase_term.tcl --table build/size/sizing_tables.rst
+	$(PUNVAR) size --fits build/fits --design build/size/phase_term.tcl --table build/size/sizing_tables.rst \
+		--forms build/size/forms_tables.rst
 
 build/doc/characterisation_tables.rst: $(FITS) lib/punvar/report.tcl lib/punvar/fits.tcl
 	$(PUNVAR) report characterisation --fits build/fits --out $@
@@ -55,6 +57,7 @@ fits: $(FITS) build/doc/characterisation_tables.rst
 size: $(SIZE)
 	cp build/size/phase_term.tcl design/phase_term.tcl
 	cp build/size/sizing_tables.rst doc/sizing_tables.rst
+	cp build/size/forms_tables.rst doc/forms_tables.rst
 
 test: all
 	$(TCLSH) tests/run.tcl

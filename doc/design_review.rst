@@ -103,9 +103,16 @@ First review
      - A single-varactor form cannot fit a bypass of ten times Cmax in the
        area limit.
      - major
-     - The bypass is sized from the phase budget with its series effect
-       included, about four to five times Cmax, and counted in the area.
-     - Not built yet (pending row punvar:form_comparison).
+     - The bypass is a cap_mim_m3_2 stacked over the array, searched with
+       the count at 1 to 4.5 times the fingers' oxide capacitance with its
+       series effect in the evaluation of Eq. (5) at every corner, and
+       counted in the bounding box. The least passing single_n block has a
+       bypass of 1.5 times (1534 um2).
+     - The four-form comparison of ``punvar size`` (Device forms,
+       Comparison), its lumped-schematic runs at every corner and
+       forms-schematic-* in tests/forms.test. The floorplan model of the
+       singles is an estimate until a single is drawn (pending row
+       punvar:compare:floorplan_forms).
    * - 10
      - 360 ngspice runs for characterisation and an Rp trim on every
        candidate overrun the time budgets.

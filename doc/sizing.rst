@@ -1,14 +1,17 @@
 Sizing
 ======
 
-``punvar size`` chooses the varactor and Rp of ``phase_term``. For pair_n and
-pair_p, each gate length of 0.5, 0.75, 1, 1.25, 1.5 and 2 um and each finger
-width of 2, 3, 5 and 7 um, it finds the smallest finger count whose predicted
+``punvar size`` chooses the varactor and Rp of ``phase_term``. For each of the
+four forms (see Device forms), each gate length of 0.5, 0.75, 1, 1.25, 1.5 and 2 um,
+each finger width of 2, 3, 5 and 7 um and, for a single, each bypass ratio, it
+finds the smallest finger count whose predicted
 figures meet every binding rf row at every locked corner with the guard bands of
 ``design/margins.tcl``. The least block area among those wins, the bounding box
 that the floorplan model gives with Rp, because the area row and silicon cost
 both count the box and not the gate. The smaller NQS loss variation breaks a
-tie. The winner's Rp is then trimmed over
+tie. The layout script draws pair_n only, so the design is the least block of
+the forms it draws, and the winner over all four forms is printed beside it
+(single_n at present; see Device forms, Comparison). The design's Rp is then trimmed over
 the kit's res_high_po widths and lengths, and the tool writes
 ``build/size/phase_term.tcl``, which ``make size`` copies to
 ``design/phase_term.tcl``. ``signoff``'s [[rebuilt]] entry holds the two equal.

@@ -320,7 +320,7 @@ test parse-rp-unasked {Rp values in a run that was not asked for them fail} -bod
     set fits [punvar::characterise::empty_fits kit]
     punvar::characterise::parse $nfet tt [list [corner_named tt]] \
         "share 27 1.7e6\n[rp_lines {} 950.0]\n" $fits 0
-} -returnCodes error -result "ngspice run $nfet tt printed Rp values it was not asked for"
+} -returnCodes error -result "ngspice run $nfet tt printed Rp or MIM values it was not asked for"
 
 test deck-rp {the nfet deck on the kit cards measures every Rp candidate, the NQS deck none} -body {
     set library [punvar::ngspice::kit_library]

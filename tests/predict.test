@@ -88,9 +88,13 @@ test predict-ratio-rf {the rf wiring carries the whole port current} -body {
     dict get $ratios rf
 } -result {1.0 0.0}
 
-test predict-form-unknown {a single form has no floorplan model} -body {
+test predict-form-unknown {a form that punvar does not know has no floorplan model} -body {
+    punvar::predict::cell_ratios triple_n $op $omega $share
+} -returnCodes error -result {the floorplan model has no form triple_n}
+
+test predict-single-no-bypass {a single's cell without its bypass fails} -body {
     punvar::predict::cell_ratios single_n $op $omega $share
-} -returnCodes error -result {the floorplan model covers the pair forms, not single_n}
+} -returnCodes error -result {a single_n cell needs its bypass as a complex admittance}
 
 # junction share
 

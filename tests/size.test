@@ -160,8 +160,9 @@ test size-admits-not-kept {an NQS row that was not kept does not bind the trim} 
 
 test size-design-kept {the design file names the kept NQS rows and reads back} -body {
     set base [dict merge {rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 3.0} $punvar::size::bias]
-    set winner [dict create form pair_n w 5 l 2 count 48]
-    lassign [punvar::size::design_text $base $winner {rp_w 2.85 rp_l 2.2} $both_kept] text
+    set state [dict create form pair_n w 5 l 2]
+    set winner [dict create form pair_n w 5 l 2 count 48 design [punvar::size::candidate $base $state 48]]
+    lassign [punvar::size::design_text $winner {rp_w 2.85 rp_l 2.2} $both_kept] text
     set path [file join $root build tests size kept.tcl]
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -177,8 +178,8 @@ test size-design-kept {the design file names the kept NQS rows and reads back} -
 proc ideal_state {rs} {
     set omega [expr {2 * acos(-1) * 2.44e9}]
     set terms {}
-    set none {0.0 0.0}
-    set ratios [dict create rf $none gnd $none gate $none body $none shared $none rf_tune $none tune_gnd $none]
+    # the seven wiring ratios of a term, each a complex zero
+    set ratios [lrepeat 14 0.0]
     foreach vctl {0.0 1.0 2.0 3.3} c {1e-12 1.5e-12 2e-12 2.5e-12} {
         lappend terms [list $vctl [list $rs [expr {-1.0 / ($omega * $c)}]] $ratios 0.0]
     }

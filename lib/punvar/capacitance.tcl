@@ -594,10 +594,63 @@ proc punvar::floorplan::capacitance_terms {design} {
 
 # the wiring capacitance of a floorplan by net pair, in F
 proc punvar::floorplan::capacitances {design} {
+    if {[string match single_* [dict get $design form]]} {
+        return [single_capacitances $design]
+    }
     set sums [dict create rf_gnd 0.0 rf_tune 0.0 tune_gnd 0.0]
     foreach term [capacitance_terms $design] {
         lassign $term name pair value
         dict set sums $pair [expr {[dict get $sums $pair] + $value * 1e-18}]
     }
     return $sums
+}
+
+namespace eval punvar::floorplan {
+    # metal4 plate capacitance in aF/um2, from the same file's extract
+    # section: to the substrate and over metal2 and metal3
+    variable plate_cap {sub 8.42 m2 20.33 m3 84.03}
+}
+
+# The wiring capacitance of a single, an estimate until a single is drawn
+# and extracted. Its array is the pair array of the same strips with every
+# strip on the one device, so the pair model of that array gives the terms
+# of the strips, buses and gates: for single_n, whose diffusion is rf, the
+# rf terms of both strips (twice the pair's), and for single_p, whose
+# diffusion and well are tune, the same terms toward tune. The tune plate
+# of the bypass adds its overlap of the buses (rf in single_n) or of the
+# rf lines over the bars (single_p), of the gnd strap's metal3, and of the
+# substrate elsewhere.
+proc punvar::floorplan::single_capacitances {design} {
+    variable plate_cap
+    variable bus_height
+    variable bar_height
+    variable strap_width
+    set form [dict get $design form]
+    set place [place $design]
+    set equivalent [dict replace $design form pair_n fingers [expr {[dict get $design fingers] / 2}] \
+        rows [dict get $place rows]]
+    set pair [capacitances $equivalent]
+
+    lassign [dict get $place plate] x1 y1 x2 y2
+    set plate_area [expr {($x2 - $x1) * ($y2 - $y1)}]
+    set strap_area [expr {$strap_width * ($y2 - $y1)}]
+    set bus_area 0.0
+    foreach bus [dict get $place buses] {
+        lassign $bus - low high
+        set bus_area [expr {$bus_area + ($x2 - [dict get $place array_x]) * max(0.0, min($high, $y2) - max($low, $y1))}]
+    }
+    set line_area [expr {[dict get $place rows] * [dict get $place per_row] * [dict get $place pitch] * $bar_height}]
+    set facing [expr {$form eq "single_n" ? $bus_area : $line_area}]
+    set plate_rf [expr {[dict get $plate_cap m2] * $facing * 1e-18}]
+    set plate_gnd [expr {([dict get $plate_cap m3] * $strap_area \
+        + [dict get $plate_cap sub] * ($plate_area - $strap_area - $facing)) * 1e-18}]
+
+    if {$form eq "single_n"} {
+        return [dict create rf_gnd [expr {2.0 * [dict get $pair rf_gnd]}] \
+            rf_tune [expr {2.0 * [dict get $pair rf_tune] + $plate_rf}] \
+            tune_gnd [expr {[dict get $pair tune_gnd] + $plate_gnd}]]
+    }
+    return [dict create rf_gnd [dict get $pair tune_gnd] \
+        rf_tune [expr {2.0 * [dict get $pair rf_tune] + $plate_rf}] \
+        tune_gnd [expr {2.0 * [dict get $pair rf_gnd] + $plate_gnd}]]
 }

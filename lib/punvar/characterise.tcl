@@ -19,7 +19,10 @@ namespace eval punvar::characterise {
     variable bias {model sky130_fd_pr__res_xhigh_po_0p69 l 10 fingers 56}
 
     # The MIM bypass of a single is 4.5 times the oxide capacitance of its
-    # finger: thick oxide 11.6 nm (toxe of the cards), MIM 2 fF/um2.
+    # finger: thick oxide 11.6 nm (toxe of the cards), MIM 2 fF/um2. It is
+    # cap_mim_m3_2, whose bottom plate is metal4, because the array's straps
+    # use metal3.
+    variable bypass_model sky130_fd_pr__cap_mim_m3_2
     variable bypass_ratio 4.5
     variable oxide_ff_um2 2.977
     variable mim_ff_um2 2.0
@@ -30,6 +33,11 @@ namespace eval punvar::characterise {
     variable resistor sky130_fd_pr__res_high_po
     variable resistor_widths {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73}
     variable resistor_lengths {1 3 10}
+
+    # MIM squares whose capacitance and series resistance give the bypass
+    # of any rectangle, and one rectangle that checks that fit
+    variable mim_sides {4 12 36}
+    variable mim_check {10 30}
 
     namespace export grid bypass_side run
 }
@@ -80,7 +88,7 @@ proc punvar::characterise::subcircuits {device} {
         append text ".ends pair_n\n"
         append text ".subckt single_n rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0 side=2\n"
         append text "XA rf tune rf gnd $device $finger\n"
-        append text "XM tune gnd sky130_fd_pr__cap_mim_m3_1 w={side} l={side}\n"
+        append text "XM gnd tune $punvar::characterise::bypass_model w={side} l={side}\n"
         append text ".ends single_n\n"
     } else {
         append text ".subckt pair_p rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0\n"
@@ -89,7 +97,7 @@ proc punvar::characterise::subcircuits {device} {
         append text ".ends pair_p\n"
         append text ".subckt single_p rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0 side=2\n"
         append text "XA tune rf tune tune $device $finger\n"
-        append text "XM tune gnd sky130_fd_pr__cap_mim_m3_1 w={side} l={side}\n"
+        append text "XM gnd tune $punvar::characterise::bypass_model w={side} l={side}\n"
         append text ".ends single_p\n"
     }
     return $text
@@ -153,6 +161,7 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
     variable resistor
     variable resistor_widths
     variable resistor_lengths
+    variable bypass_model
     set cells [cells $device]
     set resistors [expr {$nqs eq "" && $device eq "sky130_fd_pr__nfet_g5v0d10v5"}]
 
@@ -173,6 +182,14 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
                 append text "VRP$number rp$number 0 dc 1m\n"
                 append text "XRP$number rp$number 0 0 ${resistor}_$suffix l=$l\n"
             }
+        }
+        append text "* bypass MIMs\n"
+        set number 0
+        foreach shape [mim_shapes] {
+            lassign $shape w l
+            incr number
+            append text "VCM$number cm$number 0 dc 0 ac 1\n"
+            append text "XCM$number 0 cm$number $bypass_model w=$w l=$l\n"
         }
     }
     foreach cell $cells {
@@ -228,6 +245,20 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
         }
     }
     append text "destroy\n"
+    if {$resistors} {
+        append text "ac lin 1 $frequency $frequency\n"
+        set number 0
+        foreach shape [mim_shapes] {
+            lassign $shape w l
+            incr number
+            append text "let zr = real(1 / (-i(vcm$number)))\n"
+            append text "let zi = imag(1 / (-i(vcm$number)))\n"
+            append text "set zr = \"\$&zr\"\n"
+            append text "set zi = \"\$&zi\"\n"
+            append text "echo mim \$celsius $w $l \$zr \$zi\n"
+        }
+        append text "destroy\n"
+    }
     foreach cell $cells {
         append text "alter rb[lindex $cell 0] = \$share\n"
     }
@@ -278,6 +309,13 @@ proc punvar::characterise::parse {device section corners log fits {resistors 0}}
         }
         dict set resistances [key $temp] [key $w] [key $l] $value
     }
+    set mims [dict create]
+    foreach {- temp w l zr zi} [regexp -all -inline -line {^mim\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $log] {
+        if {![punvar::rtps::finite $zr] || ![punvar::rtps::finite $zi] || $zr < 0 || $zi >= 0} {
+            error "ngspice run $name: the MIM of w $w, l $l at $temp C has the impedance $zr, $zi"
+        }
+        dict set mims [key $temp] [key $w] [key $l] [list $zr $zi]
+    }
     set by_temp [dict create]
     foreach corner $corners {
         set temp [key [dict get $corner temp]]
@@ -292,8 +330,9 @@ proc punvar::characterise::parse {device section corners log fits {resistors 0}}
 
     if {$resistors} {
         set fits [resistor_fit $name $by_temp $resistances $fits]
-    } elseif {[dict size $resistances] > 0} {
-        error "ngspice run $name printed Rp values it was not asked for"
+        set fits [bypass_fit $name $by_temp $mims $fits]
+    } elseif {[dict size $resistances] > 0 || [dict size $mims] > 0} {
+        error "ngspice run $name printed Rp or MIM values it was not asked for"
     }
 
     set table [dict create]
@@ -383,6 +422,39 @@ proc punvar::characterise::resistor_fit {name by_temp resistances fits} {
     return $fits
 }
 
+# the MIM rectangles of the bypass table: the squares, then the check
+proc punvar::characterise::mim_shapes {} {
+    variable mim_sides
+    variable mim_check
+    set shapes {}
+    foreach side $mim_sides {
+        lappend shapes [list $side $side]
+    }
+    lappend shapes $mim_check
+    return $shapes
+}
+
+# Series resistance (ohm) and capacitance (fF) of every bypass MIM at each
+# corner of a run, from its impedance at the characterisation frequency
+proc punvar::characterise::bypass_fit {name by_temp mims fits} {
+    variable bypass_model
+    variable frequency
+    set omega [expr {2 * acos(-1) * $frequency}]
+    dict set fits $bypass_model frequency $frequency
+    dict for {temp corner} $by_temp {
+        foreach shape [mim_shapes] {
+            lassign $shape w l
+            if {![dict exists $mims $temp [key $w] [key $l]]} {
+                error "ngspice run $name printed no MIM of w $w, l $l at $temp C"
+            }
+            lassign [dict get $mims $temp [key $w] [key $l]] zr zi
+            dict set fits $bypass_model cells [key $w] [key $l] $corner \
+                [dict create r [format %.6g $zr] c [format %.6g [expr {-1e15 / ($omega * $zi)}]]]
+        }
+    }
+    return $fits
+}
+
 proc punvar::characterise::header {kind name} {
     variable frequency
     variable array
@@ -395,6 +467,9 @@ proc punvar::characterise::header {kind name} {
     } elseif {$kind eq "resistor"} {
         lappend lines "# Resistance in ohm of the kit's $name at 1 mV, per fixed width, drawn"
         lappend lines "# length and corner."
+    } elseif {$kind eq "bypass"} {
+        lappend lines "# The kit's $name at [format %g $frequency] Hz as series resistance r (ohm) and"
+        lappend lines "# capacitance c (fF), per drawn w, l and corner."
     } else {
         lappend lines "# Small-signal values of one $name finger at Vds = 0, gate on tune or rf as in its"
         lappend lines "# pair: cgc (gate to channel), cbc (body to channel), cgb, cj (junctions) and"
@@ -417,8 +492,8 @@ proc punvar::characterise::write_fit {path kind name fit} {
         dict for {l by_corner} $by_l {
             lappend lines "            $l \{"
             dict for {corner columns} $by_corner {
-                if {$kind eq "resistor"} {
-                    lappend lines "                $corner $columns"
+                if {$kind eq "resistor" || $kind eq "bypass"} {
+                    lappend lines "                $corner [list $columns]"
                     continue
                 }
                 lappend lines "                $corner \{"
@@ -480,6 +555,12 @@ proc punvar::characterise::write_all {fits out} {
     variable resistor
     if {[dict exists $fits $resistor]} {
         write_fit [file join $out $resistor.tcl] resistor $resistor [dict create device $resistor cells [dict get $fits $resistor cells]]
+    }
+    variable bypass_model
+    if {[dict exists $fits $bypass_model]} {
+        write_fit [file join $out $bypass_model.tcl] bypass $bypass_model \
+            [dict create device $bypass_model frequency [dict get $fits $bypass_model frequency] \
+                cells [dict get $fits $bypass_model cells]]
     }
 }
 
@@ -579,7 +660,7 @@ proc punvar::characterise::direct_deck {device corner library values {count 56}}
             }
             if {[string match single_* $form]} {
                 set side [bypass_side $w $l]
-                append text "XM${number}_$j $t 0 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side\n"
+                append text "XM${number}_$j 0 $t $punvar::characterise::bypass_model w=$side l=$side\n"
             }
         }
         lappend lets "let g$number = real(-i(v$number))" "let b$number = imag(-i(v$number))"

@@ -167,25 +167,57 @@ proc punvar::cli::compare {root arguments} {
 }
 
 proc punvar::cli::size {root arguments} {
-    set usage "usage: punvar size \[--margins FILE\] \[--fits DIR\] \[--limits FILE\] \[--design FILE\] \[--table FILE\] \[--out DIR\]"
+    set usage "usage: punvar size \[--margins FILE\] \[--fits DIR\] \[--limits FILE\] \[--design FILE\] \[--table FILE\] \[--forms FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
     set defaults [dict create \
         margins [file join $root design margins.tcl] \
         fits [file join $root build fits] \
         limits [file join $root signoff phase_term.limits.toml] \
         design [file join $root build size phase_term.tcl] \
         table [file join $root build size sizing_tables.rst] \
-        out [file join $root build size]]
+        forms [file join $root build size forms_tables.rst] \
+        out [file join $root build size] \
+        runs [file join $root build runs] \
+        kit - workers -]
     set values [words $arguments $defaults $usage]
-    lassign [punvar::size::run [dict create \
+    set options [dict create \
         margins_path [dict get $values margins] fits_folder [dict get $values fits] \
         limits [dict get $values limits] design_out [dict get $values design] \
-        table_path [dict get $values table] out [dict get $values out]]] winner design written seconds count quarter
-    puts [format "size: %d geometries in %.1f s; winner %s W %g L %g, %d fingers a side, Rp %s l = %g um, written to %s" \
-        $count $seconds [dict get $winner form] [dict get $winner w] [dict get $winner l] \
-        [dict get $winner count] [dict get $design rp_model] [dict get $design rp_l] $written]
+        table_path [dict get $values table] forms_path [dict get $values forms] \
+        out [dict get $values out] runs [dict get $values runs] root $root \
+        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]
+    set sized [punvar::size::run $options]
+    set drawn [dict get $sized drawn]
+    set winner [dict get $sized winner]
+    set design [dict get $sized design]
+    puts [format "size: %d searches of %d forms on %d workers in %.1f s" [dict get $sized jobs] \
+        [llength $punvar::size::forms] [dict get $options workers] [dict get $sized searched]]
+    puts "size: winner over the four forms [punvar::size::describe $winner], [format %.0f [dict get $winner area]] um2"
+    puts "size: design [punvar::size::describe $drawn], [format %.0f [punvar::floorplan::area $design]] um2,\
+        Rp [dict get $design rp_model] l = [dict get $design rp_l] um, written to [dict get $options design_out]"
+    if {[punvar::size::describe $winner] ne [punvar::size::describe $drawn]} {
+        puts "size: the winner is not the design, because layout/phase_term.tcl draws only [join $punvar::size::drawable {, }]"
+    }
     puts [format "size: NQS rows held by the trim: %s" \
         [expr {[llength [dict get $design nqs_kept]] ? [join [dict get $design nqs_kept] {, }] : "none"}]]
-    puts [format "size: predicted loss variation of the rp_quarter fault (four parallel copies of Rp): %.3f dB at worst" $quarter]
+    puts [format "size: predicted loss variation of the rp_quarter fault (four parallel copies of Rp): %.3f dB at worst" \
+        [dict get $sized quarter]]
+    set misses [dict get $sized misses]
+    puts [format "size: lumped schematics of the forms beyond the goal of their predictions: %s" \
+        [expr {[llength $misses] ? [join [lmap row $misses {join [list [lindex $row 0] [lindex $row 2]] " at "}] {, }] : "none"}]]
+    puts [format "size: wall time %.1f s" [dict get $sized seconds]]
+}
+
+# one worker's share of the searches of punvar size
+proc punvar::cli::size_part {root arguments} {
+    set usage "usage: punvar size-part --margins FILE --fits DIR --limits FILE --jobs FILE --results FILE"
+    set values [words $arguments {margins {} fits {} limits {} jobs {} results {}} $usage]
+    set context [punvar::size::context [dict create margins_path [dict get $values margins] \
+        fits_folder [dict get $values fits] limits [dict get $values limits]]]
+    set jobs [punvar::design::read_value [dict get $values jobs] "size jobs" jobs]
+    set results [punvar::size::part $context $jobs]
+    set channel [open [dict get $values results] w]
+    puts $channel [list set results $results]
+    close $channel
 }
 
 proc punvar::cli::benchmark {root arguments} {

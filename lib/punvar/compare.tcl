@@ -46,7 +46,8 @@ proc punvar::compare::predict {design fits corners {rp_l ""} {wiring ""}} {
     set figures [dict create]
     foreach corner $corners {
         set terms [punvar::predict::terms $form_fit [dict get $fits device] \
-            [dict get $design w] [dict get $design l] $corner]
+            [dict get $design w] [dict get $design l] $corner \
+            [punvar::predict::bypass_of $design $form_fit $corner]]
         set rp [punvar::predict::rp_ohm [dict get $fits resistor] [dict get $design rp_w] $rp_l $corner]
         set table [punvar::predict::gamma $terms [dict get $design fingers] $wiring $rp $omega $scale]
         dict set figures $corner [punvar::figures::figures $table]

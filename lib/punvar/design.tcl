@@ -5,6 +5,15 @@ namespace eval punvar::design {
 # The dictionary that a Tcl data file sets in name, read in a safe
 # interpreter. what names the file in messages.
 proc punvar::design::read_data {path what name} {
+    set value [read_value $path $what $name]
+    if {[catch {dict size $value}]} {
+        error "$what $path holds no dictionary"
+    }
+    return $value
+}
+
+# the value that a Tcl file sets to name, read in a safe interpreter
+proc punvar::design::read_value {path what name} {
     if {![file readable $path]} {
         error "$what $path can't be read"
     }
@@ -19,9 +28,6 @@ proc punvar::design::read_data {path what name} {
     } finally {
         interp delete $interp
     }
-    if {[catch {dict size $value}]} {
-        error "$what $path holds no dictionary"
-    }
     return $value
 }
 
@@ -30,6 +36,13 @@ proc punvar::design::load {path} {
     foreach key {form device w l fingers rows rp_model rp_w rp_l rbias_model rbias_w rbias_l} {
         if {![dict exists $design $key]} {
             error "design file $path has no $key"
+        }
+    }
+    if {[string match single_* [dict get $design form]]} {
+        foreach key {mim_model mim_w mim_l} {
+            if {![dict exists $design $key]} {
+                error "design file $path is a [dict get $design form] and has no $key"
+            }
         }
     }
     return $design

@@ -159,6 +159,15 @@ proc punvar::figures::loss_mean_db {table} {
     return [expr {[tcl::mathop::+ {*}$losses] / double([llength $losses])}]
 }
 
+# The three figures of the binding rf rows, each phase and loss computed
+# once, for a search that asks for them many times
+proc punvar::figures::binding {table} {
+    require_points $table
+    set losses [loss_db $table]
+    return [dict create phase_range_deg [spread [phase_deg $table]] loss_variation_db [spread $losses] \
+        loss_mean_db [expr {[tcl::mathop::+ {*}$losses] / double([llength $losses])}]]
+}
+
 # The points of the mid half of the control range, as {vctl phase} pairs,
 # with the phase unwrapped along the whole grid. The window bounds carry a
 # small tolerance so that points written as 0.05 * k are not lost to

@@ -2,9 +2,6 @@ namespace eval punvar::fits {
     # poly gate sheet resistance, from the kit's Magic technology file
     # (extract section, allpolynonres, typical corner)
     variable poly_ohm_sq 48.2
-    # the MIM card adds this to each side
-    variable mim_dw_um 0.15
-    variable mim_ff_um2 2.0
 
     namespace export load column at admittance impedance kit_rs capacitance steepest physical
 }
@@ -35,6 +32,95 @@ proc punvar::fits::load_resistor {path} {
     }
     dict set fit path $path
     return $fit
+}
+
+# The bypass MIM table: r (ohm) and c (fF) per drawn w, l and corner. It
+# must hold at least three squares and its check rectangle at each corner.
+proc punvar::fits::load_bypass {path} {
+    set fit [read_fit $path]
+    foreach key {device frequency cells} {
+        if {![dict exists $fit $key]} {
+            error "fit file $path has no $key"
+        }
+    }
+    set corners {}
+    dict for {w by_l} [dict get $fit cells] {
+        dict for {l by_corner} $by_l {
+            foreach value [list $w $l] {
+                if {![punvar::rtps::finite $value] || $value <= 0} {
+                    error "fit file $path: MIM side \"$value\" is not a positive number"
+                }
+            }
+            dict for {corner values} $by_corner {
+                foreach item {r c} bound {0 1e-30} {
+                    if {![dict exists $values $item] || ![punvar::rtps::finite [dict get $values $item]] \
+                            || [dict get $values $item] < $bound} {
+                        error "fit file $path: MIM w $w, l $l at $corner has no valid $item"
+                    }
+                }
+                if {$corner ni $corners} {
+                    lappend corners $corner
+                }
+            }
+        }
+    }
+    foreach corner $corners {
+        if {[llength [squares $fit $corner]] < 3} {
+            error "fit file $path holds fewer than three MIM squares at $corner"
+        }
+    }
+    dict set fit path $path
+    return $fit
+}
+
+# the squares of a MIM table at one corner, as {side r c}, smallest first
+proc punvar::fits::squares {table corner} {
+    set squares {}
+    dict for {w by_l} [dict get $table cells] {
+        if {[dict exists $by_l $w $corner]} {
+            lappend squares [list $w [dict get $by_l $w $corner r] [dict get $by_l $w $corner c]]
+        }
+    }
+    return [lsort -real -index 0 $squares]
+}
+
+# Series resistance (ohm) and capacitance (F) of a MIM of drawn w and l at
+# one corner. A card of area and perimeter terms on widened sides gives
+# c = a w l + b (w + l) + c0, and one with a plate and contacts an ESR of
+# the plate's squares l/w plus a contact term over the area, so the
+# smallest, a middle and the largest square give the three capacitance
+# terms and the smallest and largest the two ESR terms. The kit's combined
+# card has the area term alone and no ESR.
+proc punvar::fits::mim_rc {table w l corner} {
+    set squares [squares $table $corner]
+    if {[llength $squares] < 3} {
+        error "the MIM table has fewer than three squares at $corner"
+    }
+    if {$w <= 0 || $l <= 0} {
+        error "MIM sides $w and $l must be positive"
+    }
+    set picked [list [lindex $squares 0] [lindex $squares [expr {[llength $squares] / 2}]] [lindex $squares end]]
+    set matrix {}
+    set vector {}
+    foreach square $picked {
+        lassign $square side r c
+        lappend matrix [list [list [expr {$side * $side}] 0.0] [list [expr {2.0 * $side}] 0.0] {1.0 0.0}]
+        lappend vector [list $c 0.0]
+    }
+    lassign [lmap value [punvar::complex::solve $matrix $vector] {lindex $value 0}] a b c0
+    lassign [lindex $picked 0] s1 r1
+    lassign [lindex $picked end] s2 r2
+    set q [expr {($r1 - $r2) / (1.0 / ($s1 * $s1) - 1.0 / ($s2 * $s2))}]
+    set sheet [expr {$r2 - $q / ($s2 * $s2)}]
+    set c [expr {($a * $w * $l + $b * ($w + $l) + $c0) * 1e-15}]
+    set r [expr {$sheet * $l / $w + $q / ($w * $l)}]
+    return [list $r $c]
+}
+
+# the admittance of a MIM at omega, as a complex number
+proc punvar::fits::mim_y {table w l corner omega} {
+    lassign [mim_rc $table $w $l $corner] r c
+    return [punvar::complex::div {1.0 0.0} [list $r [expr {-1.0 / ($omega * $c)}]]]
 }
 
 proc punvar::fits::load {path} {
@@ -72,6 +158,20 @@ proc punvar::fits::load {path} {
         }
     }
     dict set fit path $path
+    # A single's cell holds its bypass, whose table the kit runs measure. The
+    # acnqsmod = 1 fits lie in a folder below the kit ones and share it.
+    if {[dict exists $fit bypass]} {
+        set name $punvar::characterise::bypass_model.tcl
+        set folder [file dirname $path]
+        set table [file join $folder $name]
+        if {![file exists $table]} {
+            set table [file join [file dirname $folder] $name]
+        }
+        if {![file exists $table]} {
+            error "fit file $path has a bypass, and neither its folder nor the one above holds $name"
+        }
+        dict set fit mim [load_bypass $table]
+    }
     return $fit
 }
 
@@ -236,8 +336,11 @@ proc punvar::fits::network {form op omega share bypass distributed gate w l} {
         lappend branches [list $sd $intrinsic [list 0.0 [expr {$omega * $overlap}]]]
     }
     lappend branches [list tune ctl [list [expr {1.0 / $share}] 0.0]]
-    if {$bypass ne ""} {
+    # a bypass is a capacitance in F or a complex admittance
+    if {[llength $bypass] == 1} {
         lappend branches [list tune gnd [list 0.0 [expr {$omega * $bypass}]]]
+    } elseif {[llength $bypass] == 2} {
+        lappend branches [list tune gnd $bypass]
     }
 
     set fixed {rf {1.0 0.0} gnd {0.0 0.0} ctl {0.0 0.0}}
@@ -291,14 +394,18 @@ proc punvar::fits::network {form op omega share bypass distributed gate w l} {
     return $current
 }
 
-proc punvar::fits::bypass_f {fit w l} {
-    variable mim_dw_um
-    variable mim_ff_um2
+# The admittance of the bypass that a single's cell was characterised
+# with, from the MIM table that compare::fits puts into its fit; "" for a
+# pair.
+proc punvar::fits::bypass_y {fit w l corner} {
     if {![dict exists $fit bypass]} {
         return ""
     }
+    if {![dict exists $fit mim]} {
+        error "[dict get $fit form] is read without the bypass MIM table"
+    }
     set side [dict get $fit bypass [format %g $w] [format %g $l]]
-    return [expr {$mim_ff_um2 * 1e-15 * ($side + $mim_dw_um) ** 2}]
+    return [mim_y [dict get $fit mim] $side $side $corner [omega $fit]]
 }
 
 proc punvar::fits::op_at {device_fit w l corner vctl} {
@@ -325,7 +432,7 @@ proc punvar::fits::physical {fit device_fit w l corner vctl {count 1} {gate 1}} 
     set omega [omega $fit]
     set op [op_at $device_fit $w $l $corner $vctl]
     set share [dict get $fit shares $corner]
-    set bypass [bypass_f $fit $w $l]
+    set bypass [bypass_y $fit $w $l $corner]
     set quasi [network $form $op $omega $share $bypass 0 0 $w $l]
     set full [network $form $op $omega $share $bypass 1 $gate $w $l]
     set added [punvar::complex::sub [punvar::complex::div {1.0 0.0} $full] [punvar::complex::div {1.0 0.0} $quasi]]
@@ -336,7 +443,7 @@ proc punvar::fits::physical {fit device_fit w l corner vctl {count 1} {gate 1}} 
 # the quasi-static network alone, to hold against the kit cell
 proc punvar::fits::quasi_static {fit device_fit w l corner vctl} {
     set op [op_at $device_fit $w $l $corner $vctl]
-    set bypass [bypass_f $fit $w $l]
+    set bypass [bypass_y $fit $w $l $corner]
     set y [network [dict get $fit form] $op [omega $fit] [dict get $fit shares $corner] $bypass 0 0 $w $l]
     return [punvar::complex::div {1.0 0.0} $y]
 }

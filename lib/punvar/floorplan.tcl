@@ -16,6 +16,13 @@ namespace eval punvar::floorplan {
     # Magic writes the thick-oxide marker this far past the guard ring,
     # and the marker sets the bounding box of the GDS
     variable marker_margin 0.185
+    # A single's bypass MIM lies over its array on metal4 (the bottom plate,
+    # on tune) from the gnd strap to this short of the rf strap, so that
+    # it never covers the rf strap's metal3. Its capm2 lies this far inside
+    # the plate (cap2m.3), and is at least this wide.
+    variable plate_clear 1.0
+    variable plate_surround 0.14
+    variable mim_least 2.0
 
     # offsets inside the cells of the array: the metal1 strap's width, the
     # locali overhang past a diffusion, the inset of its contacts, the
@@ -30,11 +37,36 @@ namespace eval punvar::floorplan {
     namespace export place area
 }
 
-# The coordinates of a pair array, in um, as the layout script draws it.
-# x runs left to right over ring, gnd strap, tune strap, array, rf strap
-# and ring; y runs up over Rp, the buses and rows, and the bias resistor.
-# Buses alternate gnd and rf from the bottom, and row u lies between bus u
-# and bus u + 1.
+# Rows of two strips that face one gate bar: the pairs have one strip of
+# each side in a row, the singles two strips of their one device, so a
+# single's rows are half its strips.
+proc punvar::floorplan::bar_rows {design} {
+    set rows [dict get $design rows]
+    if {![string match single_* [dict get $design form]]} {
+        return $rows
+    }
+    if {$rows % 2 != 0} {
+        error "a single's strips ($rows) face its gate bars in twos, so they must be even"
+    }
+    return [expr {$rows / 2}]
+}
+
+# The nets of the buses: a pair's alternate gnd and rf from the bottom; a
+# single's all carry the diffusion's net, rf for single_n and tune for
+# single_p.
+proc punvar::floorplan::bus_net {form k} {
+    switch -- $form {
+        single_n {return rf}
+        single_p {return tune}
+    }
+    return [expr {$k % 2 == 0 ? "gnd" : "rf"}]
+}
+
+# The coordinates of an array, in um, as the layout script draws it. x runs
+# left to right over ring, gnd strap, tune strap, array, rf strap and ring;
+# y runs up over Rp, the buses and rows, and the bias resistor. Row u lies
+# between bus u and bus u + 1. A single's bypass plate covers its array
+# and, where it needs more room, raises the bias resistor and the ring.
 proc punvar::floorplan::place {design} {
     variable bus_height
     variable bus_gap
@@ -45,13 +77,16 @@ proc punvar::floorplan::place {design} {
     variable strap_width
     variable tune_width
 
-    foreach key {w l fingers rows rp_w rbias_w} {
+    variable plate_clear
+    variable plate_surround
+    foreach key {form w l fingers rows rp_w rbias_w} {
         set $key [dict get $design $key]
     }
     if {$rows < 1 || $fingers % $rows != 0} {
         error "fingers ($fingers) must divide evenly into $rows rows"
     }
     set per_row [expr {$fingers / $rows}]
+    set rows [bar_rows $design]
     set pitch [punvar::geometry::pitch $l]
     set sd $punvar::geometry::sd_length
     set unit_height [expr {2 * $bus_gap + 2 * $w + 2 * $bar_gap + $bar_height}]
@@ -70,11 +105,21 @@ proc punvar::floorplan::place {design} {
     set buses {}
     for {set k 0} {$k <= $rows} {incr k} {
         set y [expr {$bus_y0 + $k * ($bus_height + $unit_height)}]
-        lappend buses [list [expr {$k % 2 == 0 ? "gnd" : "rf"}] $y [expr {$y + $bus_height}]]
+        lappend buses [list [bus_net $form $k] $y [expr {$y + $bus_height}]]
     }
 
-    # the bias resistor lies over the highest bus
-    set rbias_y [expr {[lindex $buses end 2] + 1.0}]
+    # the bypass plate from the lowest bus up, as tall as its MIM needs
+    set top [lindex $buses end 2]
+    set plate {}
+    if {[string match single_* $form]} {
+        set plate_x2 [expr {$rf_x - $plate_clear}]
+        set plate_y2 [expr {$bus_y0 + [dict get $design mim_l] + 2 * $plate_surround}]
+        set plate [list $gnd_x $bus_y0 $plate_x2 $plate_y2]
+        set top [expr {max($top, $plate_y2)}]
+    }
+
+    # the bias resistor lies over the highest bus or the plate
+    set rbias_y [expr {$top + 1.0}]
     set ring_y [expr {$rbias_y + $rbias_w + $ring_clear}]
     set height [expr {$ring_y + $ring_width}]
 
@@ -87,10 +132,19 @@ proc punvar::floorplan::place {design} {
         lappend strips [list $lower $bar $upper]
     }
 
-    return [dict create per_row $per_row pitch $pitch sd $sd unit_height $unit_height \
+    return [dict create rows $rows per_row $per_row pitch $pitch sd $sd unit_height $unit_height \
         gnd_x $gnd_x tune_x $tune_x array_x $array_x array_end $array_end rf_x $rf_x \
         ring_x $ring_x width $width rp_y $rp_y bus_y0 $bus_y0 buses $buses \
-        rbias_y $rbias_y ring_y $ring_y height $height strips $strips]
+        rbias_y $rbias_y ring_y $ring_y height $height strips $strips plate $plate]
+}
+
+# the width of a single's capm2 over an array, which its plate sets, in um
+proc punvar::floorplan::mim_width {design} {
+    variable plate_clear
+    variable plate_surround
+    set place [place [dict merge $design {mim_l 0}]]
+    return [expr {floor(([dict get $place rf_x] - $plate_clear - [dict get $place gnd_x] \
+        - 2 * $plate_surround) * 100.0) / 100.0}]
 }
 
 # the bounding box of the GDS, in um2
@@ -105,7 +159,7 @@ namespace eval punvar::floorplan {
     # file (sky130A.tech, extract section, style ngspice, resist and contact
     # lines of the typical corner); contacts are per cut.
     variable sheet {metal1 0.125 metal2 0.125 metal3 0.047 mvndiff 114.0 poly 48.2}
-    variable cut_ohm {licon 185.0 mcon 9.3}
+    variable cut_ohm {licon 185.0 mcon 9.3 polycont 152.0 via 4.5 via2 3.41 via3 3.41}
     # cut size, spacing and border in um, from the same file's cifoutput
     # section (squares-grid of CONT and MCON)
     variable cut_rule {licon {0.17 0.17 0.0} mcon {0.17 0.19 0.0}}
@@ -153,7 +207,7 @@ proc punvar::floorplan::side_ohm {design place side} {
     variable bus_height
     set w [dict get $design w]
     set fingers [dict get $design fingers]
-    set rows [dict get $design rows]
+    set rows [dict get $place rows]
     set per_row [dict get $place per_row]
     set pitch [dict get $place pitch]
     set sd [dict get $place sd]
@@ -255,6 +309,9 @@ proc punvar::floorplan::wiring {design} {
     variable sheet
     set place [place $design]
     set fingers [dict get $design fingers]
+    if {[string match single_* [dict get $design form]]} {
+        return [single_wiring $design $place]
+    }
     set wiring [dict create]
     lassign [side_ohm $design $place rf] power
     dict set wiring rf [expr {$fingers * $power}]
@@ -264,5 +321,51 @@ proc punvar::floorplan::wiring {design} {
     set w [dict get $design w]
     set l [dict get $design l]
     dict set wiring gate [expr {2.0 * [dict get $sheet poly] * $w / 2.0 / $l}]
+    return $wiring
+}
+
+# The tune contacts of a single's gate bar over one pitch, which two facing
+# fingers share: poly contacts and mcon cuts along the bar, and for
+# single_n one cut each of via, via2 and via3 up to the plate.
+proc punvar::floorplan::bar_section_ohm {design pitch} {
+    variable cut_ohm
+    set ohm [expr {[dict get $cut_ohm polycont] / [cuts licon $pitch] + [dict get $cut_ohm mcon] / [cuts mcon $pitch]}]
+    if {[dict get $design form] eq "single_n"} {
+        set ohm [expr {$ohm + [dict get $cut_ohm via] + [dict get $cut_ohm via2] + [dict get $cut_ohm via3]}]
+    }
+    return $ohm
+}
+
+# The wiring of a single per finger, in ohm, an estimate until a single is
+# drawn and extracted. single_n brings rf out on its buses, as the rf side
+# of a pair, and takes each finger's gate current through half its poly and
+# the bar's contacts straight up to the plate above. single_p takes rf in
+# through the same gate path and then along a metal1 and metal2 line over
+# each bar to the rf strap, fed evenly along its length, and returns its
+# tune current on the buses to the gnd-side strap, as the gnd side of a
+# pair. The bypass return from the top plate to the gnd strap is not
+# modelled.
+proc punvar::floorplan::single_wiring {design place} {
+    variable sheet
+    variable bar_height
+    set form [dict get $design form]
+    set fingers [dict get $design fingers]
+    set w [dict get $design w]
+    set l [dict get $design l]
+    set pitch [dict get $place pitch]
+    set poly [expr {[dict get $sheet poly] * $w / 2.0 / $l}]
+    set gate [expr {$poly + 2.0 * [bar_section_ohm $design $pitch]}]
+    set wiring [dict create rf 0.0 gnd 0.0 gate 0.0 shared 0.0]
+    if {$form eq "single_n"} {
+        lassign [side_ohm $design $place rf] power
+        dict set wiring rf [expr {$fingers * $power}]
+        dict set wiring gate $gate
+    } else {
+        set line [expr {[dict get $sheet metal1] / 2.0 * ([dict get $place per_row] * $pitch) / $bar_height}]
+        set along [expr {$fingers * $line / (3.0 * [dict get $place rows])}]
+        dict set wiring rf [expr {$gate + $along}]
+        lassign [side_ohm $design $place tune] power
+        dict set wiring gnd [expr {$fingers * $power}]
+    }
     return $wiring
 }

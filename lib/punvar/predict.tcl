@@ -19,13 +19,20 @@ namespace eval punvar::predict {
 # (both to first order, for a reciprocal network). Returns a dictionary of
 # complex numbers: rf, gnd, gate and body (squared current ratios), shared
 # (twice the product of the gnd and body ratios), rf_tune and tune_gnd
-# (squared voltages).
-proc punvar::predict::cell_ratios {form op omega share} {
+# (squared voltages). A single's cell holds its bypass, a complex
+# admittance from tune to gnd; its gnd ratio is that of the current that
+# returns through the bypass path (single_n) or reaches the bypass on the
+# tune buses (single_p), and its gate ratio that of the gate path of
+# single_n, which in single_p is the rf path.
+proc punvar::predict::cell_ratios {form op omega share {bypass ""}} {
     set cgc [dict get $op cgc]
     set cgb [dict get $op cgb]
     set overlap [expr {[dict get $op cgt] - $cgc - $cgb}]
     set drive [expr {$cgc + $overlap}]
     set bias [list [expr {1.0 / $share}] 0.0]
+    if {[string match single_* $form] && [llength $bypass] != 2} {
+        error "a $form cell needs its bypass as a complex admittance"
+    }
     switch -- $form {
         pair_n {
             # both fingers at the bias of the pair; the rf finger's drain,
@@ -57,10 +64,35 @@ proc punvar::predict::cell_ratios {form op omega share} {
             set gate_gnd $gnd_sd
             set body {0.0 0.0}
         }
+        single_n {
+            set y_drive [list 0.0 [expr {$omega * $drive}]]
+            set y_rest [punvar::complex::add [list [lindex $bias 0] [expr {$omega * ($drive + $cgb)}]] $bypass]
+            set tune [punvar::complex::div $y_drive $y_rest]
+            set across [punvar::complex::sub {1.0 0.0} $tune]
+            set junction [list 0.0 [expr {$omega * ([dict get $op cbc] + [dict get $op cj])}]]
+            set gate_rf [punvar::complex::mul $y_drive $across]
+            set port [punvar::complex::add $gate_rf $junction]
+            set gnd_sd [punvar::complex::mul $bypass $tune]
+            set gate_gnd {0.0 0.0}
+            set body [punvar::complex::add $junction \
+                [punvar::complex::mul [list 0.0 [expr {$omega * $cgb}]] $tune]]
+        }
+        single_p {
+            set y_side [list 0.0 [expr {$omega * ($drive + $cgb)}]]
+            set tune [punvar::complex::div $y_side \
+                [punvar::complex::add [list [lindex $bias 0] [expr {$omega * ($drive + $cgb)}]] $bypass]]
+            set across [punvar::complex::sub {1.0 0.0} $tune]
+            set port [punvar::complex::mul $y_side $across]
+            set gnd_sd $port
+            set gate_rf {0.0 0.0}
+            set gate_gnd {0.0 0.0}
+            set body {0.0 0.0}
+        }
         default {
-            error "the floorplan model covers the pair forms, not $form"
+            error "the floorplan model has no form $form"
         }
     }
+
     set ratios [dict create]
     foreach {name current} [list rf $port gnd $gnd_sd body $body] {
         set ratio [punvar::complex::div $current $port]
@@ -72,16 +104,32 @@ proc punvar::predict::cell_ratios {form op omega share} {
         [punvar::complex::div $gnd_sd $port] [punvar::complex::div $body $port]] 2.0]
     set rf_gate [punvar::complex::div $gate_rf $port]
     set gnd_gate [punvar::complex::div $gate_gnd $port]
+    # a pair's gate path is the poly of both fingers, half of it on each
+    # finger's current; a single's is its finger's alone
+    set half [expr {[string match single_* $form] ? 1.0 : 0.5}]
     dict set ratios gate [punvar::complex::scale [punvar::complex::add \
-        [punvar::complex::mul $rf_gate $rf_gate] [punvar::complex::mul $gnd_gate $gnd_gate]] 0.5]
+        [punvar::complex::mul $rf_gate $rf_gate] [punvar::complex::mul $gnd_gate $gnd_gate]] $half]
     dict set ratios rf_tune [punvar::complex::mul $across $across]
     dict set ratios tune_gnd [punvar::complex::mul $tune $tune]
     return $ratios
 }
 
 # The kit impedance of one cell and its wiring ratios at every grid point
-# of one geometry and corner: a list of {z ratios cj}.
-proc punvar::predict::terms {form_fit device_fit w l corner} {
+# of one geometry and corner: a list of {vctl z ratios cj}, the ratios as
+# the real and imaginary parts of rf, gnd, gate, body, shared, rf_tune and
+# tune_gnd in that order. A single's cell may
+# be given another bypass than the one it was characterised with, as a
+# complex admittance per cell; the quasi-static network of the cell moves
+# its impedance by the difference that the new bypass makes.
+proc punvar::predict::terms {form_fit device_fit w l corner {bypass ""}} {
+    return [terms_of [points $form_fit $device_fit $w $l $corner] $bypass]
+}
+
+# What terms needs of every grid point, whatever the bypass: a dictionary
+# of the form, omega, the bias share, the characterised bypass and the
+# points {vctl z op y_old}, y_old the quasi-static network's admittance
+# with the characterised bypass ("" for a pair).
+proc punvar::predict::points {form_fit device_fit w l corner} {
     set form [dict get $form_fit form]
     if {[dict get $form_fit device] ne [dict get $device_fit device]} {
         error "form $form is made of [dict get $form_fit device], not [dict get $device_fit device]"
@@ -91,11 +139,44 @@ proc punvar::predict::terms {form_fit device_fit w l corner} {
     }
     set omega [punvar::fits::omega $form_fit]
     set share [dict get $form_fit shares $corner]
-    set terms {}
+    set characterised [punvar::fits::bypass_y $form_fit $w $l $corner]
+    set points {}
     foreach vctl [dict get $form_fit grid] {
         set op [punvar::fits::op_at $device_fit $w $l $corner $vctl]
         set z [punvar::fits::impedance $form_fit $w $l $corner $vctl]
-        lappend terms [list $vctl $z [cell_ratios $form $op $omega $share] [dict get $op cj]]
+        set old ""
+        if {$characterised ne ""} {
+            set old [punvar::fits::network $form $op $omega $share $characterised 0 0 $w $l]
+        }
+        lappend points [list $vctl $z $op $old]
+    }
+    return [dict create form $form omega $omega share $share characterised $characterised \
+        w $w l $l points $points]
+}
+
+proc punvar::predict::terms_of {data {bypass ""}} {
+    foreach key {form omega share characterised w l points} {
+        set $key [dict get $data $key]
+    }
+    if {$bypass eq ""} {
+        set bypass $characterised
+    } elseif {$characterised eq ""} {
+        error "form $form has no bypass"
+    }
+    set terms {}
+    foreach point $points {
+        lassign $point vctl z op old
+        if {$bypass ne $characterised} {
+            set new [punvar::fits::network $form $op $omega $share $bypass 0 0 $w $l]
+            set z [punvar::complex::add $z [punvar::complex::sub \
+                [punvar::complex::div {1.0 0.0} $new] [punvar::complex::div {1.0 0.0} $old]]]
+        }
+        set ratios [cell_ratios $form $op $omega $share $bypass]
+        set flat {}
+        foreach name {rf gnd gate body shared rf_tune tune_gnd} {
+            lappend flat {*}[dict get $ratios $name]
+        }
+        lappend terms [list $vctl $z $flat [dict get $op cj]]
     }
     return $terms
 }
@@ -126,13 +207,7 @@ proc punvar::predict::admittances {terms count wiring omega {scale 1.0}} {
     foreach term $terms {
         lassign $term vctl z ratios cj
         lassign $z zr zi
-        lassign [dict get $ratios rf] ar ai
-        lassign [dict get $ratios gnd] br bi
-        lassign [dict get $ratios gate] cr ci
-        lassign [dict get $ratios body] dr di
-        lassign [dict get $ratios shared] hr hi
-        lassign [dict get $ratios rf_tune] er ei
-        lassign [dict get $ratios tune_gnd] fr fi
+        lassign $ratios ar ai br bi cr ci dr di hr hi er ei fr fi
         # series wiring on the cell, then its shunt capacitances
         set zr [expr {$zr + $r_rf * $ar + $r_gnd * $br + $r_gate * $cr + $r_body * $dr + $r_shared * $hr}]
         set zi [expr {$zi + $r_rf * $ai + $r_gnd * $bi + $r_gate * $ci + $r_body * $di + $r_shared * $hi}]
@@ -170,12 +245,18 @@ proc punvar::predict::gamma {terms count wiring rp omega {scale 1.0}} {
 # The whole wiring of a pair array per pair, from the floorplan model
 proc punvar::predict::wiring {design} {
     variable body_ohm
+    variable wiring_memo
+    # the search asks for the same floorplan at every Rp it tries
+    if {[info exists wiring_memo($design)]} {
+        return $wiring_memo($design)
+    }
     set fingers [dict get $design fingers]
     set wiring [punvar::floorplan::wiring $design]
     dict set wiring body [expr {$fingers * $body_ohm}]
     dict for {name value} [punvar::floorplan::capacitances $design] {
         dict set wiring $name $value
     }
+    set wiring_memo($design) $wiring
     return $wiring
 }
 
@@ -210,4 +291,18 @@ proc punvar::predict::rp_ohm {table w l corner} {
         error "Rp length $l must be positive"
     }
     return [expr {$a + $b * $l + $c / $l}]
+}
+
+# The bypass of one finger of a single design at a corner: its MIM's
+# admittance over the fingers. "" for a pair.
+proc punvar::predict::bypass_of {design form_fit corner} {
+    if {![string match single_* [dict get $design form]]} {
+        return ""
+    }
+    if {![dict exists $form_fit mim]} {
+        error "[dict get $design form] is read without the bypass MIM table"
+    }
+    set y [punvar::fits::mim_y [dict get $form_fit mim] [dict get $design mim_w] [dict get $design mim_l] \
+        $corner [punvar::fits::omega $form_fit]]
+    return [punvar::complex::scale $y [expr {1.0 / [dict get $design fingers]}]]
 }

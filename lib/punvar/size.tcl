@@ -1,8 +1,18 @@
 namespace eval punvar::size {
-    variable forms {pair_n pair_p}
+    # the checkout, whose bin/punvar runs the parallel parts of the search
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable forms {pair_n pair_p single_n single_p}
+    # the forms that layout/phase_term.tcl can draw
+    variable drawable {pair_n}
+    # A single's bypass as a multiple of its fingers' oxide capacitance
+    # (thick oxide 2.977 fF/um2, from toxe of the cards). A larger bypass
+    # keeps more of the ratio and costs MIM area.
+    variable bypass_ratios {1 1.5 2 3 4.5}
+    variable oxide_ff_um2 2.977
     variable lengths {0.5 0.75 1 1.25 1.5 2}
     variable widths {2 3 5 7}
-    # every candidate has this many rows, so counts go in steps of it
+    # every candidate has this many strips of a side, or of its one device
+    # in a single, so counts go in steps of it
     variable row_count 4
     variable most_fingers 400
     # Rp tried around Eq. (7) inside the search, as factors
@@ -124,25 +134,73 @@ proc punvar::size::worst {figures figure bound} {
 }
 
 # A candidate design of the search: the base design with the form's
-# device, the geometry and the count
-proc punvar::size::candidate {base form w l fingers} {
+# device, the geometry and the count, and for a single its MIM over the
+# array, as long as the bypass of the state needs at the typical corner
+proc punvar::size::candidate {base state fingers} {
     variable row_count
-    set device [expr {$form eq "pair_n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
-    return [dict replace $base form $form device $device w $w l $l fingers $fingers rows $row_count]
+    set form [dict get $state form]
+    set device [expr {[string match *_n $form] ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
+    set design [dict replace $base form $form device $device w [dict get $state w] l [dict get $state l] \
+        fingers $fingers rows $row_count]
+    if {[string match single_* $form]} {
+        set mim_w [punvar::floorplan::mim_width $design]
+        set mim_l [mim_length [dict get $state mim] $mim_w [expr {$fingers * [dict get $state bypass_f]}]]
+        set design [dict replace $design mim_w $mim_w mim_l $mim_l]
+    }
+    return $design
+}
+
+# The length of a MIM of width w that holds at least farads at tt, on the
+# 0.01 um grid and no shorter than the least MIM side. The capacitance is
+# linear in the length at a fixed width.
+proc punvar::size::mim_length {table w farads} {
+    set least $punvar::floorplan::mim_least
+    if {$w < $least} {
+        error "a MIM width of $w um is under the least side of $least um"
+    }
+    lassign [punvar::fits::mim_rc $table $w 1.0 tt] - one
+    lassign [punvar::fits::mim_rc $table $w 2.0 tt] - two
+    set length [expr {1.0 + ($farads - $one) / ($two - $one)}]
+    return [format %.2f [expr {max($least, ceil($length * 100.0 - 1e-6) / 100.0)}]]
 }
 
 # The state of one geometry's search: its cell terms at every corner and
-# the Rp spread over the corners
-proc punvar::size::setup {fits nqs_fits form w l corners} {
+# the Rp spread over the corners. A single's state has its bypass ratio,
+# the bypass per finger at tt (bypass_f) and the MIM table; the bypass of
+# a finger at each corner is a share of a large square MIM, scaled to it.
+proc punvar::size::setup {fits nqs_fits form w l corners {ratio ""}} {
     variable rp_reference
-    set state [dict create form $form w $w l $l omega [punvar::fits::omega [dict get $fits $form form]]]
-    foreach corner $corners {
-        dict set state terms $corner [punvar::predict::terms [dict get $fits $form form] \
-            [dict get $fits $form device] $w $l $corner]
+    variable oxide_ff_um2
+    set form_fit [dict get $fits $form form]
+    set omega [punvar::fits::omega $form_fit]
+    set state [dict create form $form w $w l $l omega $omega bypass_ratio $ratio]
+    set bypass [dict create]
+    if {[string match single_* $form]} {
+        if {$ratio eq ""} {
+            error "a single's search needs its bypass ratio"
+        }
+        set table [dict get $form_fit mim]
+        set farads [expr {$ratio * $oxide_ff_um2 * $w * $l * 1e-15}]
+        dict set state bypass_f $farads
+        dict set state mim $table
+        set side [lindex [punvar::fits::squares $table tt] end 0]
+        lassign [punvar::fits::mim_rc $table $side $side tt] - reference
+        foreach corner [lsort -unique [concat $corners $punvar::corners::nqs]] {
+            dict set bypass $corner [punvar::complex::scale \
+                [punvar::fits::mim_y $table $side $side $corner $omega] [expr {$farads / $reference}]]
+        }
     }
-    foreach corner $punvar::corners::nqs {
-        dict set state nqs $corner [punvar::predict::terms [dict get $nqs_fits $form form] \
-            [dict get $nqs_fits $form device] $w $l $corner]
+    # the points of a geometry serve every bypass ratio of its searches
+    foreach {key kind names} [list terms $fits $corners nqs $nqs_fits $punvar::corners::nqs] {
+        foreach corner $names {
+            set memo [list $key $form $w $l $corner]
+            if {![info exists ::punvar::size::points_memo($memo)]} {
+                set ::punvar::size::points_memo($memo) [punvar::predict::points [dict get $kind $form form] \
+                    [dict get $kind $form device] $w $l $corner]
+            }
+            dict set state $key $corner [punvar::predict::terms_of $::punvar::size::points_memo($memo) \
+                [expr {[dict exists $bypass $corner] ? [dict get $bypass $corner] : ""}]]
+        }
     }
     lassign $rp_reference rp_w rp_l
     set table [dict get $fits resistor]
@@ -168,7 +226,7 @@ proc punvar::size::figures {state design terms rp} {
         }
         set table [punvar::predict::gamma $corner_terms [dict get $design fingers] $wiring $ohm \
             [dict get $state omega] $scale]
-        dict set figures $corner [punvar::figures::figures $table]
+        dict set figures $corner [punvar::figures::binding $table]
     }
     return $figures
 }
@@ -198,7 +256,7 @@ proc punvar::size::eq7_rp {state design {wiring ""}} {
 # count's result.
 proc punvar::size::evaluate {state base rows count} {
     variable rp_factors
-    set design [candidate $base [dict get $state form] [dict get $state w] [dict get $state l] $count]
+    set design [candidate $base $state $count]
     lassign [eq7_rp $state $design] rs rp0
     set best ""
     foreach factor $rp_factors {
@@ -219,7 +277,7 @@ proc punvar::size::evaluate {state base rows count} {
 
 # the worst-corner phase range of a count at the Rp of Eq. (7)
 proc punvar::size::phase_of {state base count} {
-    set design [candidate $base [dict get $state form] [dict get $state w] [dict get $state l] $count]
+    set design [candidate $base $state $count]
     lassign [eq7_rp $state $design] rs rp0
     return [worst [figures $state $design [dict get $state terms] $rp0] phase_range_deg min]
 }
@@ -251,8 +309,7 @@ proc punvar::size::search {state base rows area_limit} {
     set full [list apply {{state base rows step area_limit units} {
         set result [punvar::size::cached ::punvar::size::result_memo $units \
             [list punvar::size::evaluate $state $base $rows [expr {$units * $step}]]]
-        set design [punvar::size::candidate $base [dict get $state form] [dict get $state w] \
-            [dict get $state l] [expr {$units * $step}]]
+        set design [punvar::size::candidate $base $state [expr {$units * $step}]]
         return [expr {[dict get $result meets] && [punvar::floorplan::area $design] <= $area_limit}]
     }} $state $base $rows $step $area_limit]
     set units ""
@@ -268,14 +325,17 @@ proc punvar::size::search {state base rows area_limit} {
     }
     set count [expr {$units * $step}]
     set result [evaluate $state $base $rows $count]
-    set design [candidate $base [dict get $state form] [dict get $state w] [dict get $state l] $count]
+    set design [candidate $base $state $count]
     dict set result meets $meets
     dict set result area [punvar::floorplan::area $design]
-    dict set result gate_area [expr {2.0 * $count * [dict get $state w] * [dict get $state l]}]
+    set devices [expr {[string match single_* [dict get $state form]] ? 1.0 : 2.0}]
+    dict set result gate_area [expr {$devices * $count * [dict get $state w] * [dict get $state l]}]
     dict set result nqs [figures $state $design [dict get $state nqs] [dict get $result rp]]
     dict set result form [dict get $state form]
     dict set result w [dict get $state w]
     dict set result l [dict get $state l]
+    dict set result bypass_ratio [dict get $state bypass_ratio]
+    dict set result design $design
     return $result
 }
 
@@ -369,7 +429,7 @@ proc punvar::size::trim {state base rows result fits {kept {}}} {
     variable rp_step
     variable rp_shortest
     set table [dict get $fits resistor]
-    set design [candidate $base [dict get $state form] [dict get $state w] [dict get $state l] [dict get $result count]]
+    set design [candidate $base $state [dict get $result count]]
     set longest [longest_rp $design]
     set best ""
     foreach rp_w $rp_widths {
@@ -426,14 +486,19 @@ proc punvar::size::suffix {rp_w} {
 # The design file of a result with its trimmed Rp. nqs_kept names the NQS
 # rows that the trim held, which make restored holds on the restored
 # netlist.
-proc punvar::size::design_text {base result rp kept} {
-    set design [candidate $base [dict get $result form] [dict get $result w] [dict get $result l] [dict get $result count]]
+proc punvar::size::design_text {result rp kept} {
+    set design [dict get $result design]
     dict set design rp_model sky130_fd_pr__res_high_po_[suffix [dict get $rp rp_w]]
     dict set design rp_w [dict get $rp rp_w]
     dict set design rp_l [dict get $rp rp_l]
     dict set design nqs_kept [lmap row $kept {lindex $row 0}]
     set lines [list "# generated by punvar size from the kit fits and the floorplan model, do not edit" "set design \{"]
-    foreach key {form device w l fingers rows rp_model rp_w rp_l rbias_model rbias_w rbias_l nqs_kept} {
+    set keys {form device w l fingers rows rp_model rp_w rp_l rbias_model rbias_w rbias_l nqs_kept}
+    if {[string match single_* [dict get $design form]]} {
+        lappend keys mim_model mim_w mim_l
+        dict set design mim_model $punvar::characterise::bypass_model
+    }
+    foreach key $keys {
         lappend lines "    $key [list [dict get $design $key]]"
     }
     lappend lines "\}"
@@ -449,7 +514,7 @@ proc punvar::size::cell {value format} {
 # worst-corner phase range
 proc punvar::size::trade_table {results} {
     set nqs_corners $punvar::corners::nqs
-    set header {form L W count meets area "gate area" "phase kit" "lv kit" "mean kit" "phase nqs"}
+    set header {form L W count bypass meets area "gate area" "phase kit" "lv kit" "mean kit" "phase nqs"}
     foreach corner $nqs_corners {
         lappend header "lv nqs $corner"
     }
@@ -459,7 +524,9 @@ proc punvar::size::trade_table {results} {
     set rows [list $header]
     foreach result $results {
         set row [list [dict get $result form] [dict get $result l] [dict get $result w] \
-            [dict get $result count] [expr {[dict get $result meets] ? "yes" : "FAILS"}] \
+            [dict get $result count] \
+            [expr {[dict get $result bypass_ratio] eq "" ? "-" : [dict get $result bypass_ratio]}] \
+            [expr {[dict get $result meets] ? "yes" : "FAILS"}] \
             [format %.0f [dict get $result area]] [format %.0f [dict get $result gate_area]] \
             [format %.2f [worst [dict get $result figures] phase_range_deg min]] \
             [format %.3f [worst [dict get $result figures] loss_variation_db max]] \
@@ -528,19 +595,13 @@ proc punvar::size::corner_rows {kit nqs} {
     return [rst_table $rows]
 }
 
-# punvar size: every pair geometry, the winner, its Rp and the tables
-proc punvar::size::run {options} {
+# The inputs that every search shares, from the options of punvar size
+proc punvar::size::context {options} {
     variable forms
-    variable lengths
-    variable widths
-    dict with options {}
     variable bias
-    set start [clock milliseconds]
-    set base [dict merge {rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 3.0} $bias]
-    set margins [punvar::design::margins $margins_path]
+    dict with options {}
     set specs [punvar::restore::specs $limits]
-    set rows [rows $specs $margins]
-    set area_limit [area_limit $specs]
+    set margins [punvar::design::margins $margins_path]
     set corners {}
     foreach corner [punvar::corners::read $limits] {
         lappend corners [dict get $corner name]
@@ -552,26 +613,197 @@ proc punvar::size::run {options} {
         dict set nqs_fits $form [punvar::compare::fits [file join $fits_folder nqs] $form $fits_folder]
     }
     dict set fits resistor [dict get $fits pair_n resistor]
+    return [dict create base [dict merge {rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 3.0} $bias] \
+        rows [rows $specs $margins] area_limit [area_limit $specs] corners $corners \
+        fits $fits nqs_fits $nqs_fits]
+}
 
-    set results {}
-    set states [dict create]
+# every search of the sizing: {form l w ratio}, the ratio "" for a pair
+proc punvar::size::jobs {} {
+    variable forms
+    variable lengths
+    variable widths
+    variable bypass_ratios
+    set jobs {}
     foreach form $forms {
+        set ratios [expr {[string match single_* $form] ? $bypass_ratios : {{}}}]
         foreach l $lengths {
             foreach w $widths {
-                set state [setup $fits $nqs_fits $form $w $l $corners]
-                dict set states "$form $w $l" $state
-                lappend results [search $state $base $rows $area_limit]
+                foreach ratio $ratios {
+                    lappend jobs [list $form $l $w $ratio]
+                }
             }
         }
     }
+    return $jobs
+}
+
+proc punvar::size::state_of {context job} {
+    lassign $job form l w ratio
+    return [setup [dict get $context fits] [dict get $context nqs_fits] $form $w $l \
+        [dict get $context corners] $ratio]
+}
+
+# the searches of a list of jobs, one result each
+proc punvar::size::part {context jobs} {
+    set results {}
+    foreach job $jobs {
+        lappend results [search [state_of $context $job] [dict get $context base] \
+            [dict get $context rows] [dict get $context area_limit]]
+    }
+    return $results
+}
+
+# The searches shared among workers, each a punvar size-part process that
+# takes every workers-th job. The results come back in the order of jobs.
+proc punvar::size::parallel {options jobs workers} {
+    dict with options {}
+    set folder [file join $out parts]
+    file delete -force $folder
+    file mkdir $folder
+    set command [file join $punvar::size::root bin punvar]
+    # a geometry's bypass ratios go to one worker, which reuses its points
+    set geometries {}
+    set owner {}
+    foreach job $jobs {
+        set geometry [lrange $job 0 2]
+        if {$geometry ni $geometries} {
+            lappend geometries $geometry
+        }
+        lappend owner [expr {[lsearch -exact $geometries $geometry] % $workers}]
+    }
+    set channels {}
+    for {set k 0} {$k < $workers} {incr k} {
+        set mine {}
+        foreach job $jobs worker $owner {
+            if {$worker == $k} {
+                lappend mine $job
+            }
+        }
+        set path [file join $folder jobs$k.tcl]
+        set channel [open $path w]
+        puts $channel [list set jobs $mine]
+        close $channel
+        lappend channels [open |[list [info nameofexecutable] $command size-part --margins $margins_path \
+            --fits $fits_folder --limits $limits --jobs $path --results [file join $folder results$k.tcl] 2>@1] r]
+    }
+    set failures {}
+    set k 0
+    foreach channel $channels {
+        set output [read $channel]
+        if {[catch {close $channel} message]} {
+            lappend failures "size worker $k: [string trim $output] $message"
+        }
+        incr k
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    set parts {}
+    for {set k 0} {$k < $workers} {incr k} {
+        lappend parts [punvar::design::read_value [file join $folder results$k.tcl] "size results" results]
+    }
+    set results {}
+    set taken [lrepeat $workers 0]
+    foreach job $jobs k $owner {
+        set result [lindex $parts $k [lindex $taken $k]]
+        lset taken $k [expr {[lindex $taken $k] + 1}]
+        if {$result eq ""} {
+            error "size worker $k returned no result for $job"
+        }
+        lappend results $result
+    }
+    return $results
+}
+
+# The result of a form and geometry over its bypass ratios: the winner
+# among those that meet the rows, or the best worst-corner phase range
+proc punvar::size::best_of {results} {
+    set best [choose $results]
+    if {$best ne ""} {
+        return $best
+    }
+    foreach result $results {
+        if {$best eq "" || [worst [dict get $result figures] phase_range_deg min] \
+                > [worst [dict get $best figures] phase_range_deg min]} {
+            set best $result
+        }
+    }
+    return $best
+}
+
+# the results grouped by the given keys, each group by best_of
+proc punvar::size::grouped {results keys} {
+    set groups [dict create]
+    foreach result $results {
+        set key {}
+        foreach name $keys {
+            lappend key [dict get $result $name]
+        }
+        dict lappend groups $key $result
+    }
+    set best {}
+    dict for {key members} $groups {
+        lappend best [best_of $members]
+    }
+    return $best
+}
+
+# the results of the given forms
+proc punvar::size::of_forms {results forms} {
+    set kept {}
+    foreach result $results {
+        if {[dict get $result form] in $forms} {
+            lappend kept $result
+        }
+    }
+    return $kept
+}
+
+proc punvar::size::describe {result} {
+    set design [dict get $result design]
+    set text "[dict get $result form] W [dict get $result w] um, L [dict get $result l] um,\
+        [dict get $result count] [expr {[string match single_* [dict get $result form]] ? "fingers" : "fingers a side"}]"
+    if {[dict exists $design mim_l]} {
+        append text ", bypass [dict get $result bypass_ratio] times the oxide capacitance\
+            (MIM [dict get $design mim_w] by [dict get $design mim_l] um)"
+    }
+    return $text
+}
+
+# punvar size: every geometry of the four forms, the winner, the best form
+# that the layout script draws, its Rp and the tables
+proc punvar::size::run {options} {
+    variable drawable
+    dict with options {}
+    set start [clock milliseconds]
+    set context [context $options]
+    set base [dict get $context base]
+    set rows [dict get $context rows]
+    set corners [dict get $context corners]
+    set fits [dict get $context fits]
+
+    set jobs [jobs]
+    if {$workers > 1} {
+        set results [parallel $options $jobs $workers]
+    } else {
+        set results [part $context $jobs]
+    }
+    set searched [expr {([clock milliseconds] - $start) / 1000.0}]
+    set geometries [grouped $results {form l w}]
     set winner [choose $results]
     if {$winner eq ""} {
         error "no candidate meets every row"
     }
-    set state [dict get $states "[dict get $winner form] [dict get $winner w] [dict get $winner l]"]
-    set kept [nqs_kept $winner $rows]
-    set rp [trim $state $base $rows $winner $fits $kept]
-    lassign [design_text $base $winner $rp $kept] text design
+    set drawn [choose [of_forms $results $drawable]]
+    if {$drawn eq ""} {
+        error "no candidate of a form that the layout script draws ([join $drawable {, }]) meets every row"
+    }
+    set state [state_of $context [list [dict get $drawn form] [dict get $drawn l] [dict get $drawn w] \
+        [dict get $drawn bypass_ratio]]]
+    set kept [nqs_kept $drawn $rows]
+    set rp [trim $state $base $rows $drawn $fits $kept]
+    lassign [design_text $drawn $rp $kept] text design
 
     # the candidate meeting the kit rows with the least NQS loss variation
     set quietest ""
@@ -590,6 +822,19 @@ proc punvar::size::run {options} {
     set bare [dict create rf 0 gnd 0 gate 0 body 0 shared 0 rf_gnd 0 rf_tune 0 tune_gnd 0]
     lassign [eq7_rp $state $design $bare] cell_rs cell_rp
     lassign [eq7_rp $state $design] wired_rs wired_rp
+
+    # each form's smallest passing candidate as a lumped schematic
+    lassign [punvar::forms::check $options $results $context] check_rows check_misses designs
+    file mkdir [file dirname $forms_path]
+    set channel [open $forms_path w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel [punvar::forms::tables $results $winner $drawn $corners $check_rows $check_misses $designs]
+    close $channel
+    set channel [open [file join $out forms_check.tcl] w]
+    fconfigure $channel -translation lf
+    puts $channel "# generated by punvar size: the lumped schematic runs of each form beside their predictions"
+    puts $channel [list set check [dict create goal $punvar::forms::goal rows $check_rows misses $check_misses]]
+    close $channel
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     set nqs_names [join $punvar::corners::nqs {, }]
@@ -601,19 +846,22 @@ proc punvar::size::run {options} {
         }
         set word [expr {$bound eq "min" ? "at least" : "at most"}]
         lappend nqs_rows [list $figure "$word $limit" [format %.2f $guarded] \
-            [format %.3f [worst [dict get $winner nqs] $figure $bound]] \
+            [format %.3f [worst [dict get $drawn nqs] $figure $bound]] \
             [format %.3f [worst [dict get $rp nqs] $figure $bound]] \
             [expr {[lsearch -index 0 $kept $figure] >= 0 ? "yes" : "no, not met before the trim"}]]
     }
+    set same [expr {[describe $winner] eq [describe $drawn]}]
     set tables [list ".. generated by punvar size, do not edit" "" \
         "Trade table" "-----------" "" "Made by \`\`punvar size\`\` on the kit fits with the floorplan model." \
         "The kit figures are the worst over the locked corners ([join $corners {, }]); the NQS figures are" \
-        "those of the acnqsmod = 1 fits, the phase range at worst of $nqs_names." "" [trade_table $results] "" \
-        "Winner" "------" "" \
-        "[dict get $winner form], W [dict get $winner w] um, L [dict get $winner l] um, [dict get $winner count] fingers a side\
-        in [dict get $design rows] rows, Rp [dict get $design rp_model] l = [dict get $design rp_l] um,\
+        "those of the acnqsmod = 1 fits, the phase range at worst of $nqs_names. A single's row is the best of its" \
+        "bypass ratios ([join $punvar::size::bypass_ratios {, }] times the oxide capacitance)." "" \
+        [trade_table $geometries] "" \
+        "Design" "------" "" \
+        "[describe $drawn] in [dict get $design rows] rows, Rp [dict get $design rp_model] l = [dict get $design rp_l] um,\
         bounding box [format %.0f [punvar::floorplan::area $design]] um2\
-        (\`\`punvar size\`\`, kit and acnqsmod = 1 fits):" "" \
+        (\`\`punvar size\`\`, kit and acnqsmod = 1 fits), the least block of the forms that the layout script draws\
+        ([join $drawable {, }]):" "" \
         [corner_rows [dict get $rp figures] [dict get $rp nqs]] "" \
         "Eq. (7) on the cells alone gives Rs = [format %.3f $cell_rs] ohm and Rp = [format %.0f $cell_rp] ohm;\
         with the floorplan wiring, Rs = [format %.3f $wired_rs] ohm and Rp = [format %.0f $wired_rp] ohm\
@@ -622,9 +870,11 @@ proc punvar::size::run {options} {
         meets within the guard band of its kit row:" "" [rst_table $nqs_rows] "" \
         "With four parallel copies of the trimmed Rp (the rp_quarter fault) the predicted loss variation is\
         [format %.3f [worst $cut loss_variation_db max]] dB at worst ([format %.3f [dict get $cut tt loss_variation_db]] dB at tt)." "" \
+        "Winner over the four forms" "--------------------------" "" \
+        "[describe $winner], bounding box [format %.0f [dict get $winner area]] um2 with its Rp of Eq. (7)\
+        ([expr {$same ? "the design above" : "not the design above, because the layout script does not draw it"}])." "" \
         "Least NQS loss variation" "------------------------" "" \
-        "Of the candidates that meet the kit rows, [dict get $quietest form] W [dict get $quietest w] um,\
-        L [dict get $quietest l] um with [dict get $quietest count] fingers a side has the least NQS loss variation,\
+        "Of the candidates that meet the kit rows, [describe $quietest] has the least NQS loss variation,\
         [format %.3f [nqs_lv $quietest]] dB at worst of $nqs_names, for [format %.0f [dict get $quietest gate_area]] um2\
         of gate and a bounding box of [format %.0f [dict get $quietest area]] um2."]
     file mkdir [file dirname $table_path]
@@ -633,14 +883,12 @@ proc punvar::size::run {options} {
     puts $channel [join $tables \n]
     close $channel
 
-    set written $design_out
-    if {[dict get $winner form] ne "pair_n"} {
-        set written [file join $out phase_term.tcl]
-    }
-    file mkdir [file dirname $written]
-    set channel [open $written w]
+    file mkdir [file dirname $design_out]
+    set channel [open $design_out w]
     fconfigure $channel -translation lf
     puts -nonewline $channel $text
     close $channel
-    return [list $winner $design $written $seconds [llength $results] [worst $cut loss_variation_db max]]
+    return [dict create winner $winner drawn $drawn design $design results $results geometries $geometries \
+        searched $searched seconds $seconds jobs [llength $jobs] quarter [worst $cut loss_variation_db max] \
+        context $context misses $check_misses]
 }
