@@ -154,6 +154,29 @@ test terms-bypass-same {a single's terms with its characterised bypass given equ
     expr {$given eq $plain}
 } -result 1
 
+foreach form {single_n single_p} {
+    test cell-port-$form "the $form cell solved by hand equals the quasi-static network of fits, at three biases" -body {
+        set form_fit [dict get $kit $form form]
+        set device_fit [dict get $kit $form device]
+        set omega [punvar::fits::omega $form_fit]
+        set share [dict get $form_fit shares ff_hot]
+        set bypass [list 1e-6 [expr {$omega * 2e-12}]]
+        set worst 0.0
+        foreach vctl {0.0 0.9 3.3} {
+            set op [punvar::fits::op_at $device_fit 5 2 ff_hot $vctl]
+            set net [punvar::fits::network $form $op $omega $share $bypass 0 0 5 2]
+            set hand [punvar::predict::cell_port $form $op $omega $share $bypass]
+            set difference [punvar::complex::abs2 [punvar::complex::sub $net $hand]]
+            set worst [expr {max($worst, sqrt($difference / [punvar::complex::abs2 $net]))}]
+        }
+        expr {$worst < 1e-9}
+    } -result 1
+}
+
+test cell-port-pair {the hand solution is for the singles only} -body {
+    punvar::predict::cell_port pair_n {cgc 1 cgb 1 cgt 3 cbc 1 cj 1} 1.0 1.0 {0.0 1.0}
+} -returnCodes error -result {the cell port is solved for the singles, not pair_n}
+
 test terms-bypass-pair {a pair given a bypass fails} -body {
     punvar::predict::terms [dict get $kit pair_n form] [dict get $kit pair_n device] 5 2 tt {0.0 1e-3}
 } -returnCodes error -result {form pair_n has no bypass}

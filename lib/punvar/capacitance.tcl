@@ -594,14 +594,20 @@ proc punvar::floorplan::capacitance_terms {design} {
 
 # the wiring capacitance of a floorplan by net pair, in F
 proc punvar::floorplan::capacitances {design} {
+    variable capacitance_memo
     if {[string match single_* [dict get $design form]]} {
         return [single_capacitances $design]
+    }
+    # a single's searches ask for the same pair array at every bypass ratio
+    if {[info exists capacitance_memo($design)]} {
+        return $capacitance_memo($design)
     }
     set sums [dict create rf_gnd 0.0 rf_tune 0.0 tune_gnd 0.0]
     foreach term [capacitance_terms $design] {
         lassign $term name pair value
         dict set sums $pair [expr {[dict get $sums $pair] + $value * 1e-18}]
     }
+    set capacitance_memo($design) $sums
     return $sums
 }
 
@@ -627,8 +633,8 @@ proc punvar::floorplan::single_capacitances {design} {
     variable strap_width
     set form [dict get $design form]
     set place [place $design]
-    set equivalent [dict replace $design form pair_n fingers [expr {[dict get $design fingers] / 2}] \
-        rows [dict get $place rows]]
+    set equivalent [dict replace [dict remove $design mim_model mim_w mim_l] form pair_n \
+        fingers [expr {[dict get $design fingers] / 2}] rows [dict get $place rows]]
     set pair [capacitances $equivalent]
 
     lassign [dict get $place plate] x1 y1 x2 y2

@@ -114,6 +114,31 @@ proc punvar::predict::cell_ratios {form op omega share {bypass ""}} {
     return $ratios
 }
 
+# The quasi-static admittance from rf of a single's cell with the given
+# bypass, rf at 1 V and gnd and ctl at 0: the network of its finger's
+# values, solved by hand because the search asks for it at every point
+proc punvar::predict::cell_port {form op omega share bypass} {
+    set cgc [dict get $op cgc]
+    set cgb [dict get $op cgb]
+    set drive [expr {[dict get $op cgt] - $cgb}]
+    set rest [punvar::complex::add [list [expr {1.0 / $share}] 0.0] $bypass]
+    switch -- $form {
+        single_n {
+            set y_drive [list 0.0 [expr {$omega * $drive}]]
+            set tune [punvar::complex::div $y_drive \
+                [punvar::complex::add $rest [list 0.0 [expr {$omega * ($drive + $cgb)}]]]]
+            return [punvar::complex::add [punvar::complex::mul $y_drive [punvar::complex::sub {1.0 0.0} $tune]] \
+                [list 0.0 [expr {$omega * ([dict get $op cbc] + [dict get $op cj])}]]]
+        }
+        single_p {
+            set y_side [list 0.0 [expr {$omega * ($drive + $cgb)}]]
+            set tune [punvar::complex::div $y_side [punvar::complex::add $rest $y_side]]
+            return [punvar::complex::mul $y_side [punvar::complex::sub {1.0 0.0} $tune]]
+        }
+    }
+    error "the cell port is solved for the singles, not $form"
+}
+
 # The kit impedance of one cell and its wiring ratios at every grid point
 # of one geometry and corner: a list of {vctl z ratios cj}, the ratios as
 # the real and imaginary parts of rf, gnd, gate, body, shared, rf_tune and
@@ -127,8 +152,8 @@ proc punvar::predict::terms {form_fit device_fit w l corner {bypass ""}} {
 
 # What terms needs of every grid point, whatever the bypass: a dictionary
 # of the form, omega, the bias share, the characterised bypass and the
-# points {vctl z op y_old}, y_old the quasi-static network's admittance
-# with the characterised bypass ("" for a pair).
+# points {vctl z op y_old}, y_old the quasi-static cell's admittance with
+# the characterised bypass ("" for a pair).
 proc punvar::predict::points {form_fit device_fit w l corner} {
     set form [dict get $form_fit form]
     if {[dict get $form_fit device] ne [dict get $device_fit device]} {
@@ -146,7 +171,7 @@ proc punvar::predict::points {form_fit device_fit w l corner} {
         set z [punvar::fits::impedance $form_fit $w $l $corner $vctl]
         set old ""
         if {$characterised ne ""} {
-            set old [punvar::fits::network $form $op $omega $share $characterised 0 0 $w $l]
+            set old [cell_port $form $op $omega $share $characterised]
         }
         lappend points [list $vctl $z $op $old]
     }
@@ -167,7 +192,7 @@ proc punvar::predict::terms_of {data {bypass ""}} {
     foreach point $points {
         lassign $point vctl z op old
         if {$bypass ne $characterised} {
-            set new [punvar::fits::network $form $op $omega $share $bypass 0 0 $w $l]
+            set new [cell_port $form $op $omega $share $bypass]
             set z [punvar::complex::add $z [punvar::complex::sub \
                 [punvar::complex::div {1.0 0.0} $new] [punvar::complex::div {1.0 0.0} $old]]]
         }
