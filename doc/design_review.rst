@@ -107,7 +107,7 @@ First review
        the count at 1 to 4.5 times the fingers' oxide capacitance with its
        series effect in the evaluation of Eq. (5) at every corner, and
        counted in the bounding box. The least passing single_n block has a
-       bypass of 1.5 times (1534 um2).
+       bypass of once the oxide capacitance (1579 um2).
      - The four-form comparison of ``punvar size`` (Device forms,
        Comparison), its lumped-schematic runs at every corner and
        forms-schematic-* in tests/forms.test. The floorplan model of the

@@ -34,11 +34,14 @@ A single needs the far terminal of its varactor at RF ground while its DC
 follows ``ctl``. The bypass is ``sky130_fd_pr__cap_mim_m3_2``, whose bottom
 plate is metal4, because the array's straps use metal3 where the bottom plate
 of cap_mim_m3_1 would lie. It is stacked over the array: the metal4 plate is
-``tune`` and spans from the gnd strap to 1 um short of the rf strap, so it
-never covers the rf strap's metal3, and the capm2 top plate is ``gnd``
-through metal5. The capm2 lies 0.14 um inside the plate (cap2m.3). A MIM
-taller than the array raises the bias resistor and the guard ring, and the
-bounding box counts it.
+``tune`` and spans from 0.6 um right of the tune strap to 1 um short of the
+rf strap, so it never covers the rf strap's metal3, and the capm2 top plate
+is ``gnd`` through metal5, which reaches over to a metal4 pad on the gnd
+strap. The capm2 lies 0.14 um inside the plate (cap2m.3) and starts 0.1 um
+left of the array, right of the via3 column that joins the bars to the
+plate, because no via3 may lie under it (cap2m.8). A MIM taller than the
+array raises the bias resistor and the guard ring, and the bounding box
+counts it.
 
 The bypass is searched with the count. For each single, gate length and
 width, the search runs at bypass ratios of 1, 1.5, 2, 3 and 4.5 times the
@@ -67,11 +70,15 @@ A single's array is the pair array with every strip on its one device: two
 strips face each gate bar, so the four strips of a candidate lie in two
 rows, and a count goes in steps of four. In single_n the buses all carry
 ``rf``. Each finger's gate current runs through half its poly to the bar,
-then through poly contacts and mcon cuts along the bar and one via, via2 and
-via3 cut a pitch straight up to the plate. In single_p the diffusion and
-well are ``tune`` and reach the plate from the buses, while ``rf`` enters
-through the same gate path and then along a metal1 and metal2 line over each
-bar to the rf strap.
+through the poly contacts and mcon cuts along the bar into a band of
+metal1, metal2 and metal3 over it, 0.12 um wider than the bar on each side,
+and along the band to a via3 column at the bar's left end under the plate.
+A p-tap 0.5 um tall lies under each rf bus, because the array has no gnd
+bus and LU.2 asks for a tap within 15 um of every n-diffusion; its locali
+runs under the bus and the rf strap to the guard ring. The gnd strap starts
+on the ring. In single_p the diffusion and well are ``tune`` and reach the
+plate from the buses, while ``rf`` enters through the same gate path and
+then along a metal1 and metal2 line over each bar to the rf strap.
 
 The wiring capacitance of a single is taken from the pair model of the same
 strips. In single_n the rf terms of both strips count (twice the pair's rf
@@ -83,11 +90,21 @@ the kit's Magic technology file.
 
 These floorplan and capacitance models of the singles, and of pair_p, which
 is predicted on the pair_n floorplan, are estimates. The layout script draws
-pair_n only, so no single or pair_p floorplan has been extracted, and the
-floorplan check of ``make compare`` covers the pair_n floorplans alone. The
-bypass return from the top plate to the gnd strap, the pFET diffusion's
-contact and sheet resistance (585 ohm a cut and 191 ohm/sq against 185 and
-114 for the nFET) and the n-well's resistance to its taps are not in them.
+pair_n and single_n. ``make compare`` draws the single_n test design
+(tests/cases/forms, W 5 um, L 2 um, 44 fingers, MIM 25.44 by 38.26 um,
+1887 um2), passes it through ``signoff``'s drc and lvs, extracts and
+restores it, and holds the model against it at every corner and three Rp
+values with the half-band test of the pair floorplans. On the run of
+``make compare`` recorded in tests/cases/forms/single_n_extracted.tcl the
+extraction gives 31.5 fF from rf to gnd, 56.4 fF from rf to tune and
+103.7 fF from tune to gnd, where the model gives 22.5, 44.3 and 45.5 fF,
+and the model's kit loss variation is up to 0.16 dB and its phase range up
+to 2.0 deg off the restored netlist (make compare, floorplan check of
+form_single_n). Its acnqsmod = 1 loss variation reads up to 0.98 dB high.
+No single_p or pair_p floorplan has been drawn. The bypass return from the
+top plate to the gnd strap, the pFET diffusion's contact and sheet
+resistance (585 ohm a cut and 191 ohm/sq against 185 and 114 for the nFET)
+and the n-well's resistance to its taps are not in the models.
 
 Comparison
 ----------
@@ -96,17 +113,16 @@ The tables below come from ``punvar size`` (``make size``) on the kit and
 acnqsmod = 1 fits at the thirteen locked corners. Only the pair_n and
 single_n forms reach the phase range row with its guard band. The pFET
 forms, whose gate faces ``rf`` and whose threshold moves most at ff_hot,
-stay 1.3 to 7.7 deg short at their best. single_n has the least block
-(1534 um2 at W 5 um, L 2 um, 44 fingers and a bypass of 1.5 times), because
-for the same effective capacitance it carries half the drawn junction at
-``rf`` and a quarter of the pair's gate area, and a bypass of 1.5 times
-costs less MIM area than a pair's second device costs array. Its NQS loss
-variation is 5.6 to 5.9 dB against 3.6 to 3.8 dB for pair_n, so it widens
-the gap to the NQS rows.
+stay 1.3 to 7.8 deg short at their best. single_n has the least block
+(1579 um2 at W 5 um, L 2 um, 52 fingers and a bypass of once the oxide
+capacitance), because for the same effective capacitance it carries half
+the drawn junction at ``rf`` and about half the pair's gate area, and its
+bypass costs less MIM area than a pair's second device costs array. Its
+predicted NQS loss variation is 6.0 to 6.5 dB against 3.6 to 3.8 dB for
+pair_n, so it widens the gap to the NQS rows.
 
-The design file holds pair_n, 2634 um2, because the layout script draws
-pair_n only. The difference stays open in signoff/pending until the
-generator draws every form.
+The design file holds pair_n, 2634 um2, because only pair_n has been signed
+off whole as the design. The difference stays open in signoff/pending.
 
 The lumped schematic of each form's candidate (the smallest passing one, or
 the best failing one of a form that none passes) is the second simulation
@@ -114,9 +130,10 @@ of the predictions. Each finger reaches its nets through its share of the
 floorplan model's wiring resistance and the model's wiring capacitance sits
 between the nets, so the run holds the kit tables, the bypass correction and
 the first-order wiring, but not the floorplan model itself, against ngspice.
-Every kit-card figure came within 0.9 deg and 0.07 dB of its prediction.
-Under acnqsmod = 1 the single_n prediction reads up to 0.84 dB of loss
-variation above the run, because the first order overstates the wiring loss
+Every kit-card figure came within 1.51 deg of phase range, 0.09 dB of loss
+variation and 0.07 dB of mean loss of its prediction. Under acnqsmod = 1 the
+single_n prediction reads up to 1.36 dB of loss variation above the run,
+because the first order overstates the wiring loss
 on a cell whose channel the NQS card makes lossy. The test forms-schematic-*
 of tests/forms.test runs each form's test design (tests/cases/forms) through
 the schematic writer, xschem and the rf deck at tt, against the prediction

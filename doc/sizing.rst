@@ -9,9 +9,9 @@ figures meet every binding rf row at every locked corner with the guard bands of
 ``design/margins.tcl``. The least block area among those wins, the bounding box
 that the floorplan model gives with Rp, because the area row and silicon cost
 both count the box and not the gate. The smaller NQS loss variation breaks a
-tie. The layout script draws pair_n only, so the design is the least block of
-the forms it draws, and the winner over all four forms is printed beside it
-(single_n at present; see Device forms, Comparison). The design's Rp is then trimmed over
+tie. Only pair_n has been signed off whole as the design, so the design is
+the least block of that form, and the winner over all four forms is printed
+beside it (single_n at present; see Device forms, Comparison). The design's Rp is then trimmed over
 the kit's res_high_po widths and lengths, and the tool writes
 ``build/size/phase_term.tcl``, which ``make size`` copies to
 ``design/phase_term.tcl``. ``signoff``'s [[rebuilt]] entry holds the two equal.
@@ -365,6 +365,8 @@ ratio and both answers, and it fails if they differ by more than 1 deg. In one r
 ``make benchmark`` the bisection on the tables took 9 ms and the one on ngspice
 5.4 s (5 runs), a ratio of about 600 that varies with the host's load. Both
 found 40 fingers, at 49.426 and 49.430 deg. ``punvar size`` prints its own wall
-time, 51.0 s for the 48 geometries at the thirteen locked corners in
-``.ci/run`` on 2 cores (a clean clone, pinned to two processors). CI prints both
-figures.
+time. In ``.ci/run`` on 2 cores (a clean clone of the commit that added the
+singles, pinned to two processors) its 288 searches of the four forms took
+66.1 s on 2 workers and the whole command, with the trim and the lumped
+schematic runs of the forms, 122.4 s, against the goal of 2 minutes. CI
+prints both figures.

@@ -13,8 +13,9 @@ set design [punvar::design::load $design_path]
 foreach key {w l fingers rows rp_w rp_l rbias_w rbias_l} {
     set $key [dict get $design $key]
 }
-if {[dict get $design form] ne "pair_n"} {
-    error "layout/phase_term.tcl draws pair_n only, not [dict get $design form]"
+set form [dict get $design form]
+if {$form ni {pair_n single_n}} {
+    error "layout/phase_term.tcl draws pair_n and single_n, not $form"
 }
 
 # dimensions and positions, shared with the floorplan model
@@ -22,7 +23,7 @@ foreach key {bus_height bus_gap bar_gap bar_height endcap ring_width ring_clear 
     set $key [set punvar::floorplan::$key]
 }
 set place [punvar::floorplan::place $design]
-foreach key {per_row pitch sd gnd_x tune_x array_x array_end rf_x ring_x width rp_y buses rbias_y ring_y height} {
+foreach key {rows per_row pitch sd gnd_x tune_x array_x array_end rf_x ring_x width rp_y buses rbias_y ring_y height plate mim} {
     set $key [dict get $place $key]
 }
 set contact $punvar::geometry::contact
@@ -79,6 +80,15 @@ file delete phase_term.mag
 load phase_term -silent
 snap internal
 
+# a single's bar band: its metal reaches this far past the bar on each
+# side, and its via3 column starts this far into the plate and ends this
+# far short of the MIM
+set band_over $punvar::floorplan::band_over
+set via3_inset 0.2
+set via3_clear 0.1
+set plate_left $punvar::floorplan::plate_left
+set single_tap $punvar::floorplan::single_tap
+
 # varactor rows
 set bars {}
 for {set u 0} {$u < $rows} {incr u} {
@@ -103,6 +113,20 @@ for {set u 0} {$u < $rows} {incr u} {
         [expr {$array_end - $sd - $bar_inset}] [expr {$bar + $bar_height - $bar_inset}]
     rect locali $tune_x [expr {$bar + $bar_inset}] [expr {$array_end - $sd}] \
         [expr {$bar + $bar_height - $bar_inset}]
+
+    # A single's gate current leaves each bar on metal1 to metal3 along
+    # it, which meet the bypass plate in a via3 column left of the array,
+    # because no via3 may lie under the MIM.
+    if {$form eq "single_n"} {
+        rect viali [expr {$array_x + $sd + $bar_inset}] [expr {$bar + $bar_inset}] \
+            [expr {$array_end - $sd - $bar_inset}] [expr {$bar + $bar_height - $bar_inset}]
+        set band_y1 [expr {$bar - $band_over}]
+        set band_y2 [expr {$bar + $bar_height + $band_over}]
+        set band_x1 [expr {$tune_x + $plate_left + $via3_inset}]
+        set band_x2 [expr {$array_end - $sd}]
+        tower $band_x1 $band_y1 $band_x2 $band_y2
+        via_array via3 $band_x1 $band_y1 [expr {[lindex $mim 0] - $via3_clear + 0.1}] $band_y2
+    }
 
     # source and drain regions with straps to the bus on the far side
     foreach {yd bus_low bus_high} [list \
@@ -131,6 +155,18 @@ foreach bus $buses {
     if {$net eq "rf"} {
         stacked $array_x $y1 [expr {$rf_x + $strap_width}] $y2
         tower $rf_x $y1 [expr {$rf_x + $strap_width}] $y2
+
+        # A single has only rf buses, so the tap under each keeps its
+        # fingers within the latch-up distance and reaches the ring on the
+        # right on locali, under the bus and the rf strap.
+        if {$form eq "single_n"} {
+            set tap_y1 [expr {($y1 + $y2 - $single_tap) / 2.0}]
+            set tap_y2 [expr {$tap_y1 + $single_tap}]
+            rect mvpsubdiff $array_x $tap_y1 $array_end $tap_y2
+            rect locali $array_x $tap_y1 $ring_x $tap_y2
+            rect mvpsubdiffcont [expr {$array_x + 0.165}] [expr {$tap_y1 + 0.165}] \
+                [expr {$array_end - 0.165}] [expr {$tap_y2 - 0.165}]
+        }
     } else {
         stacked 0 $y1 $array_end $y2
         tower $gnd_x $y1 [expr {$gnd_x + $strap_width}] $y2
@@ -147,13 +183,18 @@ foreach bus $buses {
     }
 }
 
-# Rp from the lowest gnd bus to the foot of the rf strap
+# Rp from the lowest gnd bus, or in a single the ring below it, to the
+# foot of the rf strap
 set rp_x [expr {$rf_x + $strap_width - $rp_inset - (2 * $head_length + $rp_l - $body_short)}]
 lassign [resistor xhrpoly $rp_x $rp_y $rp_w $rp_l] p0 p1 p2 p3
-rect metal1 [expr {$p0 + $head_inset_x}] [expr {$rp_y + $head_inset_y}] [expr {$p1 - $head_inset_x}] [lindex $buses 0 2]
-# a short Rp ends right of the array, so the lowest bus reaches over to it
-if {$p1 - $head_inset_x > $array_end} {
-    rect metal1 $array_end [lindex $buses 0 1] [expr {$p1 - $head_inset_x}] [lindex $buses 0 2]
+if {$form eq "pair_n"} {
+    rect metal1 [expr {$p0 + $head_inset_x}] [expr {$rp_y + $head_inset_y}] [expr {$p1 - $head_inset_x}] [lindex $buses 0 2]
+    # a short Rp ends right of the array, so the lowest bus reaches over to it
+    if {$p1 - $head_inset_x > $array_end} {
+        rect metal1 $array_end [lindex $buses 0 1] [expr {$p1 - $head_inset_x}] [lindex $buses 0 2]
+    }
+} else {
+    rect metal1 [expr {$p0 + $head_inset_x}] 0 [expr {$p1 - $head_inset_x}] [expr {$rp_y + $rp_w - $head_inset_y}]
 }
 tower [expr {$p2 + $head_inset_x}] [expr {$rp_y + $head_inset_y}] [expr {$p3 - $head_inset_x}] [expr {$rp_y + $rp_w - $head_inset_y}]
 rect metal3 $rf_x [expr {$rp_y + 0.05}] [expr {$rf_x + $strap_width}] [lindex $buses 1 1]
@@ -169,7 +210,27 @@ rect metal2 $ctl_x1 [expr {$rbias_y + 0.05}] $ctl_x2 $height
 
 # straps up to the pins on the top edge
 rect metal3 $rf_x [lindex $buses 1 1] [expr {$rf_x + $strap_width}] $height
-rect metal3 $gnd_x [lindex $buses 0 1] [expr {$gnd_x + $strap_width}] $height
+if {$form eq "pair_n"} {
+    rect metal3 $gnd_x [lindex $buses 0 1] [expr {$gnd_x + $strap_width}] $height
+} else {
+    # a single has no gnd bus, so its gnd strap starts on the ring
+    rect metal3 $gnd_x 0 [expr {$gnd_x + $strap_width}] $height
+    tower $gnd_x 0 [expr {$gnd_x + $strap_width}] $ring_width
+}
+
+# A single's bypass: the metal4 plate on tune, capm2 over it, and the top
+# plate's metal5 over to a metal4 pad on the gnd strap
+if {$form eq "single_n"} {
+    lassign $plate x1 y1 x2 y2
+    rect metal4 $x1 $y1 $x2 $y2
+    lassign $mim m1 n1 m2 n2
+    rect mimcap2 $m1 $n1 $m2 $n2
+    rect mimcap2contact [expr {$m1 + 0.3}] [expr {$n1 + 0.3}] [expr {$m2 - 0.3}] [expr {$n2 - 0.3}]
+    rect metal5 $gnd_x $n1 $m2 $n2
+    rect metal4 $gnd_x $n1 [expr {$gnd_x + $strap_width}] $n2
+    via_array via3 $gnd_x $n1 [expr {$gnd_x + $strap_width}] $n2
+    rect via4 [expr {$gnd_x + 0.3}] [expr {$n1 + 0.3}] [expr {$gnd_x + $strap_width - 0.3}] [expr {$n2 - 0.3}]
+}
 
 # p-tap guard ring on gnd
 set sides [list 0 0 $width $ring_width \

@@ -91,14 +91,36 @@ test floorplan-single-odd {a single's strips must face its bars in twos} -body {
     punvar::floorplan::place [dict replace $single fingers 45 rows 3]
 } -returnCodes error -result {a single's strips (3) face its gate bars in twos, so they must be even}
 
-test floorplan-single-plate {a single's plate covers its array, and a longer MIM raises the box} -body {
+test floorplan-single-plate {a single's plate covers its array, its MIM is the design's, and a longer MIM raises the box} -body {
     set place [punvar::floorplan::place $single]
     lassign [dict get $place plate] x1 y1 x2 y2
+    lassign [dict get $place mim] m1 n1 m2 n2
     set taller [punvar::floorplan::place [dict replace $single mim_l 80.0]]
     list [expr {$x1 < [dict get $place array_x] && $x2 >= [dict get $place array_end]}] \
-        [expr {abs($x2 - $x1 - 2 * $punvar::floorplan::plate_surround - [dict get $single mim_w]) < 0.011}] \
+        [expr {abs($m2 - $m1 - [dict get $single mim_w]) < 1e-6 && abs($n2 - $n1 - [dict get $single mim_l]) < 1e-6}] \
+        [expr {$m1 - $x1 >= $punvar::floorplan::plate_surround - 1e-6 && $x2 - $m2 >= $punvar::floorplan::plate_surround - 1e-6}] \
         [expr {[dict get $taller height] - [dict get $place height] > 40.0}]
-} -result {1 1 1}
+} -result {1 1 1 1}
+
+test floorplan-single-wide-mim {a MIM wider than the plate allows fails} -body {
+    punvar::floorplan::place [dict replace $single mim_w 40.0]
+} -returnCodes error -result {a MIM 40.0 um wide does not fit the plate over this array}
+
+# The drawn single_n test design, extracted: the capacitance estimate of the
+# singles should come within 10 % of it in each net pair.
+test floorplan-single-extracted {the single_n capacitance model against the extraction of its test design, within 10 %} -body {
+    set extracted [punvar::design::read_data [file join $cases single_n_extracted.tcl] "extracted capacitances" extracted]
+    set modelled [punvar::floorplan::capacitances $single]
+    set far {}
+    foreach name {rf_gnd rf_tune tune_gnd} {
+        set ratio [expr {[dict get $modelled $name] * 1e15 / [dict get $extracted $name]}]
+        puts [format "single_n %s: model %.2f fF, extracted %.2f fF" $name [expr {[dict get $modelled $name] * 1e15}] [dict get $extracted $name]]
+        if {abs($ratio - 1.0) > 0.1} {
+            lappend far $name
+        }
+    }
+    set far
+} -result {}
 
 test floorplan-single-nets {a single_n's buses are all rf, a single_p's all tune} -body {
     list [lsort -unique [lmap bus [dict get [punvar::floorplan::place $single] buses] {lindex $bus 0}]] \

@@ -613,8 +613,8 @@ proc punvar::floorplan::capacitances {design} {
 
 namespace eval punvar::floorplan {
     # metal4 plate capacitance in aF/um2, from the same file's extract
-    # section: to the substrate and over metal2 and metal3
-    variable plate_cap {sub 8.42 m2 20.33 m3 84.03}
+    # section: to the substrate and over metal2
+    variable plate_cap {sub 8.42 m2 20.33}
 }
 
 # The wiring capacitance of a single, an estimate until a single is drawn
@@ -624,8 +624,7 @@ namespace eval punvar::floorplan {
 # rf terms of both strips (twice the pair's), and for single_p, whose
 # diffusion and well are tune, the same terms toward tune. The tune plate
 # of the bypass adds its overlap of the buses (rf in single_n) or of the
-# rf lines over the bars (single_p), of the gnd strap's metal3, and of the
-# substrate elsewhere.
+# rf lines over the bars (single_p) and of the substrate elsewhere.
 proc punvar::floorplan::single_capacitances {design} {
     variable plate_cap
     variable bus_height
@@ -639,7 +638,6 @@ proc punvar::floorplan::single_capacitances {design} {
 
     lassign [dict get $place plate] x1 y1 x2 y2
     set plate_area [expr {($x2 - $x1) * ($y2 - $y1)}]
-    set strap_area [expr {$strap_width * ($y2 - $y1)}]
     set bus_area 0.0
     foreach bus [dict get $place buses] {
         lassign $bus - low high
@@ -648,8 +646,7 @@ proc punvar::floorplan::single_capacitances {design} {
     set line_area [expr {[dict get $place rows] * [dict get $place per_row] * [dict get $place pitch] * $bar_height}]
     set facing [expr {$form eq "single_n" ? $bus_area : $line_area}]
     set plate_rf [expr {[dict get $plate_cap m2] * $facing * 1e-18}]
-    set plate_gnd [expr {([dict get $plate_cap m3] * $strap_area \
-        + [dict get $plate_cap sub] * ($plate_area - $strap_area - $facing)) * 1e-18}]
+    set plate_gnd [expr {[dict get $plate_cap sub] * ($plate_area - $facing) * 1e-18}]
 
     if {$form eq "single_n"} {
         return [dict create rf_gnd [expr {2.0 * [dict get $pair rf_gnd]}] \

@@ -8,6 +8,10 @@ namespace eval punvar::compare {
         rbias_model sky130_fd_pr__res_xhigh_po_0p69 rbias_w 0.69 rbias_l 10.0
     }
     variable floorplans {rows4 {rows 4} rows2 {rows 2}}
+    # the test designs of other forms that the layout script draws, each
+    # drawn, passed through signoff's drc and lvs, extracted and held
+    # against the floorplan model like the first block
+    variable drawn_forms {single_n}
     # Rp lengths of the floorplan check, in um, at the block's width
     variable rp_lengths {2.0 3.0 5.0}
     # goal of the prediction against the restored netlist
@@ -348,6 +352,31 @@ proc punvar::compare::floorplan_check {root references fits nqs_fits corners mar
     return [list $lines {*}$outcome]
 }
 
+# signoff's drc and lvs on a drawn test design, which must both pass
+proc punvar::compare::drawn_checks {root folder} {
+    set here [pwd]
+    cd $root
+    try {
+        set status [catch {exec signoff run signoff/phase_term.toml \
+            -D layout=[file normalize [file join $folder phase_term.gds]] \
+            -D schematic=[file normalize [file join $folder phase_term.spice]] \
+            --only drc,lvs --out [file normalize [file join $folder checks]] 2>@1} log]
+    } finally {
+        cd $here
+    }
+    set verdicts {}
+    foreach check {drc lvs} {
+        if {![regexp -line "^(PASS|FAIL)\\s+$check\\s" $log -> verdict]} {
+            error "signoff printed no $check verdict for [file join $folder phase_term.gds]:\n$log"
+        }
+        if {$verdict ne "PASS"} {
+            error "signoff's $check fails on [file join $folder phase_term.gds]:\n$log"
+        }
+        lappend verdicts $check $verdict
+    }
+    return $verdicts
+}
+
 # the wiring capacitance of an extracted netlist by net pair, in farads
 proc punvar::compare::extracted_caps {path} {
     set sums [dict create rf_gnd 0.0 rf_tune 0.0 tune_gnd 0.0]
@@ -433,12 +462,41 @@ proc punvar::compare::run {options} {
     lassign [floorplan_check $root $references $block_fits $block_nqs $corners $margins $library $runs $workers] \
         floorplan floorplan_misses - floorplan_nqs_misses
     lappend lines {*}$floorplan
+
+    # the other drawn forms
+    variable drawn_forms
+    set form_misses 0
+    set form_checked 0
+    foreach form $drawn_forms {
+        set case [punvar::design::load [file join $root tests cases forms $form.tcl]]
+        set folder [file join $out form_$form]
+        set netlist [draw_and_extract $root $case $folder]
+        drawn_checks $root $folder
+        lappend lines "$form test design (tests/cases/forms): drc and lvs pass (signoff run --only drc,lvs),\
+            bounding box [format %.0f [punvar::floorplan::area $case]] um2"
+        set form_references [dict create form_$form [list $case $netlist]]
+        set line "  wiring capacitance (fF), floorplan model / extracted netlist:"
+        set modelled [punvar::floorplan::capacitances $case]
+        set measured [extracted_caps $netlist]
+        foreach name {rf_gnd rf_tune tune_gnd} {
+            append line [format " %s %.2f/%.2f" $name [expr {[dict get $modelled $name] * 1e15}] \
+                [expr {[dict get $measured $name] * 1e15}]]
+        }
+        lappend lines $line
+        lassign [floorplan_check $root $form_references [fits $fits_folder $form] \
+            [fits [file join $fits_folder nqs] $form $fits_folder] $corners $margins $library $runs $workers] \
+            form_lines kit_misses - nqs_misses
+        lappend lines {*}$form_lines
+        incr form_misses $kit_misses
+        incr form_checked [expr {[llength $punvar::compare::rp_lengths] * [llength $corners]}]
+    }
     set checked [expr {2 * [dict size $floorplans] * [llength $punvar::compare::rp_lengths]}]
     lappend lines "compare: $schematic_misses of [expr {3 * [dict size $schematic]}] predictions without wiring\
         and $misses of [expr {3 * [dict size $restored]}] with it beyond the goal,\
         $nqs_misses of [expr {3 * [dict size $nqs_restored]}] NQS predictions beyond the goal;\
         floorplan figures beyond half a guard band: $floorplan_misses of [expr {$checked * [llength $corners]}] on the kit cards,\
-        $floorplan_nqs_misses of [expr {$checked * [llength $punvar::corners::nqs]}] with acnqsmod = 1"
+        $floorplan_nqs_misses of [expr {$checked * [llength $punvar::corners::nqs]}] with acnqsmod = 1;\
+        on the drawn test designs of [join $drawn_forms {, }]: $form_misses of $form_checked on the kit cards"
     return [join $lines \n]
 }
 

@@ -17,11 +17,21 @@ namespace eval punvar::floorplan {
     # and the marker sets the bounding box of the GDS
     variable marker_margin 0.185
     # A single's bypass MIM lies over its array on metal4 (the bottom plate,
-    # on tune) from the gnd strap to this short of the rf strap, so that
-    # it never covers the rf strap's metal3. Its capm2 lies this far inside
-    # the plate (cap2m.3), and is at least this wide.
+    # on tune) from just right of the tune strap to this short of the rf
+    # strap, so that it never covers the rf strap's metal3. Its capm2 lies
+    # this far inside the plate (cap2m.3) and starts this far left of the
+    # array, right of the via3 column that joins the bars' metal to the
+    # plate, because no via3 may lie under capm2 (cap2m.8). It is at least
+    # this wide.
     variable plate_clear 1.0
     variable plate_surround 0.14
+    variable plate_left 0.6
+    variable mim_left 0.1
+    # A single's tap under each rf bus is this tall, as narrow as its
+    # contacts allow, because its locali couples to the bus above it.
+    variable single_tap 0.5
+    # the metal band over a single_n bar reaches this far past it
+    variable band_over 0.12
     variable mim_least 2.0
 
     # offsets inside the cells of the array: the metal1 strap's width, the
@@ -111,10 +121,22 @@ proc punvar::floorplan::place {design} {
     # the bypass plate from the lowest bus up, as tall as its MIM needs
     set top [lindex $buses end 2]
     set plate {}
+    set mim {}
     if {[string match single_* $form]} {
+        variable plate_left
+        variable mim_left
         set plate_x2 [expr {$rf_x - $plate_clear}]
         set plate_y2 [expr {$bus_y0 + [dict get $design mim_l] + 2 * $plate_surround}]
-        set plate [list $gnd_x $bus_y0 $plate_x2 $plate_y2]
+        set plate [list [expr {$tune_x + $plate_left}] $bus_y0 $plate_x2 $plate_y2]
+        set mim_x1 [expr {$array_x - $mim_left}]
+        set mim_x2 [expr {$plate_x2 - $plate_surround}]
+        if {[dict exists $design mim_w]} {
+            if {$mim_x1 + [dict get $design mim_w] > $mim_x2 + 1e-6} {
+                error "a MIM [dict get $design mim_w] um wide does not fit the plate over this array"
+            }
+            set mim_x2 [expr {$mim_x1 + [dict get $design mim_w]}]
+        }
+        set mim [list $mim_x1 [expr {$bus_y0 + $plate_surround}] $mim_x2 [expr {$plate_y2 - $plate_surround}]]
         set top [expr {max($top, $plate_y2)}]
     }
 
@@ -135,16 +157,13 @@ proc punvar::floorplan::place {design} {
     return [dict create rows $rows per_row $per_row pitch $pitch sd $sd unit_height $unit_height \
         gnd_x $gnd_x tune_x $tune_x array_x $array_x array_end $array_end rf_x $rf_x \
         ring_x $ring_x width $width rp_y $rp_y bus_y0 $bus_y0 buses $buses \
-        rbias_y $rbias_y ring_y $ring_y height $height strips $strips plate $plate]
+        rbias_y $rbias_y ring_y $ring_y height $height strips $strips plate $plate mim $mim]
 }
 
 # the width of a single's capm2 over an array, which its plate sets, in um
 proc punvar::floorplan::mim_width {design} {
-    variable plate_clear
-    variable plate_surround
-    set place [place [dict merge $design {mim_l 0}]]
-    return [expr {floor(([dict get $place rf_x] - $plate_clear - [dict get $place gnd_x] \
-        - 2 * $plate_surround) * 100.0) / 100.0}]
+    lassign [dict get [place [dict remove [dict merge $design {mim_l 0}] mim_w]] mim] x1 - x2
+    return [expr {floor(($x2 - $x1) * 100.0 + 1e-6) / 100.0}]
 }
 
 # the bounding box of the GDS, in um2
@@ -324,22 +343,18 @@ proc punvar::floorplan::wiring {design} {
     return $wiring
 }
 
-# The tune contacts of a single's gate bar over one pitch, which two facing
-# fingers share: poly contacts and mcon cuts along the bar, and for
-# single_n one cut each of via, via2 and via3 up to the plate.
+# The contacts of a single's gate bar over one pitch, which two facing
+# fingers share: poly contacts and mcon cuts along the bar
 proc punvar::floorplan::bar_section_ohm {design pitch} {
     variable cut_ohm
-    set ohm [expr {[dict get $cut_ohm polycont] / [cuts licon $pitch] + [dict get $cut_ohm mcon] / [cuts mcon $pitch]}]
-    if {[dict get $design form] eq "single_n"} {
-        set ohm [expr {$ohm + [dict get $cut_ohm via] + [dict get $cut_ohm via2] + [dict get $cut_ohm via3]}]
-    }
-    return $ohm
+    return [expr {[dict get $cut_ohm polycont] / [cuts licon $pitch] + [dict get $cut_ohm mcon] / [cuts mcon $pitch]}]
 }
 
-# The wiring of a single per finger, in ohm, an estimate until a single is
-# drawn and extracted. single_n brings rf out on its buses, as the rf side
-# of a pair, and takes each finger's gate current through half its poly and
-# the bar's contacts straight up to the plate above. single_p takes rf in
+# The wiring of a single per finger, in ohm. single_n brings rf out on its
+# buses, as the rf side of a pair, and takes each finger's gate current
+# through half its poly and the bar's contacts to the band of metal1 to
+# metal3 over the bar, along which it runs, fed evenly, to the via3 column
+# at the bar's left end under the plate. single_p takes rf in
 # through the same gate path and then along a metal1 and metal2 line over
 # each bar to the rf strap, fed evenly along its length, and returns its
 # tune current on the buses to the gnd-side strap, as the gnd side of a
@@ -348,6 +363,8 @@ proc punvar::floorplan::bar_section_ohm {design pitch} {
 proc punvar::floorplan::single_wiring {design place} {
     variable sheet
     variable bar_height
+    variable band_over
+    variable plate_left
     set form [dict get $design form]
     set fingers [dict get $design fingers]
     set w [dict get $design w]
@@ -359,7 +376,12 @@ proc punvar::floorplan::single_wiring {design place} {
     if {$form eq "single_n"} {
         lassign [side_ohm $design $place rf] power
         dict set wiring rf [expr {$fingers * $power}]
-        dict set wiring gate $gate
+        # metal1, metal2 and metal3 of the band in parallel
+        set band_sheet [expr {1.0 / (2.0 / [dict get $sheet metal1] + 1.0 / [dict get $sheet metal3])}]
+        set band_height [expr {$bar_height + 2 * $band_over}]
+        set length [expr {[dict get $place array_end] - [dict get $place tune_x] - $plate_left}]
+        set along [expr {$fingers * $band_sheet * $length / $band_height / (3.0 * [dict get $place rows])}]
+        dict set wiring gate [expr {$gate + $along}]
     } else {
         set line [expr {[dict get $sheet metal1] / 2.0 * ([dict get $place per_row] * $pitch) / $bar_height}]
         set along [expr {$fingers * $line / (3.0 * [dict get $place rows])}]

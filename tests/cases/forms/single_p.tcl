@@ -14,6 +14,6 @@ set design {
     rbias_l 10.0
     nqs_kept {}
     mim_model sky130_fd_pr__cap_mim_m3_2
-    mim_w 32.69
-    mim_l 29.77
+    mim_w 25.44
+    mim_l 38.26
 }
