@@ -121,8 +121,14 @@ bypass costs less MIM area than a pair's second device costs array. Its
 predicted NQS loss variation is 6.0 to 6.5 dB against 3.6 to 3.8 dB for
 pair_n, so it widens the gap to the NQS rows.
 
-The design file holds pair_n, 2634 um2, because only pair_n has been signed
-off whole as the design. The difference stays open in signoff/pending.
+The design file holds this winner with its trimmed Rp (a 5p73 res_high_po of
+7.61 um), 1778 um2, and the layout script draws it. On ``signoff run`` in
+CI its worst phase range is 48.67 deg at sf_hot, and on the restored
+netlist 46.66 deg (make restored, every locked corner). With the
+acnqsmod = 1 cards the restored netlist gives 4.62 to 5.09 dB of loss
+variation and 2.61 to 2.83 dB of mean loss at the NQS corners, so it meets
+the NQS mean-loss row, which the pair_n block missed, and misses the
+loss-variation row by more.
 
 The lumped schematic of each form's candidate (the smallest passing one, or
 the best failing one of a form that none passes) is the second simulation

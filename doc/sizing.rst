@@ -9,21 +9,21 @@ figures meet every binding rf row at every locked corner with the guard bands of
 ``design/margins.tcl``. The least block area among those wins, the bounding box
 that the floorplan model gives with Rp, because the area row and silicon cost
 both count the box and not the gate. The smaller NQS loss variation breaks a
-tie. Only pair_n has been signed off whole as the design, so the design is
-the least block of that form, and the winner over all four forms is printed
-beside it (single_n at present; see Device forms, Comparison). The design's Rp is then trimmed over
+tie. The design is the least block of the forms that the layout script draws
+(pair_n and single_n), and the winner over all four forms is printed beside
+it; at present they are the same (see Device forms, Comparison). The
+design's Rp is then trimmed over
 the kit's res_high_po widths and lengths, and the tool writes
 ``build/size/phase_term.tcl``, which ``make size`` copies to
 ``design/phase_term.tcl``. ``signoff``'s [[rebuilt]] entry holds the two equal.
 
-The chosen design is pair_n with W = 5 um, L = 2 um and 48 fingers a side in
-four rows, with Rp a ``sky130_fd_pr__res_high_po_1p41`` of 0.67 um, about
-432 ohm at tt. Its bounding box is 2634 um2. It replaces the 40-finger block,
-which was sized for nine corners and left only 0.46 deg above the phase row at
-sf and 125 C on its restored netlist. The least gate area would have chosen
-W = 2 um with 120 fingers (960 um2 of gate a side, as here), whose bounding
-box is 3070 um2. The design is drawn by the same layout script and signed off
-by ``signoff run`` in CI.
+The chosen design is single_n with W = 5 um, L = 2 um and 52 fingers in four
+strips, a cap_mim_m3_2 bypass of 30.02 by 25.51 um (once the fingers' oxide
+capacitance) and Rp a ``sky130_fd_pr__res_high_po_5p73`` of 7.61 um, about
+504 ohm at tt. Its bounding box is 1778 um2. It replaces the pair_n block of
+48 fingers a side (2634 um2), the least block while the layout script drew
+pair_n only. The design is drawn by the layout script and signed off by
+``signoff run`` in CI.
 
 Predicted figures
 -----------------
@@ -81,7 +81,8 @@ length, because lowering Rp trades NQS mean loss for NQS loss variation. The
 design file names the rows so kept (``nqs_kept``), and ``make restored``
 fails when one of them is missed on the restored netlist with the acnqsmod = 1
 copy. For the chosen design the Rp of Eq. (7) already misses both NQS rows
-(3.83 dB and 3.15 dB predicted), so the trim keeps none; the winner's tables
+(6.51 dB and 2.99 dB predicted, the second above its guarded line of
+2.70 dB), so the trim keeps none; the winner's tables
 below give both rows before and after the trim.
 
 Guard bands

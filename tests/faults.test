@@ -7,7 +7,8 @@ set built [file join $root build gds phase_term.gds]
 set folder [file join $root build tests faults]
 file mkdir $folder
 source [file join $root lib punvar design.tcl]
-set gates [expr {2 * [dict get [punvar::design::load [file join $root design phase_term.tcl]] fingers]}]
+set block [punvar::design::load [file join $root design phase_term.tcl]]
+set gates [expr {([string match pair_* [dict get $block form]] ? 2 : 1) * [dict get $block fingers]}]
 
 # gates wholly inside, partly inside and wholly outside the marker
 set census {
@@ -130,7 +131,7 @@ test rp-quarter-design {the patched block has four copies of Rp in the schematic
 } -result [list 4 [list $rp] 4 [list $rp]]
 
 test rp-quarter-later {the patch draws four copies of another design's Rp} -body {
-    quarter later fingers 48 rp_model sky130_fd_pr__res_high_po_2p85 rp_w 2.85 rp_l 1.2
+    quarter later fingers 44 mim_w 25.44 rp_model sky130_fd_pr__res_high_po_2p85 rp_w 2.85 rp_l 1.2
 } -result [lrepeat 2 4 {{{gnd rf} sky130_fd_pr__res_high_po_2p85 1.2}}]
 
 cleanupTests

@@ -6,7 +6,14 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require punvar
 
-set design [punvar::design::load [file join $root design phase_term.tcl]]
+# The pair floorplan that the wiring and capacitance cases and their six
+# extracted variants start from: the 48-finger pair_n block
+set design {
+    form pair_n device sky130_fd_pr__nfet_g5v0d10v5 w 5 l 2 fingers 48 rows 4
+    rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 0.67
+    rbias_model sky130_fd_pr__res_xhigh_po_0p69 rbias_w 0.69 rbias_l 10.0
+}
+set block [punvar::design::load [file join $root design phase_term.tcl]]
 
 proc gds_area {path} {
     exec python3 -c {
@@ -23,7 +30,7 @@ print("%.4f" % (box.width() * box.height()))
 
 test floorplan-area-gds {the bounding box of the design equals that of the drawn GDS} -body {
     set built [file join $root build gds phase_term.gds]
-    expr {abs([punvar::floorplan::area $::design] - [gds_area $built]) < 1e-3}
+    expr {abs([punvar::floorplan::area $::block] - [gds_area $built]) < 1e-3}
 } -result 1
 
 test floorplan-rows {the buses alternate gnd and rf, one more than the rows} -body {

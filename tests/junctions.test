@@ -78,14 +78,18 @@ test junctions-split-finger {a finger across two nets fails} -body {
     punvar::junctions::totals [punvar::junctions::read_fingers [case split_finger] $model]
 } -returnCodes error -match glob -result {finger with drain on rf and source on gnd*}
 
-# the design against Magic's extraction with junctions shared out evenly
+# The design against Magic's extraction with junctions shared out evenly:
+# three figures a net that drains and sources lie on, rf and gnd in a pair,
+# rf alone in a single
+set block [punvar::design::load [file join $root design phase_term.tcl]]
+set sides [expr {[string match pair_* [dict get $block form]] ? 2 : 1}]
 test junctions-layout {schematic junctions equal the layout's within 1 %} -body {
     set netlist [punvar::junctions::extract_distributed \
         [file join $root build gds phase_term.gds] phase_term \
         [file join $root build tests junctions]]
     set rows [punvar::junctions::check [file join $root netlist phase_term.spice] $netlist $model 1.0]
     llength $rows
-} -result 6
+} -result [expr {3 * $sides}]
 
 # the design against the netlist that signoff simulates
 test junctions-signoff-extracted {schematic junctions equal signoff's extraction within 1 %} -body {
@@ -94,6 +98,6 @@ test junctions-signoff-extracted {schematic junctions equal signoff's extraction
     set rows [punvar::junctions::check [file join $root netlist phase_term.spice] \
         [file join $root build extracted phase_term.spice] $model 1.0]
     llength $rows
-} -result 6
+} -result [expr {3 * $sides}]
 
 cleanupTests

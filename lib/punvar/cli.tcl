@@ -195,7 +195,7 @@ proc punvar::cli::size {root arguments} {
     puts "size: design [punvar::size::describe $drawn], [format %.0f [punvar::floorplan::area $design]] um2,\
         Rp [dict get $design rp_model] l = [dict get $design rp_l] um, written to [dict get $options design_out]"
     if {[punvar::size::describe $winner] ne [punvar::size::describe $drawn]} {
-        puts "size: the winner is not the design, because only [join $punvar::size::drawable {, }] has been signed off as the design"
+        puts "size: the winner is not the design, because layout/phase_term.tcl draws only [join $punvar::size::drawable {, }]"
     }
     puts [format "size: NQS rows held by the trim: %s" \
         [expr {[llength [dict get $design nqs_kept]] ? [join [dict get $design nqs_kept] {, }] : "none"}]]

@@ -466,6 +466,7 @@ proc punvar::compare::run {options} {
     # the other drawn forms
     variable drawn_forms
     set form_misses 0
+    set form_nqs_misses 0
     set form_checked 0
     foreach form $drawn_forms {
         set case [punvar::design::load [file join $root tests cases forms $form.tcl]]
@@ -485,9 +486,10 @@ proc punvar::compare::run {options} {
         lappend lines $line
         lassign [floorplan_check $root $form_references [fits $fits_folder $form] \
             [fits [file join $fits_folder nqs] $form $fits_folder] $corners $margins $library $runs $workers] \
-            form_lines kit_misses - nqs_misses
+            form_lines kit_misses - form_nqs
         lappend lines {*}$form_lines
         incr form_misses $kit_misses
+        incr form_nqs_misses $form_nqs
         incr form_checked [expr {[llength $punvar::compare::rp_lengths] * [llength $corners]}]
     }
     set checked [expr {2 * [dict size $floorplans] * [llength $punvar::compare::rp_lengths]}]
@@ -496,7 +498,9 @@ proc punvar::compare::run {options} {
         $nqs_misses of [expr {3 * [dict size $nqs_restored]}] NQS predictions beyond the goal;\
         floorplan figures beyond half a guard band: $floorplan_misses of [expr {$checked * [llength $corners]}] on the kit cards,\
         $floorplan_nqs_misses of [expr {$checked * [llength $punvar::corners::nqs]}] with acnqsmod = 1;\
-        on the drawn test designs of [join $drawn_forms {, }]: $form_misses of $form_checked on the kit cards"
+        on the drawn test designs of [join $drawn_forms {, }]: $form_misses of [expr {2 * $form_checked}]\
+        on the kit cards, $form_nqs_misses of [expr {2 * $form_checked / [llength $corners] * [llength $punvar::corners::nqs]}]\
+        with acnqsmod = 1"
     return [join $lines \n]
 }
 

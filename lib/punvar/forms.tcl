@@ -266,7 +266,7 @@ proc punvar::forms::tables {results winner drawn corners rows misses designs} {
         "Winner" "------" "" \
         "Over the four forms the least block is [punvar::size::describe $winner],\
         [format %.0f [dict get $winner area]] um2. The design file holds [punvar::size::describe $drawn],\
-        [format %.0f [dict get $drawn area]] um2, the least block of the forms signed off as the design\
+        [format %.0f [dict get $drawn area]] um2, the least block of the forms that the layout script draws\
         ([join $punvar::size::drawable {, }])." "" \
         "Lumped schematic against the prediction" "---------------------------------------" "" \
         "The smallest passing candidate of each form (where none passes, the candidate with the best worst-corner\

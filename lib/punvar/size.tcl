@@ -2,10 +2,8 @@ namespace eval punvar::size {
     # the checkout, whose bin/punvar runs the parallel parts of the search
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable forms {pair_n pair_p single_n single_p}
-    # The forms that the design may take: those signed off whole as the
-    # design. The layout script also draws single_n, which so far has been
-    # checked only on its test design.
-    variable drawable {pair_n}
+    # the forms that layout/phase_term.tcl draws
+    variable drawable {pair_n single_n}
     # A single's bypass as a multiple of its fingers' oxide capacitance
     # (thick oxide 2.977 fF/um2, from toxe of the cards). A larger bypass
     # keeps more of the ratio and costs MIM area.
@@ -774,7 +772,7 @@ proc punvar::size::describe {result} {
 }
 
 # punvar size: every geometry of the four forms, the winner, the best form
-# signed off as the design, its Rp and the tables
+# that the layout script draws, its Rp and the tables
 proc punvar::size::run {options} {
     variable drawable
     dict with options {}
@@ -799,7 +797,7 @@ proc punvar::size::run {options} {
     }
     set drawn [choose [of_forms $results $drawable]]
     if {$drawn eq ""} {
-        error "no candidate of a form signed off as the design ([join $drawable {, }]) meets every row"
+        error "no candidate of a form that the layout script draws ([join $drawable {, }]) meets every row"
     }
     set state [state_of $context [list [dict get $drawn form] [dict get $drawn l] [dict get $drawn w] \
         [dict get $drawn bypass_ratio]]]
@@ -862,7 +860,7 @@ proc punvar::size::run {options} {
         "Design" "------" "" \
         "[describe $drawn] in [dict get $design rows] rows, Rp [dict get $design rp_model] l = [dict get $design rp_l] um,\
         bounding box [format %.0f [punvar::floorplan::area $design]] um2\
-        (\`\`punvar size\`\`, kit and acnqsmod = 1 fits), the least block of the forms signed off as the design\
+        (\`\`punvar size\`\`, kit and acnqsmod = 1 fits), the least block of the forms that the layout script draws\
         ([join $drawable {, }]):" "" \
         [corner_rows [dict get $rp figures] [dict get $rp nqs]] "" \
         "Eq. (7) on the cells alone gives Rs = [format %.3f $cell_rs] ohm and Rp = [format %.0f $cell_rp] ohm;\
@@ -874,7 +872,7 @@ proc punvar::size::run {options} {
         [format %.3f [worst $cut loss_variation_db max]] dB at worst ([format %.3f [dict get $cut tt loss_variation_db]] dB at tt)." "" \
         "Winner over the four forms" "--------------------------" "" \
         "[describe $winner], bounding box [format %.0f [dict get $winner area]] um2 with its Rp of Eq. (7)\
-        ([expr {$same ? "the design above" : "not the design above, because only [join $drawable {, }] has been signed off as the design"}])." "" \
+        ([expr {$same ? "the design above" : "not the design above, because the layout script draws only [join $drawable {, }]"}])." "" \
         "Least NQS loss variation" "------------------------" "" \
         "Of the candidates that meet the kit rows, [describe $quietest] has the least NQS loss variation,\
         [format %.3f [nqs_lv $quietest]] dB at worst of $nqs_names, for [format %.0f [dict get $quietest gate_area]] um2\
