@@ -366,8 +366,9 @@ ratio and both answers, and it fails if they differ by more than 1 deg. In one r
 ``make benchmark`` the bisection on the tables took 9 ms and the one on ngspice
 5.4 s (5 runs), a ratio of about 600 that varies with the host's load. Both
 found 40 fingers, at 49.426 and 49.430 deg. ``punvar size`` prints its own wall
-time. In ``.ci/run`` on 2 cores (a clean clone of the commit that added the
-singles, pinned to two processors) its 288 searches of the four forms took
-66.1 s on 2 workers and the whole command, with the trim and the lumped
-schematic runs of the forms, 122.4 s, against the goal of 2 minutes. CI
+time. In ``.ci/run`` on 2 cores (a clean clone of the commit that made
+single_n the design, pinned to two processors) its 288 searches of the four
+forms took 79.4 s on 2 workers and the whole command, with the trim and the
+lumped schematic runs of the forms, 139.7 s, over the goal of 2 minutes; at
+the commit that added the singles the same run took 66.1 s and 122.4 s. CI
 prints both figures.

@@ -345,7 +345,7 @@ proc punvar::floorplan::wiring {design} {
 
 # The contacts of a single's gate bar over one pitch, which two facing
 # fingers share: poly contacts and mcon cuts along the bar
-proc punvar::floorplan::bar_section_ohm {design pitch} {
+proc punvar::floorplan::bar_section_ohm {pitch} {
     variable cut_ohm
     return [expr {[dict get $cut_ohm polycont] / [cuts licon $pitch] + [dict get $cut_ohm mcon] / [cuts mcon $pitch]}]
 }
@@ -371,7 +371,7 @@ proc punvar::floorplan::single_wiring {design place} {
     set l [dict get $design l]
     set pitch [dict get $place pitch]
     set poly [expr {[dict get $sheet poly] * $w / 2.0 / $l}]
-    set gate [expr {$poly + 2.0 * [bar_section_ohm $design $pitch]}]
+    set gate [expr {$poly + 2.0 * [bar_section_ohm $pitch]}]
     set wiring [dict create rf 0.0 gnd 0.0 gate 0.0 shared 0.0]
     if {$form eq "single_n"} {
         lassign [side_ohm $design $place rf] power

@@ -5,10 +5,9 @@ namespace eval punvar::size {
     # the forms that layout/phase_term.tcl draws
     variable drawable {pair_n single_n}
     # A single's bypass as a multiple of its fingers' oxide capacitance
-    # (thick oxide 2.977 fF/um2, from toxe of the cards). A larger bypass
-    # keeps more of the ratio and costs MIM area.
+    # (the characterisation's thick-oxide value). A larger bypass keeps
+    # more of the ratio and costs MIM area.
     variable bypass_ratios {1 1.5 2 3 4.5}
-    variable oxide_ff_um2 2.977
     variable lengths {0.5 0.75 1 1.25 1.5 2}
     variable widths {2 3 5 7}
     # every candidate has this many strips of a side, or of its one device
@@ -170,7 +169,6 @@ proc punvar::size::mim_length {table w farads} {
 # a finger at each corner is a share of a large square MIM, scaled to it.
 proc punvar::size::setup {fits nqs_fits form w l corners {ratio ""}} {
     variable rp_reference
-    variable oxide_ff_um2
     set form_fit [dict get $fits $form form]
     set omega [punvar::fits::omega $form_fit]
     set state [dict create form $form w $w l $l omega $omega bypass_ratio $ratio]
@@ -180,7 +178,7 @@ proc punvar::size::setup {fits nqs_fits form w l corners {ratio ""}} {
             error "a single's search needs its bypass ratio"
         }
         set table [dict get $form_fit mim]
-        set farads [expr {$ratio * $oxide_ff_um2 * $w * $l * 1e-15}]
+        set farads [expr {$ratio * $punvar::characterise::oxide_ff_um2 * $w * $l * 1e-15}]
         dict set state bypass_f $farads
         dict set state mim $table
         set side [lindex [punvar::fits::squares $table tt] end 0]
