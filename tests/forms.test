@@ -161,6 +161,13 @@ test best-of-passing {a passing candidate is kept over a failing one with more p
     list [dict get [punvar::size::best_of [list $pass $fail]] area] [dict get [punvar::size::best_of [list $fail $pass]] area]
 } -result {3000.0 3000.0}
 
+test worst-at-order {the worst corner of a min and a max figure, the corners given in both orders} -body {
+    set one {a {phase_range_deg 48.0 loss_variation_db 0.2} b {phase_range_deg 47.0 loss_variation_db 0.3}}
+    set two {b {phase_range_deg 47.0 loss_variation_db 0.3} a {phase_range_deg 48.0 loss_variation_db 0.2}}
+    list [punvar::size::worst_at $one phase_range_deg min] [punvar::size::worst_at $two phase_range_deg min] \
+        [punvar::size::worst_at $one loss_variation_db max] [punvar::size::worst_at $two loss_variation_db max]
+} -result {{47.0 b} {47.0 b} {0.3 b} {0.3 b}}
+
 # the prediction of a single's bypass
 
 set kit [dict create]
@@ -197,7 +204,7 @@ foreach form {single_n single_p} {
 
 test cell-port-pair {the hand solution is for the singles only} -body {
     punvar::predict::cell_port pair_n {cgc 1 cgb 1 cgt 3 cbc 1 cj 1} 1.0 1.0 {0.0 1.0}
-} -returnCodes error -result {the cell port is solved for the singles, not pair_n}
+} -returnCodes error -result {the cell is solved by hand for the singles, not pair_n}
 
 test terms-bypass-pair {a pair given a bypass fails} -body {
     punvar::predict::terms [dict get $kit pair_n form] [dict get $kit pair_n device] 5 2 tt {0.0 1e-3}
@@ -220,21 +227,22 @@ test physical-rp-range {an Rp below the shortest length fails} -body {
 
 # the lumped netlist
 
-set lumped_text "* netlist\n.subckt phase_term rf ctl gnd\nXM_A\[1\] rf tune rf gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5\n+ nf=1\nXM_A\[0\] rf tune rf gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5\n+ nf=1\n.ends\n"
+set lumped_path [write_file [file join $scratch lumped_case.spice] "* netlist\n.subckt phase_term rf ctl gnd\nXM_A\[1\] rf tune rf gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5\n+ nf=1\nXM_A\[0\] rf tune rf gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5\n+ nf=1\n.ends\n"]
 set lumps {rf 20.0 gnd 0.0 gate 100.0 body 10.0 shared 0.0 rf_gnd 1e-14 rf_tune 2e-15 tune_gnd 3e-15}
 
 test lumped-single {each finger of a single reaches rf, tune and gnd through its own resistors} -body {
-    set text [punvar::forms::lumped $lumped_text {form single_n fingers 2} $lumps]
+    set text [punvar::forms::lumped $lumped_path {form single_n fingers 2} $lumps]
     list [regexp -all -line {^R_Da\d rf da\d 20$} $text] [regexp -all -line {^R_Ga\d tune ga\d 100$} $text] \
         [regexp -all -line {^R_B\d b\d gnd 10$} $text] [regexp -line {^C_RF_GND rf gnd 1e-14$} $text]
 } -result {2 2 2 1}
 
 test lumped-count {a netlist with another finger count than the design fails} -body {
-    punvar::forms::lumped $lumped_text {form single_n fingers 3} $lumps
+    punvar::forms::lumped $lumped_path {form single_n fingers 3} $lumps
 } -returnCodes error -result {the single_n netlist has 2 fingers where the design has 3}
 
 test lumped-garbled {a finger that the form does not have fails} -body {
-    punvar::forms::lumped [string map {XM_A XM_B} $lumped_text] {form single_n fingers 2} $lumps
+    punvar::forms::lumped [write_file [file join $scratch lumped_b.spice] [string map {XM_A XM_B} [punvar::ngspice::read_text $lumped_path]]] \
+        {form single_n fingers 2} $lumps
 } -returnCodes error -match glob -result {a single_n netlist has no finger XM_B*}
 
 # each form's schematic, netlisted and run at tt against the prediction

@@ -357,14 +357,13 @@ proc punvar::compare::drawn_checks {root folder} {
     set here [pwd]
     cd $root
     try {
-        set status [catch {exec signoff run signoff/phase_term.toml \
+        catch {exec signoff run signoff/phase_term.toml \
             -D layout=[file normalize [file join $folder phase_term.gds]] \
             -D schematic=[file normalize [file join $folder phase_term.spice]] \
-            --only drc,lvs --out [file normalize [file join $folder checks]] 2>@1} log]
+            --only drc,lvs --out [file normalize [file join $folder checks]] 2>@1} log
     } finally {
         cd $here
     }
-    set verdicts {}
     foreach check {drc lvs} {
         if {![regexp -line "^(PASS|FAIL)\\s+$check\\s" $log -> verdict]} {
             error "signoff printed no $check verdict for [file join $folder phase_term.gds]:\n$log"
@@ -372,9 +371,7 @@ proc punvar::compare::drawn_checks {root folder} {
         if {$verdict ne "PASS"} {
             error "signoff's $check fails on [file join $folder phase_term.gds]:\n$log"
         }
-        lappend verdicts $check $verdict
     }
-    return $verdicts
 }
 
 # the wiring capacitance of an extracted netlist by net pair, in farads
@@ -467,7 +464,8 @@ proc punvar::compare::run {options} {
     variable drawn_forms
     set form_misses 0
     set form_nqs_misses 0
-    set form_checked 0
+    set form_kit_figures 0
+    set form_nqs_figures 0
     foreach form $drawn_forms {
         set case [punvar::design::load [file join $root tests cases forms $form.tcl]]
         set folder [file join $out form_$form]
@@ -490,7 +488,9 @@ proc punvar::compare::run {options} {
         lappend lines {*}$form_lines
         incr form_misses $kit_misses
         incr form_nqs_misses $form_nqs
-        incr form_checked [expr {[llength $punvar::compare::rp_lengths] * [llength $corners]}]
+        # two figures, loss variation and mean loss, at each Rp and corner
+        incr form_kit_figures [expr {2 * [llength $punvar::compare::rp_lengths] * [llength $corners]}]
+        incr form_nqs_figures [expr {2 * [llength $punvar::compare::rp_lengths] * [llength $punvar::corners::nqs]}]
     }
     set checked [expr {2 * [dict size $floorplans] * [llength $punvar::compare::rp_lengths]}]
     lappend lines "compare: $schematic_misses of [expr {3 * [dict size $schematic]}] predictions without wiring\
@@ -498,9 +498,8 @@ proc punvar::compare::run {options} {
         $nqs_misses of [expr {3 * [dict size $nqs_restored]}] NQS predictions beyond the goal;\
         floorplan figures beyond half a guard band: $floorplan_misses of [expr {$checked * [llength $corners]}] on the kit cards,\
         $floorplan_nqs_misses of [expr {$checked * [llength $punvar::corners::nqs]}] with acnqsmod = 1;\
-        on the drawn test designs of [join $drawn_forms {, }]: $form_misses of [expr {2 * $form_checked}]\
-        on the kit cards, $form_nqs_misses of [expr {2 * $form_checked / [llength $corners] * [llength $punvar::corners::nqs]}]\
-        with acnqsmod = 1"
+        on the drawn test designs of [join $drawn_forms {, }]: $form_misses of $form_kit_figures\
+        on the kit cards, $form_nqs_misses of $form_nqs_figures with acnqsmod = 1"
     return [join $lines \n]
 }
 

@@ -65,24 +65,16 @@ proc punvar::predict::cell_ratios {form op omega share {bypass ""}} {
             set body {0.0 0.0}
         }
         single_n {
-            set y_drive [list 0.0 [expr {$omega * $drive}]]
-            set y_rest [punvar::complex::add [list [lindex $bias 0] [expr {$omega * ($drive + $cgb)}]] $bypass]
-            set tune [punvar::complex::div $y_drive $y_rest]
+            lassign [single_cell $form $op $omega $share $bypass] tune port gate_rf junction
             set across [punvar::complex::sub {1.0 0.0} $tune]
-            set junction [list 0.0 [expr {$omega * ([dict get $op cbc] + [dict get $op cj])}]]
-            set gate_rf [punvar::complex::mul $y_drive $across]
-            set port [punvar::complex::add $gate_rf $junction]
             set gnd_sd [punvar::complex::mul $bypass $tune]
             set gate_gnd {0.0 0.0}
             set body [punvar::complex::add $junction \
                 [punvar::complex::mul [list 0.0 [expr {$omega * $cgb}]] $tune]]
         }
         single_p {
-            set y_side [list 0.0 [expr {$omega * ($drive + $cgb)}]]
-            set tune [punvar::complex::div $y_side \
-                [punvar::complex::add [list [lindex $bias 0] [expr {$omega * ($drive + $cgb)}]] $bypass]]
+            lassign [single_cell $form $op $omega $share $bypass] tune port
             set across [punvar::complex::sub {1.0 0.0} $tune]
-            set port [punvar::complex::mul $y_side $across]
             set gnd_sd $port
             set gate_rf {0.0 0.0}
             set gate_gnd {0.0 0.0}
@@ -114,11 +106,12 @@ proc punvar::predict::cell_ratios {form op omega share {bypass ""}} {
     return $ratios
 }
 
-# The quasi-static admittance from rf of a single's cell with the given
-# bypass, rf at 1 V and gnd and ctl at 0: the network of its finger's
-# values, solved by hand because the search asks for it at every point
-proc punvar::predict::cell_port {form op omega share bypass} {
-    set cgc [dict get $op cgc]
+# The quasi-static cell of a single with the given bypass, rf at 1 V and
+# gnd and ctl at 0, solved by hand because the search asks for it at every
+# point: {tune port gate junction}, the voltage at tune, the admittance
+# from rf, the current through the gate and, in single_n, the current
+# into the junctions at rf.
+proc punvar::predict::single_cell {form op omega share bypass} {
     set cgb [dict get $op cgb]
     set drive [expr {[dict get $op cgt] - $cgb}]
     set rest [punvar::complex::add [list [expr {1.0 / $share}] 0.0] $bypass]
@@ -127,16 +120,23 @@ proc punvar::predict::cell_port {form op omega share bypass} {
             set y_drive [list 0.0 [expr {$omega * $drive}]]
             set tune [punvar::complex::div $y_drive \
                 [punvar::complex::add $rest [list 0.0 [expr {$omega * ($drive + $cgb)}]]]]
-            return [punvar::complex::add [punvar::complex::mul $y_drive [punvar::complex::sub {1.0 0.0} $tune]] \
-                [list 0.0 [expr {$omega * ([dict get $op cbc] + [dict get $op cj])}]]]
+            set gate [punvar::complex::mul $y_drive [punvar::complex::sub {1.0 0.0} $tune]]
+            set junction [list 0.0 [expr {$omega * ([dict get $op cbc] + [dict get $op cj])}]]
+            return [list $tune [punvar::complex::add $gate $junction] $gate $junction]
         }
         single_p {
             set y_side [list 0.0 [expr {$omega * ($drive + $cgb)}]]
             set tune [punvar::complex::div $y_side [punvar::complex::add $rest $y_side]]
-            return [punvar::complex::mul $y_side [punvar::complex::sub {1.0 0.0} $tune]]
+            set port [punvar::complex::mul $y_side [punvar::complex::sub {1.0 0.0} $tune]]
+            return [list $tune $port $port {0.0 0.0}]
         }
     }
-    error "the cell port is solved for the singles, not $form"
+    error "the cell is solved by hand for the singles, not $form"
+}
+
+# the quasi-static admittance from rf of a single's cell
+proc punvar::predict::cell_port {form op omega share bypass} {
+    return [lindex [single_cell $form $op $omega $share $bypass] 1]
 }
 
 # The kit impedance of one cell and its wiring ratios at every grid point
