@@ -110,9 +110,11 @@ First review
        bypass of once the oxide capacitance (1579 um2).
      - The four-form comparison of ``punvar size`` (Device forms,
        Comparison), its lumped-schematic runs at every corner and
-       forms-schematic-* in tests/forms.test. The floorplan model of the
-       singles is an estimate until a single is drawn (pending row
-       punvar:compare:floorplan_forms).
+       forms-schematic-* in tests/forms.test. The layout script draws all
+       four forms, and make compare passes each form's test design through
+       signoff's drc and lvs and holds the floorplan model against its
+       restored extraction; the singles' and pair_p's models miss that check
+       (pending row punvar:compare:floorplan_forms).
    * - 10
      - 360 ngspice runs for characterisation and an Rp trim on every
        candidate overrun the time budgets.
@@ -410,3 +412,20 @@ the requirements and the revised plan.
        punvar:silicon:nqs_loss_variation and punvar:silicon:nqs_loss_mean;
        the NQS tables of make compare, whose loss variation reads 0.18 to
        0.28 dB low, held open by punvar:compare:nqs_predictions.
+   * - 28
+     - single_p's bodies are its n-well, whose resistance to the taps the
+       floorplan model left out, so the model read single_p's loss
+       variation up to 1.39 dB low against its drawn and restored test
+       design (found by this project's drawn test designs).
+     - major
+     - The model gives single_p's gate-to-body current a path through the
+       n-well at the kit's 950 ohm/sq, 878 ohm a finger at W 5 um and
+       L 2 um. Tying every body to its drain on the restored netlist moves
+       single_p's loss variation from 1.01 to 0.24 dB at tt and pair_p's
+       from 0.51 to 0.47 dB, so pair_p is left without the term. The
+       extraction gives about 3100 ohm a finger, and single_p's model still
+       reads up to 0.64 dB low; no pFET candidate meets the phase range row,
+       so the sizing's choice is not changed.
+     - The floorplan check of make compare on the single_p and pair_p test
+       designs, lumped-single_p in tests/forms.test, forms-lumped-single_p
+       (a listed miss) and the pending row punvar:compare:floorplan_forms.

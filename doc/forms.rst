@@ -76,44 +76,118 @@ and along the band to a via3 column at the bar's left end under the plate.
 A p-tap 0.5 um tall lies under each rf bus, because the array has no gnd
 bus and LU.2 asks for a tap within 15 um of every n-diffusion; its locali
 runs under the bus and the rf strap to the guard ring. The gnd strap starts
-on the ring. In single_p the diffusion and well are ``tune`` and reach the
-plate from the buses, while ``rf`` enters through the same gate path and
-then along a metal1 and metal2 line over each bar to the rf strap.
+on the ring.
+
+The pFET forms lie in one n-well on ``tune``, 0.6 um past the array's sides
+and its outer buses, with an n-tap under every bus, all of whose buses carry
+``tune``. Each bar has a band of metal1 and metal2 over it, 0.12 um wider
+than the bar on each side, which takes the gates to their strap: in
+single_p every bar is ``rf`` and its band runs right to the rf strap; in
+pair_p the bar rows alternate from the bottom between side A (``rf``, to the
+right) and side B (``gnd``, to the left, under the tune strap), each bar row
+holding both strips of its side, so pair_p's rows must be even. The tune
+buses meet a tune strap of metal3, 0.5 um wide, on the left, which runs up
+to the bias resistor; in single_p they also meet the bypass plate through a
+via3 column at their left end, right of the tune strap and left of the MIM.
+The rf strap runs from Rp to the pin, and the gnd strap starts on the ring.
+The outer buses of pair_p hold one strip each, of side A at the bottom and
+side B at the top, so that strip's current climbs the tune strap.
 
 The wiring capacitance of a single is taken from the pair model of the same
 strips. In single_n the rf terms of both strips count (twice the pair's rf
-terms toward gnd and tune); in single_p the same terms fall toward ``tune``.
-The plate adds its overlap of the rf buses (single_n) or of the rf lines
+terms toward gnd and tune); in single_p the bars' terms toward the strips
+and the substrate all face ``tune``, because the strips and the well under
+them are ``tune``. pair_p takes the pair_n model of its array and splits the
+bars' terms evenly between ``rf`` and ``gnd``. The pFET forms add the
+n-well's area toward the substrate at 120 aF/um2 and the rf and tune straps'
+area and perimeter, from the extract section of the kit's Magic technology
+file. The plate adds its overlap of the rf buses (single_n) or of the rf lines
 over the bars (single_p) at 20.33 aF/um2, of the gnd strap at 84.03 aF/um2
 and of the substrate elsewhere at 8.42 aF/um2, from the extract section of
 the kit's Magic technology file.
 
-These floorplan and capacitance models of the singles, and of pair_p, which
-is predicted on the pair_n floorplan, are estimates. The layout script draws
-pair_n and single_n. ``make compare`` draws the single_n test design
-(tests/cases/forms, W 5 um, L 2 um, 44 fingers, MIM 25.44 by 38.26 um,
-1887 um2), passes it through ``signoff``'s drc and lvs, extracts and
-restores it, and holds the model against it at every corner and three Rp
-values with the half-band test of the pair floorplans. On the run of
-``make compare`` recorded in tests/cases/forms/single_n_extracted.tcl the
-extraction gives 31.5 fF from rf to gnd, 56.4 fF from rf to tune and
-103.7 fF from tune to gnd, where the model gives 22.5, 44.3 and 45.5 fF,
-and the model's kit loss variation is up to 0.16 dB and its phase range up
-to 2.0 deg off the restored netlist (make compare, floorplan check of
-form_single_n). Its acnqsmod = 1 loss variation reads up to 0.98 dB high.
-No single_p or pair_p floorplan has been drawn. The bypass return from the
-top plate to the gnd strap, the pFET diffusion's contact and sheet
-resistance (585 ohm a cut and 191 ohm/sq against 185 and 114 for the nFET)
-and the n-well's resistance to its taps are not in the models.
+The pFET forms' wiring follows the drawn path: the bands along the bars
+(fed evenly, a third of their resistance) and on to the strap's tower, the
+strap up to the pin, the bar contacts, and for pair_p each side's source and
+drain regions with the pFET diffusion's contact and sheet values (585 ohm a
+cut and 191 ohm/sq, against 185 and 114 for the nFET) and the climb of one
+strip's current up the tune strap; single_p's tune current runs on its buses
+to the via3 column. single_p's bodies reach ``tune`` through the n-well: a
+finger's gate-to-body current, spread over its channel, crosses the well
+under its pitch to the n-tap under the nearer bus, at the kit's 950 ohm/sq
+for the n-well, which gives 878 ohm a finger at W 5 um and L 2 um. These
+models of the singles and of pair_p are estimates. The bypass return from
+the top plate to the gnd strap is not in them.
+
+The drawn test designs
+----------------------
+
+The layout script draws all four forms. ``make compare`` draws each form's
+test design (tests/cases/forms, W 5 um and L 2 um, Rp a 1p41 res_high_po of
+1.32 um), passes it through ``signoff``'s drc and lvs (``signoff run
+--only drc,lvs`` on its GDS and schematic netlist; both pass on every form),
+extracts it with ``signoff extract``, restores the drawn junctions, runs the
+rf deck on the restored netlist at every locked corner and at the four NQS
+corners, and holds the floorplan model against it at three Rp values with
+the half-band test of the pair floorplans. The figures below come from that
+check (``punvar::compare::drawn_form``, the same code that ``make compare``
+runs) on this machine, before the commit that landed them; each line of
+``make compare`` in CI prints them again.
+
+========= ========== ========= ==================== ==================== ==================== ==================== ============
+form      fingers    area um2  kit phase deg        kit lv dB            NQS lv dB            NQS mean dB          misses
+========= ========== ========= ==================== ==================== ==================== ==================== ============
+pair_n    48 a side  2634      48.72 sf_hot         0.167 fs_cold        4.173 ss_cold        2.884 sf_hot         0/78, 12/24
+pair_p    48 a side  2634      30.66 passive_high   0.426 passive_high   3.251 sf_hot         3.182 ff_hot         33/78, 0/24
+single_n  44         1887      48.17 sf_hot         0.225 passive_high   5.205 ss_cold        2.796 sf_hot         36/78, 12/24
+single_p  44         1887      28.65 ff_hot         1.513 sf_cold        2.444 sf_hot         2.986 sf_hot         76/78, 24/24
+========= ========== ========= ==================== ==================== ==================== ==================== ============
+
+The kit columns are the worst of the thirteen corners of the restored
+netlist at the design's own Rp (passive_high is passive_high_hot), the NQS
+ones the worst of tt, ss_cold, ff_hot and sf_hot with the acnqsmod = 1 copy;
+the last column counts the figures of the floorplan check beyond half a
+guard band (0.125 dB of loss variation, 0.15 dB of mean loss) on the kit
+cards and with acnqsmod = 1. The pFET test designs do not meet the rows;
+they exist to hold the generator and the models, as no pFET candidate of
+the search meets the phase range row.
+
+The extracted wiring capacitance, in fF from rf to gnd, rf to tune and tune
+to gnd, against the model (tests floorplan-single-extracted and
+floorplan-pfet-extracted, listed misses; the values are recorded in
+tests/cases/forms):
+
+- pair_n: 20.5, 45.7, 81.6 against 20.2, 45.6, 81.3;
+- pair_p: 13.9, 68.4, 208.3 against 8.8, 63.4, 257.4;
+- single_n: 31.5, 56.4, 103.7 against 22.5, 44.3, 45.5;
+- single_p: 11.9, 71.9, 156.8 against 6.7, 59.0, 103.6.
+
+pair_n, the form the models were built on, is within half a band at every
+kit figure. pair_p reads its loss variation 0.13 dB low at every corner and
+Rp, just past the half band, and its mean loss within it. single_n's kit
+loss variation is up to 0.16 dB and its phase range up to 2.0 deg off, and
+its NQS loss variation up to 0.98 dB high. single_p's body path through the
+n-well is what sets its loss: on its restored netlist at Rp 3 um the loss
+variation falls from 1.01 to 0.24 dB at tt and from 1.46 to 0.24 dB at
+sf_cold when every finger's body is tied to its drain, while pair_p moves
+only from 0.51 to 0.47 dB at both corners (a probe of this work: the rf
+deck on the restored netlist with the pfet body terminals rewritten). So
+single_p carries the well's resistance and pair_p does not; why pair_p's
+extraction barely sees its well is not worked out. With the well, single_p's
+model reads its loss variation up to 0.64 dB low against the extraction,
+which gives the well about 3100 ohm a finger where the estimate takes 878
+ohm; without it the model was up to 1.39 dB low.
 
 Comparison
 ----------
 
 The tables below come from ``punvar size`` (``make size``) on the kit and
 acnqsmod = 1 fits at the thirteen locked corners. Only the pair_n and
-single_n forms reach the phase range row with its guard band. The pFET
-forms, whose gate faces ``rf`` and whose threshold moves most at ff_hot,
-stay 1.3 to 7.8 deg short at their best. single_n has the least block
+single_n forms reach the phase range row with its guard band (48.0 deg).
+The pFET forms, whose gate faces ``rf`` and whose threshold moves most at
+ff_hot, stay 4.9 deg (pair_p, 43.14 deg) and 6.8 deg (single_p, 41.22 deg)
+short at their best, with the drawn wiring and single_p's well in the
+model. single_n has the least block
 (1579 um2 at W 5 um, L 2 um, 52 fingers and a bypass of once the oxide
 capacitance), because for the same effective capacitance it carries half
 the drawn junction at ``rf`` and about half the pair's gate area, and its
@@ -136,8 +210,12 @@ of the predictions. Each finger reaches its nets through its share of the
 floorplan model's wiring resistance and the model's wiring capacitance sits
 between the nets, so the run holds the kit tables, the bypass correction and
 the first-order wiring, but not the floorplan model itself, against ngspice.
-Every kit-card figure came within 1.51 deg of phase range, 0.09 dB of loss
-variation and 0.07 dB of mean loss of its prediction. Under acnqsmod = 1 the
+Every kit-card figure of pair_n, pair_p and single_n came within 1.51 deg of
+phase range, 0.09 dB of loss variation and 0.07 dB of mean loss of its
+prediction. single_p's prediction reads its loss variation 0.14 to 0.30 dB
+above the run (test forms-lumped-single_p, a listed miss): the first order
+adds the well's 878 ohm a finger as the resistance times the squared
+current ratio, which is not small against the gate-to-body reactance. Under acnqsmod = 1 the
 single_n prediction reads up to 1.36 dB of loss variation above the run,
 because the first order overstates the wiring loss
 on a cell whose channel the NQS card makes lossy. The test forms-schematic-*

@@ -10,7 +10,7 @@ figures meet every binding rf row at every locked corner with the guard bands of
 that the floorplan model gives with Rp, because the area row and silicon cost
 both count the box and not the gate. The smaller NQS loss variation breaks a
 tie. The design is the least block of the forms that the layout script draws
-(pair_n and single_n), and the winner over all four forms is printed beside
+(all four), and the winner over all four forms is printed beside
 it; at present they are the same (see Device forms, Comparison). The
 design's Rp is then trimmed over
 the kit's res_high_po widths and lengths, and the tool writes

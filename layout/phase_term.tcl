@@ -14,8 +14,15 @@ foreach key {w l fingers rows rp_w rp_l rbias_w rbias_l} {
     set $key [dict get $design $key]
 }
 set form [dict get $design form]
-if {$form ni {pair_n single_n}} {
-    error "layout/phase_term.tcl draws pair_n and single_n, not $form"
+if {$form ni {pair_n pair_p single_n single_p}} {
+    error "layout/phase_term.tcl draws pair_n, pair_p, single_n and single_p, not $form"
+}
+# the pFET forms lie in an n-well on tune, with n-taps under their buses
+set pfet [string match *_p $form]
+if {$pfet} {
+    lassign {mvpfet mvpdiff mvpdc mvnsubdiff mvnsubdiffcont} fet_type diff_type diff_contact tap_type tap_contact
+} else {
+    lassign {mvnfet mvndiff mvndc mvpsubdiff mvpsubdiffcont} fet_type diff_type diff_contact tap_type tap_contact
 }
 
 # dimensions and positions, shared with the floorplan model
@@ -103,16 +110,17 @@ for {set u 0} {$u < $rows} {incr u} {
         rect poly $gx [expr {$lower - $endcap}] $gx2 $lower
         rect poly $gx [expr {$lower + $w}] $gx2 $upper
         rect poly $gx $top $gx2 [expr {$top + $endcap}]
-        rect mvnfet $gx $lower $gx2 [expr {$lower + $w}]
-        rect mvnfet $gx $upper $gx2 $top
+        rect $fet_type $gx $lower $gx2 [expr {$lower + $w}]
+        rect $fet_type $gx $upper $gx2 $top
     }
 
-    # gate bar and its contacts to the tune line
+    # gate bar and its contacts, on locali to the tune line in the nFET forms
+    set bar_net [punvar::floorplan::bar_net $form $u]
     rect poly [expr {$array_x + $sd}] $bar [expr {$array_end - $sd}] [expr {$bar + $bar_height}]
     rect polycont [expr {$array_x + $sd + $bar_inset}] [expr {$bar + $bar_inset}] \
         [expr {$array_end - $sd - $bar_inset}] [expr {$bar + $bar_height - $bar_inset}]
-    rect locali $tune_x [expr {$bar + $bar_inset}] [expr {$array_end - $sd}] \
-        [expr {$bar + $bar_height - $bar_inset}]
+    rect locali [expr {$bar_net eq "tune" ? $tune_x : $array_x + $sd}] [expr {$bar + $bar_inset}] \
+        [expr {$array_end - $sd}] [expr {$bar + $bar_height - $bar_inset}]
 
     # A single's gate current leaves each bar on metal1 to metal3 along
     # it, which meet the bypass plate in a via3 column left of the array,
@@ -128,6 +136,23 @@ for {set u 0} {$u < $rows} {incr u} {
         via_array via3 $band_x1 $band_y1 [expr {[lindex $mim 0] - $via3_clear + 0.1}] $band_y2
     }
 
+    # A pFET form's gates reach their strap on a metal1 and metal2 band
+    # over the bar: rf bars to the rf strap on the right, pair_p's gnd bars
+    # to the gnd strap on the left, under the tune strap's metal3.
+    if {$pfet} {
+        rect viali [expr {$array_x + $sd + $bar_inset}] [expr {$bar + $bar_inset}] \
+            [expr {$array_end - $sd - $bar_inset}] [expr {$bar + $bar_height - $bar_inset}]
+        set band_y1 [expr {$bar - $band_over}]
+        set band_y2 [expr {$bar + $bar_height + $band_over}]
+        if {$bar_net eq "rf"} {
+            stacked [expr {$array_x + $sd}] $band_y1 [expr {$rf_x + $strap_width}] $band_y2
+            tower $rf_x $band_y1 [expr {$rf_x + $strap_width}] $band_y2
+        } else {
+            stacked $gnd_x $band_y1 [expr {$array_end - $sd}] $band_y2
+            tower $gnd_x $band_y1 [expr {$gnd_x + $strap_width}] $band_y2
+        }
+    }
+
     # source and drain regions with straps to the bus on the far side
     foreach {yd bus_low bus_high} [list \
             $lower [lindex $buses $u 1] $lower \
@@ -135,8 +160,8 @@ for {set u 0} {$u < $rows} {incr u} {
         for {set j 0} {$j <= $per_row} {incr j} {
             set sx [expr {$array_x + $j * $pitch}]
             set cx [expr {$sx + $sd / 2.0}]
-            rect mvndiff $sx $yd [expr {$sx + $sd}] [expr {$yd + $w}]
-            rect mvndc [expr {$cx - $contact / 2}] [expr {$yd + $cut_inset}] \
+            rect $diff_type $sx $yd [expr {$sx + $sd}] [expr {$yd + $w}]
+            rect $diff_contact [expr {$cx - $contact / 2}] [expr {$yd + $cut_inset}] \
                 [expr {$cx + $contact / 2}] [expr {$yd + $w - $cut_inset}]
             rect locali [expr {$cx - $contact / 2}] [expr {$yd - $overhang}] \
                 [expr {$cx + $contact / 2}] [expr {$yd + $w + $overhang}]
@@ -168,15 +193,30 @@ foreach bus $buses {
                 [expr {$array_end - 0.165}] [expr {$tap_y2 - 0.165}]
         }
     } else {
-        stacked 0 $y1 $array_end $y2
-        tower $gnd_x $y1 [expr {$gnd_x + $strap_width}] $y2
+        if {$net eq "gnd"} {
+            stacked 0 $y1 $array_end $y2
+            tower $gnd_x $y1 [expr {$gnd_x + $strap_width}] $y2
+        } else {
+            # A pFET form's tune buses meet the tune strap's metal3 on the
+            # left, and in single_p the bypass plate through a via3 column
+            # right of it, because no via3 may lie under the MIM.
+            stacked $tune_x $y1 $array_end $y2
+            via_array via2 $tune_x $y1 [expr {$tune_x + $tune_width}] $y2
+            if {$form eq "single_p"} {
+                set column_x1 [expr {$tune_x + $plate_left + $via3_inset}]
+                set column_x2 [expr {[lindex $mim 0] - $via3_clear + 0.1}]
+                tower $column_x1 $y1 $column_x2 $y2
+                via_array via3 $column_x1 $y1 $column_x2 $y2
+            }
+        }
 
-        # a tap under every gnd bus keeps each finger within the latch-up distance
+        # A tap under every gnd bus keeps each finger within the latch-up
+        # distance; in the pFET forms an n-tap under every tune bus.
         set tap_y1 [expr {$y1 + $tap_inset}]
         set tap_y2 [expr {$y2 - $tap_inset}]
-        rect mvpsubdiff $array_x $tap_y1 $array_end $tap_y2
+        rect $tap_type $array_x $tap_y1 $array_end $tap_y2
         rect locali $array_x $tap_y1 $array_end $tap_y2
-        rect mvpsubdiffcont [expr {$array_x + 0.165}] [expr {$tap_y1 + 0.165}] \
+        rect $tap_contact [expr {$array_x + 0.165}] [expr {$tap_y1 + 0.165}] \
             [expr {$array_end - 0.165}] [expr {$tap_y2 - 0.165}]
         rect viali [expr {$array_x + 0.165}] [expr {$tap_y1 + 0.165}] \
             [expr {$array_end - 0.165}] [expr {$tap_y2 - 0.165}]
@@ -202,14 +242,32 @@ rect metal3 $rf_x [expr {$rp_y + 0.05}] [expr {$rf_x + $strap_width}] [lindex $b
 # bias resistor from the tune strap to ctl
 set rbias_x $tune_x
 lassign [resistor xpolyres $rbias_x $rbias_y $rbias_w $rbias_l] b0 b1 b2 b3
-rect locali $tune_x [expr {[lindex $bars 0] + 0.08}] [expr {$tune_x + $tune_width}] [expr {$rbias_y + $rbias_w}]
+if {$pfet} {
+    # the tune strap on metal3 from the lowest bus up to the resistor's head
+    rect metal3 $tune_x [lindex $buses 0 1] [expr {$tune_x + $tune_width}] [expr {$rbias_y + $rbias_w - $head_inset_y}]
+    set head_x1 [expr {$b0 + $head_inset_x}]
+    set head_x2 [expr {$b1 - $head_inset_x}]
+    set head_y1 [expr {$rbias_y + $head_inset_y}]
+    set head_y2 [expr {$rbias_y + $rbias_w - $head_inset_y}]
+    rect metal2 $head_x1 $head_y1 $head_x2 $head_y2
+    via_array via1 $head_x1 $head_y1 $head_x2 $head_y2
+    rect metal3 $head_x1 $head_y1 $head_x2 $head_y2
+    via_array via2 $head_x1 $head_y1 $head_x2 $head_y2
+} else {
+    rect locali $tune_x [expr {[lindex $bars 0] + 0.08}] [expr {$tune_x + $tune_width}] [expr {$rbias_y + $rbias_w}]
+}
 set ctl_x1 [expr {$b2 + 0.5}]
 set ctl_x2 [expr {$b3 - 0.5}]
 via_array via1 $ctl_x1 [expr {$rbias_y + 0.05}] $ctl_x2 [expr {$rbias_y + $rbias_w - 0.05}]
 rect metal2 $ctl_x1 [expr {$rbias_y + 0.05}] $ctl_x2 $height
 
-# straps up to the pins on the top edge
-rect metal3 $rf_x [lindex $buses 1 1] [expr {$rf_x + $strap_width}] $height
+# straps up to the pins on the top edge; a pFET form's rf strap meets its
+# bars' bands from Rp up
+if {$pfet} {
+    rect metal3 $rf_x [expr {$rp_y + 0.05}] [expr {$rf_x + $strap_width}] $height
+} else {
+    rect metal3 $rf_x [lindex $buses 1 1] [expr {$rf_x + $strap_width}] $height
+}
 if {$form eq "pair_n"} {
     rect metal3 $gnd_x [lindex $buses 0 1] [expr {$gnd_x + $strap_width}] $height
 } else {
@@ -220,7 +278,7 @@ if {$form eq "pair_n"} {
 
 # A single's bypass: the metal4 plate on tune, capm2 over it, and the top
 # plate's metal5 over to a metal4 pad on the gnd strap
-if {$form eq "single_n"} {
+if {[string match single_* $form]} {
     lassign $plate x1 y1 x2 y2
     rect metal4 $x1 $y1 $x2 $y2
     lassign $mim m1 n1 m2 n2
@@ -252,6 +310,14 @@ foreach {x1 y1 x2 y2} $sides {
 }
 rect pwell -0.18 -0.18 [expr {$width + 0.18}] [expr {$height + 0.18}]
 
+# the pFET forms' n-well on tune around the array and its taps
+if {$pfet} {
+    set well_x $punvar::floorplan::well_x
+    set well_y $punvar::floorplan::well_y
+    rect nwell [expr {$array_x - $well_x}] [expr {[lindex $buses 0 1] - $well_y}] \
+        [expr {$array_end + $well_x}] [expr {[lindex $buses end 2] + $well_y}]
+}
+
 # pins
 proc pin {name layer x1 y1 x2 y2 index use class} {
     box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
@@ -264,9 +330,15 @@ set pin_y [expr {$height - $pin_height}]
 pin rf metal3 $rf_x $pin_y [expr {$rf_x + $strap_width}] $height 1 signal inout
 pin ctl metal2 $ctl_x1 $pin_y $ctl_x2 $height 2 signal input
 pin gnd metal3 $gnd_x $pin_y [expr {$gnd_x + $strap_width}] $height 3 ground inout
-set tune_y [expr {[lindex $bars 0] + 0.08}]
-box [grid $tune_x]um [grid $tune_y]um [grid [expr {$tune_x + $tune_width}]]um [grid [expr {$tune_y + 0.17}]]um
-label tune c locali
+if {$pfet} {
+    set tune_y [lindex $buses 0 1]
+    box [grid $tune_x]um [grid $tune_y]um [grid [expr {$tune_x + $tune_width}]]um [grid [expr {$tune_y + 0.5}]]um
+    label tune c metal3
+} else {
+    set tune_y [expr {[lindex $bars 0] + 0.08}]
+    box [grid $tune_x]um [grid $tune_y]um [grid [expr {$tune_x + $tune_width}]]um [grid [expr {$tune_y + 0.17}]]um
+    label tune c locali
+}
 
 select top cell
 gds write $gds_path

@@ -193,4 +193,137 @@ test floorplan-caps-terms {the terms sum to the three capacitances} -body {
     set off
 } -result {}
 
+# the pFET forms
+
+# The pair_p floorplan of the hand sums below: one bar row of each side
+set pair_p {
+    form pair_p device sky130_fd_pr__pfet_g5v0d10v5 w 5 l 2 fingers 4 rows 2
+    rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 1.32
+    rbias_model sky130_fd_pr__res_xhigh_po_0p69 rbias_w 0.69 rbias_l 10.0
+}
+
+test floorplan-pfet-nets {the pFET forms' buses are tune; pair_p's bars alternate rf and gnd, single_p's are rf} -body {
+    set pair [punvar::floorplan::place [dict replace $::pair_p fingers 8 rows 4]]
+    list [lsort -unique [lmap bus [dict get $pair buses] {lindex $bus 0}]] \
+        [lmap u {0 1 2 3} {punvar::floorplan::bar_net pair_p $u}] \
+        [lmap u {0 1} {punvar::floorplan::bar_net single_p $u}] \
+        [lmap u {0 1} {punvar::floorplan::bar_net single_n $u}]
+} -result {tune {rf gnd rf gnd} {rf rf} {tune tune}}
+
+test floorplan-pair_p-odd {pair_p with an odd number of rows fails, since its sides take alternate bar rows} -body {
+    punvar::floorplan::place [dict replace $::pair_p fingers 6 rows 3]
+} -returnCodes error -result {pair_p faces its sides' gate bars in alternate rows, so its rows (3) must be even}
+
+test floorplan-bar-net-unknown {a form the floorplan does not know fails} -body {
+    punvar::floorplan::bar_net nokit_form 0
+} -returnCodes error -result {the floorplan has no form nokit_form}
+
+# The rf band of the one rf bar (row 0) by hand, from the placement:
+# its centre at 10.66 + 0.165 = 10.825 um, the pin's middle at 33.61 um,
+# so 22.785 um of 5 um metal3 at 0.047 ohm/sq; the band of metal1 and
+# metal2 in parallel (0.0625 ohm/sq) is 0.57 um tall, fed evenly over
+# 8.79 to 13.08 um (a third of its resistance), and runs on 3.79 um to
+# the tower's middle at 16.87 um.
+test floorplan-pair_p-band {pair_p's rf band against a hand sum} -body {
+    set place [punvar::floorplan::place $::pair_p]
+    format %.6f [punvar::floorplan::bands_power $::pair_p $place rf]
+} -result [format %.6f [expr {0.047 / 5.0 * 22.785 + 0.0625 * 4.29 / 0.57 / 3.0 + 0.0625 * 3.79 / 0.57}]]
+
+# The rf side of the same floorplan per finger by hand: four fingers on
+# that band, two bar sections of 7 polycont and 6 mcon cuts, a region of
+# 14 p-diffusion contacts (585 ohm) and 14 mcon cuts with its 2.75 um
+# strap and a quarter of the 0.29 um diffusion at 191 ohm/sq over 5 um,
+# and the tune strap's 25.86 um of 0.5 um metal3 carrying one strip in two.
+test floorplan-pair_p-rf {pair_p's rf wiring per finger against a hand sum} -body {
+    format %.4f [dict get [punvar::floorplan::wiring $::pair_p] rf]
+} -result [format %.4f [expr {4 * (0.047 / 5.0 * 22.785 + 0.0625 * 4.29 / 0.57 / 3.0 + 0.0625 * 3.79 / 0.57) \
+    + 2 * (152.0 / 7 + 9.3 / 6) + 585.0 / 14 + 9.3 / 14 + 0.125 * 2.75 / 0.23 + 191.0 * 0.29 / 4 / 5 \
+    + 4 * 0.047 * 25.86 / 0.5 / 4}]]
+
+# The n-well of the same floorplan: the array's 4.87 um and 1.2 um, by
+# the buses' 27.36 um and 1.2 um, at 120 aF/um2
+test floorplan-pfet-well {the n-well's capacitance to the substrate against a hand product} -body {
+    set place [punvar::floorplan::place $::pair_p]
+    format %.4e [lindex [punvar::floorplan::pfet_outside $::pair_p $place] 2]
+} -result [format %.4e [expr {6.07 * 28.56 * 120e-18}]]
+
+# Each form's test design drawn by the generator: the bounding box of its
+# GDS against the floorplan's, and whether it holds an n-well (64/20),
+# which the pFET forms need and the nFET forms must not have.
+proc draw_case {form} {
+    global root
+    set folder [file join $root build tests layout $form]
+    file delete -force $folder
+    file mkdir $folder
+    set script [join [list \
+        "set design_path [list [file join $root tests cases forms $form.tcl]]" \
+        "set gds_path [list [file join $folder phase_term.gds]]" \
+        "set lef_path [list [file join $folder phase_term.lef]]" \
+        "source [list [file join $root layout phase_term.tcl]]"] \n]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $folder
+    try {
+        exec magic -dnull -noconsole -rcfile $rc << $script > magic.log 2>@1
+    } finally {
+        cd $here
+    }
+    return [file join $folder phase_term.gds]
+}
+
+proc well_shapes {path} {
+    exec python3 -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+index = layout.find_layer(64, 20)
+top = layout.top_cell()
+print(0 if index is None or top.begin_shapes_rec(index).at_end() else 1)
+} $path
+}
+
+test floorplan-forms-gds {each form's test design is drawn with the floorplan's bounding box, the pFET forms in an n-well} -body {
+    set out {}
+    foreach form {pair_n pair_p single_n single_p} {
+        set case [punvar::design::load [file join $::root tests cases forms $form.tcl]]
+        set gds [draw_case $form]
+        lappend out $form [expr {abs([punvar::floorplan::area $case] - [gds_area $gds]) < 1e-3}] [well_shapes $gds]
+    }
+    set out
+} -result {pair_n 1 0 pair_p 1 1 single_n 1 0 single_p 1 1}
+
+test floorplan-forms-unknown {the generator refuses a form it does not know} -body {
+    set folder [file join $::root build tests layout nokit]
+    file delete -force $folder
+    file mkdir $folder
+    set path [file join $folder design.tcl]
+    set channel [open $path w]
+    puts $channel "set design {[dict replace [punvar::design::load [file join $::root tests cases forms pair_n.tcl]] form nokit_form]}"
+    close $channel
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set script "set design_path [list $path]\nset gds_path [list [file join $folder phase_term.gds]]\nsource [list [file join $::root layout phase_term.tcl]]"
+    catch {exec magic -dnull -noconsole -rcfile $rc << $script 2>@1} log
+    list [regexp {draws pair_n, pair_p, single_n and single_p, not nokit_form} $log] [file exists [file join $folder phase_term.gds]]
+} -result {1 0}
+
+# The wiring capacitance of the pFET forms' test designs (tests/cases/forms),
+# read from their extraction in make compare
+test floorplan-pfet-extracted {the pFET forms' capacitance estimate lies within 15 % of the test designs' extraction} -body {
+    set off {}
+    foreach form {pair_p single_p} {
+        set case [punvar::design::load [file join $::root tests cases forms $form.tcl]]
+        set extracted [punvar::design::read_data [file join $::root tests cases forms ${form}_extracted.tcl] \
+            "extracted capacitances" extracted]
+        set caps [punvar::floorplan::capacitances $case]
+        foreach name {rf_gnd rf_tune tune_gnd} {
+            set ratio [expr {[dict get $caps $name] * 1e15 / [dict get $extracted $name]}]
+            if {abs($ratio - 1.0) > 0.15} {
+                lappend off [list $form $name [format %.3f $ratio]]
+            }
+        }
+    }
+    set off
+} -result {}
+
 cleanupTests

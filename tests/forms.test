@@ -225,6 +225,20 @@ test physical-rp-range {an Rp below the shortest length fails} -body {
     punvar::forms::physical_rp [dict get $kit pair_n resistor] 1.41 10.0
 } -returnCodes error -result {no res_high_po of width 1.41 between 0.5 and 100 um gives 10.0 ohm}
 
+test design-of-wider {an Rp that the 1.41 um width reaches only below 0.5 um is drawn in the next wider width} -body {
+    set table [dict get $kit pair_n resistor]
+    set low [punvar::predict::rp_ohm $table 1.41 0.5 tt]
+    set result [dict create rp [expr {0.9 * $low}] design [punvar::design::load [file join $cases pair_p.tcl]]]
+    set design [punvar::forms::design_of $result $table]
+    list [dict get $design rp_model] [dict get $design rp_w] \
+        [expr {abs([punvar::predict::rp_ohm $table 2.85 [dict get $design rp_l] tt] / (0.9 * $low) - 1.0) < 0.01}]
+} -result {sky130_fd_pr__res_high_po_2p85 2.85 1}
+
+test design-of-none {an Rp that no width reaches fails} -body {
+    set result [dict create rp 1.0 design [punvar::design::load [file join $cases pair_p.tcl]]]
+    punvar::forms::design_of $result [dict get $kit pair_n resistor]
+} -returnCodes error -result {no res_high_po of width 1.41, 2.85, 5.73 gives 1.0 ohm between 0.5 and 100 um}
+
 # the lumped netlist
 
 set lumped_path [write_file [file join $scratch lumped_case.spice] "* netlist\n.subckt phase_term rf ctl gnd\nXM_A\[1\] rf tune rf gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5\n+ nf=1\nXM_A\[0\] rf tune rf gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5\n+ nf=1\n.ends\n"]
@@ -235,6 +249,12 @@ test lumped-single {each finger of a single reaches rf, tune and gnd through its
     list [regexp -all -line {^R_Da\d rf da\d 20$} $text] [regexp -all -line {^R_Ga\d tune ga\d 100$} $text] \
         [regexp -all -line {^R_B\d b\d gnd 10$} $text] [regexp -line {^C_RF_GND rf gnd 1e-14$} $text]
 } -result {2 2 2 1}
+
+test lumped-single_p {a single_p finger's gate reaches rf, its drain and source tune, and its body tune through the well} -body {
+    set text [punvar::forms::lumped $lumped_path {form single_p fingers 2} [dict replace $lumps gnd 30.0 body 800.0]]
+    list [regexp -all -line {^XM_A\[\d\] da\d ga\d da\d ba\d } $text] [regexp -all -line {^R_Ga\d rf ga\d 20$} $text] \
+        [regexp -all -line {^R_Da\d tune da\d 30$} $text] [regexp -all -line {^R_Ba\d tune ba\d 800$} $text]
+} -result {2 2 2 2}
 
 test lumped-count {a netlist with another finger count than the design fails} -body {
     punvar::forms::lumped $lumped_path {form single_n fingers 3} $lumps

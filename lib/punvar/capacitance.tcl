@@ -595,8 +595,13 @@ proc punvar::floorplan::capacitance_terms {design} {
 # the wiring capacitance of a floorplan by net pair, in F
 proc punvar::floorplan::capacitances {design} {
     variable capacitance_memo
-    if {[string match single_* [dict get $design form]]} {
-        return [single_capacitances $design]
+    switch -- [dict get $design form] {
+        pair_p {
+            return [pair_p_capacitances $design]
+        }
+        single_n - single_p {
+            return [single_capacitances $design]
+        }
     }
     # a single's searches ask for the same pair array at every bypass ratio
     if {[info exists capacitance_memo($design)]} {
@@ -622,7 +627,8 @@ namespace eval punvar::floorplan {
 # strip on the one device, so the pair model of that array gives the terms
 # of the strips, buses and gates: for single_n, whose diffusion is rf, the
 # rf terms of both strips (twice the pair's), and for single_p, whose
-# diffusion and well are tune, the same terms toward tune. The tune plate
+# diffusion and well are tune, the bars' terms toward tune, with the
+# n-well and the straps of pfet_outside. The tune plate
 # of the bypass adds its overlap of the buses (rf in single_n) or of the
 # rf lines over the bars (single_p) and of the substrate elsewhere.
 proc punvar::floorplan::single_capacitances {design} {
@@ -653,7 +659,53 @@ proc punvar::floorplan::single_capacitances {design} {
             rf_tune [expr {2.0 * [dict get $pair rf_tune] + $plate_rf}] \
             tune_gnd [expr {[dict get $pair tune_gnd] + $plate_gnd}]]
     }
-    return [dict create rf_gnd [dict get $pair tune_gnd] \
-        rf_tune [expr {2.0 * [dict get $pair rf_tune] + $plate_rf}] \
-        tune_gnd [expr {2.0 * [dict get $pair rf_gnd] + $plate_gnd}]]
+    # single_p: the array lies in the tune well, so the bars' terms toward
+    # the strips and the substrate all face tune
+    lassign [pfet_outside $design $place] strap_rf strap_tune well
+    return [dict create rf_gnd $strap_rf \
+        rf_tune [expr {[dict get $pair rf_tune] + [dict get $pair tune_gnd] + $plate_rf}] \
+        tune_gnd [expr {$well + $strap_tune + $plate_gnd}]]
+}
+
+namespace eval punvar::floorplan {
+    # sky130A.tech, extract section: the n-well's area capacitance to the
+    # substrate, aF/um2
+    variable well_cap 120.0
+}
+
+# The terms of a pFET form outside its pair-equivalent array, in F: the rf
+# strap's metal3 from Rp to the pin and the tune strap's toward the
+# substrate (area and perimeter, without fringe shares), and the n-well's
+# area toward the substrate.
+proc punvar::floorplan::pfet_outside {design place} {
+    variable areacap
+    variable perimc
+    variable well_cap
+    variable well_x
+    variable well_y
+    variable strap_width
+    variable tune_width
+    set buses [dict get $place buses]
+    set rf_length [expr {[dict get $place height] - [dict get $place rp_y]}]
+    set strap_rf [expr {([dict get $areacap m3] * $strap_width * $rf_length \
+        + [dict get $perimc m3] * 2.0 * ($rf_length + $strap_width)) * 1e-18}]
+    set tune_length [expr {[dict get $place rbias_y] - [lindex $buses 0 1]}]
+    set strap_tune [expr {([dict get $areacap m3] * $tune_width * $tune_length \
+        + [dict get $perimc m3] * 2.0 * ($tune_length + $tune_width)) * 1e-18}]
+    set well_w [expr {[dict get $place array_end] - [dict get $place array_x] + 2.0 * $well_x}]
+    set well_h [expr {[lindex $buses end 2] - [lindex $buses 0 1] + 2.0 * $well_y}]
+    return [list $strap_rf $strap_tune [expr {$well_cap * $well_w * $well_h * 1e-18}]]
+}
+
+# The wiring capacitance of pair_p, an estimate from the pair_n model of
+# the same array: its strips and buses and the n-well under them are tune,
+# and its bars alternate between rf and gnd, so the bars' terms toward
+# the strips and the substrate split evenly between rf_tune and tune_gnd.
+# The n-well and the straps outside the array add their terms.
+proc punvar::floorplan::pair_p_capacitances {design} {
+    set place [place $design]
+    set pair [capacitances [dict replace $design form pair_n]]
+    set bars [expr {([dict get $pair rf_tune] + [dict get $pair tune_gnd]) / 2.0}]
+    lassign [pfet_outside $design $place] strap_rf strap_tune well
+    return [dict create rf_gnd $strap_rf rf_tune $bars tune_gnd [expr {$bars + $well + $strap_tune}]]
 }

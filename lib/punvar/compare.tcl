@@ -11,7 +11,7 @@ namespace eval punvar::compare {
     # the test designs of other forms that the layout script draws, each
     # drawn, passed through signoff's drc and lvs, extracted and held
     # against the floorplan model like the first block
-    variable drawn_forms {single_n}
+    variable drawn_forms {pair_n pair_p single_n single_p}
     # Rp lengths of the floorplan check, in um, at the block's width
     variable rp_lengths {2.0 3.0 5.0}
     # goal of the prediction against the restored netlist
@@ -287,16 +287,23 @@ proc punvar::compare::design_check {design fits restored signoff {cards "the kit
 # copy at the NQS corners. references maps a tag to {design netlist}.
 # Returns the lines, the kit misses, the largest kit difference of each
 # figure, the NQS misses and the largest NQS differences.
-proc punvar::compare::floorplan_check {root references fits nqs_fits corners margins library runs workers} {
+proc punvar::compare::floorplan_check {root references fits nqs_fits corners margins library runs workers {own 0}} {
     variable rp_lengths
     variable names
     set netlists [dict create]
     set designs [dict create]
+    set owned [dict create]
     dict for {tag entry} $references {
         lassign $entry design path
         set model [dict get $design rp_model]
         lassign [punvar::restore::netlist $path $design] text
-        foreach length $rp_lengths {
+        # with own, the design's own Rp is run as well, for its figures
+        # alone, outside the floorplan check
+        set lengths $rp_lengths
+        if {$own} {
+            lappend lengths [dict get $design rp_l]
+        }
+        foreach length $lengths {
             set name ${tag}_rp[string map {. p} $length]
             set netlist [file join $runs compare $name.spice]
             file mkdir [file dirname $netlist]
@@ -304,7 +311,14 @@ proc punvar::compare::floorplan_check {root references fits nqs_fits corners mar
             puts -nonewline $channel "* $tag restored, Rp l=$length, written by punvar compare\n[with_rp $text $model $length]\n"
             close $channel
             dict set netlists $name $netlist
-            dict set designs $name [list $design $length]
+            if {$own && $length eq [lindex $lengths end]} {
+                set name ${tag}_design
+                dict set netlists $name [dict get $netlists ${tag}_rp[string map {. p} $length]]
+                dict unset netlists ${tag}_rp[string map {. p} $length]
+                dict set owned $name $tag
+            } else {
+                dict set designs $name [list $design $length]
+            }
         }
     }
     set nqs_corners [punvar::corners::named $corners $punvar::corners::nqs]
@@ -315,6 +329,19 @@ proc punvar::compare::floorplan_check {root references fits nqs_fits corners mar
         dict set bounds $name [expr {[dict get $margins $name] / 2.0}]
     }
     set lines {}
+    dict for {name tag} $owned {
+        lassign [dict get $references $tag] design
+        foreach {model title} {kit "kit cards" nqs "acnqsmod = 1"} {
+            set figures [dict get $results $model $name]
+            lassign [punvar::size::worst_at $figures phase_range_deg min] phase phase_at
+            lassign [punvar::size::worst_at $figures loss_variation_db max] variation variation_at
+            lassign [punvar::size::worst_at $figures loss_mean_db max] mean mean_at
+            lappend lines [format "  %s as drawn (Rp l = %s um), restored, worst of %d corners on the %s:\
+                phase range %.2f deg at %s, loss variation %.3f dB at %s, mean loss %.3f dB at %s" \
+                $tag [dict get $design rp_l] [dict size $figures] $title $phase $phase_at \
+                $variation $variation_at $mean $mean_at]
+        }
+    }
     set outcome {}
     foreach {model model_fits title} [list kit $fits "the kit cards at every corner" \
             nqs $nqs_fits "the acnqsmod = 1 copy at [join $punvar::corners::nqs {, }]"] {
@@ -467,24 +494,8 @@ proc punvar::compare::run {options} {
     set form_kit_figures 0
     set form_nqs_figures 0
     foreach form $drawn_forms {
-        set case [punvar::design::load [file join $root tests cases forms $form.tcl]]
-        set folder [file join $out form_$form]
-        set netlist [draw_and_extract $root $case $folder]
-        drawn_checks $root $folder
-        lappend lines "$form test design (tests/cases/forms): drc and lvs pass (signoff run --only drc,lvs),\
-            bounding box [format %.0f [punvar::floorplan::area $case]] um2"
-        set form_references [dict create form_$form [list $case $netlist]]
-        set line "  wiring capacitance (fF), floorplan model / extracted netlist:"
-        set modelled [punvar::floorplan::capacitances $case]
-        set measured [extracted_caps $netlist]
-        foreach name {rf_gnd rf_tune tune_gnd} {
-            append line [format " %s %.2f/%.2f" $name [expr {[dict get $modelled $name] * 1e15}] \
-                [expr {[dict get $measured $name] * 1e15}]]
-        }
-        lappend lines $line
-        lassign [floorplan_check $root $form_references [fits $fits_folder $form] \
-            [fits [file join $fits_folder nqs] $form $fits_folder] $corners $margins $library $runs $workers] \
-            form_lines kit_misses - form_nqs
+        lassign [drawn_form $root $form [file join $out form_$form] $fits_folder $corners $margins \
+            $library $runs $workers] form_lines kit_misses form_nqs
         lappend lines {*}$form_lines
         incr form_misses $kit_misses
         incr form_nqs_misses $form_nqs
@@ -501,6 +512,36 @@ proc punvar::compare::run {options} {
         on the drawn test designs of [join $drawn_forms {, }]: $form_misses of $form_kit_figures\
         on the kit cards, $form_nqs_misses of $form_nqs_figures with acnqsmod = 1"
     return [join $lines \n]
+}
+
+# One form's test design (tests/cases/forms): drawn, passed through
+# signoff's drc and lvs, extracted, its wiring capacitance against the
+# floorplan model, its restored netlist at its own Rp at every corner, and
+# the floorplan check at the three Rp lengths. Returns {lines kit_misses
+# nqs_misses}.
+proc punvar::compare::drawn_form {root form folder fits_folder corners margins library runs workers} {
+    set case [punvar::design::load [file join $root tests cases forms $form.tcl]]
+    set netlist [draw_and_extract $root $case $folder]
+    drawn_checks $root $folder
+    set lines [list "$form test design (tests/cases/forms): drc and lvs pass (signoff run --only drc,lvs),\
+        bounding box [format %.0f [punvar::floorplan::area $case]] um2"]
+    set line "  wiring capacitance (fF), floorplan model / extracted netlist:"
+    set modelled [punvar::floorplan::capacitances $case]
+    set measured [extracted_caps $netlist]
+    foreach name {rf_gnd rf_tune tune_gnd} {
+        append line [format " %s %.2f/%.2f" $name [expr {[dict get $modelled $name] * 1e15}] \
+            [expr {[dict get $measured $name] * 1e15}]]
+    }
+    lappend lines $line
+    lassign [floorplan_check $root [dict create form_$form [list $case $netlist]] [fits $fits_folder $form] \
+        [fits [file join $fits_folder nqs] $form $fits_folder] $corners $margins $library $runs $workers 1] \
+        form_lines kit_misses - nqs_misses
+    lappend lines {*}$form_lines
+    set lengths [llength $punvar::compare::rp_lengths]
+    lappend lines "  $form test design: $kit_misses of [expr {2 * $lengths * [llength $corners]}] kit figures\
+        and $nqs_misses of [expr {2 * $lengths * [llength $punvar::corners::nqs]}] acnqsmod = 1 figures\
+        beyond half a guard band"
+    return [list $lines $kit_misses $nqs_misses]
 }
 
 # The power that injected currents dissipate in a resistor network whose

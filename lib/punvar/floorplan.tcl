@@ -33,6 +33,11 @@ namespace eval punvar::floorplan {
     # the metal band over a single_n bar reaches this far past it
     variable band_over 0.12
     variable mim_least 2.0
+    # a pFET form's n-well reaches this far past its array's sides and past
+    # its outer buses (cf. the kit's 0.33 um enclosure of a 5 V tap or
+    # diffusion)
+    variable well_x 0.6
+    variable well_y 0.6
 
     # offsets inside the cells of the array: the metal1 strap's width, the
     # locali overhang past a diffusion, the inset of its contacts, the
@@ -52,7 +57,16 @@ namespace eval punvar::floorplan {
 # single's rows are half its strips.
 proc punvar::floorplan::bar_rows {design} {
     set rows [dict get $design rows]
-    if {![string match single_* [dict get $design form]]} {
+    set form [dict get $design form]
+    if {$form eq "pair_p"} {
+        # pair_p gives each bar row both strips of one side, alternately
+        # side A (gates at rf) and side B (gates at gnd)
+        if {$rows % 2 != 0} {
+            error "pair_p faces its sides' gate bars in alternate rows, so its rows ($rows) must be even"
+        }
+        return $rows
+    }
+    if {![string match single_* $form]} {
         return $rows
     }
     if {$rows % 2 != 0} {
@@ -61,15 +75,26 @@ proc punvar::floorplan::bar_rows {design} {
     return [expr {$rows / 2}]
 }
 
-# The nets of the buses: a pair's alternate gnd and rf from the bottom; a
-# single's all carry the diffusion's net, rf for single_n and tune for
-# single_p.
+# The nets of the buses: pair_n's alternate gnd and rf from the bottom;
+# the other forms' all carry the diffusion's net, rf for single_n and tune
+# for the pFET forms.
 proc punvar::floorplan::bus_net {form k} {
     switch -- $form {
         single_n {return rf}
-        single_p {return tune}
+        single_p - pair_p {return tune}
     }
     return [expr {$k % 2 == 0 ? "gnd" : "rf"}]
+}
+
+# The net of the gate bar of row u: tune in the nFET forms, rf in
+# single_p, and in pair_p rf and gnd alternately from the bottom.
+proc punvar::floorplan::bar_net {form u} {
+    switch -- $form {
+        pair_n - single_n {return tune}
+        single_p {return rf}
+        pair_p {return [expr {$u % 2 == 0 ? "rf" : "gnd"}]}
+    }
+    error "the floorplan has no form $form"
 }
 
 # The coordinates of an array, in um, as the layout script draws it. x runs
@@ -177,8 +202,8 @@ namespace eval punvar::floorplan {
     # Sheet and contact resistances in ohm, from the kit's Magic technology
     # file (sky130A.tech, extract section, style ngspice, resist and contact
     # lines of the typical corner); contacts are per cut.
-    variable sheet {metal1 0.125 metal2 0.125 metal3 0.047 mvndiff 114.0 poly 48.2}
-    variable cut_ohm {licon 185.0 mcon 9.3 polycont 152.0 via 4.5 via2 3.41 via3 3.41}
+    variable sheet {metal1 0.125 metal2 0.125 metal3 0.047 mvndiff 114.0 mvpdiff 191.0 poly 48.2 nwell 950.0}
+    variable cut_ohm {licon 185.0 licon_p 585.0 mcon 9.3 polycont 152.0 via 4.5 via2 3.41 via3 3.41}
     # cut size, spacing and border in um, from the same file's cifoutput
     # section (squares-grid of CONT and MCON)
     variable cut_rule {licon {0.17 0.17 0.0} mcon {0.17 0.19 0.0}}
@@ -196,15 +221,16 @@ proc punvar::floorplan::cuts {kind length} {
 
 # The resistance between one source or drain region and its bus: the
 # contacts in series with the metal1 strap over the gap and half the
-# diffusion's length.
-proc punvar::floorplan::region_ohm {w} {
+# diffusion's length. A p diffusion's contacts (licon_p) are the kit's
+# mvpdc value.
+proc punvar::floorplan::region_ohm {w {licon licon}} {
     variable sheet
     variable cut_ohm
     variable drawn
     variable bus_gap
     set strap_m1 [dict get $drawn strap]
     set length [expr {$w - 2 * [dict get $drawn cut_inset]}]
-    set contacts [expr {[dict get $cut_ohm licon] / [cuts licon $length] \
+    set contacts [expr {[dict get $cut_ohm $licon] / [cuts licon $length] \
         + [dict get $cut_ohm mcon] / [cuts mcon $length]}]
     set strap [expr {[dict get $sheet metal1] * ($bus_gap + $w / 2.0) / $strap_m1}]
     return [expr {$contacts + $strap}]
@@ -234,11 +260,21 @@ proc punvar::floorplan::side_ohm {design place side} {
     set buses [dict get $place buses]
     set finger [expr {1.0 / $fingers}]
 
-    # the bus runs from bus_x1 to bus_x2, its via2 array on the strap
+    # the bus runs from bus_x1 to bus_x2, its via2 array on the strap;
+    # single_p's tune buses meet the bypass plate through the via3 column
+    # at their left end, and the plate is taken as a node
+    set strap_um [expr {[dict get $sheet metal3] / $strap_width}]
     if {$side eq "rf"} {
         set strap_x [dict get $place rf_x]
         set bus_x1 $array_x
         set bus_x2 [expr {$strap_x + $strap_width}]
+    } elseif {$side eq "tune"} {
+        variable plate_left
+        set bus_x1 [dict get $place tune_x]
+        set bus_x2 [dict get $place array_end]
+        set strap_x [expr {$bus_x1 + $plate_left}]
+        set strap_width [expr {2.0 * ([dict get $place array_x] - $strap_x)}]
+        set strap_um 0.0
     } else {
         set strap_x [dict get $place gnd_x]
         set bus_x1 0.0
@@ -249,9 +285,13 @@ proc punvar::floorplan::side_ohm {design place side} {
     set pin [expr {[dict get $place height] - $pin_height / 2.0}]
     set m1_um [expr {[dict get $sheet metal1] / $bus_height}]
     set m2_um [expr {[dict get $sheet metal2] / $bus_height}]
-    set strap_um [expr {[dict get $sheet metal3] / $strap_width}]
-    set region [region_ohm $w]
-    set diffusion [expr {[dict get $sheet mvndiff] * $sd / 2.0 / $w}]
+    if {[string match *_p [dict get $design form]]} {
+        set region [region_ohm $w licon_p]
+        set diffusion [expr {[dict get $sheet mvpdiff] * $sd / 2.0 / $w}]
+    } else {
+        set region [region_ohm $w]
+        set diffusion [expr {[dict get $sheet mvndiff] * $sd / 2.0 / $w}]
+    }
 
     # the side's buses, top first, with the strips each one feeds
     set served {}
@@ -331,6 +371,9 @@ proc punvar::floorplan::wiring {design} {
     if {[string match single_* [dict get $design form]]} {
         return [single_wiring $design $place]
     }
+    if {[dict get $design form] eq "pair_p"} {
+        return [pair_p_wiring $design $place]
+    }
     set wiring [dict create]
     lassign [side_ohm $design $place rf] power
     dict set wiring rf [expr {$fingers * $power}]
@@ -350,16 +393,103 @@ proc punvar::floorplan::bar_section_ohm {pitch} {
     return [expr {[dict get $cut_ohm polycont] / [cuts licon $pitch] + [dict get $cut_ohm mcon] / [cuts mcon $pitch]}]
 }
 
+# The power of a pFET form's gate bands of one net with a unit current
+# shared evenly by its bars: each bar's fingers feed its band of metal1
+# and metal2 evenly along the array, the band runs on to the tower on its
+# strap (rf on the right, gnd on the left), and the strap's metal3 takes
+# the current up to the pin.
+proc punvar::floorplan::bands_power {design place net} {
+    variable sheet
+    variable bar_height
+    variable band_over
+    variable strap_width
+    variable pin_height
+    set form [dict get $design form]
+    set bars {}
+    for {set u [expr {[dict get $place rows] - 1}]} {$u >= 0} {incr u -1} {
+        if {[bar_net $form $u] eq $net} {
+            lappend bars $u
+        }
+    }
+    if {[llength $bars] == 0} {
+        error "$form has no gate bar on $net"
+    }
+    set band_sheet [expr {1.0 / (1.0 / [dict get $sheet metal1] + 1.0 / [dict get $sheet metal2])}]
+    set band_height [expr {$bar_height + 2 * $band_over}]
+    set sd [dict get $place sd]
+    set array_x1 [expr {[dict get $place array_x] + $sd}]
+    set array_x2 [expr {[dict get $place array_end] - $sd}]
+    if {$net eq "rf"} {
+        set tower [expr {[dict get $place rf_x] + $strap_width / 2.0}]
+        set feed [expr {$tower - $array_x2}]
+    } else {
+        set tower [expr {[dict get $place gnd_x] + $strap_width / 2.0}]
+        set feed [expr {$array_x1 - $tower}]
+    }
+    set along [expr {$band_sheet * ($array_x2 - $array_x1) / $band_height / 3.0}]
+    set feed [expr {$band_sheet * $feed / $band_height}]
+    set strap_um [expr {[dict get $sheet metal3] / $strap_width}]
+    set share [expr {1.0 / [llength $bars]}]
+    set above [expr {[dict get $place height] - $pin_height / 2.0}]
+    set remaining 1.0
+    set power 0.0
+    foreach u $bars {
+        set centre [expr {[lindex [dict get $place strips] $u 1] + $bar_height / 2.0}]
+        set power [expr {$power + $strap_um * abs($above - $centre) * $remaining ** 2 \
+            + ($along + $feed) * $share ** 2}]
+        set remaining [expr {$remaining - $share}]
+        set above $centre
+    }
+    return $power
+}
+
+# The n-well under a pFET finger, in ohm: its body current, spread evenly
+# over its channel, crosses the well beneath the finger's pitch to the
+# n-tap under the nearer bus, from the bus_gap and the tap's inset up to w
+# beyond, so a third of the channel's length counts.
+proc punvar::floorplan::well_ohm {design} {
+    variable sheet
+    variable bus_gap
+    variable drawn
+    set w [dict get $design w]
+    set pitch [punvar::geometry::pitch [dict get $design l]]
+    return [expr {[dict get $sheet nwell] * ($bus_gap + [dict get $drawn tap_inset] + $w / 3.0) / $pitch}]
+}
+
+# The wiring of pair_p per finger, in ohm. Each side's current runs from
+# its gate bands and bar contacts through the gates (the gate term, as in
+# pair_n) into its source and drain regions and their tune bus, where it
+# meets the other side's strip across the bus. The outer buses hold one
+# strip each, of side A at the bottom and side B at the top, so a strip's
+# share of the current climbs the tune strap between them; the buses'
+# run to the strap is not modelled.
+proc punvar::floorplan::pair_p_wiring {design place} {
+    variable sheet
+    variable tune_width
+    set fingers [dict get $design fingers]
+    set w [dict get $design w]
+    set l [dict get $design l]
+    set rows [dict get $place rows]
+    set buses [dict get $place buses]
+    set region [expr {[region_ohm $w licon_p] + [dict get $sheet mvpdiff] * [dict get $place sd] / 4.0 / $w}]
+    set climb [expr {[dict get $sheet metal3] * ([lindex $buses end 1] - [lindex $buses 0 1]) / $tune_width}]
+    set contacts [expr {2.0 * [bar_section_ohm [dict get $place pitch]]}]
+    set wiring [dict create gate [expr {2.0 * [dict get $sheet poly] * $w / 2.0 / $l}] shared 0.0]
+    dict set wiring rf [expr {$fingers * [bands_power $design $place rf] + $contacts + $region \
+        + $fingers * $climb / $rows ** 2}]
+    dict set wiring gnd [expr {$fingers * [bands_power $design $place gnd] + $contacts + $region}]
+    return $wiring
+}
+
 # The wiring of a single per finger, in ohm. single_n brings rf out on its
 # buses, as the rf side of a pair, and takes each finger's gate current
 # through half its poly and the bar's contacts to the band of metal1 to
 # metal3 over the bar, along which it runs, fed evenly, to the via3 column
 # at the bar's left end under the plate. single_p takes rf in
-# through the same gate path and then along a metal1 and metal2 line over
-# each bar to the rf strap, fed evenly along its length, and returns its
-# tune current on the buses to the gnd-side strap, as the gnd side of a
-# pair. The bypass return from the top plate to the gnd strap is not
-# modelled.
+# through the same gate path and its gate bands to the rf strap
+# (bands_power), and returns its tune current on the buses to the via3
+# column under the plate at their left end. The bypass return from the
+# top plate to the gnd strap is not modelled.
 proc punvar::floorplan::single_wiring {design place} {
     variable sheet
     variable bar_height
@@ -383,9 +513,7 @@ proc punvar::floorplan::single_wiring {design place} {
         set along [expr {$fingers * $band_sheet * $length / $band_height / (3.0 * [dict get $place rows])}]
         dict set wiring gate [expr {$gate + $along}]
     } else {
-        set line [expr {[dict get $sheet metal1] / 2.0 * ([dict get $place per_row] * $pitch) / $bar_height}]
-        set along [expr {$fingers * $line / (3.0 * [dict get $place rows])}]
-        dict set wiring rf [expr {$gate + $along}]
+        dict set wiring rf [expr {$gate + $fingers * [bands_power $design $place rf]}]
         lassign [side_ohm $design $place tune] power
         dict set wiring gnd [expr {$fingers * $power}]
     }

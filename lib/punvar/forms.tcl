@@ -1,6 +1,7 @@
 namespace eval punvar::forms {
-    # the width of the Rp that stands for a candidate's Rp of the search
-    variable rp_width 1.41
+    # the widths of the Rp that stands for a candidate's Rp of the search,
+    # narrowest first: the first that reaches the value at 0.5 um or longer
+    variable rp_widths {1.41 2.85 5.73}
 
     namespace export physical_rp design_of lumped check
 }
@@ -30,14 +31,25 @@ proc punvar::forms::physical_rp {table w ohm} {
 }
 
 # The design of a search result, its Rp of the search drawn in the
-# reference width
+# narrowest of rp_widths that reaches it
 proc punvar::forms::design_of {result table} {
-    variable rp_width
+    variable rp_widths
     set design [dict get $result design]
-    set suffix [string map {. p} [format %.2f $rp_width]]
+    set length ""
+    foreach width $rp_widths {
+        if {![catch {physical_rp $table $width [dict get $result rp]} length]} {
+            break
+        }
+        set length ""
+    }
+    if {$length eq ""} {
+        error [format "no res_high_po of width %s gives %.1f ohm between 0.5 and 100 um" \
+            [join $rp_widths {, }] [dict get $result rp]]
+    }
+    set suffix [string map {. p} [format %.2f $width]]
     dict set design rp_model sky130_fd_pr__res_high_po_$suffix
-    dict set design rp_w $rp_width
-    dict set design rp_l [physical_rp $table $rp_width [dict get $result rp]]
+    dict set design rp_w $width
+    dict set design rp_l $length
     if {[string match single_* [dict get $design form]]} {
         dict set design mim_model $punvar::characterise::bypass_model
     }
@@ -97,8 +109,9 @@ proc punvar::forms::lumped {path design wiring} {
                     [resistor R_G$name rf g$name [expr {$rf + $gate / 2.0}]]
             }
             "single_p A" {
-                lappend lines "XM_A\[$k\] d$name g$name d$name d$name $rest" \
-                    [resistor R_G$name rf g$name $rf] [resistor R_D$name tune d$name $gnd]
+                lappend lines "XM_A\[$k\] d$name g$name d$name b$name $rest" \
+                    [resistor R_G$name rf g$name $rf] [resistor R_D$name tune d$name $gnd] \
+                    [resistor R_B$name tune b$name $body]
             }
             "pair_p B" {
                 lappend lines "XM_B\[$k\] $d g$name $s $b $rest" \
@@ -249,7 +262,7 @@ proc punvar::forms::tables {results winner drawn corners rows misses designs} {
         "Lumped schematic against the prediction" "---------------------------------------" "" \
         "The smallest passing candidate of each form (where none passes, the candidate with the best worst-corner\
         phase range), its Rp of the search drawn as a res_high_po of\
-        [format %g $punvar::forms::rp_width] um, written as an xschem schematic and netlisted; each finger then reaches\
+        the narrowest of [join $punvar::forms::rp_widths {, }] um that reaches it at 0.5 um or longer, written as an xschem schematic and netlisted; each finger then reaches\
         its nets through its share of the floorplan model's wiring resistance and the model's wiring capacitance sits\
         between the nets. The rf deck ran on it at every corner, and with the acnqsmod = 1 cards at $names\
         (\`\`punvar size\`\`). The goal is [dict get $goal phase_range_deg] deg of phase range and\

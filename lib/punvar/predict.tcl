@@ -62,6 +62,10 @@ proc punvar::predict::cell_ratios {form op omega share {bypass ""}} {
             set gnd_sd [punvar::complex::mul [list 0.0 [expr {$omega * $side}]] $tune]
             set gate_rf $port
             set gate_gnd $gnd_sd
+            # The bodies are the tune well. The extracted test design
+            # moves by 0.04 dB of loss variation at tt and sf_cold when
+            # every body is tied to its drain (Device forms, The drawn test designs), so the
+            # well's resistance is left out of pair_p.
             set body {0.0 0.0}
         }
         single_n {
@@ -78,7 +82,9 @@ proc punvar::predict::cell_ratios {form op omega share {bypass ""}} {
             set gnd_sd $port
             set gate_rf {0.0 0.0}
             set gate_gnd {0.0 0.0}
-            set body {0.0 0.0}
+            # the gate-to-body share of the gate current reaches tune
+            # through the well
+            set body [punvar::complex::scale $port [expr {$cgb / [dict get $op cgt]}]]
         }
         default {
             error "the floorplan model has no form $form"
@@ -277,7 +283,13 @@ proc punvar::predict::wiring {design} {
     }
     set fingers [dict get $design fingers]
     set wiring [punvar::floorplan::wiring $design]
-    dict set wiring body [expr {$fingers * $body_ohm}]
+    # single_p's bodies return through the n-well, the nFET forms' through
+    # the substrate; pair_p carries no body ratio
+    if {[dict get $design form] eq "single_p"} {
+        dict set wiring body [punvar::floorplan::well_ohm $design]
+    } else {
+        dict set wiring body [expr {$fingers * $body_ohm}]
+    }
     dict for {name value} [punvar::floorplan::capacitances $design] {
         dict set wiring $name $value
     }

@@ -233,7 +233,9 @@ proc punvar::schematic::netlist {root schematic output} {
 
     set schematic [file normalize $schematic]
     set cell [file rootname [file tail $schematic]]
-    set scratch [file normalize [file join $root build xschem]]
+    # xschem writes beside the output, so that two netlists made at once
+    # never share a folder
+    set scratch [file normalize [file join [file dirname $output] xschem_$cell]]
     file mkdir $scratch
     set raw [file join $scratch $cell.spice]
     file delete $raw

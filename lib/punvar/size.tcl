@@ -3,7 +3,7 @@ namespace eval punvar::size {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable forms {pair_n pair_p single_n single_p}
     # the forms that layout/phase_term.tcl draws
-    variable drawable {pair_n single_n}
+    variable drawable {pair_n pair_p single_n single_p}
     # A single's bypass as a multiple of its fingers' oxide capacitance
     # (the characterisation's thick-oxide value). A larger bypass keeps
     # more of the ratio and costs MIM area.

@@ -11,7 +11,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare` and `make benchmark`, and prints `signoff/pending`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block and on the drawn single_n test design (tests/cases/forms), which must first pass `signoff`'s drc and lvs, at three Rp values, on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg.
+`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare` and `make benchmark`, and prints `signoff/pending`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block and on the drawn test design of each of the four forms (tests/cases/forms), which must first pass `signoff`'s drc and lvs, at three Rp values, with each test design's worst restored figures at its own Rp printed, on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg.
 
 ## Equations
 
@@ -38,7 +38,7 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 
 ## Sizing
 
-`punvar size` searches the four forms (pair_n, pair_p, single_n and single_p) over six gate lengths, four finger widths and, for the singles, five bypass ratios for the smallest finger count that meets every binding rf row at every locked corner with the guard bands of `design/margins.tcl`, predicting each candidate from the fit tables with the floorplan wiring and, for a single, its cap_mim_m3_2 bypass added. The searches are shared among `--workers` processes. The least block area (the floorplan's bounding box with Rp and any bypass) wins, the smaller NQS loss variation breaks a tie. The design file gets the least block of the forms that the layout script draws (pair_n), and the winner over all four forms is printed beside it. The design's Rp is trimmed over the kit's res_high_po widths and lengths. The trim keeps every kit row and every NQS row that the untrimmed Rp meets, each with the guard band of its kit row, and the design file names the NQS rows it kept (`nqs_kept`). It prints the predicted loss variation of the rp_quarter fault. Each form's smallest passing candidate (or best failing one) is written as an xschem schematic, netlisted, given the floorplan model's lumps and run at every corner, beside its prediction. It writes the design, the trade table and the form comparison under `build/size/` and prints its wall time. The Sizing and Device forms documents describe the method, the floorplan models and their checks.
+`punvar size` searches the four forms (pair_n, pair_p, single_n and single_p) over six gate lengths, four finger widths and, for the singles, five bypass ratios for the smallest finger count that meets every binding rf row at every locked corner with the guard bands of `design/margins.tcl`, predicting each candidate from the fit tables with the floorplan wiring and, for a single, its cap_mim_m3_2 bypass added. The searches are shared among `--workers` processes. The least block area (the floorplan's bounding box with Rp and any bypass) wins, the smaller NQS loss variation breaks a tie. The design file gets the least block of the forms that the layout script draws (all four), and the winner over all four forms is printed beside it. The design's Rp is trimmed over the kit's res_high_po widths and lengths. The trim keeps every kit row and every NQS row that the untrimmed Rp meets, each with the guard band of its kit row, and the design file names the NQS rows it kept (`nqs_kept`). It prints the predicted loss variation of the rp_quarter fault. Each form's smallest passing candidate (or best failing one) is written as an xschem schematic, netlisted, given the floorplan model's lumps and run at every corner, beside its prediction. It writes the design, the trade table and the form comparison under `build/size/` and prints its wall time. The Sizing and Device forms documents describe the method, the floorplan models and their checks.
 
 | Command | Does |
 |---|---|
@@ -66,7 +66,7 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 | lib/punvar/ | the Tcl package |
 | design/phase_term.tcl | the block's parameters, generated by `punvar size` |
 | design/margins.tcl | the guard bands of the sizing |
-| layout/phase_term.tcl | the Magic script that draws the layout and writes GDS and LEF |
+| layout/phase_term.tcl | the Magic script that draws the layout of any of the four forms from the design file and writes GDS and LEF |
 | xschem/, netlist/, lef/ | committed views, generated |
 | data/fits/ | the cell fit tables and the Rp table, generated |
 | benches/ | the ngspice decks that `signoff` runs |
