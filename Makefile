@@ -11,7 +11,7 @@ CHARACTERISE = $(addprefix lib/punvar/,characterise.tcl ngspice.tcl corners.tcl 
 SIZING = $(addprefix lib/punvar/,size.tcl forms.tcl predict.tcl floorplan.tcl capacitance.tcl compare.tcl fits.tcl figures.tcl geometry.tcl schematic.tcl restore.tcl ngspice.tcl design.tcl) design/margins.tcl benches/phase_term_rf.sp
 SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/forms_tables.rst
 
-.PHONY: all views fits size test restored compare benchmark clean
+.PHONY: all views fits size test restored compare benchmark study clean
 
 BUILT = build/views/xschem/phase_term.sch build/views/netlist/phase_term.spice build/lef/phase_term.lef
 
@@ -72,6 +72,17 @@ restored: build/gds/phase_term.gds
 # figures, and the floorplan model against two extracted floorplans
 compare: build/gds/phase_term.gds
 	$(PUNVAR) compare
+
+# the NQS study: each attempt of design/nqs_attempts.tcl predicted, run as a
+# lumped schematic on the kit cards, with acnqsmod = 1 and cut into
+# sections, and the best attempt drawn and restored
+STUDY = build/study/nqs_study_tables.rst
+$(STUDY): $(FITS) $(SIZING) lib/punvar/study.tcl design/nqs_attempts.tcl layout/phase_term.tcl
+	$(PUNVAR) study --fits build/fits --out build/study --table $@
+
+# copy the study's tables over the committed ones
+study: $(STUDY)
+	cp $(STUDY) doc/nqs_study_tables.rst
 
 # table bisection against the same bisection in ngspice, on one geometry
 benchmark: $(FITS)

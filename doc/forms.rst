@@ -129,16 +129,19 @@ test design (tests/cases/forms, W 5 um and L 2 um, Rp a 1p41 res_high_po of
 extracts it with ``signoff extract``, restores the drawn junctions, runs the
 rf deck on the restored netlist at every locked corner and at the four NQS
 corners, and holds the floorplan model against it at three Rp values with
-the half-band test of the pair floorplans. The figures below come from that
-check (``punvar::compare::drawn_form``, the same code that ``make compare``
-runs) on this machine, before the commit that landed them; each line of
-``make compare`` in CI prints them again.
+the half-band test of the pair floorplans. The figures below are those that
+``make compare`` printed in the ``.ci/run`` of the commit that added the
+pFET forms to the layout script, on a clean clone with two cores. The
+extraction's node order varies between machines, so the restored figures
+may move in their last digit and the counts of figures near the half band
+by a few between runs (pair_p gave 33 of 78 in a run of the same code on
+this machine).
 
 ========= ========== ========= ==================== ==================== ==================== ==================== ============
 form      fingers    area um2  kit phase deg        kit lv dB            NQS lv dB            NQS mean dB          misses
 ========= ========== ========= ==================== ==================== ==================== ==================== ============
 pair_n    48 a side  2634      48.72 sf_hot         0.167 fs_cold        4.173 ss_cold        2.884 sf_hot         0/78, 12/24
-pair_p    48 a side  2634      30.66 passive_high   0.426 passive_high   3.251 sf_hot         3.182 ff_hot         33/78, 0/24
+pair_p    48 a side  2634      30.65 passive_high   0.427 passive_high   3.253 sf_hot         3.184 ff_hot         39/78, 0/24
 single_n  44         1887      48.17 sf_hot         0.225 passive_high   5.205 ss_cold        2.796 sf_hot         36/78, 12/24
 single_p  44         1887      28.65 ff_hot         1.513 sf_cold        2.444 sf_hot         2.986 sf_hot         76/78, 24/24
 ========= ========== ========= ==================== ==================== ==================== ==================== ============

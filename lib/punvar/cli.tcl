@@ -208,6 +208,33 @@ proc punvar::cli::size {root arguments} {
 }
 
 # one worker's share of the searches of punvar size
+proc punvar::cli::study {root arguments} {
+    set usage "usage: punvar study \[--attempts FILE\] \[--margins FILE\] \[--fits DIR\] \[--limits FILE\] \[--table FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        attempts [file join $root design nqs_attempts.tcl] \
+        margins [file join $root design margins.tcl] \
+        fits [file join $root build fits] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        table [file join $root build study nqs_study_tables.rst] \
+        out [file join $root build study] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    set options [dict create \
+        attempts_path [dict get $values attempts] margins_path [dict get $values margins] \
+        fits_folder [dict get $values fits] limits [dict get $values limits] \
+        table_path [dict get $values table] out [dict get $values out] runs [dict get $values runs] \
+        root $root kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]
+    lassign [punvar::study::run $options] results chosen seconds
+    dict for {name entry} $results {
+        set verdicts [dict get $entry verdicts]
+        puts "study: $name, [punvar::study::describe [dict get $entry design]]: rows met\
+            [llength [dict get $verdicts met]], missed [join [dict get $verdicts missed] {, }]"
+    }
+    puts "study: best attempt $chosen, drawn, extracted and restored; tables in [dict get $options table_path]"
+    puts [format "study: wall time %.1f s" $seconds]
+}
+
 proc punvar::cli::size_part {root arguments} {
     set usage "usage: punvar size-part --margins FILE --fits DIR --limits FILE --jobs FILE --results FILE"
     set values [words $arguments {margins {} fits {} limits {} jobs {} results {}} $usage]

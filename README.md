@@ -11,7 +11,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare` and `make benchmark`, and prints `signoff/pending`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block and on the drawn test design of each of the four forms (tests/cases/forms), which must first pass `signoff`'s drc and lvs, at three Rp values, with each test design's worst restored figures at its own Rp printed, on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg.
+`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. `make study` copies the study's tables over `doc/nqs_study_tables.rst`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block and on the drawn test design of each of the four forms (tests/cases/forms), which must first pass `signoff`'s drc and lvs, at three Rp values, with each test design's worst restored figures at its own Rp printed, on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg.
 
 ## Equations
 
@@ -45,6 +45,7 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 | `punvar size [--margins FILE] [--fits DIR] [--limits FILE] [--design FILE] [--table FILE] [--forms FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the sized design, the trade table and the form comparison |
 | `punvar compare [--design FILE] [--workers N] ...` | predictions against the restored netlist and signoff's figures, and the floorplan check |
 | `punvar benchmark [--workers N]` | one bisection on the tables and on ngspice, timed |
+| `punvar study [--attempts FILE] [--fits DIR] [--table FILE] [--out DIR] [--workers N] ...` | the NQS study: each attempt of `design/nqs_attempts.tcl` as `punvar size` searches its geometry, predicted and run as a lumped schematic on the kit cards at every corner, with acnqsmod = 1 and with its fingers cut into series sections at the NQS corners, and the best attempt drawn, extracted and restored; the tables go to `build/study/nqs_study_tables.rst` |
 
 ## Tools
 
@@ -66,10 +67,11 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 | lib/punvar/ | the Tcl package |
 | design/phase_term.tcl | the block's parameters, generated by `punvar size` |
 | design/margins.tcl | the guard bands of the sizing |
+| design/nqs_attempts.tcl | the attempts of the NQS study, each a geometry of the search |
 | layout/phase_term.tcl | the Magic script that draws the layout of any of the four forms from the design file and writes GDS and LEF |
 | xschem/, netlist/, lef/ | committed views, generated |
 | data/fits/ | the cell fit tables and the Rp table, generated |
 | benches/ | the ngspice decks that `signoff` runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst) and the device forms (forms.rst) |
+| doc/ | the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst) and the NQS study (nqs_study.rst, with its generated tables) |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
