@@ -88,6 +88,17 @@ test predict-ratio-rf {the rf wiring carries the whole port current} -body {
     dict get $ratios rf
 } -result {1.0 0.0}
 
+# single_p's gate current splits between the channel and the body in the
+# ratio of cgc plus overlap to cgb, so the body carries cgb/cgt of the port
+# current, and pair_p carries no body ratio
+test predict-ratio-body-p {single_p's body ratio is (cgb/cgt)^2, pair_p's zero} -body {
+    set single [punvar::predict::cell_ratios single_p $op $omega $share {0.0 1e-3}]
+    set pair [punvar::predict::cell_ratios pair_p $op $omega $share]
+    set expected [expr {([dict get $op cgb] / [dict get $op cgt]) ** 2}]
+    list [expr {abs([lindex [dict get $single body] 0] / $expected - 1.0) < 1e-9}] \
+        [expr {abs([lindex [dict get $single body] 1]) < 1e-12}] [dict get $pair body]
+} -result {1 1 {0.0 0.0}}
+
 test predict-form-unknown {a form that punvar does not know has no floorplan model} -body {
     punvar::predict::cell_ratios triple_n $op $omega $share
 } -returnCodes error -result {the floorplan model has no form triple_n}

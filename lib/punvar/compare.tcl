@@ -8,9 +8,9 @@ namespace eval punvar::compare {
         rbias_model sky130_fd_pr__res_xhigh_po_0p69 rbias_w 0.69 rbias_l 10.0
     }
     variable floorplans {rows4 {rows 4} rows2 {rows 2}}
-    # the test designs of other forms that the layout script draws, each
-    # drawn, passed through signoff's drc and lvs, extracted and held
-    # against the floorplan model like the first block
+    # the forms whose test designs (tests/cases/forms) are drawn, passed
+    # through signoff's drc and lvs, extracted, restored and held against
+    # the floorplan model like the first block
     variable drawn_forms {pair_n pair_p single_n single_p}
     # Rp lengths of the floorplan check, in um, at the block's width
     variable rp_lengths {2.0 3.0 5.0}
@@ -303,18 +303,19 @@ proc punvar::compare::floorplan_check {root references fits nqs_fits corners mar
         if {$own} {
             lappend lengths [dict get $design rp_l]
         }
-        foreach length $lengths {
+        set last [expr {[llength $lengths] - 1}]
+        foreach length $lengths index [lsearch -all $lengths *] {
             set name ${tag}_rp[string map {. p} $length]
+            if {$own && $index == $last} {
+                set name ${tag}_design
+            }
             set netlist [file join $runs compare $name.spice]
             file mkdir [file dirname $netlist]
             set channel [open $netlist w]
             puts -nonewline $channel "* $tag restored, Rp l=$length, written by punvar compare\n[with_rp $text $model $length]\n"
             close $channel
             dict set netlists $name $netlist
-            if {$own && $length eq [lindex $lengths end]} {
-                set name ${tag}_design
-                dict set netlists $name [dict get $netlists ${tag}_rp[string map {. p} $length]]
-                dict unset netlists ${tag}_rp[string map {. p} $length]
+            if {$own && $index == $last} {
                 dict set owned $name $tag
             } else {
                 dict set designs $name [list $design $length]

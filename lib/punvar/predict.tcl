@@ -64,8 +64,9 @@ proc punvar::predict::cell_ratios {form op omega share {bypass ""}} {
             set gate_gnd $gnd_sd
             # The bodies are the tune well. The extracted test design
             # moves by 0.04 dB of loss variation at tt and sf_cold when
-            # every body is tied to its drain (Device forms, The drawn test designs), so the
-            # well's resistance is left out of pair_p.
+            # every body is tied to its drain (Device forms, The drawn
+            # test designs), so the well's resistance is left out of
+            # pair_p.
             set body {0.0 0.0}
         }
         single_n {

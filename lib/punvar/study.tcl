@@ -340,7 +340,8 @@ proc punvar::study::tables {results chosen rows stretch names} {
         extracted with \`\`signoff extract\`\`, restored and run alike (restored columns)." ""
     dict for {name entry} $results {
         set title "$name: [describe [dict get $entry design]]"
-        lappend parts $title [string repeat - [string length $title]] ""
+        lappend parts $title [string repeat - [string length $title]] "" \
+            "The attempt: [dict get $entry attempt text]." ""
         if {[dict exists $entry restored_verdicts]} {
             set verdicts [dict get $entry restored_verdicts]
             lappend parts "Restored, worst: kit phase range [worst_text $verdicts kit_phase_range_deg %.2f deg],\
