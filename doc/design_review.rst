@@ -416,16 +416,18 @@ the requirements and the revised plan.
      - single_p's bodies are its n-well, whose resistance to the taps the
        floorplan model left out, so the model read single_p's loss
        variation up to 1.39 dB low against its drawn and restored test
-       design (found by this project's drawn test designs).
+       design (the floorplan check of make compare before the term was
+       added).
      - major
      - The model gives single_p's gate-to-body current a path through the
        n-well at the kit's 950 ohm/sq, 878 ohm a finger at W 5 um and
-       L 2 um. Tying every body to its drain on the restored netlist moves
-       single_p's loss variation from 1.01 to 0.24 dB at tt and pair_p's
-       from 0.51 to 0.47 dB, so pair_p is left without the term. The
-       extraction gives about 3100 ohm a finger, and single_p's model still
-       reads up to 0.64 dB low; no pFET candidate meets the phase range row,
+       L 2 um. The body probe of make compare, every body tied to its drain
+       on the restored netlist, moves single_p's loss variation from 1.006
+       to 0.240 dB at tt and pair_p's from 0.508 to 0.465 dB, so pair_p is
+       left without the term. single_p's model still reads up to 0.64 dB
+       low against the extraction; no pFET candidate meets the phase range row,
        so the sizing's choice is not changed.
-     - The floorplan check of make compare on the single_p and pair_p test
-       designs, lumped-single_p in tests/forms.test, forms-lumped-single_p
+     - The floorplan check and the body probe of make compare on the
+       single_p and pair_p test designs, lumped-single_p in
+       tests/forms.test, predict-ratio-body-p in tests/predict.test, forms-lumped-single_p
        (a listed miss) and the pending row punvar:compare:floorplan_forms.

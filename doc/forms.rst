@@ -79,8 +79,8 @@ runs under the bus and the rf strap to the guard ring. The gnd strap starts
 on the ring.
 
 The pFET forms lie in one n-well on ``tune``, 0.6 um past the array's sides
-and its outer buses, with an n-tap under every bus, all of whose buses carry
-``tune``. Each bar has a band of metal1 and metal2 over it, 0.12 um wider
+and its outer buses. All their buses carry ``tune``, and an n-tap lies under
+every bus. Each bar has a band of metal1 and metal2 over it, 0.12 um wider
 than the bar on each side, which takes the gates to their strap: in
 single_p every bar is ``rf`` and its band runs right to the rf strap; in
 pair_p the bar rows alternate from the bottom between side A (``rf``, to the
@@ -130,12 +130,11 @@ extracts it with ``signoff extract``, restores the drawn junctions, runs the
 rf deck on the restored netlist at every locked corner and at the four NQS
 corners, and holds the floorplan model against it at three Rp values with
 the half-band test of the pair floorplans. The figures below are those that
-``make compare`` printed in the ``.ci/run`` of the commit that added the
-pFET forms to the layout script, on a clean clone with two cores. The
-extraction's node order varies between machines, so the restored figures
-may move in their last digit and the counts of figures near the half band
-by a few between runs (pair_p gave 33 of 78 in a run of the same code on
-this machine).
+``make compare`` printed in ``.ci/run`` (every locked corner, and tt,
+ss_cold, ff_hot and sf_hot with acnqsmod = 1). The extraction's node order
+can vary between machines, so the restored figures may move in their last
+digit and the counts of figures near the half band by a few between runs
+(pair_p gave 33 and 39 of 78 in two runs of the same code).
 
 ========= ========== ========= ==================== ==================== ==================== ==================== ============
 form      fingers    area um2  kit phase deg        kit lv dB            NQS lv dB            NQS mean dB          misses
@@ -163,23 +162,24 @@ tests/cases/forms):
 - pair_n: 20.5, 45.7, 81.6 against 20.2, 45.6, 81.3;
 - pair_p: 13.9, 68.4, 208.3 against 8.8, 63.4, 257.4;
 - single_n: 31.5, 56.4, 103.7 against 22.5, 44.3, 45.5;
-- single_p: 11.9, 71.9, 156.8 against 6.7, 59.0, 103.6.
+- single_p: 11.9, 71.9, 156.8 against 6.7, 59.0, 103.5.
 
 pair_n, the form the models were built on, is within half a band at every
 kit figure. pair_p reads its loss variation 0.13 dB low at every corner and
 Rp, just past the half band, and its mean loss within it. single_n's kit
 loss variation is up to 0.16 dB and its phase range up to 2.0 deg off, and
 its NQS loss variation up to 0.98 dB high. single_p's body path through the
-n-well is what sets its loss: on its restored netlist at Rp 3 um the loss
-variation falls from 1.01 to 0.24 dB at tt and from 1.46 to 0.24 dB at
-sf_cold when every finger's body is tied to its drain, while pair_p moves
-only from 0.51 to 0.47 dB at both corners (a probe of this work: the rf
-deck on the restored netlist with the pfet body terminals rewritten). So
-single_p carries the well's resistance and pair_p does not; why pair_p's
-extraction barely sees its well is not worked out. With the well, single_p's
-model reads its loss variation up to 0.64 dB low against the extraction,
-which gives the well about 3100 ohm a finger where the estimate takes 878
-ohm; without it the model was up to 1.39 dB low.
+n-well is what sets its loss. The body probe of ``make compare`` runs each
+pFET test design's restored netlist at Rp 3 um at tt and sf_cold as
+extracted and with every finger's body tied to its drain: single_p's loss
+variation falls from 1.006 to 0.240 dB at tt and from 1.465 to 0.243 dB at
+sf_cold, while pair_p's moves only from 0.508 to 0.465 dB and from 0.511 to
+0.472 dB. So single_p carries the well's resistance and pair_p does not;
+why pair_p's extraction barely sees its well is not worked out. With the
+well, single_p's model reads its loss variation up to 0.64 dB low against
+the extraction. A reduction of the extracted resistor network to the
+bodies' effective resistance, made while building this and not committed as
+a check, gave about 3100 ohm a finger, where the estimate takes 878 ohm.
 
 Comparison
 ----------
@@ -188,7 +188,7 @@ The tables below come from ``punvar size`` (``make size``) on the kit and
 acnqsmod = 1 fits at the thirteen locked corners. Only the pair_n and
 single_n forms reach the phase range row with its guard band (48.0 deg).
 The pFET forms, whose gate faces ``rf`` and whose threshold moves most at
-ff_hot, stay 4.9 deg (pair_p, 43.14 deg) and 6.8 deg (single_p, 41.22 deg)
+ff_hot, stay 4.9 deg (pair_p, 43.14 deg) and 6.9 deg (single_p, 41.06 deg)
 short at their best, with the drawn wiring and single_p's well in the
 model. single_n has the least block
 (1579 um2 at W 5 um, L 2 um, 52 fingers and a bypass of once the oxide
@@ -215,7 +215,7 @@ between the nets, so the run holds the kit tables, the bypass correction and
 the first-order wiring, but not the floorplan model itself, against ngspice.
 Every kit-card figure of pair_n, pair_p and single_n came within 1.51 deg of
 phase range, 0.09 dB of loss variation and 0.07 dB of mean loss of its
-prediction. single_p's prediction reads its loss variation 0.14 to 0.30 dB
+prediction. single_p's prediction reads its loss variation 0.13 to 0.30 dB
 above the run (test forms-lumped-single_p, a listed miss): the first order
 adds the well's 878 ohm a finger as the resistance times the squared
 current ratio, which is not small against the gate-to-body reactance. Under acnqsmod = 1 the

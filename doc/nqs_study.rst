@@ -48,10 +48,10 @@ drawn as the narrowest res_high_po that reaches it. It then
 Every table gives the phase span over the mid half of the control range
 (0.825 to 2.475 V) and the summary gives how far the worst kit phase range
 lies below the stretch row of 80 deg. The figures below are those of the
-tables that follow, made by ``make study`` on this machine with the fits of
-``make`` (the commit that added the study); the CI run of ``.ci/run``
-prints the summary table again. The extraction's node order varies between
-machines, so a restored figure may differ in its last digit between runs.
+tables that follow, made by ``make study`` at the corners each table names;
+``.ci/run`` runs it again and prints the summary table. The extraction's
+node order can vary between machines, so a restored figure may differ in
+its last digit between runs.
 
 Attempt 1: a single at the shortest gate length (short_single)
 --------------------------------------------------------------
@@ -97,10 +97,11 @@ the mid half, against 0.9 to 2.5 deg for attempt 1), so it would serve the linea
 
 Reason it fails: the pFET's capacitance ratio over the 0 to 3.3 V control
 range is smaller than the nFET's, least at ff_hot, where its threshold
-magnitude is lowest; the search's best pFET candidates at every gate length stay 4.9 to
-6.8 deg under the guarded line (Device forms, Comparison). The drawn pair_p
-test design shows, besides, that its n-well's resistance is not what sets
-its loss (Device forms, The drawn test designs).
+magnitude is lowest. At their best the search's pFET candidates stay
+4.9 deg (pair_p) and 6.9 deg (single_p) under the guarded
+line (Device forms, Comparison). The body probe of the drawn pair_p test
+design shows, besides, that its n-well's resistance is not what sets its
+loss (Device forms, The drawn test designs).
 
 Attempt 3: the shortest gate that nears the kit line (nearest_single)
 ---------------------------------------------------------------------
@@ -144,7 +145,7 @@ the hot corners is under 35 deg, and the range reaches 48 deg only from
 about 1.25 um, where the NQS loss variation is over 3.5 dB. The sectioned
 channel gives less loss variation than acnqsmod = 1 on attempt 3: 0.3 to
 1.3 dB less on its lumped schematic and 0.2 to 0.6 dB less on its restored
-netlist, still 2 to 3 dB over the row.
+netlist, which leaves 2.1 to 3.0 dB, 1 to 2 dB over the row.
 
 Not attempted, and why:
 
@@ -152,17 +153,19 @@ Not attempted, and why:
   ``rf`` and ``gnd``) is a new form that the search, the characterisation
   and the layout script would all need, and its electrons reach the taps
   through the accumulation layer and the n-well, which the kit card does
-  not carry. The plan's probe gives it a capacitance ratio of 2.08 at tt and
-  2.42 at ff_hot, and a pFET pair so wired at most 31 deg at ss_cold, far
-  under 45 deg, so it was not built.
-- Parallel groups of different gate lengths: their NQS loss is that of the
-  long group in proportion to its share of the swing, and their kit range
-  that of the short group in proportion to its share, so on the trade
-  above a mix lies between its two ends. It was not built as a form.
+  not carry. The review probes recorded in punvar architecture (NQS study
+  and Varactor models), not run here, give it a capacitance ratio of 2.08
+  at tt and 2.42 at ff_hot, and a pFET pair so wired at most 31 deg at
+  ss_cold, far under 45 deg, so it was not built.
+- Parallel groups of different gate lengths: by reasoning, not by a run,
+  their NQS loss comes from the long group in proportion to its share of
+  the capacitance swing and their hot-corner range is held down by the
+  short group in proportion to its share, so a mix lies between the two
+  ends of the trade above. It was not built as a form.
 - A second control pin (the control's complement, or a bias of the source
   and drain) would let an inversion-mode finger start from Vgs = -1 V, where
-  the plan's probe gives a short finger a ratio of 3.85 at tt and 3.75 at
-  sf_hot. The specification names one control pin, so it stays an analysis
+  the review probe recorded in punvar architecture (NQS study), not run
+  here, gives a short finger a ratio of 3.85 at tt and 3.75 at sf_hot. The specification names one control pin, so it stays an analysis
   for the customer and was not simulated here.
 
 Conclusion: with the forms that the search has and one control pin, the

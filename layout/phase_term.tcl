@@ -91,7 +91,7 @@ snap internal
 # side, and its via3 column starts this far into the plate and ends this
 # far short of the MIM
 set band_over $punvar::floorplan::band_over
-set via3_inset 0.2
+set via3_inset $punvar::floorplan::via3_inset
 set via3_clear 0.1
 set plate_left $punvar::floorplan::plate_left
 set single_tap $punvar::floorplan::single_tap
@@ -174,7 +174,8 @@ for {set u 0} {$u < $rows} {incr u} {
 }
 
 # Buses carry metal1 and metal2 together. rf buses end on the rf strap,
-# gnd buses on the gnd strap and the ring.
+# gnd buses on the gnd strap and the ring, and the pFET forms' tune buses
+# on the tune strap.
 foreach bus $buses {
     lassign $bus net y1 y2
     if {$net eq "rf"} {

@@ -110,4 +110,18 @@ test compare-power-garbled {a resistor of no number fails} -body {
     punvar::compare::power {{a b 1.0} {b c x}} {c 1.0} a
 } -returnCodes error -result {resistor b to c has "x" ohm}
 
+# the pFET body probe's netlist
+
+test bodies-tied {every pFET finger's body is tied to its drain, other lines stay} -body {
+    split [punvar::compare::bodies_tied "* n\nX1 t g t w sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2\nR1 a b 3"] \n
+} -result {{* n} {X1 t g t t sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2} {R1 a b 3}}
+
+test bodies-tied-none {a netlist without a pFET finger fails} -body {
+    punvar::compare::bodies_tied "* n\nX1 t g t w sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2"
+} -returnCodes error -result {the netlist holds no pFET finger whose body could be tied}
+
+test bodies-tied-garbled {a pFET finger line with too few nodes fails} -body {
+    punvar::compare::bodies_tied "X1 t g sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2"
+} -returnCodes error -match glob -result {a pFET finger line that the probe can't read: *}
+
 cleanupTests

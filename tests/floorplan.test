@@ -240,6 +240,12 @@ test floorplan-pair_p-rf {pair_p's rf wiring per finger against a hand sum} -bod
     + 2 * (152.0 / 7 + 9.3 / 6) + 585.0 / 14 + 9.3 / 14 + 0.125 * 2.75 / 0.23 + 191.0 * 0.29 / 4 / 5 \
     + 4 * 0.047 * 25.86 / 0.5 / 4}]]
 
+test floorplan-wiring-pure {single_p's wiring leaves the floorplan's dimensions as they were} -body {
+    set before [punvar::floorplan::area $::pair_p]
+    punvar::floorplan::wiring [punvar::design::load [file join $::root tests cases forms single_p.tcl]]
+    list [expr {[punvar::floorplan::area $::pair_p] == $before}] $punvar::floorplan::strap_width
+} -result {1 5.0}
+
 # The n-well of the same floorplan: the array's 4.87 um and 1.2 um, by
 # the buses' 27.36 um and 1.2 um, at 120 aF/um2
 test floorplan-pfet-well {the n-well's capacitance to the substrate against a hand product} -body {

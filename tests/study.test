@@ -124,8 +124,12 @@ test verdicts-no-sections {an attempt without sectioned runs has no sections ver
 } -result {0 {not run}}
 
 test verdicts-missing {kit figures without a binding figure fail} -body {
-    punvar::study::verdicts [dict create kit {tt {phase_range_deg 50}} nqs {}] $rows
-} -returnCodes error -match glob -result *
+    punvar::study::verdicts [dict create kit {tt {phase_range_deg 50}} nqs {tt {loss_variation_db 0.5 loss_mean_db 2.0}}] $rows
+} -returnCodes error -result {the kit figures at tt have no number for loss_variation_db}
+
+test verdicts-no-nqs {an attempt without NQS figures fails} -body {
+    punvar::study::verdicts [dict create kit {tt {phase_range_deg 50 loss_variation_db 0.1 loss_mean_db 1.0}}] $rows
+} -returnCodes error -result {the attempt has no nqs figures}
 
 test best-order {the attempt meeting more rows is best, in either order} -body {
     set more [punvar::study::verdicts [figures 40 0.1 0.5] $rows]

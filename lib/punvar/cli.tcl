@@ -207,7 +207,7 @@ proc punvar::cli::size {root arguments} {
     puts [format "size: wall time %.1f s" [dict get $sized seconds]]
 }
 
-# one worker's share of the searches of punvar size
+# the NQS study
 proc punvar::cli::study {root arguments} {
     set usage "usage: punvar study \[--attempts FILE\] \[--margins FILE\] \[--fits DIR\] \[--limits FILE\] \[--table FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
     set defaults [dict create \
@@ -235,6 +235,7 @@ proc punvar::cli::study {root arguments} {
     puts [format "study: wall time %.1f s" $seconds]
 }
 
+# one worker's share of the searches of punvar size
 proc punvar::cli::size_part {root arguments} {
     set usage "usage: punvar size-part --margins FILE --fits DIR --limits FILE --jobs FILE --results FILE"
     set values [words $arguments {margins {} fits {} limits {} jobs {} results {}} $usage]

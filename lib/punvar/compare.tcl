@@ -538,11 +538,63 @@ proc punvar::compare::drawn_form {root form folder fits_folder corners margins l
         [fits [file join $fits_folder nqs] $form $fits_folder] $corners $margins $library $runs $workers 1] \
         form_lines kit_misses - nqs_misses
     lappend lines {*}$form_lines
+    if {[string match *_p $form]} {
+        lappend lines [body_probe $root $case $netlist $corners $library $runs $workers]
+    }
     set lengths [llength $punvar::compare::rp_lengths]
     lappend lines "  $form test design: $kit_misses of [expr {2 * $lengths * [llength $corners]}] kit figures\
         and $nqs_misses of [expr {2 * $lengths * [llength $punvar::corners::nqs]}] acnqsmod = 1 figures\
         beyond half a guard band"
     return [list $lines $kit_misses $nqs_misses]
+}
+
+# A netlist with the body of every pFET finger tied to its drain
+proc punvar::compare::bodies_tied {text} {
+    set lines {}
+    set tied 0
+    foreach line [split $text \n] {
+        if {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__pfet_g5v0d10v5\s.*)$} \
+                $line -> name d g s b rest]} {
+            set line "$name $d $g $s $d $rest"
+            incr tied
+        } elseif {[regexp {^X\S*\s.*sky130_fd_pr__pfet_} $line]} {
+            error "a pFET finger line that the probe can't read: $line"
+        }
+        lappend lines $line
+    }
+    if {$tied == 0} {
+        error "the netlist holds no pFET finger whose body could be tied"
+    }
+    return [join $lines \n]
+}
+
+# The probe of a pFET test design's well: its restored netlist at the
+# middle Rp of the floorplan check, run at tt and sf_cold on the kit cards
+# as extracted and with every body tied to its drain. Returns one line.
+proc punvar::compare::body_probe {root design extracted corners library runs workers} {
+    variable rp_lengths
+    set length [lindex $rp_lengths 1]
+    lassign [punvar::restore::netlist $extracted $design] text
+    set text [with_rp $text [dict get $design rp_model] $length]
+    set form [dict get $design form]
+    set netlists [dict create]
+    foreach {tag body} [list ${form}_wells $text ${form}_tied [bodies_tied $text]] {
+        set path [file join $runs compare $tag.spice]
+        file mkdir [file dirname $path]
+        set channel [open $path w]
+        puts -nonewline $channel "* $form restored, Rp l=$length, written by punvar compare\n$body\n"
+        close $channel
+        dict set netlists $tag $path
+    }
+    set results [dict get [simulate $root $netlists [punvar::corners::named $corners {tt sf_cold}] $library \
+        $runs $workers] kit]
+    set line "  body probe, restored at Rp l = $length um, loss variation as extracted and with every body tied to its drain:"
+    foreach corner {tt sf_cold} {
+        append line [format " %s %.3f and %.3f dB" $corner \
+            [dict get $results ${form}_wells $corner loss_variation_db] \
+            [dict get $results ${form}_tied $corner loss_variation_db]]
+    }
+    return $line
 }
 
 # The power that injected currents dissipate in a resistor network whose

@@ -32,6 +32,8 @@ namespace eval punvar::floorplan {
     variable single_tap 0.5
     # the metal band over a single_n bar reaches this far past it
     variable band_over 0.12
+    # a single's via3 column starts this far inside the plate
+    variable via3_inset 0.2
     variable mim_least 2.0
     # a pFET form's n-well reaches this far past its array's sides and past
     # its outer buses (cf. the kit's 0.33 um enclosure of a 5 V tap or
@@ -268,19 +270,23 @@ proc punvar::floorplan::side_ohm {design place side} {
         set strap_x [dict get $place rf_x]
         set bus_x1 $array_x
         set bus_x2 [expr {$strap_x + $strap_width}]
+        set tower [expr {$strap_x + $strap_width / 2.0}]
     } elseif {$side eq "tune"} {
+        # the via3 column as the layout script draws it, from via3_inset
+        # inside the plate to the MIM's left edge
         variable plate_left
+        variable via3_inset
+        variable mim_left
         set bus_x1 [dict get $place tune_x]
         set bus_x2 [dict get $place array_end]
-        set strap_x [expr {$bus_x1 + $plate_left}]
-        set strap_width [expr {2.0 * ([dict get $place array_x] - $strap_x)}]
+        set tower [expr {($bus_x1 + $plate_left + $via3_inset + $array_x - $mim_left) / 2.0}]
         set strap_um 0.0
     } else {
         set strap_x [dict get $place gnd_x]
         set bus_x1 0.0
         set bus_x2 [dict get $place array_end]
+        set tower [expr {$strap_x + $strap_width / 2.0}]
     }
-    set tower [expr {$strap_x + $strap_width / 2.0}]
     set middle [expr {($bus_x1 + $bus_x2) / 2.0}]
     set pin [expr {[dict get $place height] - $pin_height / 2.0}]
     set m1_um [expr {[dict get $sheet metal1] / $bus_height}]
@@ -446,7 +452,7 @@ proc punvar::floorplan::bands_power {design place net} {
 # The n-well under a pFET finger, in ohm: its body current, spread evenly
 # over its channel, crosses the well beneath the finger's pitch to the
 # n-tap under the nearer bus, from the bus_gap and the tap's inset up to w
-# beyond, so a third of the channel's length counts.
+# beyond, so a third of the channel's width counts.
 proc punvar::floorplan::well_ohm {design} {
     variable sheet
     variable bus_gap

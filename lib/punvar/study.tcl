@@ -1,5 +1,5 @@
 namespace eval punvar::study {
-    # the NQS rows, the project's own (Specification of the plan)
+    # the NQS rows, the project's own
     variable nqs_rows {loss_variation_db 1.0 loss_mean_db 3.0}
     # the kit's shortest gate length of the thick-oxide devices, which sets
     # how many sections a finger can be cut into, and the most sections
@@ -96,6 +96,20 @@ proc punvar::study::verdicts {figures rows} {
     set met {}
     set missed {}
     set worst [dict create]
+    foreach card {kit nqs} {
+        if {![dict exists $figures $card] || [dict size [dict get $figures $card]] == 0} {
+            error "the attempt has no $card figures"
+        }
+    }
+    dict for {card by_corner} $figures {
+        dict for {corner values} $by_corner {
+            foreach figure [concat [lmap row $rows {lindex $row 0}] [dict keys $nqs_rows]] {
+                if {![dict exists $values $figure] || ![punvar::rtps::finite [dict get $values $figure]]} {
+                    error "the $card figures at $corner have no number for $figure"
+                }
+            }
+        }
+    }
     foreach row $rows {
         lassign $row figure bound guarded
         lassign [punvar::size::worst_at [dict get $figures kit] $figure $bound] value corner

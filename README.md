@@ -11,7 +11,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. `make study` copies the study's tables over `doc/nqs_study_tables.rst`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block and on the drawn test design of each of the four forms (tests/cases/forms), which must first pass `signoff`'s drc and lvs, at three Rp values, with each test design's worst restored figures at its own Rp printed, on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg.
+`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. `make study` copies the study's tables over `doc/nqs_study_tables.rst`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block and on the drawn test design of each of the four forms (tests/cases/forms), which must first pass `signoff`'s drc and lvs, at three Rp values, with each test design's worst restored figures at its own Rp printed and, for the pFET forms, a body probe (the restored netlist at tt and sf_cold with every body tied to its drain), on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg.
 
 ## Equations
 
