@@ -229,6 +229,17 @@ test floorplan-pair_p-band {pair_p's rf band against a hand sum} -body {
     format %.6f [punvar::floorplan::bands_power $::pair_p $place rf]
 } -result [format %.6f [expr {0.047 / 5.0 * 22.785 + 0.0625 * 4.29 / 0.57 / 3.0 + 0.0625 * 3.79 / 0.57}]]
 
+# With four bar rows pair_p's gnd bands are rows 1 and 3, each carrying
+# half the current: the strap takes all of it from the pin's middle at
+# 59.47 um down to the upper bar's centre at 49.615 um and half of it on to
+# the lower one at 23.755 um; each band is fed over 8.79 to 13.08 um and
+# runs 5.29 um on to the gnd tower's middle at 3.5 um.
+test floorplan-pair_p-bands-four {pair_p's gnd bands with two bars against a hand sum} -body {
+    set four [dict replace $::pair_p fingers 8 rows 4]
+    format %.6f [punvar::floorplan::bands_power $four [punvar::floorplan::place $four] gnd]
+} -result [format %.6f [expr {0.047 / 5.0 * ((59.47 - 49.615) + (49.615 - 23.755) * 0.25) \
+    + 2 * 0.25 * (0.0625 * 4.29 / 0.57 / 3.0 + 0.0625 * 5.29 / 0.57)}]]
+
 # The rf side of the same floorplan per finger by hand: four fingers on
 # that band, two bar sections of 7 polycont and 6 mcon cuts, a region of
 # 14 p-diffusion contacts (585 ohm) and 14 mcon cuts with its 2.75 um

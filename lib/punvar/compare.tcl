@@ -309,12 +309,8 @@ proc punvar::compare::floorplan_check {root references fits nqs_fits corners mar
             if {$own && $index == $last} {
                 set name ${tag}_design
             }
-            set netlist [file join $runs compare $name.spice]
-            file mkdir [file dirname $netlist]
-            set channel [open $netlist w]
-            puts -nonewline $channel "* $tag restored, Rp l=$length, written by punvar compare\n[with_rp $text $model $length]\n"
-            close $channel
-            dict set netlists $name $netlist
+            dict set netlists $name [write_run $runs $name "$tag restored, Rp l=$length" \
+                [with_rp $text $model $length]]
             if {$own && $index == $last} {
                 dict set owned $name $tag
             } else {
@@ -548,6 +544,17 @@ proc punvar::compare::drawn_form {root form folder fits_folder corners margins l
     return [list $lines $kit_misses $nqs_misses]
 }
 
+# a netlist of compare's runs, under runs/compare, with a title line;
+# returns its path
+proc punvar::compare::write_run {runs name title text} {
+    set path [file join $runs compare $name.spice]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel "* $title, written by punvar compare\n$text\n"
+    close $channel
+    return $path
+}
+
 # A netlist with the body of every pFET finger tied to its drain
 proc punvar::compare::bodies_tied {text} {
     set lines {}
@@ -579,12 +586,7 @@ proc punvar::compare::body_probe {root design extracted corners library runs wor
     set form [dict get $design form]
     set netlists [dict create]
     foreach {tag body} [list ${form}_wells $text ${form}_tied [bodies_tied $text]] {
-        set path [file join $runs compare $tag.spice]
-        file mkdir [file dirname $path]
-        set channel [open $path w]
-        puts -nonewline $channel "* $form restored, Rp l=$length, written by punvar compare\n$body\n"
-        close $channel
-        dict set netlists $tag $path
+        dict set netlists $tag [write_run $runs $tag "$form restored, Rp l=$length" $body]
     }
     set results [dict get [simulate $root $netlists [punvar::corners::named $corners {tt sf_cold}] $library \
         $runs $workers] kit]
