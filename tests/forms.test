@@ -239,6 +239,11 @@ test design-of-none {an Rp that no width reaches fails} -body {
     punvar::forms::design_of $result [dict get $kit pair_n resistor]
 } -returnCodes error -result {no res_high_po of width 1.41, 2.85, 5.73 gives 1.0 ohm between 0.5 and 100 um}
 
+test design-of-garbled {an Rp table without the width fails with its own error, not as a width out of reach} -body {
+    set result [dict create rp 500.0 design [punvar::design::load [file join $cases pair_p.tcl]]]
+    punvar::forms::design_of $result [dict create cells {}]
+} -returnCodes error -result {the Rp table has no width 1.41}
+
 # the lumped netlist
 
 set lumped_path [write_file [file join $scratch lumped_case.spice] "* netlist\n.subckt phase_term rf ctl gnd\nXM_A\[1\] rf tune rf gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5\n+ nf=1\nXM_A\[0\] rf tune rf gnd sky130_fd_pr__nfet_g5v0d10v5 L=2 W=5\n+ nf=1\n.ends\n"]

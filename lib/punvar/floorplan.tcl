@@ -238,6 +238,18 @@ proc punvar::floorplan::region_ohm {w {licon licon}} {
     return [expr {$contacts + $strap}]
 }
 
+# A source or drain region's resistance to its bus (region_ohm) and the
+# diffusion of half a finger's length, with the pFET forms' p-diffusion
+# contact and sheet values
+proc punvar::floorplan::region_terms {design sd} {
+    variable sheet
+    set w [dict get $design w]
+    if {[string match *_p [dict get $design form]]} {
+        return [list [region_ohm $w licon_p] [expr {[dict get $sheet mvpdiff] * $sd / 2.0 / $w}]]
+    }
+    return [list [region_ohm $w] [expr {[dict get $sheet mvndiff] * $sd / 2.0 / $w}]]
+}
+
 # Power of one side's wiring (rf or gnd) with every finger of that side
 # carrying 1/fingers of a unit current, which is the side's effective
 # resistance. Equal finger currents hold because the wiring is a few ohms
@@ -291,13 +303,7 @@ proc punvar::floorplan::side_ohm {design place side} {
     set pin [expr {[dict get $place height] - $pin_height / 2.0}]
     set m1_um [expr {[dict get $sheet metal1] / $bus_height}]
     set m2_um [expr {[dict get $sheet metal2] / $bus_height}]
-    if {[string match *_p [dict get $design form]]} {
-        set region [region_ohm $w licon_p]
-        set diffusion [expr {[dict get $sheet mvpdiff] * $sd / 2.0 / $w}]
-    } else {
-        set region [region_ohm $w]
-        set diffusion [expr {[dict get $sheet mvndiff] * $sd / 2.0 / $w}]
-    }
+    lassign [region_terms $design $sd] region diffusion
 
     # the side's buses, top first, with the strips each one feeds
     set served {}
@@ -477,7 +483,8 @@ proc punvar::floorplan::pair_p_wiring {design place} {
     set l [dict get $design l]
     set rows [dict get $place rows]
     set buses [dict get $place buses]
-    set region [expr {[region_ohm $w licon_p] + [dict get $sheet mvpdiff] * [dict get $place sd] / 4.0 / $w}]
+    lassign [region_terms $design [dict get $place sd]] region diffusion
+    set region [expr {$region + $diffusion / 2.0}]
     set climb [expr {[dict get $sheet metal3] * ([lindex $buses end 1] - [lindex $buses 0 1]) / $tune_width}]
     set contacts [expr {2.0 * [bar_section_ohm [dict get $place pitch]]}]
     set wiring [dict create gate [expr {2.0 * [dict get $sheet poly] * $w / 2.0 / $l}] shared 0.0]

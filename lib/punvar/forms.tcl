@@ -40,6 +40,10 @@ proc punvar::forms::design_of {result table} {
         if {![catch {physical_rp $table $width [dict get $result rp]} length]} {
             break
         }
+        # only a width that can't reach the value passes to the next
+        if {![string match "no res_high_po of width *" $length]} {
+            error $length
+        }
         set length ""
     }
     if {$length eq ""} {
