@@ -11,7 +11,7 @@ CHARACTERISE = $(addprefix lib/punvar/,characterise.tcl ngspice.tcl corners.tcl 
 SIZING = $(addprefix lib/punvar/,size.tcl forms.tcl predict.tcl floorplan.tcl capacitance.tcl compare.tcl fits.tcl figures.tcl geometry.tcl schematic.tcl restore.tcl ngspice.tcl design.tcl) design/margins.tcl benches/phase_term_rf.sp
 SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/forms_tables.rst
 
-.PHONY: all views fits size test restored compare benchmark study clean
+.PHONY: all views fits size test restored crossings compare benchmark study clean
 
 BUILT = build/views/xschem/phase_term.sch build/views/netlist/phase_term.spice build/lef/phase_term.lef
 
@@ -67,6 +67,14 @@ test: all
 restored: build/gds/phase_term.gds
 	signoff extract signoff/phase_term.toml
 	$(PUNVAR) restore
+
+# outside CI: the restored netlist at every crossing of the five sections
+# with typical, high and low passives at -40 and 125 C, and the control
+# cut to 3.0 V at the worst of each rf row; its tables go to doc/
+crossings: build/gds/phase_term.gds
+	signoff extract signoff/phase_term.toml
+	$(PUNVAR) crossings
+	cp build/crossings/crossings_tables.rst doc/crossings_tables.rst
 
 # after restored: predictions against the restored netlist and signoff's
 # figures, and the floorplan model against two extracted floorplans

@@ -4,16 +4,16 @@ set design {
     device sky130_fd_pr__nfet_g5v0d10v5
     w 5
     l 2
-    fingers 52
+    fingers 56
     rows 4
-    rp_model sky130_fd_pr__res_high_po_5p73
-    rp_w 5.73
-    rp_l 7.61
+    rp_model sky130_fd_pr__res_high_po_2p85
+    rp_w 2.85
+    rp_l 3.33
     rbias_model sky130_fd_pr__res_xhigh_po_0p69
     rbias_w 0.69
     rbias_l 10.0
     nqs_kept {}
     mim_model sky130_fd_pr__cap_mim_m3_2
-    mim_w 30.02
-    mim_l 25.51
+    mim_w 32.31
+    mim_l 25.53
 }

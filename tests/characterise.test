@@ -94,9 +94,34 @@ test corners-res-only {res moved without cap is an error} -body {
     punvar::corners::read [file join $cases res_only.toml]
 } -returnCodes error -match glob -result {*res and cap must both be typ*}
 
-test corners-passive-slow {passive corners on slow transistors are an error} -body {
-    punvar::corners::read [file join $cases passive_slow.toml]
-} -returnCodes error -match glob -result {*passive corners need process tt}
+test corners-passive-slow {a passive corner on slow transistors is read with its section and passives} -body {
+    set corner [lindex [punvar::corners::read [file join $cases passive_slow.toml]] 0]
+    list [dict get $corner name] [dict get $corner process] [dict get $corner res] [dict get $corner cap]
+} -result {ss_high_hot ss high high}
+
+test kit-section-passive-slow {passives on slow transistors swap into the ss section} -body {
+    set corner [lindex [punvar::corners::read [file join $cases passive_slow.toml]] 0]
+    set text [join [punvar::ngspice::model_lines [punvar::ngspice::kit_library] $corner] \n]
+    list [string match *parameters_fet_ss.spice* $text] [string match *parameters_res_high.spice* $text] \
+        [string match *res_high__cap_high.spice* $text] [string match *res_nom* $text] [string match *fet_tt* $text]
+} -result {1 1 1 0 0}
+
+test corners-grid {the crossing grid holds five sections with three passive corners at -40 and 125 C} -body {
+    set grid [punvar::corners::grid [punvar::corners::read $limits]]
+    list [llength $grid] [lsort -unique [lmap corner $grid {dict get $corner process}]] \
+        [lsort -unique [lmap corner $grid {dict get $corner temp}]] \
+        [dict get [lindex $grid 0] name] [dict get [lindex $grid end] name] \
+        [llength [lsort -unique [lmap corner $grid {dict get $corner name}]]]
+} -result {30 {ff fs sf ss tt} {-40 125} tt_typ_cold fs_low_hot 30}
+
+test corners-grid-passives {a crossing's res and cap move together} -body {
+    set corner [lindex [punvar::corners::grid [punvar::corners::read $limits]] 17]
+    list [dict get $corner name] [dict get $corner res] [dict get $corner cap] [dict get $corner temp]
+} -result {ff_low_hot low low 125}
+
+test corners-grid-one-temperature {corners at one temperature besides 27 C give no grid} -body {
+    punvar::corners::grid [list {name a process tt res typ cap typ temp 27} {name b process ss res typ cap typ temp -40}]
+} -returnCodes error -result {the crossing grid needs one cold and one hot temperature beside 27 C, not 1}
 
 test corners-no-typical {limits without a corner named tt leave the acnqsmod = 1 runs without a corner} -body {
     punvar::characterise::run [file join $cases no_tt.toml] [file join $runs no_tt_fits] [file join $runs no_tt_runs]
@@ -543,6 +568,86 @@ foreach form {pair_n single_n pair_p single_p} {
         } -result {1 {}}
     }
 }
+
+# A single's two-port closed by a bypass that the characterisation never
+# used, against a direct run of four fingers with their own MIMs. Both
+# admittances are taken thirteen times, as 52 fingers, with 600 ohm of Rp
+# and the bench's 50 fF, so the figures are those of a block near the
+# design's size. A single characterised with its bypass and moved to
+# another by a quasi-static network read such a block's phase range 1.1 to
+# 1.6 deg high. The prediction with the reference bypass in place of the
+# drawn one must miss, to show that the comparison sees the bypass.
+
+proc gamma_figures {rows scale} {
+    set z0 50.0
+    set table {}
+    foreach row $rows {
+        lassign $row vctl g b
+        set yr [expr {($scale * $g + 1.0 / 600.0) * $z0}]
+        set yi [expr {($scale * $b + $::omega * 50e-15) * $z0}]
+        set gamma [punvar::complex::div [list [expr {1.0 - $yr}] [expr {-$yi}]] [list [expr {1.0 + $yr}] $yi]]
+        lappend table [list $vctl {*}$gamma]
+    }
+    return [punvar::figures::figures $table]
+}
+
+proc figure_differences {one two} {
+    set differences {}
+    foreach name {phase_range_deg loss_variation_db loss_mean_db} {
+        lappend differences [expr {abs([dict get $one $name] - [dict get $two $name])}]
+    }
+    return $differences
+}
+
+foreach form {single_n single_p} {
+    test two-port-$form "the $form two-port closed by a bypass of 0.6 times the oxide, four fingers at sf_hot, within 0.3 deg and 0.02 dB of a direct run" -body {
+        set corner [corner_named sf_hot]
+        set count 4
+        lassign [punvar::characterise::single_deck $form 5 2 $corner $library_path $count 0.6] deck side
+        set run two_port_$form
+        set log [dict get [punvar::ngspice::run_pool [list [dict create name $run \
+            folder [file join $runs $run] deck $deck]] 1] $run]
+        set fit [punvar::fits::load [file join $fits_folder $form.tcl]]
+        set bypass [punvar::fits::mim_y [dict get $fit mim] $side $side sf_hot [punvar::fits::omega $fit]]
+        # one bias resistor for the four fingers
+        set share [expr {[dict get $fit shares sf_hot] * $count / double([dict get $punvar::characterise::bias fingers])}]
+        set direct {}
+        set predicted {}
+        set reference {}
+        foreach {vctl values} [punvar::ngspice::read_prints $run $log] {
+            lappend direct [list $vctl [dict get $values g] [dict get $values b]]
+            lappend predicted [list $vctl {*}[punvar::fits::admittance $fit 5 2 sf_hot $vctl $count $bypass $share]]
+            lappend reference [list $vctl {*}[punvar::fits::admittance $fit 5 2 sf_hot $vctl $count]]
+        }
+        set scale [expr {52.0 / $count}]
+        set measured [gamma_figures $direct $scale]
+        lassign [figure_differences [gamma_figures $predicted $scale] $measured] phase variation mean
+        lassign [figure_differences [gamma_figures $reference $scale] $measured] wrong
+        puts [format "%s: 52 fingers at sf_hot, phase range %.2f deg direct, two-port off by %.3f deg, %.4f and %.4f dB;\
+            with the reference bypass off by %.2f deg" $form [dict get $measured phase_range_deg] $phase $variation $mean $wrong]
+        list [llength $direct] [expr {$phase <= 0.3}] [expr {$variation <= 0.02}] [expr {$mean <= 0.02}] [expr {$wrong > 1.0}]
+    } -result {67 1 1 1 1}
+}
+
+test two-port-pair {a pair is no two-port} -body {
+    punvar::characterise::single_deck pair_n 5 2 [corner_named tt] $library_path 4 1.0
+} -returnCodes error -result {pair_n is not a single}
+
+test two-port-no-path {a single's tune without a path to ground is an error} -body {
+    punvar::fits::port_y {{0 1e-3} {0 -1e-3} {0 -1e-3} {0 1e-3}} 1e300 {0.0 -1e-3}
+} -returnCodes error -result {tune of the single's cell has no path to ground}
+
+test two-port-hand {a two-port of a 10 fF capacitor from rf to tune, closed by 30 fF, is 7.5 fF} -body {
+    set y [expr {$omega * 10e-15}]
+    set ports [list [list 0.0 $y] [list 0.0 [expr {-$y}]] [list 0.0 [expr {-$y}]] [list 0.0 $y]]
+    set port [punvar::fits::port_y $ports 1e30 [list 0.0 [expr {$omega * 30e-15}]]]
+    list [within 1e-20 0.0 [lindex $port 0]] [within 1e-6 7.5 [expr {[lindex $port 1] / $omega * 1e15}]]
+} -result {1 1}
+
+test two-port-pair-bypass {a pair's one-port takes no bypass} -body {
+    set fit [punvar::fits::load [file join $fits_folder pair_n.tcl]]
+    punvar::fits::admittance $fit 5 2 tt 1.0 1 {0.0 1e-3}
+} -returnCodes error -match glob -result {*pair_n.tcl is a one-port and takes no bypass or share}
 
 # the physical estimate against the acnqsmod = 1 run
 

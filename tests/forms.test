@@ -194,7 +194,7 @@ foreach form {single_n single_p} {
         foreach vctl {0.0 0.9 3.3} {
             set op [punvar::fits::op_at $device_fit 5 2 ff_hot $vctl]
             set net [punvar::fits::network $form $op $omega $share $bypass 0 0 5 2]
-            set hand [punvar::predict::cell_port $form $op $omega $share $bypass]
+            set hand [lindex [punvar::predict::single_cell $form $op $omega $share $bypass] 1]
             set difference [punvar::complex::abs2 [punvar::complex::sub $net $hand]]
             set worst [expr {max($worst, sqrt($difference / [punvar::complex::abs2 $net]))}]
         }
@@ -203,7 +203,7 @@ foreach form {single_n single_p} {
 }
 
 test cell-port-pair {the hand solution is for the singles only} -body {
-    punvar::predict::cell_port pair_n {cgc 1 cgb 1 cgt 3 cbc 1 cj 1} 1.0 1.0 {0.0 1.0}
+    punvar::predict::single_cell pair_n {cgc 1 cgb 1 cgt 3 cbc 1 cj 1} 1.0 1.0 {0.0 1.0}
 } -returnCodes error -result {the cell is solved by hand for the singles, not pair_n}
 
 test terms-bypass-pair {a pair given a bypass fails} -body {

@@ -18,10 +18,12 @@ namespace eval punvar::characterise {
     variable array {fingers 56 rows 4}
     variable bias {model sky130_fd_pr__res_xhigh_po_0p69 l 10 fingers 56}
 
-    # The MIM bypass of a single is 4.5 times the oxide capacitance of its
-    # finger: thick oxide 11.6 nm (toxe of the cards), MIM 2 fF/um2. It is
-    # cap_mim_m3_2, whose bottom plate is metal4, because the array's straps
-    # use metal3.
+    # A single is characterised as a two-port from rf and tune to gnd,
+    # without its bypass and bias resistor, which the prediction adds. The
+    # report and the direct check take its one-port with a reference bypass
+    # of 4.5 times the oxide capacitance of its finger: thick oxide 11.6 nm
+    # (toxe of the cards), MIM 2 fF/um2. The bypass is cap_mim_m3_2, whose
+    # bottom plate is metal4, because the array's straps use metal3.
     variable bypass_model sky130_fd_pr__cap_mim_m3_2
     variable bypass_ratio 4.5
     variable oxide_ff_um2 2.977
@@ -56,12 +58,15 @@ proc punvar::characterise::key {value} {
     return [format %g $value]
 }
 
-proc punvar::characterise::bypass_side {w l} {
+proc punvar::characterise::bypass_side {w l {ratio ""}} {
     variable bypass_ratio
     variable oxide_ff_um2
     variable mim_ff_um2
     variable mim_min_side
-    set side [expr {sqrt($bypass_ratio * $oxide_ff_um2 * $w * $l / $mim_ff_um2)}]
+    if {$ratio eq ""} {
+        set ratio $bypass_ratio
+    }
+    set side [expr {sqrt($ratio * $oxide_ff_um2 * $w * $l / $mim_ff_um2)}]
     set side [expr {ceil($side * 100.0) / 100.0}]
     return [format %.2f [expr {max($side, $mim_min_side)}]]
 }
@@ -77,7 +82,8 @@ proc punvar::characterise::junction_values {w} {
 }
 
 # Each form as a subcircuit from rf and tune to gnd. The share of the bias
-# resistor is put in by the deck, because tune is the node it feeds.
+# resistor is put in by the deck, because tune is the node it feeds. A
+# single is its finger alone.
 proc punvar::characterise::subcircuits {device} {
     set finger "w={w} l={l} nf=1 ad={ad} as={ad} pd={pd} ps={pd} nrd={nrd} nrs={nrd}"
     set text ""
@@ -86,18 +92,16 @@ proc punvar::characterise::subcircuits {device} {
         append text "XA rf tune rf gnd $device $finger\n"
         append text "XB gnd tune gnd gnd $device $finger\n"
         append text ".ends pair_n\n"
-        append text ".subckt single_n rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0 side=2\n"
+        append text ".subckt single_n rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0\n"
         append text "XA rf tune rf gnd $device $finger\n"
-        append text "XM gnd tune $punvar::characterise::bypass_model w={side} l={side}\n"
         append text ".ends single_n\n"
     } else {
         append text ".subckt pair_p rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0\n"
         append text "XA tune rf tune tune $device $finger\n"
         append text "XB tune gnd tune tune $device $finger\n"
         append text ".ends pair_p\n"
-        append text ".subckt single_p rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0 side=2\n"
+        append text ".subckt single_p rf tune gnd w=1 l=1 ad=0 pd=0 nrd=0\n"
         append text "XA tune rf tune tune $device $finger\n"
-        append text "XM gnd tune $punvar::characterise::bypass_model w={side} l={side}\n"
         append text ".ends single_p\n"
     }
     return $text
@@ -120,16 +124,33 @@ proc punvar::characterise::cells {device} {
     return $cells
 }
 
+# A pair is a one-port with its share of the bias resistor. A single is a
+# two-port: one copy driven at rf and one at tune, each with the other port
+# held at ac ground by a source in series with the control.
 proc punvar::characterise::instance {number form w l} {
-    set values [junction_values $w]
-    if {[string match single_* $form]} {
-        lappend values side [bypass_side $w $l]
-    }
     set parameters "w=$w l=$l"
-    foreach {name value} $values {
+    foreach {name value} [junction_values $w] {
         append parameters " $name=$value"
     }
+    if {[string match single_* $form]} {
+        set text "V$number rf$number 0 dc 0 ac 1\nVT$number tune$number ctl dc 0 ac 0\n"
+        append text "X$number rf$number tune$number 0 $form $parameters\n"
+        append text "VR$number rr$number 0 dc 0 ac 0\nVQ$number tq$number ctl dc 0 ac 1\n"
+        append text "XQ$number rr$number tq$number 0 $form $parameters\n"
+        return $text
+    }
     return "V$number rf$number 0 dc 0 ac 1\nX$number rf$number tune$number 0 $form $parameters\nRB$number ctl tune$number 1e6\n"
+}
+
+# The printed admittances of a cell, each a printed name before the cell's
+# number and its fit column: g and b of a pair's one-port, the y
+# parameters of a single. A column's conductance is in uS, its
+# susceptance a capacitance b / omega in fF.
+proc punvar::characterise::printed {form} {
+    if {[string match single_* $form]} {
+        return {g11_ g11 b11_ c11 g21_ g21 b21_ c21 g12_ g12 b12_ c12 g22_ g22 b22_ c22}
+    }
+    return {g g b c}
 }
 
 # A finger biased as in its pair, with only its gate driven, so that the
@@ -207,8 +228,16 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
     set lets {}
     foreach cell $cells {
         lassign $cell number form w l
-        lappend lets "let g$number = real(-i(v$number))" "let b$number = imag(-i(v$number))"
-        lappend prints g$number b$number
+        if {[string match single_* $form]} {
+            # the current into each port of the cell, from its source
+            foreach {pair source} [list 11 v$number 21 vt$number 12 vr$number 22 vq$number] {
+                lappend lets "let g${pair}_$number = real(-i($source))" "let b${pair}_$number = imag(-i($source))"
+                lappend prints g${pair}_$number b${pair}_$number
+            }
+        } else {
+            lappend lets "let g$number = real(-i(v$number))" "let b$number = imag(-i(v$number))"
+            lappend prints g$number b$number
+        }
         if {[string match pair_* $form]} {
             set m [device_path $number $device]
             lappend lets \
@@ -260,7 +289,9 @@ proc punvar::characterise::deck {device section corners library {nqs ""}} {
         append text "destroy\n"
     }
     foreach cell $cells {
-        append text "alter rb[lindex $cell 0] = \$share\n"
+        if {[string match pair_* [lindex $cell 1]]} {
+            append text "alter rb[lindex $cell 0] = \$share\n"
+        }
     }
     append text "let i = 0\n"
     append text "while i < $points\n"
@@ -365,30 +396,33 @@ proc punvar::characterise::parse {device section corners log fits {resistors 0}}
                     error "ngspice run $name printed no point $i at $temp C"
                 }
                 set values [dict get $table $temp $i]
-                set wanted {g b}
+                set wanted [printed $form]
                 if {[string match pair_* $form]} {
-                    lappend wanted cgc cbc cgb cj gds cgt
+                    lappend wanted cgc cgc cbc cbc cgb cgb cj cj gds gds cgt cgt
                 }
-                foreach item $wanted {
+                foreach {item column} $wanted {
                     if {![dict exists $values $item$number]} {
                         error "ngspice run $name printed no $item$number at point $i, $temp C"
                     }
                     set value [dict get $values $item$number]
-                    switch -- $item {
-                        g - gds {
-                            dict lappend columns $item [format %.5g [expr {$value * 1e6}]]
+                    switch -glob -- $column {
+                        g* {
+                            dict lappend columns $column [format %.5g [expr {$value * 1e6}]]
                         }
-                        b {
-                            dict lappend columns c [format %.5g [expr {$value / $omega * 1e15}]]
+                        c1* - c2* - c {
+                            dict lappend columns $column [format %.5g [expr {$value / $omega * 1e15}]]
                         }
                         default {
-                            dict lappend columns $item [format %.5g [expr {$value * 1e15}]]
+                            dict lappend columns $column [format %.5g [expr {$value * 1e15}]]
                         }
                     }
                 }
             }
-            dict set fits $form cells [key $w] [key $l] $corner \
-                [dict create g [dict get $columns g] c [dict get $columns c]]
+            set admittance [dict create]
+            foreach {- column} [printed $form] {
+                dict set admittance $column [dict get $columns $column]
+            }
+            dict set fits $form cells [key $w] [key $l] $corner $admittance
             dict set fits $form shares $corner [format %.6g [dict get $shares $temp]]
             if {[string match pair_* $form]} {
                 set op [dict create]
@@ -460,7 +494,13 @@ proc punvar::characterise::header {kind name} {
     variable array
     variable bias
     set lines [list "# generated by punvar characterise from the kit's ngspice cards, do not edit"]
-    if {$kind eq "form"} {
+    if {$kind eq "form" && [string match single_* $name]} {
+        lappend lines "# Cell $name as a two-port from rf (1) and tune (2) to gnd at [format %g $frequency] Hz, without"
+        lappend lines "# bypass and bias resistor: y parameters as g (uS) and c = b / omega (fF) on the"
+        lappend lines "# Vctl grid, per finger width, gate length and corner. Junctions of a"
+        lappend lines "# [dict get $array fingers]-finger array in [dict get $array rows] rows; bias share [dict get $bias fingers] x [dict get $bias model] l=[dict get $bias l],"
+        lappend lines "# and the reference bypass sides of the report and the direct check."
+    } elseif {$kind eq "form"} {
         lappend lines "# Cell $name seen from rf at [format %g $frequency] Hz: admittance as g (uS) and c (fF)"
         lappend lines "# on the Vctl grid, per finger width, gate length and corner. Junctions of a"
         lappend lines "# [dict get $array fingers]-finger array in [dict get $array rows] rows; bias share [dict get $bias fingers] x [dict get $bias model] l=[dict get $bias l]."
@@ -678,6 +718,62 @@ proc punvar::characterise::direct_deck {device corner library values {count 56}}
     append text "echo $punvar::ngspice::done\n"
     append text ".endc\n.end\n"
     return $text
+}
+
+# The check of a single's two-port: count fingers of one geometry, each
+# with its own MIM bypass of the given ratio to the oxide capacitance, and
+# one bias resistor of the first block for all of them, at every point of
+# the control grid of one corner. Prints g and b from rf at each point.
+proc punvar::characterise::single_deck {form w l corner library count ratio} {
+    variable frequency
+    variable bias
+    variable bypass_model
+    variable forms
+    variable points
+    variable step
+    set device ""
+    dict for {name names} $forms {
+        if {$form in $names && [string match single_* $form]} {
+            set device $name
+        }
+    }
+    if {$device eq ""} {
+        error "$form is not a single"
+    }
+    set side [bypass_side $w $l $ratio]
+    set finger "w=$w l=$l nf=1"
+    foreach {name value} [junction_values $w] {
+        set other [string map {ad as pd ps nrd nrs} $name]
+        append finger " $name=$value $other=$value"
+    }
+    set text "$count fingers of $form, W $w um, L $l um, bypass ratio $ratio, at [dict get $corner name]\n"
+    append text [join [punvar::ngspice::model_lines $library $corner] \n]\n
+    append text ".temp [dict get $corner temp]\n"
+    append text "VC ctl 0 dc 0\n"
+    append text "V1 rf 0 dc 0 ac 1\n"
+    append text "XR ctl tune 0 [dict get $bias model] l=[dict get $bias l]\n"
+    for {set j 1} {$j <= $count} {incr j} {
+        if {$form eq "single_n"} {
+            append text "XA$j rf tune rf 0 $device $finger\n"
+        } else {
+            append text "XA$j tune rf tune tune $device $finger\n"
+        }
+        append text "XM$j 0 tune $bypass_model w=$side l=$side\n"
+    }
+    append text ".control\n"
+    append text "let i = 0\n"
+    append text "while i < $points\n"
+    append text "let v = i * $step\n"
+    append text "alter vc dc = \$&v\n"
+    append text "ac lin 1 $frequency $frequency\n"
+    append text "echo point \$&v\n"
+    append text "let g = real(-i(v1))\nlet b = imag(-i(v1))\nprint g b\n"
+    append text "destroy\n"
+    append text "let i = i + 1\n"
+    append text "end\n"
+    append text "echo $punvar::ngspice::done\n"
+    append text ".endc\n.end\n"
+    return [list $text $side]
 }
 
 # The Vctl points of the direct check of every geometry: 0, the steepest

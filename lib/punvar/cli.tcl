@@ -139,6 +139,33 @@ proc punvar::cli::restore {root arguments} {
     }
 }
 
+proc punvar::cli::crossings {root arguments} {
+    set usage "usage: punvar crossings \[--extracted FILE\] \[--design FILE\] \[--limits FILE\] \[--cut VOLTS\] \[--table FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        extracted [file join $root build extracted phase_term.spice] \
+        design [file join $root design phase_term.tcl] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        cut 3.0 \
+        table [file join $root build crossings crossings_tables.rst] \
+        out [file join $root build crossings] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    punvar::rtps::real "--cut" [dict get $values cut]
+    lassign [punvar::restore::crossings [dict create root $root \
+        extracted [dict get $values extracted] design_path [dict get $values design] \
+        limits [dict get $values limits] cut_volts [dict get $values cut] \
+        table_path [dict get $values table] out [dict get $values out] runs [dict get $values runs] \
+        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]] \
+        text holds seconds count cut_count
+    puts $text
+    puts [format "crossings: %d crossings and %d with the control cut, in %.1f s; tables in %s" \
+        $count $cut_count $seconds [dict get $values table]]
+    if {!$holds} {
+        error "a binding row is missed at a crossing"
+    }
+}
+
 proc punvar::cli::compare {root arguments} {
     set usage "usage: punvar compare \[--design FILE\] \[--margins FILE\] \[--fits DIR\] \[--restored FILE\] \[--nqs FILE\] \[--schematic FILE\] \[--values FILE\] \[--limits FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
     set defaults [dict create \

@@ -14,7 +14,13 @@ namespace eval punvar::compare {
     variable drawn_forms {pair_n pair_p single_n single_p}
     # Rp lengths of the floorplan check, in um, at the block's width
     variable rp_lengths {2.0 3.0 5.0}
-    # goal of the prediction against the restored netlist
+    # Goals of the design's predictions: without wiring against its
+    # schematic netlist, which holds the fits and the junctions, and with
+    # the floorplan wiring against the restored netlist on the kit cards.
+    # The NQS predictions and each form's lumped schematic keep the wider
+    # goal.
+    variable schematic_goal {phase_range_deg 0.3 loss_variation_db 0.02 loss_mean_db 0.02}
+    variable restored_goal {phase_range_deg 1.0 loss_variation_db 0.05 loss_mean_db 0.05}
     variable goal {phase_range_deg 2.0 loss_variation_db 0.1 loss_mean_db 0.1}
     variable names {phase_range_deg loss_variation_db loss_mean_db}
 
@@ -248,15 +254,20 @@ proc punvar::compare::restored_values {path} {
     return $figures
 }
 
+proc punvar::compare::goal_text {goal} {
+    return [format "goal within %g deg, %g dB of loss variation and %g dB of mean loss" \
+        [dict get $goal phase_range_deg] [dict get $goal loss_variation_db] [dict get $goal loss_mean_db]]
+}
+
 # The design's predictions without wiring per corner against its
 # schematic netlist, which checks the tables and the junctions rescaled to
 # the design's count and rows. Returns the lines and the count of misses.
 proc punvar::compare::schematic_check {design fits schematic} {
-    variable goal
+    variable schematic_goal
     set bare [dict create rf 0 gnd 0 gate 0 body 0 shared 0 rf_gnd 0 rf_tune 0 tune_gnd 0]
     set predicted [predict $design $fits [dict keys $schematic] "" $bare]
-    set rows [rows $predicted $schematic $goal]
-    set lines [list "prediction without wiring against the schematic netlist (goal within 2 deg and 0.1 dB)" \
+    set rows [rows $predicted $schematic $schematic_goal]
+    set lines [list "prediction without wiring against the schematic netlist ([goal_text $schematic_goal])" \
         [format "  %-18s %-18s %9s %9s %8s" corner figure predicted schematic diff]]
     lappend lines {*}[lines $rows]
     return [list $lines [llength [lsearch -all -index 5 $rows MISS]]]
@@ -266,11 +277,10 @@ proc punvar::compare::schematic_check {design fits schematic} {
 # signoff's own figures beside them where given. The kit fits go with the
 # kit-card runs and the acnqsmod = 1 fits with the runs on that copy.
 # Returns the lines to print and the count of misses.
-proc punvar::compare::design_check {design fits restored signoff {cards "the kit cards"}} {
-    variable goal
+proc punvar::compare::design_check {design fits restored signoff goal {cards "the kit cards"}} {
     set predicted [predict $design $fits [dict keys $restored]]
     set rows [rows $predicted $restored $goal]
-    set title "prediction against the restored netlist on $cards (goal within 2 deg and 0.1 dB)"
+    set title "prediction against the restored netlist on $cards ([goal_text $goal])"
     set header [format "  %-18s %-18s %9s %9s %8s" corner figure predicted restored diff]
     if {[dict size $signoff] > 0} {
         append title ", signoff's figure beside"
@@ -464,9 +474,11 @@ proc punvar::compare::run {options} {
     set nqs_restored [restored_values $nqs_path]
     set nqs_fits [fits [file join $fits_folder nqs] [dict get $design form] $fits_folder]
     lassign [schematic_check $design $fits $schematic] lines schematic_misses
-    lassign [design_check $design $fits $restored $signoff] design_lines misses
+    variable restored_goal
+    variable goal
+    lassign [design_check $design $fits $restored $signoff $restored_goal] design_lines misses
     lappend lines {*}$design_lines
-    lassign [design_check $design $nqs_fits $nqs_restored {} "the acnqsmod = 1 copy"] nqs_lines nqs_misses
+    lassign [design_check $design $nqs_fits $nqs_restored {} $goal "the acnqsmod = 1 copy"] nqs_lines nqs_misses
     lappend lines {*}$nqs_lines
 
     set library [punvar::ngspice::kit_library $kit]

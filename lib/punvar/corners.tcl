@@ -4,7 +4,7 @@ namespace eval punvar::corners {
     # phase range (ff and the skewed sf, whose nfet threshold moves most).
     variable nqs {tt ss_cold ff_hot sf_hot}
 
-    namespace export tables read groups named
+    namespace export tables read groups named grid
 }
 
 # The corners are read from the locked limits file, which is TOML. Only what
@@ -112,17 +112,44 @@ proc punvar::corners::read {path} {
                 error "$where: $key [dict get $corner $key] is not one of typ low high"
             }
         }
-        # the kit moves its passives together and only with typical transistors
+        # The kit moves its passives together. It pairs them with typical
+        # transistors only, and the model lines swap them into any section.
         if {([dict get $corner res] eq "typ") != ([dict get $corner cap] eq "typ")} {
             error "$where: res and cap must both be typ or both be low or high"
-        }
-        if {[dict get $corner res] ne "typ" && [dict get $corner process] ne "tt"} {
-            error "$where: passive corners need process tt"
         }
         dict unset corner line
         lappend checked $corner
     }
     return $checked
+}
+
+# The crossing grid: every transistor section with typical, high and low
+# passives at the coldest and hottest temperature of the corners, named
+# section_passives_cold or _hot (tt_low_cold, sf_high_hot). The two
+# temperatures must be the only ones apart from 27 C.
+proc punvar::corners::grid {corners} {
+    set temps {}
+    foreach corner $corners {
+        set temp [dict get $corner temp]
+        if {$temp != 27 && $temp ni $temps} {
+            lappend temps $temp
+        }
+    }
+    if {[llength $temps] != 2} {
+        error "the crossing grid needs one cold and one hot temperature beside 27 C, not [llength $temps]"
+    }
+    set cold [tcl::mathfunc::min {*}$temps]
+    set hot [tcl::mathfunc::max {*}$temps]
+    set grid {}
+    foreach process {tt ss ff sf fs} {
+        foreach passives {typ high low} {
+            foreach {word temp} [list cold $cold hot $hot] {
+                lappend grid [dict create name ${process}_${passives}_$word process $process \
+                    res $passives cap $passives temp $temp]
+            }
+        }
+    }
+    return $grid
 }
 
 # Corners that share a model section are simulated in one run, with the

@@ -158,8 +158,9 @@ proc punvar::fits::load {path} {
         }
     }
     dict set fit path $path
-    # A single's cell holds its bypass, whose table the kit runs measure. The
-    # acnqsmod = 1 fits lie in a folder below the kit ones and share it.
+    # A single's fit names its reference bypass, whose table the kit runs
+    # measure. The acnqsmod = 1 fits lie in a folder below the kit ones and
+    # share it.
     if {[dict exists $fit bypass]} {
         set name $punvar::characterise::bypass_model.tcl
         set folder [file dirname $path]
@@ -215,8 +216,57 @@ proc punvar::fits::omega {fit} {
     return [expr {2 * acos(-1) * [dict get $fit frequency]}]
 }
 
-# admittance of count cells in parallel, in siemens
-proc punvar::fits::admittance {fit w l corner vctl {count 1}} {
+# The y parameters of one single's cell, rf port 1 and tune port 2, as
+# complex numbers in siemens: y11 y21 y12 y22
+proc punvar::fits::ports {fit w l corner vctl} {
+    set grid [dict get $fit grid]
+    set omega [omega $fit]
+    set ports {}
+    foreach pair {11 21 12 22} {
+        set g [at $grid [column $fit $w $l $corner g$pair] $vctl]
+        set c [at $grid [column $fit $w $l $corner c$pair] $vctl]
+        lappend ports [list [expr {$g * 1e-6}] [expr {$omega * $c * 1e-15}]]
+    }
+    return $ports
+}
+
+# The admittance from rf of a single's cell whose tune returns to gnd
+# through the bypass and to the control through the bias share (ohm):
+# y11 - y12 y21 / (y22 + 1/share + bypass)
+proc punvar::fits::port_y {ports share bypass} {
+    lassign $ports y11 y21 y12 y22
+    set load [punvar::complex::add $y22 [punvar::complex::add [list [expr {1.0 / $share}] 0.0] $bypass]]
+    if {[punvar::complex::abs2 $load] == 0} {
+        error "tune of the single's cell has no path to ground"
+    }
+    return [punvar::complex::sub $y11 [punvar::complex::div [punvar::complex::mul $y12 $y21] $load]]
+}
+
+proc punvar::fits::share_of {fit corner} {
+    if {![dict exists $fit shares $corner]} {
+        error "[dict get $fit path] has no bias share at $corner"
+    }
+    return [dict get $fit shares $corner]
+}
+
+# Admittance of count cells in parallel, in siemens. A single's cell is
+# its two-port closed by a bypass (a complex admittance a cell) and a bias
+# share (ohm a cell), the reference bypass and the characterised share
+# unless they are given.
+proc punvar::fits::admittance {fit w l corner vctl {count 1} {bypass ""} {share ""}} {
+    if {[dict exists $fit bypass]} {
+        if {$bypass eq ""} {
+            set bypass [bypass_y $fit $w $l $corner]
+        }
+        if {$share eq ""} {
+            set share [share_of $fit $corner]
+        }
+        set y [port_y [ports $fit $w $l $corner $vctl] $share $bypass]
+        return [punvar::complex::scale $y $count]
+    }
+    if {$bypass ne "" || $share ne ""} {
+        error "[dict get $fit path] is a one-port and takes no bypass or share"
+    }
     set grid [dict get $fit grid]
     set g [at $grid [column $fit $w $l $corner g] $vctl]
     set c [at $grid [column $fit $w $l $corner c] $vctl]
@@ -394,9 +444,8 @@ proc punvar::fits::network {form op omega share bypass distributed gate w l} {
     return $current
 }
 
-# The admittance of the bypass that a single's cell was characterised
-# with, from the MIM table that compare::fits puts into its fit; "" for a
-# pair.
+# The admittance of a single's reference bypass, from the MIM table that
+# load puts into its fit; "" for a pair.
 proc punvar::fits::bypass_y {fit w l corner} {
     if {![dict exists $fit bypass]} {
         return ""

@@ -141,67 +141,58 @@ proc punvar::predict::single_cell {form op omega share bypass} {
     error "the cell is solved by hand for the singles, not $form"
 }
 
-# the quasi-static admittance from rf of a single's cell
-proc punvar::predict::cell_port {form op omega share bypass} {
-    return [lindex [single_cell $form $op $omega $share $bypass] 1]
-}
-
 # The kit impedance of one cell and its wiring ratios at every grid point
 # of one geometry and corner: a list of {vctl z ratios cj}, the ratios as
 # the real and imaginary parts of rf, gnd, gate, body, shared, rf_tune and
-# tune_gnd in that order. A single's cell may
-# be given another bypass than the one it was characterised with, as a
-# complex admittance per cell; the quasi-static network of the cell moves
-# its impedance by the difference that the new bypass makes.
+# tune_gnd in that order. A single's cell is closed by the given bypass, a
+# complex admittance per cell, or by its fit's reference bypass.
 proc punvar::predict::terms {form_fit device_fit w l corner {bypass ""}} {
     return [terms_of [points $form_fit $device_fit $w $l $corner] $bypass]
 }
 
 # What terms needs of every grid point, whatever the bypass: a dictionary
-# of the form, omega, the bias share, the characterised bypass and the
-# points {vctl z op y_old}, y_old the quasi-static cell's admittance with
-# the characterised bypass ("" for a pair).
+# of the form, omega, the bias share, the reference bypass ("" for a pair)
+# and the points {vctl cell op}, where cell is the impedance of a pair's
+# cell or the y parameters of a single's two-port.
 proc punvar::predict::points {form_fit device_fit w l corner} {
     set form [dict get $form_fit form]
     if {[dict get $form_fit device] ne [dict get $device_fit device]} {
         error "form $form is made of [dict get $form_fit device], not [dict get $device_fit device]"
     }
-    if {![dict exists $form_fit shares $corner]} {
-        error "[dict get $form_fit path] has no bias share at $corner"
-    }
     set omega [punvar::fits::omega $form_fit]
-    set share [dict get $form_fit shares $corner]
-    set characterised [punvar::fits::bypass_y $form_fit $w $l $corner]
+    set share [punvar::fits::share_of $form_fit $corner]
+    set reference [punvar::fits::bypass_y $form_fit $w $l $corner]
     set points {}
     foreach vctl [dict get $form_fit grid] {
         set op [punvar::fits::op_at $device_fit $w $l $corner $vctl]
-        set z [punvar::fits::impedance $form_fit $w $l $corner $vctl]
-        set old ""
-        if {$characterised ne ""} {
-            set old [cell_port $form $op $omega $share $characterised]
+        if {$reference eq ""} {
+            set cell [punvar::fits::impedance $form_fit $w $l $corner $vctl]
+        } else {
+            set cell [punvar::fits::ports $form_fit $w $l $corner $vctl]
         }
-        lappend points [list $vctl $z $op $old]
+        lappend points [list $vctl $cell $op]
     }
-    return [dict create form $form omega $omega share $share characterised $characterised \
+    return [dict create form $form omega $omega share $share reference $reference \
         w $w l $l points $points]
 }
 
 proc punvar::predict::terms_of {data {bypass ""}} {
-    foreach key {form omega share characterised w l points} {
+    foreach key {form omega share reference w l points} {
         set $key [dict get $data $key]
     }
-    if {$bypass eq ""} {
-        set bypass $characterised
-    } elseif {$characterised eq ""} {
+    if {$reference eq "" && $bypass ne ""} {
         error "form $form has no bypass"
+    }
+    if {$bypass eq ""} {
+        set bypass $reference
     }
     set terms {}
     foreach point $points {
-        lassign $point vctl z op old
-        if {$bypass ne $characterised} {
-            set new [cell_port $form $op $omega $share $bypass]
-            set z [punvar::complex::add $z [punvar::complex::sub \
-                [punvar::complex::div {1.0 0.0} $new] [punvar::complex::div {1.0 0.0} $old]]]
+        lassign $point vctl cell op
+        if {$reference eq ""} {
+            set z $cell
+        } else {
+            set z [punvar::complex::div {1.0 0.0} [punvar::fits::port_y $cell $share $bypass]]
         }
         set ratios [cell_ratios $form $op $omega $share $bypass]
         set flat {}

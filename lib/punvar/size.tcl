@@ -6,8 +6,11 @@ namespace eval punvar::size {
     variable drawable {pair_n pair_p single_n single_p}
     # A single's bypass as a multiple of its fingers' oxide capacitance
     # (the characterisation's thick-oxide value). A larger bypass keeps
-    # more of the ratio and costs MIM area.
-    variable bypass_ratios {1 1.5 2 3 4.5}
+    # more of the ratio and costs MIM area. While the winner sits at the
+    # least ratio searched, the singles are searched again at two thirds
+    # of it, down to the floor.
+    variable bypass_ratios {0.5 0.75 1 1.5 2 3 4.5}
+    variable ratio_floor 0.1
     variable lengths {0.5 0.75 1 1.25 1.5 2}
     variable widths {2 3 5 7}
     # every candidate has this many strips of a side, or of its one device
@@ -623,15 +626,23 @@ proc punvar::size::context {options} {
         fits $fits nqs_fits $nqs_fits]
 }
 
-# every search of the sizing: {form l w ratio}, the ratio "" for a pair
-proc punvar::size::jobs {} {
+# Every search of the sizing: {form l w ratio}, the ratio "" for a pair.
+# With pairs 0 only the singles are searched, at the given ratios.
+proc punvar::size::jobs {{ratios ""} {pairs 1}} {
     variable forms
     variable lengths
     variable widths
     variable bypass_ratios
+    if {$ratios eq ""} {
+        set ratios $bypass_ratios
+    }
+    set single_ratios $ratios
     set jobs {}
     foreach form $forms {
-        set ratios [expr {[string match single_* $form] ? $bypass_ratios : {{}}}]
+        if {!$pairs && ![string match single_* $form]} {
+            continue
+        }
+        set ratios [expr {[string match single_* $form] ? $single_ratios : {{}}}]
         foreach l $lengths {
             foreach w $widths {
                 foreach ratio $ratios {
@@ -721,6 +732,32 @@ proc punvar::size::parallel {options jobs workers} {
     return $results
 }
 
+proc punvar::size::searches {options context jobs workers} {
+    if {$workers > 1} {
+        return [parallel $options $jobs $workers]
+    }
+    return [part $context $jobs]
+}
+
+# The next bypass ratio below the least of ratios, two thirds of it on the
+# 0.01 grid, while the winner is a single at the least ratio and the
+# floor is not passed; "" otherwise.
+proc punvar::size::lower_ratio {winner ratios} {
+    variable ratio_floor
+    if {$winner eq "" || ![string match single_* [dict get $winner form]]} {
+        return ""
+    }
+    set least [tcl::mathfunc::min {*}$ratios]
+    if {[dict get $winner bypass_ratio] != $least} {
+        return ""
+    }
+    set lower [format %.2f [expr {$least * 2.0 / 3.0}]]
+    if {$lower < $ratio_floor - 1e-9} {
+        return ""
+    }
+    return [format %g $lower]
+}
+
 # The result of a form and geometry over its bypass ratios: the winner
 # among those that meet the rows, or the best worst-corner phase range
 proc punvar::size::best_of {results} {
@@ -789,10 +826,13 @@ proc punvar::size::run {options} {
     set fits [dict get $context fits]
 
     set jobs [jobs]
-    if {$workers > 1} {
-        set results [parallel $options $jobs $workers]
-    } else {
-        set results [part $context $jobs]
+    set results [searches $options $context $jobs $workers]
+    set ratios $punvar::size::bypass_ratios
+    while {[set lower [lower_ratio [choose $results] $ratios]] ne ""} {
+        set ratios [linsert $ratios 0 $lower]
+        set more [jobs [list $lower] 0]
+        lappend jobs {*}$more
+        lappend results {*}[searches $options $context $more $workers]
     }
     set searched [expr {([clock milliseconds] - $start) / 1000.0}]
     set geometries [grouped $results {form l w}]
@@ -860,7 +900,7 @@ proc punvar::size::run {options} {
         "Trade table" "-----------" "" "Made by \`\`punvar size\`\` on the kit fits with the floorplan model." \
         "The kit figures are the worst over the locked corners ([join $corners {, }]); the NQS figures are" \
         "those of the acnqsmod = 1 fits, the phase range at worst of $nqs_names. A single's row is the best of its" \
-        "bypass ratios ([join $punvar::size::bypass_ratios {, }] times the oxide capacitance)." "" \
+        "bypass ratios ([join [lsort -real $ratios] {, }] times the oxide capacitance[expr {[llength $ratios] > [llength $punvar::size::bypass_ratios] ? ", the grid taken lower while the least block sat at its least ratio" : ""}])." "" \
         [trade_table $geometries] "" \
         "Design" "------" "" \
         "[describe $drawn] in [dict get $design rows] rows, Rp [dict get $design rp_model] l = [dict get $design rp_l] um,\
@@ -894,6 +934,6 @@ proc punvar::size::run {options} {
     puts -nonewline $channel $text
     close $channel
     return [dict create winner $winner drawn $drawn design $design results $results geometries $geometries \
-        searched $searched seconds $seconds jobs [llength $jobs] quarter [worst $cut loss_variation_db max] \
+        searched $searched seconds $seconds jobs [llength $jobs] ratios $ratios quarter [worst $cut loss_variation_db max] \
         context $context misses $check_misses]
 }
