@@ -10,13 +10,24 @@ simulation.
 Unit cells
 ----------
 
-A unit cell is one finger of each device of a form, with its body ties, its
-share of the bias resistor and, for the singles, its share of the MIM bypass.
+A unit cell is one finger of each device of a form, with its body ties.
 Every finger is one ``sky130_fd_pr__nfet_g5v0d10v5`` or
-``sky130_fd_pr__pfet_g5v0d10v5`` instance with nf = 1. The cell is seen from
-``rf`` as a one-port, because the rf-side finger of a pair sends its gate charge
-to ``gnd`` in depletion and to ``rf`` in inversion, which two per-device fits in
-series cannot describe.
+``sky130_fd_pr__pfet_g5v0d10v5`` instance with nf = 1. A pair's cell, with its
+share of the bias resistor, is seen from ``rf`` as a one-port, because the
+rf-side finger sends its gate charge to ``gnd`` in depletion and to ``rf`` in
+inversion, which two per-device fits in series cannot describe.
+
+A single's finger lies between ``rf``, ``tune`` and ``gnd``, and its bypass
+between ``tune`` and ``gnd``, so a one-port measured with one bypass does not
+carry over to another. A single's cell is therefore characterised without its
+bypass and bias resistor, as a two-port from ``rf`` (port 1) and ``tune``
+(port 2) to ``gnd``, and its admittance from ``rf`` is
+
+    Y = y11 - y12 y21 / (y22 + 1/Rshare + Ybypass)
+
+for the bypass and bias share of each cell, which holds exactly for any bypass
+and any number of cells in parallel. The kit cards are not reciprocal at this
+bias (y12 and y21 differ by about 1 %), so all four parameters are kept.
 
 .. list-table::
    :header-rows: 1
@@ -24,23 +35,23 @@ series cannot describe.
 
    * - Form
      - Fingers (drain and source, gate, body)
-     - tune to ground
+     - Characterised as
      - Device
    * - pair_n
      - rf, tune, gnd and gnd, tune, gnd
-     - bias share only
+     - one-port from rf, with the bias share
      - nfet_g5v0d10v5
    * - single_n
      - rf, tune, gnd
-     - MIM bypass and bias share
+     - two-port from rf and tune
      - nfet_g5v0d10v5
    * - pair_p
      - tune, rf, tune and tune, gnd, tune
-     - bias share only
+     - one-port from rf, with the bias share
      - pfet_g5v0d10v5
    * - single_p
      - tune, rf, tune
-     - MIM bypass and bias share
+     - two-port from rf and tune
      - pfet_g5v0d10v5
 
 The junction area and perimeter of each finger come from
@@ -52,17 +63,25 @@ has no card in the kit's combined library and is left out.
 
 The bias resistor of a block serves all its cells, and ngspice ignores a
 multiplier on the kit's resistor subcircuit, so a cell cannot carry a fraction
-of a kit resistor. Each cell therefore holds a plain resistor from ``ctl`` to
-``tune`` whose value is set, at every temperature of the run, to 56 times the
-resistance of the first block's bias resistor (``res_xhigh_po_0p69``, L = 10 um)
-as the same run measures it. A block of N cells then needs a bias resistor of
-56/N times that one. The share of that resistor's capacitance to substrate,
-below 0.02 fF a cell, is left out.
+of a kit resistor. Each pair's cell therefore holds a plain resistor from
+``ctl`` to ``tune`` whose value is set, at every temperature of the run, to 56
+times the resistance of the first block's bias resistor (``res_xhigh_po_0p69``,
+L = 10 um) as the same run measures it. The fit records that share per corner
+for every form, and the prediction closes a single's two-port with it. A block
+of N cells then needs a bias resistor of 56/N times that one. The share of that
+resistor's capacitance to substrate, below 0.02 fF a cell, is left out.
 
-The MIM bypass of a single (``sky130_fd_pr__cap_mim_m3_1``, square) is 4.5
-times the oxide capacitance of its finger, with the thick oxide at 2.977 fF/um2
-(11.6 nm, toxe of the cards) and the MIM at 2 fF/um2, and at least 2 um a side.
-For W = 5 um and L = 2 um the side is 8.19 um.
+A single's two-port is measured with two copies of the cell in the same run:
+one driven at ``rf`` with ``tune`` held at ac ground by a source in series with
+the control, one driven at ``tune`` with ``rf`` held at ac ground. The currents
+of the four sources give y11, y21, y12 and y22.
+
+The report and the direct check below take a single's one-port with a
+reference bypass of 4.5 times the oxide capacitance of its finger
+(``sky130_fd_pr__cap_mim_m3_2``, square), with the thick oxide at
+2.977 fF/um2 (11.6 nm, toxe of the cards) and the MIM at 2 fF/um2, and at least
+2 um a side. For W = 5 um and L = 2 um the side is 8.19 um. The sizing closes
+the two-port with each candidate's own bypass.
 
 Runs
 ----
@@ -73,7 +92,7 @@ section of the kit (tt, ss, ff, sf, fs, and tt with high or low passives), with 
 geometries (W of 2, 3, 5 and 7 um, L of 0.5, 0.75, 1, 1.25, 1.5 and 2 um) of
 both forms instanced and the temperatures of the section's corners looped
 inside it. Each run records, for every cell and point, the admittance at
-``rf``, and for the first finger of each pair the gate-to-channel (cgc) and
+``rf`` of a pair and the y parameters of a single, and for the first finger of each pair the gate-to-channel (cgc) and
 body-to-channel (cbc) capacitances, cgb, the junction capacitance (cj) and gds
 at Vds = 0. The printed BSIM4 capacitances leave the overlaps out, so a probe
 finger of each geometry, biased as in its pair, has its gate driven in the same
@@ -93,8 +112,9 @@ each. ``punvar characterise`` took 115.2 s for the 22 runs on 2 workers in
 ``.ci/run`` on a clean clone pinned to two processors, and ``make`` prints the
 count and the time of every build in CI.
 
-The fit files hold the admittance as g (uS) and c (fF) on the Vctl grid, and the
-device files cgc, cbc, cgb, cj and cgt (fF) and gds (uS). Values between grid
+The fit files hold each admittance as g (uS) and c = b/omega (fF) on the Vctl
+grid, a pair's one-port as g and c and a single's two-port as g11, c11, g21,
+c21, g12, c12, g22 and c22, and the device files cgc, cbc, cgb, cj and cgt (fF) and gds (uS). Values between grid
 points are interpolated linearly. ``make`` writes them to ``build/fits`` and
 ``signoff run`` holds the committed copies equal to them ([[rebuilt]]). After a
 change to the characterisation, ``make fits`` copies the built files and tables
@@ -135,7 +155,20 @@ The tests in ``tests/characterise.test`` hold the fits and the estimate.
   in a separate run at ff_hot and at ss_cold, at Vctl = 0, at the steepest point
   of the fit's C(V) and at 3.3 V. The fit times 56 must hold C within 1 % and
   Re(Z) within 5 %. The largest differences found were 0.21 % in C and 0.82 %
-  in Re(Z), both for pair_p at ff_hot (``make test``).
+  in Re(Z), both for pair_p at ff_hot (``make test``). A single's fit is
+  closed with the reference bypass for this check.
+* A single's two-port against a direct run with a bypass that the
+  characterisation never used. Four fingers of W = 5 um and L = 2 um, each
+  with its own MIM of 0.6 times the oxide capacitance and one first-block bias
+  resistor for the four, are run over the whole control grid at sf_hot. The
+  two-port closed by the same bypass and bias share, and the direct run, are
+  both taken 13 times (52 fingers) with 600 ohm across them and the bench's
+  50 fF, and their phase range, loss variation and mean loss must agree
+  within 0.3 deg and 0.02 dB. The two-port was 0.055 deg and 0.0011 dB off
+  for single_n and 0.075 deg and 0.0013 dB for single_p; with the reference
+  bypass in place of the drawn one the prediction is 15.4 and 23.1 deg off,
+  so the check sees the bypass (tests two-port-single_n and two-port-single_p,
+  ``make test``).
 * The physical estimate against the acnqsmod = 1 run, for one cell of each form
   with W = 5 um and L = 2 um at tt and Vctl = 3.3 V, where the line reduces to
   R/12, with the poly left out because the card has no gate resistance

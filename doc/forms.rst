@@ -44,12 +44,14 @@ array raises the bias resistor and the guard ring, and the bounding box
 counts it.
 
 The bypass is searched with the count. For each single, gate length and
-width, the search runs at bypass ratios of 1, 1.5, 2, 3 and 4.5 times the
-fingers' oxide capacitance (2.977 fF/um2), and the least passing block of
-those is the row of that geometry. A larger bypass keeps more of the ratio,
-because the bypass is in series with the varactor, and costs MIM area. For
-a given ratio the MIM width is that of the plate and its length, on the
-0.01 um grid, the least that holds the bypass at tt.
+width, the search runs at bypass ratios of 0.5, 0.75, 1, 1.5, 2, 3 and 4.5
+times the fingers' oxide capacitance (2.977 fF/um2), and the least passing
+block of those is the row of that geometry. A larger bypass keeps more of
+the ratio, because the bypass is in series with the varactor, and costs MIM
+area. While the least block of the whole search sits at the least ratio
+searched, both singles are searched again at two thirds of that ratio, down
+to 0.1. For a given ratio the MIM width is that of the plate and its length,
+on the 0.01 um grid, the least that holds the bypass at tt.
 
 The MIM enters the evaluation of Eq. (5) through its admittance at every
 corner. The characterisation measures cap_mim_m3_2 squares of 4, 12 and
@@ -58,10 +60,13 @@ corner. The characterisation measures cap_mim_m3_2 squares of 4, 12 and
 term on widened sides, so the three squares give c = a w l + b (w + l) + c0
 for any rectangle, and the rectangle checks it. The cap corners move it by
 +16.7 % (high) and -15.0 % (low) on a 4 um square. The card has no series
-resistance. The single's cell was characterised with its own bypass of
-4.5 times the finger's oxide capacitance. Another bypass moves the cell's
-kit impedance by the difference that it makes to the quasi-static network
-of the finger's values, so the kit tables serve every ratio.
+resistance. The single's cell is characterised as a two-port from ``rf``
+and ``tune`` to ``gnd`` without bypass and bias resistor (Cell
+characterisation, Unit cells), so each candidate's bypass and bias share
+close it exactly, at every ratio. A cell characterised with one bypass and
+moved to another through the quasi-static network of its finger values read
+the 52-finger single_n block's phase range 1.1 to 1.6 deg high against its
+schematic netlist.
 
 Floorplans
 ----------
@@ -211,7 +216,7 @@ The lumped schematic of each form's candidate (the smallest passing one, or
 the best failing one of a form that none passes) is the second simulation
 of the predictions. Each finger reaches its nets through its share of the
 floorplan model's wiring resistance and the model's wiring capacitance sits
-between the nets, so the run holds the kit tables, the bypass correction and
+between the nets, so the run holds the kit tables, the bypass and
 the first-order wiring, but not the floorplan model itself, against ngspice.
 Every kit-card figure of pair_n, pair_p and single_n came within 1.51 deg of
 phase range, 0.09 dB of loss variation and 0.07 dB of mean loss of its

@@ -17,12 +17,16 @@ the kit's res_high_po widths and lengths, and the tool writes
 ``build/size/phase_term.tcl``, which ``make size`` copies to
 ``design/phase_term.tcl``. ``signoff``'s [[rebuilt]] entry holds the two equal.
 
-The chosen design is single_n with W = 5 um, L = 2 um and 52 fingers in four
-strips, a cap_mim_m3_2 bypass of 30.02 by 25.51 um (once the fingers' oxide
-capacitance) and Rp a ``sky130_fd_pr__res_high_po_5p73`` of 7.61 um, about
-504 ohm at tt. Its bounding box is 1778 um2. It replaces the pair_n block of
-48 fingers a side (2634 um2), the least block while the layout script drew
-pair_n only. The design is drawn by the layout script and signed off by
+The chosen design is single_n with W = 5 um, L = 2 um and 56 fingers in four
+strips, a cap_mim_m3_2 bypass of 32.31 by 25.53 um (once the fingers' oxide
+capacitance) and Rp a ``sky130_fd_pr__res_high_po_2p85`` of 3.33 um, about
+523 ohm at tt. Its bounding box is 1727 um2. It replaces the 52-finger
+single_n block (1778 um2), which was sized while a single's cell was
+characterised with one bypass and moved to the others through a
+quasi-static network, a correction that read its phase range 1.1 to 1.6 deg
+high; with the two-port the 52-finger candidate no longer meets the guarded
+phase line. The pair_n block of 48 fingers a side (2634 um2) came before
+it. The design is drawn by the layout script and signed off by
 ``signoff run`` in CI.
 
 Predicted figures
@@ -31,7 +35,8 @@ Predicted figures
 A candidate is evaluated from the fit tables of ``punvar characterise``
 (doc/characterisation.rst), with no simulation. For every grid point of the
 control voltage and every corner, the kit admittance of N cells is the cell's
-times N. The junctions of the characterised array are rescaled to the
+times N, a single's cell being its two-port closed by the candidate's bypass
+share and the bias share. The junctions of the characterised array are rescaled to the
 candidate's rows and count, the floorplan wiring is added, and Rp, the wiring
 capacitance at ``rf`` and the 50 fF load of the rf bench are put in shunt.
 Gamma and its figures then come from the same procedures as the benches

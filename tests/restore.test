@@ -164,6 +164,49 @@ test kept-unknown {a kept figure that is no NQS row is an error} -body {
     punvar::restore::kept_missed [nqs_verdict 0.5 2.0] $nqs_specs phase_range_deg
 } -returnCodes error -result {the design keeps "phase_range_deg", which is not an NQS row}
 
+# the crossing run's pieces
+
+proc rf_bench {} {
+    set channel [open [file join $::root benches phase_term_rf.sp] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test cut-bench {the rf bench cut to 61 points runs its vector and its loop to 3.0 V} -body {
+    set text [punvar::restore::cut_bench [rf_bench] 61]
+    list [regexp -all {vector\(61\)} $text] [regexp -all {while i < 61\M} $text] [regexp -all {67} $text]
+} -result {3 1 0}
+
+test cut-bench-garbled {a bench whose loop does not name its points is refused} -body {
+    punvar::restore::cut_bench [string map {"while i < 67" "while i < count"} [rf_bench]] 61
+} -returnCodes error -result {the rf bench names its 67 control points in 3 vectors and 0 loops, not in vectors and one loop}
+
+test cut-bench-past {a cut past the grid is refused} -body {
+    punvar::restore::cut_bench [rf_bench] 68
+} -returnCodes error -result {the control grid can't be cut to 68 points}
+
+test binding-benches {the binding rows of both benches are the rf rows and the control leakage} -body {
+    lmap spec [punvar::restore::binding_benches [punvar::restore::specs $limits]] {dict get $spec name}
+} -result {phase_range loss_variation loss_mean ctl_leakage}
+
+test crossings-cut-off-grid {a control cut off the 0.05 V grid is refused before any run} -body {
+    punvar::restore::crossings [dict create root $root extracted none.spice design_path none.tcl limits $limits \
+        cut_volts 3.02 table_path [file join $runs none.rst] out $runs runs $runs kit "" workers 1]
+} -returnCodes error -result {the control cut 3.02 V is not on the grid of 0.05 V}
+
+test crossings-nokit {punvar crossings on the kit nokit exits with its reason} -body {
+    lassign [punvar_command crossings --kit nokit --extracted [file join $cases split.spice] \
+        --out [file join $runs crossings_nokit] --runs [file join $runs nokit]] status stdout stderr
+    list $status [string match {*nokit is not installed*} $stderr]
+} -result {1 1}
+
+test crossings-no-netlist {punvar crossings without an extracted netlist exits} -body {
+    lassign [punvar_command crossings --extracted [file join $cases none.spice] \
+        --out [file join $runs crossings_none] --runs [file join $runs none]] status stdout stderr
+    list $status [string match {*none.spice*} $stderr]
+} -result {1 1}
+
 # the first block's restored netlist under the acnqsmod = 1 card
 
 set block ""

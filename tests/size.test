@@ -278,4 +278,38 @@ test size-search-first-block {the first block's geometry, W 5 um and L 2 um, nee
         [expr {[punvar::size::worst [dict get $found figures] phase_range_deg min] >= $phase_line}]
 } -result {1 0 1 1}
 
+# the bypass grid taken lower while the winner sits at its least ratio
+
+test lower-ratio-least {a single winner at the least ratio takes the grid to two thirds of it, the ratios in either order} -body {
+    set winner {form single_n bypass_ratio 0.5}
+    list [punvar::size::lower_ratio $winner {0.5 0.75 1 4.5}] [punvar::size::lower_ratio $winner {4.5 1 0.75 0.5}]
+} -result {0.33 0.33}
+
+test lower-ratio-above {a winner above the least ratio stops the grid, the ratios in either order} -body {
+    set winner {form single_p bypass_ratio 0.75}
+    list [punvar::size::lower_ratio $winner {0.5 0.75 1}] [punvar::size::lower_ratio $winner {1 0.75 0.5}]
+} -result {{} {}}
+
+test lower-ratio-pair {a pair winner has no bypass to take lower} -body {
+    punvar::size::lower_ratio {form pair_n bypass_ratio {}} {0.5 1}
+} -result {}
+
+test lower-ratio-none {no winner takes the grid no lower} -body {
+    punvar::size::lower_ratio "" {0.5 1}
+} -result {}
+
+test lower-ratio-floor {two thirds of 0.15 is the floor of 0.1 and is taken; two thirds of 0.1 lies past it} -body {
+    list [punvar::size::lower_ratio {form single_n bypass_ratio 0.15} {0.15 0.22}] \
+        [punvar::size::lower_ratio {form single_n bypass_ratio 0.1} {0.1 0.15}]
+} -result {0.1 {}}
+
+test size-jobs-singles {a lower ratio searches both singles at every geometry and no pair} -body {
+    set jobs [punvar::size::jobs {0.33} 0]
+    list [llength $jobs] [lsort -unique [lmap job $jobs {lindex $job 0}]] [lsort -unique [lmap job $jobs {lindex $job 3}]]
+} -result {48 {single_n single_p} 0.33}
+
+test size-jobs-all {the first search holds every pair geometry once and every single geometry at seven ratios} -body {
+    llength [punvar::size::jobs]
+} -result [expr {2 * 24 + 2 * 24 * 7}]
+
 cleanupTests

@@ -371,13 +371,13 @@ proc punvar::restore::binding_benches {specs} {
 
 # The rf bench with its control grid cut to the first points, so that the
 # last point lies at (points - 1) times the 0.05 V step. The bench must
-# name its 67 points exactly twice, in the vector and in the loop.
+# name its 67 points in its vectors and in one loop.
 proc punvar::restore::cut_bench {text points} {
     set full $punvar::characterise::points
-    set found [regexp -all "vector\\($full\\)" $text]
-    incr found [regexp -all "while i < $full\\M" $text]
-    if {$found != 2} {
-        error "the rf bench names its $full control points $found times, not twice"
+    set vectors [regexp -all "vector\\($full\\)" $text]
+    set loops [regexp -all "while i < $full\\M" $text]
+    if {$vectors == 0 || $loops != 1} {
+        error "the rf bench names its $full control points in $vectors vectors and $loops loops, not in vectors and one loop"
     }
     if {![string is integer -strict $points] || $points < 2 || $points > $full} {
         error "the control grid can't be cut to $points points"

@@ -11,7 +11,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. `make study` copies the study's tables over `doc/nqs_study_tables.rst`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block and on the drawn test design of each of the four forms (tests/cases/forms), which must first pass `signoff`'s drc and lvs, at three Rp values, with each test design's worst restored figures at its own Rp printed and, for the pFET forms, a body probe (the restored netlist at tt and sf_cold with every body tied to its drain), on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg.
+`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. `make study` copies the study's tables over `doc/nqs_study_tables.rst`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block and on the drawn test design of each of the four forms (tests/cases/forms), which must first pass `signoff`'s drc and lvs, at three Rp values, with each test design's worst restored figures at its own Rp printed and, for the pFET forms, a body probe (the restored netlist at tt and sf_cold with every body tied to its drain), on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg. `make crossings`, which CI does not run, extracts the layout, runs the restored netlist's rf and leak decks at the crossing grid and the rf deck with the control cut to 0 to 3.0 V at the worst crossing of each rf row, and copies its tables over `doc/crossings_tables.rst`.
 
 ## Equations
 
@@ -27,18 +27,19 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 
 ## Characterisation
 
-`punvar characterise` simulates the unit cell of each form (pair_n, single_n, pair_p, single_p) at every corner of `signoff/phase_term.limits.toml`, over the control grid, for finger widths of 2, 3, 5 and 7 um and gate lengths of 0.5 to 2 um. It makes one ngspice run per device and model section, and one per device at each NQS corner (tt, ss_cold, ff_hot and sf_hot) with a run-time copy of the cards set to acnqsmod = 1, in a pool of `nproc` workers, and prints the run count and the wall time. The nfet runs on the kit cards also measure the kit's res_high_po widths at three lengths for the Rp table. The tables go to `build/fits/`, and `punvar report characterisation` writes their summary. `doc/characterisation.rst` describes the cells, the kit and physical loss models and their checks.
+`punvar characterise` simulates the unit cell of each form (pair_n, single_n, pair_p, single_p), a pair's as a one-port from `rf` and a single's as a two-port from `rf` and `tune` without its bypass and bias resistor, at every corner of `signoff/phase_term.limits.toml`, over the control grid, for finger widths of 2, 3, 5 and 7 um and gate lengths of 0.5 to 2 um. It makes one ngspice run per device and model section, and one per device at each NQS corner (tt, ss_cold, ff_hot and sf_hot) with a run-time copy of the cards set to acnqsmod = 1, in a pool of `nproc` workers, and prints the run count and the wall time. The nfet runs on the kit cards also measure the kit's res_high_po widths at three lengths for the Rp table. The tables go to `build/fits/`, and `punvar report characterisation` writes their summary. `doc/characterisation.rst` describes the cells, the kit and physical loss models and their checks.
 
 | Command | Does |
 |---|---|
 | `punvar characterise [--limits FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the fit tables, from the kit under `$PDK_ROOT` |
 | `punvar report characterisation [--fits DIR] --out FILE` | the tables of the characterisation report |
 | `punvar restore [--extracted FILE] [--design FILE] [--workers N] ...` | the restored netlist, its figures at every corner and the NQS figures |
+| `punvar crossings [--extracted FILE] [--design FILE] [--cut VOLTS] [--workers N] ...` | the restored netlist at the 30 crossings of the five transistor sections with typical, high and low passives at -40 and 125 C, and with the control cut to 0 to 3.0 V at the worst crossing of each rf row |
 | `punvar sections [--design FILE] [--runs DIR] [--kit NAME] [--workers N]` | the design's finger with acnqsmod = 1 against four series sections of L/4 on the kit card, at tt |
 
 ## Sizing
 
-`punvar size` searches the four forms (pair_n, pair_p, single_n and single_p) over six gate lengths, four finger widths and, for the singles, five bypass ratios for the smallest finger count that meets every binding rf row at every locked corner with the guard bands of `design/margins.tcl`, predicting each candidate from the fit tables with the floorplan wiring and, for a single, its cap_mim_m3_2 bypass added. The searches are shared among `--workers` processes. The least block area (the floorplan's bounding box with Rp and any bypass) wins, the smaller NQS loss variation breaks a tie. The design file gets the least block of the forms that the layout script draws (all four), and the winner over all four forms is printed beside it. The design's Rp is trimmed over the kit's res_high_po widths and lengths. The trim keeps every kit row and every NQS row that the untrimmed Rp meets, each with the guard band of its kit row, and the design file names the NQS rows it kept (`nqs_kept`). It prints the predicted loss variation of the rp_quarter fault. Each form's smallest passing candidate (or best failing one) is written as an xschem schematic, netlisted, given the floorplan model's lumps and run at every corner, beside its prediction. It writes the design, the trade table and the form comparison under `build/size/` and prints its wall time. The Sizing and Device forms documents describe the method, the floorplan models and their checks.
+`punvar size` searches the four forms (pair_n, pair_p, single_n and single_p) over six gate lengths, four finger widths and, for the singles, seven bypass ratios (0.5 to 4.5 times the fingers' oxide capacitance, taken lower while the winner sits at the least) for the smallest finger count that meets every binding rf row at every locked corner with the guard bands of `design/margins.tcl`, predicting each candidate from the fit tables with the floorplan wiring and, for a single, its cap_mim_m3_2 bypass added. The searches are shared among `--workers` processes. The least block area (the floorplan's bounding box with Rp and any bypass) wins, the smaller NQS loss variation breaks a tie. The design file gets the least block of the forms that the layout script draws (all four), and the winner over all four forms is printed beside it. The design's Rp is trimmed over the kit's res_high_po widths and lengths. The trim keeps every kit row and every NQS row that the untrimmed Rp meets, each with the guard band of its kit row, and the design file names the NQS rows it kept (`nqs_kept`). It prints the predicted loss variation of the rp_quarter fault. Each form's smallest passing candidate (or best failing one) is written as an xschem schematic, netlisted, given the floorplan model's lumps and run at every corner, beside its prediction. It writes the design, the trade table and the form comparison under `build/size/` and prints its wall time. The Sizing and Device forms documents describe the method, the floorplan models and their checks.
 
 | Command | Does |
 |---|---|
@@ -63,7 +64,7 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `compare`, `size`, `benchmark`, `sections`, `schematic`, `netlist`) |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `benchmark`, `sections`, `schematic`, `netlist`) |
 | lib/punvar/ | the Tcl package |
 | design/phase_term.tcl | the block's parameters, generated by `punvar size` |
 | design/margins.tcl | the guard bands of the sizing |
@@ -73,5 +74,5 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 | data/fits/ | the cell fit tables and the Rp table, generated |
 | benches/ | the ngspice decks that `signoff` runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst) and the NQS study (nqs_study.rst, with its generated tables) |
+| doc/ | the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables) and the crossing grid (crossings.rst, with its generated tables) |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
