@@ -26,7 +26,8 @@ First review
      - serious
      - Each form is characterised as its whole unit cell seen from rf, with
        its body ties, its share of the bias resistor and, for the singles,
-       its MIM bypass (doc/characterisation.rst).
+       its MIM bypass (doc/characterisation.rst). The singles are now
+       two-ports without bypass and bias resistor (row 29).
      - fit-direct-* in tests/characterise.test: 56 cells of every geometry
        of every form, run directly at ff_hot and ss_cold at Vctl = 0, the
        steepest point and 3.3 V, against the fit (within 0.21 % in C and
@@ -431,3 +432,73 @@ the requirements and the revised plan.
        single_p and pair_p test designs, lumped-single_p in
        tests/forms.test, predict-ratio-body-p in tests/predict.test, forms-lumped-single_p
        (a listed miss) and the pending row punvar:compare:floorplan_forms.
+
+Review after the four-form search
+---------------------------------
+
+Rows 29 to 31 come from review runs on the 52-finger single_n block that was
+signed off after the four-form search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 29
+     - The singles' predictions read the phase range high. A single's cell
+       was characterised with a bypass of 4.5 times the oxide capacitance
+       and moved to each candidate's bypass through a quasi-static network
+       of its finger values. Without wiring, the 52-finger design's
+       predictions read 1.12 to 1.61 deg above its schematic netlist at all
+       thirteen corners, and with the wiring 14 of 39 predictions missed
+       the 2 deg and 0.1 dB goal.
+     - serious
+     - A single's cell is characterised as a two-port from rf and tune to
+       gnd without bypass and bias resistor, and closed exactly by each
+       candidate's bypass and bias share (Cell characterisation, Unit
+       cells). The sizing then needed 56 fingers, and that block was drawn
+       and signed off (49.65 deg at sf_hot in signoff, 47.47 deg restored).
+       make compare holds the predictions without wiring to 0.3 deg and
+       0.02 dB against the schematic netlist, and those with wiring to
+       1 deg and 0.05 dB against the restored netlist.
+     - two-port-single_n and two-port-single_p in
+       tests/characterise.test (four fingers with a bypass of 0.6 times the
+       oxide, direct run against the two-port within 0.3 deg and 0.02 dB);
+       the first table of make compare, 0 of 39 figures beyond its goal
+       (within 0.041 deg); its second table, 20 of 39 beyond the tighter
+       goal (phase range 0.77 to 1.38 deg high, the singles' capacitance
+       estimate), held open by punvar:compare:design_predictions.
+   * - 30
+     - The crossings were a guessed list. In a single the MIM bypass is in
+       series with the varactor, so low capacitance lowers the phase range,
+       and sf with low passives at 125 C gave 45.57 deg on the 52-finger
+       block's restored netlist against 47.66 deg with the high passives
+       that the list named.
+     - major
+     - The corner reader takes any transistor section with typical, high
+       or low passives, and make crossings runs the restored netlist's rf
+       and leak benches at all 30 crossings of the five sections, and the
+       rf bench with the control cut to 0 to 3.0 V at the worst crossing of
+       each rf row (Crossing grid). On the 56-finger block every binding
+       row holds; the least phase range is 46.40 deg at sf_low_hot (46.36 deg
+       cut to 3.0 V).
+     - make crossings (outside CI) and its tables in Crossing grid;
+       corners-passive-slow, kit-section-passive-slow and corners-grid-* in
+       tests/characterise.test; cut-bench-*, binding-benches and
+       crossings-* in tests/restore.test; the pending row punvar:crossings
+       for what the grid does not run.
+   * - 31
+     - The winner sat at the least bypass ratio searched (1), so a smaller
+       bypass that might give a smaller block was never tried.
+     - major
+     - The singles are searched at 0.5, 0.75, 1, 1.5, 2, 3 and 4.5 times the
+       oxide capacitance, and again at two thirds of the least ratio, down
+       to 0.1, while the winner sits at the least one. With the two-port the
+       winner is at 1 and no geometry of either single has its least block
+       at 0.5 or 0.75.
+     - lower-ratio-* and size-jobs-* in tests/size.test; Sizing, Trade
+       table, whose rows give each geometry's best ratio.

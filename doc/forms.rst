@@ -196,21 +196,29 @@ The pFET forms, whose gate faces ``rf`` and whose threshold moves most at
 ff_hot, stay 4.9 deg (pair_p, 43.14 deg) and 6.9 deg (single_p, 41.06 deg)
 short at their best, with the drawn wiring and single_p's well in the
 model. single_n has the least block
-(1579 um2 at W 5 um, L 2 um, 52 fingers and a bypass of once the oxide
+(1657 um2 at W 5 um, L 2 um, 56 fingers and a bypass of once the oxide
 capacitance), because for the same effective capacitance it carries half
 the drawn junction at ``rf`` and about half the pair's gate area, and its
-bypass costs less MIM area than a pair's second device costs array. Its
-predicted NQS loss variation is 6.0 to 6.5 dB against 3.6 to 3.8 dB for
+bypass costs less MIM area than a pair's second device costs array. No
+geometry of either single has its least block at the bypass ratios of 0.5
+or 0.75. A smaller bypass in series with the varactor gives away phase
+range: at W 5 um and L 2 um the peak worst-corner phase range of single_n is
+43.89 deg at 0.5 and 47.06 deg at 0.75, under the guarded 48 deg, against
+48.27 deg with 56 fingers at 1 (a probe of ``punvar::size::search`` on the
+kit fits). Its
+predicted NQS loss variation is 5.1 to 5.5 dB against 3.5 to 3.7 dB for
 pair_n, so it widens the gap to the NQS rows.
 
-The design file holds this winner with its trimmed Rp (a 5p73 res_high_po of
-7.61 um), 1778 um2, and the layout script draws it. On ``signoff run`` in
-CI its worst phase range is 48.67 deg at sf_hot, and on the restored
-netlist 46.66 deg (make restored, every locked corner). With the
-acnqsmod = 1 cards the restored netlist gives 4.62 to 5.09 dB of loss
-variation and 2.61 to 2.83 dB of mean loss at the NQS corners, so it meets
-the NQS mean-loss row, which the pair_n block missed, and misses the
-loss-variation row by more.
+The design file holds this winner with its trimmed Rp (a 2p85 res_high_po of
+3.33 um), 1727 um2, and the layout script draws it. On ``signoff run`` its
+worst phase range is 49.65 deg at sf_hot, and on the restored netlist
+47.47 deg (make restored, every locked corner). With the acnqsmod = 1 cards
+the restored netlist gives 4.80 to 5.25 dB of loss variation and 2.58 to
+2.81 dB of mean loss at the NQS corners, so it meets the NQS mean-loss row
+and misses the loss-variation row. The 52-finger block that it replaces
+gave 48.67 deg in signoff and 46.66 deg restored; its prediction, with the
+single's cell moved from its characterised bypass through a quasi-static
+network, had read it about 1.1 to 1.6 deg high.
 
 The lumped schematic of each form's candidate (the smallest passing one, or
 the best failing one of a form that none passes) is the second simulation
@@ -218,15 +226,16 @@ of the predictions. Each finger reaches its nets through its share of the
 floorplan model's wiring resistance and the model's wiring capacitance sits
 between the nets, so the run holds the kit tables, the bypass and
 the first-order wiring, but not the floorplan model itself, against ngspice.
-Every kit-card figure of pair_n, pair_p and single_n came within 1.51 deg of
-phase range, 0.09 dB of loss variation and 0.07 dB of mean loss of its
-prediction. single_p's prediction reads its loss variation 0.13 to 0.30 dB
+Every kit-card figure of pair_n, pair_p and single_n came within 0.52 deg of
+phase range, 0.09 dB of loss variation and 0.08 dB of mean loss of its
+prediction (single_n within 0.08 deg, where the quasi-static bypass
+correction had read it 1.3 to 1.5 deg high). single_p's prediction reads its loss variation 0.13 to 0.30 dB
 above the run (test forms-lumped-single_p, a listed miss): the first order
 adds the well's 878 ohm a finger as the resistance times the squared
 current ratio, which is not small against the gate-to-body reactance. Under acnqsmod = 1 the
-single_n prediction reads up to 1.36 dB of loss variation above the run,
-because the first order overstates the wiring loss
-on a cell whose channel the NQS card makes lossy. The test forms-schematic-*
+single_n prediction reads up to 0.18 dB of loss variation above the run
+(1.36 dB before the two-port), because the first order overstates the
+wiring loss on a cell whose channel the NQS card makes lossy. The test forms-schematic-*
 of tests/forms.test runs each form's test design (tests/cases/forms) through
 the schematic writer, xschem and the rf deck at tt, against the prediction
 without wiring.

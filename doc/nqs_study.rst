@@ -5,7 +5,7 @@ The kit's thick-oxide cards are quasi-static. With acnqsmod = 1, or with
 each finger cut into series sections on the kit card, the channel of an
 inversion-mode varactor shows the loss that it has at 2.44 GHz, and every
 block that meets the kit rows shows several dB of loss variation: the
-signed-off single_n block gives 5.09 dB at ss_cold on its restored netlist
+signed-off single_n block gives 5.25 dB at ss_cold on its restored netlist
 (``make restored``), and no candidate of the trade table that meets the kit
 rows predicts under 3.74 dB (pair_n, W 2 um, L 2 um, 120 fingers a side,
 Sizing, Trade table). The study looks for a design whose kit figures meet
@@ -173,7 +173,7 @@ three recorded attempts and the trade at every gate length show the NQS
 rows out of reach for any design that meets the kit rows. The best figure
 reached by a design that meets every kit row is the predicted 3.74 dB of
 acnqsmod = 1 loss variation of pair_n at W 2 um, L 2 um, 120 fingers a
-side; the signed-off single_n block gives 5.09 dB on its restored netlist.
+side; the signed-off single_n block gives 5.25 dB on its restored netlist.
 The pending rows punvar:silicon:nqs_loss_variation and
 punvar:compare:nqs_predictions stay printed with these figures.
 
