@@ -105,10 +105,11 @@ First review
        area limit.
      - major
      - The bypass is a cap_mim_m3_2 stacked over the array, searched with
-       the count at 1 to 4.5 times the fingers' oxide capacitance with its
+       the count at 0.5 to 4.5 times the fingers' oxide capacitance with its
        series effect in the evaluation of Eq. (5) at every corner, and
        counted in the bounding box. The least passing single_n block has a
-       bypass of once the oxide capacitance (1579 um2).
+       bypass of once the oxide capacitance (1657 um2 with its Rp of
+       Eq. (7), 1727 um2 as drawn).
      - The four-form comparison of ``punvar size`` (Device forms,
        Comparison), its lumped-schematic runs at every corner and
        forms-schematic-* in tests/forms.test. The layout script draws all

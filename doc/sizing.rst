@@ -317,30 +317,37 @@ with ``signoff``'s own figures of the half-junction netlist beside them, and
 its predictions without wiring against the schematic netlist at every locked
 corner, which checks the tables and the junctions rescaled to the design's
 count, and its NQS predictions against the restored netlist run with the
-acnqsmod = 1 copy at the NQS corners. The goal is 2 deg and 0.1 dB; a
-difference beyond it is printed as a miss and does not fail CI.
+acnqsmod = 1 copy at the NQS corners. The goal is 0.3 deg and 0.02 dB without
+wiring, 1 deg and 0.05 dB against the restored netlist, and 2 deg and 0.1 dB
+for the NQS predictions; a difference beyond it is printed as a miss and does
+not fail CI.
 
-Run: ``make compare`` on the chosen design, thirteen corners. Without wiring
-the predictions lie within 0.02 deg and 0.001 dB of the schematic netlist. The
-schematic netlist itself misses the loss-variation row at passive_low_cold
-(1.171 dB), because Rp is balanced against the wiring that it lacks; the
-restored block gives 0.317 dB there. With wiring, the largest differences,
-predicted minus restored, are +0.46 deg in phase range, +0.035 dB in loss
-variation and +0.081 dB in mean loss (all at passive_low_cold). At sf_hot,
-the corner of the least phase range, the tool predicts 49.01 deg, the restored
-netlist gives 48.76 deg and ``signoff`` 50.90 deg. The NQS predictions lie
-within 0.35 deg and 0.025 dB of the restored NQS runs in phase range and mean
-loss, and 0.19 to 0.24 dB low in loss variation, four misses of the goal.
+Run: ``make compare`` in ``.ci/run`` on the 56-finger single_n design,
+thirteen corners. Without wiring the predictions lie within 0.041 deg and
+0.001 dB of the schematic netlist at every corner. The schematic netlist
+itself misses the loss-variation row at passive_low_cold (1.060 dB), because
+Rp is balanced against the wiring that it lacks; the restored block gives
+0.116 dB there. With wiring the predictions read the phase range 0.77 to
+1.38 deg above the restored netlist, 20 of 39 figures miss the goal, and the
+largest differences, predicted minus restored, are +1.38 deg in phase range
+(sf_cold), +0.117 dB in loss variation (passive_low_cold) and -0.068 dB in
+mean loss (passive_high_hot). At sf_hot, the corner of the least phase
+range, the tool predicts 48.24 deg, the restored netlist gives 47.47 deg and
+``signoff`` 49.65 deg. The wiring model, whose capacitance estimate of the
+singles reads low against the extraction, is the cause, because the
+predictions without it agree. The NQS predictions read the phase range 1.35
+to 1.43 deg high, the mean loss within 0.005 dB and the loss variation 0.20
+to 0.32 dB high, four misses of the goal.
 
 ``punvar size`` also predicts the rp_quarter fault, the block with four
-parallel copies of its Rp, at 4.96 dB of loss variation at worst and 3.74 dB at
-tt. ``signoff run`` catches the fault at 4.02 dB (passive_low_cold). Two probes
-of the patched block, not tests, place the difference. The schematic netlist
-with four copies and no wiring gives 4.51 dB at tt, as the prediction without
-wiring does (4.51 dB). The patched block's extracted netlist with its junctions
-restored gives 2.95 dB at tt and 3.92 dB at passive_low_cold, so the
-first-order wiring of the prediction takes off 0.8 dB where the extraction
-takes off 1.6 dB. A quarter of Rp, about 108 ohm at tt, lies far below the Rp
+parallel copies of its Rp, at 3.97 dB of loss variation at worst and 3.02 dB
+at tt. ``signoff run`` catches the fault at 3.00 dB (passive_low_cold, in
+``.ci/run``). On the 48-finger pair_n block the prediction was 4.96 dB
+against 4.02 dB, and two probes of that patched block, not tests, placed the
+difference: the schematic netlist with four copies and no wiring gave the
+prediction's 4.51 dB at tt, while the extracted netlist with its junctions
+restored gave 2.95 dB at tt, so the first-order wiring took off 0.8 dB where
+the extraction took off 1.6 dB. A quarter of Rp lies far below the Rp
 values of the floorplan check, and the prediction of the faulted figure is
 therefore good to about 1 dB only.
 
@@ -371,9 +378,9 @@ ratio and both answers, and it fails if they differ by more than 1 deg. In one r
 ``make benchmark`` the bisection on the tables took 9 ms and the one on ngspice
 5.4 s (5 runs), a ratio of about 600 that varies with the host's load. Both
 found 40 fingers, at 49.426 and 49.430 deg. ``punvar size`` prints its own wall
-time. In ``.ci/run`` on 2 cores (a clean clone of the commit that made
-single_n the design, pinned to two processors) its 288 searches of the four
-forms took 79.4 s on 2 workers and the whole command, with the trim and the
-lumped schematic runs of the forms, 139.7 s, over the goal of 2 minutes; at
-the commit that added the singles the same run took 66.1 s and 122.4 s. CI
-prints both figures.
+time. In ``.ci/run`` on 2 cores (a clean clone of the commit that made the
+56-finger single_n the design, pinned to two processors) its 384 searches of
+the four forms, the singles at seven bypass ratios, took 71.7 s on 2 workers
+and the whole command, with the trim and the lumped schematic runs of the
+forms, 130.8 s, over the goal of 2 minutes. With five ratios the last run
+had taken 93.5 s in all. CI prints both figures.
