@@ -644,6 +644,10 @@ test two-port-hand {a two-port of a 10 fF capacitor from rf to tune, closed by 3
     list [within 1e-20 0.0 [lindex $port 0]] [within 1e-6 7.5 [expr {[lindex $port 1] / $omega * 1e15}]]
 } -result {1 1}
 
+test two-port-one-port-fit {a single's fit that holds a one-port, not the y parameters, fails} -body {
+    punvar::fits::ports {path old.tcl grid {0 1} frequency 2.44e9 cells {5 {2 {tt {g {1 1} c {1 1}}}}}} 5 2 tt 0.5
+} -returnCodes error -result {old.tcl has no g11}
+
 test two-port-pair-bypass {a pair's one-port takes no bypass} -body {
     set fit [punvar::fits::load [file join $fits_folder pair_n.tcl]]
     punvar::fits::admittance $fit 5 2 tt 1.0 1 {0.0 1e-3}
