@@ -628,21 +628,21 @@ proc punvar::size::context {options} {
 
 # Every search of the sizing: {form l w ratio}, the ratio "" for a pair.
 # With pairs 0 only the singles are searched, at the given ratios.
-proc punvar::size::jobs {{ratios ""} {pairs 1}} {
+proc punvar::size::jobs {{single_ratios ""} {pairs 1}} {
     variable forms
     variable lengths
     variable widths
     variable bypass_ratios
-    if {$ratios eq ""} {
-        set ratios $bypass_ratios
+    if {$single_ratios eq ""} {
+        set single_ratios $bypass_ratios
     }
-    set single_ratios $ratios
     set jobs {}
     foreach form $forms {
-        if {!$pairs && ![string match single_* $form]} {
+        set single [string match single_* $form]
+        if {!$pairs && !$single} {
             continue
         }
-        set ratios [expr {[string match single_* $form] ? $single_ratios : {{}}}]
+        set ratios [expr {$single ? $single_ratios : {{}}}]
         foreach l $lengths {
             foreach w $widths {
                 foreach ratio $ratios {
@@ -934,6 +934,6 @@ proc punvar::size::run {options} {
     puts -nonewline $channel $text
     close $channel
     return [dict create winner $winner drawn $drawn design $design results $results geometries $geometries \
-        searched $searched seconds $seconds jobs [llength $jobs] ratios $ratios quarter [worst $cut loss_variation_db max] \
+        searched $searched seconds $seconds jobs [llength $jobs] quarter [worst $cut loss_variation_db max] \
         context $context misses $check_misses]
 }
