@@ -108,8 +108,9 @@ candidate. The nfet runs on the kit cards also hold the kit's five fixed
 res_high_po widths at 1, 3 and 10 um, biased at 1 mV, and write the Rp table
 ``sky130_fd_pr__res_high_po.tcl`` per corner. The runs go to a pool of
 ``nproc`` workers, one thread and one folder under ``build/runs/characterise``
-each. ``punvar characterise`` took 169.3 s for the 22 runs on 2 workers in
-``.ci/run`` on a clean clone pinned to two processors (115.2 s before the
+each. ``punvar characterise`` took 169.3 s and, in a second run, 151.1 s for
+the 22 runs on 2 workers in ``.ci/run`` on a clean clone pinned to two
+processors (115.2 s before the
 singles were measured as two-ports, whose second copy doubles their
 instances), and ``make`` prints the count and the time of every build in CI.
 

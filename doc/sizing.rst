@@ -382,5 +382,7 @@ time. In ``.ci/run`` on 2 cores (a clean clone of the commit that made the
 56-finger single_n the design, pinned to two processors) its 384 searches of
 the four forms, the singles at seven bypass ratios, took 71.7 s on 2 workers
 and the whole command, with the trim and the lumped schematic runs of the
-forms, 130.8 s, over the goal of 2 minutes. With five ratios the last run
-had taken 93.5 s in all. CI prints both figures.
+forms, 130.8 s, over the goal of 2 minutes; a second run of the same
+``.ci/run`` four commits later took 45.4 s and 92.9 s, so the host's load
+moves these figures by a third. With five ratios the last run had taken
+93.5 s in all. CI prints both figures.
