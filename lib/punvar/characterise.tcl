@@ -81,6 +81,16 @@ proc punvar::characterise::junction_values {w} {
     return $values
 }
 
+# the instance parameters of one finger of nf = 1 with the array's junctions
+proc punvar::characterise::finger_parameters {w l} {
+    set parameters "w=$w l=$l nf=1"
+    foreach {name value} [junction_values $w] {
+        set other [string map {ad as pd ps nrd nrs} $name]
+        append parameters " $name=$value $other=$value"
+    }
+    return $parameters
+}
+
 # Each form as a subcircuit from rf and tune to gnd. The share of the bias
 # resistor is put in by the deck, because tune is the node it feeds. A
 # single is its finger alone.
@@ -156,12 +166,7 @@ proc punvar::characterise::printed {form} {
 # A finger biased as in its pair, with only its gate driven, so that the
 # gate capacitance includes the overlaps that the printed values leave out.
 proc punvar::characterise::probe {number device w l} {
-    set values [junction_values $w]
-    set parameters "w=$w l=$l nf=1"
-    foreach {name value} $values {
-        set other [string map {ad as pd ps nrd nrs} $name]
-        append parameters " $name=$value $other=$value"
-    }
+    set parameters [finger_parameters $w $l]
     if {[string match *nfet* $device]} {
         return "VP$number p$number ctl dc 0 ac 1\nXP$number 0 p$number 0 0 $device $parameters\n"
     }
@@ -672,11 +677,7 @@ proc punvar::characterise::direct_deck {device corner library values {count 56}}
     set lets {}
     foreach cell [cells $device] {
         lassign $cell number form w l
-        set finger "w=$w l=$l nf=1"
-        foreach {name value} [junction_values $w] {
-            set other [string map {ad as pd ps nrd nrs} $name]
-            append finger " $name=$value $other=$value"
-        }
+        set finger [finger_parameters $w $l]
         append text "V$number rf$number 0 dc 0 ac 1\n"
         append text "XR$number ctl tune$number 0 [dict get $bias model] l=[dict get $bias l]\n"
         for {set j 1} {$j <= $count} {incr j} {
@@ -728,24 +729,15 @@ proc punvar::characterise::single_deck {form w l corner library count ratio} {
     variable frequency
     variable bias
     variable bypass_model
-    variable forms
     variable points
     variable step
-    set device ""
-    dict for {name names} $forms {
-        if {$form in $names && [string match single_* $form]} {
-            set device $name
-        }
-    }
-    if {$device eq ""} {
-        error "$form is not a single"
+    switch -- $form {
+        single_n {set device sky130_fd_pr__nfet_g5v0d10v5}
+        single_p {set device sky130_fd_pr__pfet_g5v0d10v5}
+        default {error "$form is not a single"}
     }
     set side [bypass_side $w $l $ratio]
-    set finger "w=$w l=$l nf=1"
-    foreach {name value} [junction_values $w] {
-        set other [string map {ad as pd ps nrd nrs} $name]
-        append finger " $name=$value $other=$value"
-    }
+    set finger [finger_parameters $w $l]
     set text "$count fingers of $form, W $w um, L $l um, bypass ratio $ratio, at [dict get $corner name]\n"
     append text [join [punvar::ngspice::model_lines $library $corner] \n]\n
     append text ".temp [dict get $corner temp]\n"

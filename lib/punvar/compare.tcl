@@ -463,6 +463,8 @@ proc punvar::compare::wiring_lines {references model} {
 proc punvar::compare::run {options} {
     variable first_block
     variable floorplans
+    variable restored_goal
+    variable goal
     dict with options {}
     set design [punvar::design::load $design_path]
     set margins [punvar::design::margins $margins_path]
@@ -474,8 +476,6 @@ proc punvar::compare::run {options} {
     set nqs_restored [restored_values $nqs_path]
     set nqs_fits [fits [file join $fits_folder nqs] [dict get $design form] $fits_folder]
     lassign [schematic_check $design $fits $schematic] lines schematic_misses
-    variable restored_goal
-    variable goal
     lassign [design_check $design $fits $restored $signoff $restored_goal] design_lines misses
     lappend lines {*}$design_lines
     lassign [design_check $design $nqs_fits $nqs_restored {} $goal "the acnqsmod = 1 copy"] nqs_lines nqs_misses
