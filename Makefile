@@ -8,24 +8,32 @@ LIMITS = signoff/phase_term.limits.toml
 FIT_NAMES = pair_n single_n pair_p single_p sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5 sky130_fd_pr__res_high_po sky130_fd_pr__cap_mim_m3_2
 FITS = $(FIT_NAMES:%=build/fits/%.tcl)
 CHARACTERISE = $(addprefix lib/punvar/,characterise.tcl ngspice.tcl corners.tcl geometry.tcl)
-SIZING = $(addprefix lib/punvar/,size.tcl forms.tcl predict.tcl floorplan.tcl capacitance.tcl compare.tcl fits.tcl figures.tcl geometry.tcl schematic.tcl restore.tcl ngspice.tcl design.tcl) design/margins.tcl benches/phase_term_rf.sp
-SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/forms_tables.rst
+SIZING = $(addprefix lib/punvar/,size.tcl forms.tcl predict.tcl capacitance.tcl floorplan.tcl fits.tcl characterise.tcl design.tcl geometry.tcl figures.tcl corners.tcl rtps.tcl complex.tcl) design/margins.tcl
+RUNS = $(addprefix lib/punvar/,compare.tcl restore.tcl schematic.tcl junctions.tcl ngspice.tcl) benches/phase_term_rf.sp
+SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/results.tcl
+FORMS = build/forms/forms_tables.rst build/forms/forms_check.tcl
 
 .PHONY: all views fits size test restored crossings compare benchmark study clean
 
 BUILT = build/views/xschem/phase_term.sch build/views/netlist/phase_term.spice build/lef/phase_term.lef
 
-all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE)
+all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE) $(FORMS)
 
 # cell fits on the kit cards, with the typical acnqsmod = 1 ones in build/fits/nqs
 $(FITS) &: $(CHARACTERISE) $(LIMITS)
 	$(PUNVAR) characterise --limits $(LIMITS) --out build/fits --runs build/runs
 
 # the least block of the four forms over the corners, on the fits with the
-# floorplan model, and each form's lumped schematic run against it
+# floorplan model
 $(SIZE) &: $(FITS) $(SIZING) $(LIMITS)
 	$(PUNVAR) size --fits build/fits --design build/size/phase_term.tcl --table build/size/sizing_tables.rst \
-		--forms build/size/forms_tables.rst
+		--results build/size/results.tcl
+
+# each form's candidate of the search as a lumped schematic, run at every
+# corner beside its prediction
+$(FORMS) &: build/size/results.tcl $(FITS) $(SIZING) $(RUNS) $(LIMITS)
+	$(PUNVAR) forms --results build/size/results.tcl --fits build/fits --table build/forms/forms_tables.rst \
+		--out build/forms
 
 build/doc/characterisation_tables.rst: $(FITS) lib/punvar/report.tcl lib/punvar/fits.tcl
 	$(PUNVAR) report characterisation --fits build/fits --out $@
@@ -54,10 +62,10 @@ fits: $(FITS) build/doc/characterisation_tables.rst
 	cp build/doc/characterisation_tables.rst doc/characterisation_tables.rst
 
 # copy the sized design and its tables over the committed ones
-size: $(SIZE)
+size: $(SIZE) $(FORMS)
 	cp build/size/phase_term.tcl design/phase_term.tcl
 	cp build/size/sizing_tables.rst doc/sizing_tables.rst
-	cp build/size/forms_tables.rst doc/forms_tables.rst
+	cp build/forms/forms_tables.rst doc/forms_tables.rst
 
 test: all
 	$(TCLSH) tests/run.tcl
@@ -85,7 +93,7 @@ compare: build/gds/phase_term.gds
 # lumped schematic on the kit cards, with acnqsmod = 1 and cut into
 # sections, and the best attempt drawn and restored
 STUDY = build/study/nqs_study_tables.rst
-$(STUDY): $(FITS) $(SIZING) lib/punvar/study.tcl design/nqs_attempts.tcl layout/phase_term.tcl
+$(STUDY): $(FITS) $(SIZING) $(RUNS) lib/punvar/study.tcl design/nqs_attempts.tcl layout/phase_term.tcl
 	$(PUNVAR) study --fits build/fits --out build/study --table $@
 
 # copy the study's tables over the committed ones

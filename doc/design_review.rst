@@ -438,7 +438,9 @@ Review after the four-form search
 ---------------------------------
 
 Rows 29 to 31 come from review runs on the 52-finger single_n block that was
-signed off after the four-form search.
+signed off after the four-form search, rows 37 and 38 from a reading of the
+package and of the sizing budget. Rows 32 to 36 belong to parts not built
+yet and are held by their pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -503,3 +505,43 @@ signed off after the four-form search.
        at 0.5 or 0.75.
      - lower-ratio-* and size-jobs-* in tests/size.test; Sizing, Trade
        table, whose rows give each geometry's best ratio.
+   * - 37
+     - ``punvar size`` also ran each form's lumped schematic through the
+       schematic writer and the ngspice runner, so the search layer ran
+       simulations, and the budget quoted 86.5 s for the search where the
+       last CI run had taken 93.5 s.
+     - major
+     - ``punvar size`` keeps the search and the trim and runs no simulation.
+       It writes every search result to ``build/size/results.tcl``, and
+       ``punvar forms``, a step of ``make`` of its own, runs the lumped
+       schematics from them and writes the form comparison. It stays in
+       ``make`` rather than in ``make compare`` because ``signoff run``
+       compares the [[rebuilt]] form comparison before ``make compare``
+       runs. Pinned to two processors on one host, ``punvar size`` took
+       81.5 s before and 41.6 s after (Sizing, Benchmark), and the design,
+       the trade table and the form comparison's figures came out equal.
+     - modules-package in tests/modules.test (size names no writer or
+       run); the wall time that ``punvar size`` prints in CI; the
+       [[rebuilt]] entry of doc/forms_tables.rst in ``signoff run``;
+       forms-lumped-* in tests/forms.test.
+   * - 38
+     - The package's modules named each other in four cycles
+       (characterise and fits, compare and size, forms and size, restore and
+       size), and schematic.tcl defined procedures of the command line, so
+       no module could be read or changed alone.
+     - major
+     - The modules name each other in one direction, in the order of the
+       Package section of the README. The fit-folder reader and the direct
+       check of the fits moved to fits, the design prediction to predict,
+       the prediction goals beside the margins reader in design, the
+       limits' rows and the NQS figures to corners, the worst-value helpers
+       and the reStructuredText table writer to figures, the lumped netlist
+       files to schematic, the form comparison's runs and tables to compare,
+       and the command-line procedures to cli. capacitance has a namespace
+       of its own, so a call between it and floorplan is a reference that
+       the test sees.
+     - tests/modules.test: the package against the order, a lower module
+       naming a higher one (corners naming size) failing, the reverse
+       (size naming corners) passing, a procedure of cli defined in
+       schematic.tcl failing, and a missing folder, an empty folder, a
+       module outside the order and a namespace that is no module failing.

@@ -189,8 +189,10 @@ a check, gave about 3100 ohm a finger, where the estimate takes 878 ohm.
 Comparison
 ----------
 
-The tables below come from ``punvar size`` (``make size``) on the kit and
-acnqsmod = 1 fits at the thirteen locked corners. Only the pair_n and
+The tables below come from the search of ``punvar size`` on the kit and
+acnqsmod = 1 fits at the thirteen locked corners and from the lumped
+schematic runs of ``punvar forms``, which reads the search's results;
+``make size`` copies them. Only the pair_n and
 single_n forms reach the phase range row with its guard band (48.0 deg).
 The pFET forms, whose gate faces ``rf`` and whose threshold moves most at
 ff_hot, stay 4.9 deg (pair_p, 43.14 deg) and 6.9 deg (single_p, 41.06 deg)

@@ -378,11 +378,13 @@ ratio and both answers, and it fails if they differ by more than 1 deg. In one r
 ``make benchmark`` the bisection on the tables took 9 ms and the one on ngspice
 5.4 s (5 runs), a ratio of about 600 that varies with the host's load. Both
 found 40 fingers, at 49.426 and 49.430 deg. ``punvar size`` prints its own wall
-time. In ``.ci/run`` on 2 cores (a clean clone of the commit that made the
-56-finger single_n the design, pinned to two processors) its 384 searches of
-the four forms, the singles at seven bypass ratios, took 71.7 s on 2 workers
-and the whole command, with the trim and the lumped schematic runs of the
-forms, 130.8 s, over the goal of 2 minutes; a second run of the same
-``.ci/run`` four commits later took 45.4 s and 92.9 s, so the host's load
-moves these figures by a third. With five ratios the last run had taken
-93.5 s in all. CI prints both figures.
+time. It runs no simulation: the lumped schematic runs of each form's
+candidate are a step of their own, ``punvar forms`` (Device forms,
+Comparison), which ``make`` runs after the search. Run on the same host
+pinned to two processors with ``--workers 2`` and the fits of a fresh
+``punvar characterise``, ``punvar size`` took 81.5 s with those runs inside it
+(39.3 s of searches) and 41.6 s without them (40.0 s of searches), and
+``punvar forms`` took 41.3 s. Before the split, ``.ci/run`` on 2 cores had
+taken 45.4 to 71.7 s for the 384 searches and 92.9 to 130.8 s for the whole
+command, so the host's load moves these figures by a third. CI prints both
+figures of ``punvar size`` and the wall time of ``punvar forms``.

@@ -498,19 +498,19 @@ test limit-direct {a fit just inside 1 % in C passes, just past fails, in both s
     set rows [list \
         {pair_n 5 2 0.00 100.99 100.0 10.0 10.0} {pair_n 5 2 0.05 99.01 100.0 10.0 10.0} \
         {pair_n 5 2 0.10 101.01 100.0 10.0 10.0} {pair_n 5 2 0.15 98.99 100.0 10.0 10.0}]
-    lmap row [punvar::characterise::beyond $rows 0.01 0.05] {lindex $row 3}
+    lmap row [punvar::fits::beyond $rows 0.01 0.05] {lindex $row 3}
 } -result {0.10 0.15}
 
 test limit-direct-rs {a fit just inside 5 % in Rs passes, just past fails, in both senses} -body {
     set rows [list \
         {pair_n 5 2 0.00 100.0 100.0 10.499 10.0} {pair_n 5 2 0.05 100.0 100.0 9.501 10.0} \
         {pair_n 5 2 0.10 100.0 100.0 10.501 10.0} {pair_n 5 2 0.15 100.0 100.0 9.499 10.0}]
-    lmap row [punvar::characterise::beyond $rows 0.01 0.05] {lindex $row 3}
+    lmap row [punvar::fits::beyond $rows 0.01 0.05] {lindex $row 3}
 } -result {0.10 0.15}
 
 test limit-nqs {the physical estimate may be 20 % off the NQS run, not more} -body {
     lmap {a b} {119.99 100.0 80.01 100.0 120.01 100.0 79.99 100.0} {
-        expr {[punvar::characterise::deviation $a $b] <= 0.2}
+        expr {[punvar::fits::deviation $a $b] <= 0.2}
     }
 } -result {1 1 0 0}
 
@@ -532,7 +532,7 @@ proc direct_checks {} {
     foreach name {ff_hot ss_cold} {
         set corner [corner_named $name]
         foreach device [list $nfet $pfet] {
-            set points [punvar::characterise::check_points $device $fits $name]
+            set points [punvar::fits::check_points $device $fits $name]
             set values [lsort -real -unique [concat {*}[dict values $points]]]
             set run direct_[dict get $punvar::characterise::short $device]_$name
             lappend jobs [dict create name $run folder [file join $runs $run] \
@@ -544,7 +544,7 @@ proc direct_checks {} {
     set direct_checks [dict create]
     dict for {run entry} $meta {
         lassign $entry device corner points
-        foreach row [punvar::characterise::compare_direct $device $fits $corner [dict get $logs $run] $points] {
+        foreach row [punvar::fits::compare_direct $device $fits $corner [dict get $logs $run] $points] {
             dict lappend direct_checks "[lindex $row 0] [dict get $corner name]" $row
         }
     }
@@ -564,7 +564,7 @@ foreach form {pair_n single_n pair_p single_p} {
             }
             puts [format "%s %s: %d points, largest difference %.3f %% in C, %.3f %% in Re(Z)" \
                 $form $corner [llength $rows] [expr {100 * $worst_c}] [expr {100 * $worst_r}]]
-            list [expr {[llength $rows] >= 48}] [punvar::characterise::beyond $rows 0.01 0.05]
+            list [expr {[llength $rows] >= 48}] [punvar::fits::beyond $rows 0.01 0.05]
         } -result {1 {}}
     }
 }
@@ -665,7 +665,7 @@ foreach form {pair_n single_n pair_p single_p} device [list $nfet $nfet $pfet $p
         set reference [punvar::fits::kit_rs $nqs 5 2 tt 3.3]
         puts [format "%s: physical %.1f ohm, acnqsmod = 1 %.1f ohm, kit %.1f ohm" $form $physical $reference \
             [punvar::fits::kit_rs $kit 5 2 tt 3.3]]
-        expr {[punvar::characterise::deviation $physical $reference] <= 0.2}
+        expr {[punvar::fits::deviation $physical $reference] <= 0.2}
     } -result 1
 }
 

@@ -52,6 +52,29 @@ test compare-values-header {a table of another header fails} -body {
 
 # restored figures
 
+# search results of punvar size
+
+test compare-search-results {the search results are read} -body {
+    set value [punvar::compare::search_results [file join $cases results.tcl]]
+    list [llength [dict get $value results]] [dict get $value corners]
+} -result {2 {tt ff_hot}}
+
+test compare-search-results-missing {missing search results fail} -body {
+    punvar::compare::search_results [file join $cases absent.tcl]
+} -returnCodes error -match glob -result {search results *absent.tcl can't be read}
+
+test compare-search-results-garbled {garbled search results fail} -body {
+    punvar::compare::search_results [file join $cases results_garbled.tcl]
+} -returnCodes error -match glob -result {search results *results_garbled.tcl can't be read as Tcl*}
+
+test compare-search-results-no-corners {search results without their corners fail} -body {
+    punvar::compare::search_results [file join $cases results_no_corners.tcl]
+} -returnCodes error -match glob -result {search results *results_no_corners.tcl have no corners}
+
+test compare-search-results-empty {search results without a result fail} -body {
+    punvar::compare::search_results [file join $cases results_empty.tcl]
+} -returnCodes error -match glob -result {search results *results_empty.tcl hold no result}
+
 test compare-restored {the saved restored figures are read} -body {
     dict get [punvar::compare::restored_values [file join $cases restored.tcl]] ff_hot loss_variation_db
 } -result 0.2527

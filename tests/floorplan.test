@@ -166,7 +166,7 @@ set extracted_caps {
 test floorplan-caps-extracted {the wiring capacitance of six floorplans lies within 3 % of their extraction} -body {
     set off {}
     foreach {change reference} $::extracted_caps {
-        set caps [punvar::floorplan::capacitances [dict merge $::design {fingers 56 rows 4 rp_l 3.0} $change]]
+        set caps [punvar::capacitance::capacitances [dict merge $::design {fingers 56 rows 4 rp_l 3.0} $change]]
         foreach name {rf_gnd rf_tune tune_gnd} value $reference {
             set ratio [expr {[dict get $caps $name] * 1e15 / $value}]
             if {abs($ratio - 1.0) > 0.03} {
@@ -178,9 +178,9 @@ test floorplan-caps-extracted {the wiring capacitance of six floorplans lies wit
 } -result {}
 
 test floorplan-caps-terms {the terms sum to the three capacitances} -body {
-    set caps [punvar::floorplan::capacitances $::design]
+    set caps [punvar::capacitance::capacitances $::design]
     set sums [dict create rf_gnd 0.0 rf_tune 0.0 tune_gnd 0.0]
-    foreach term [punvar::floorplan::capacitance_terms $::design] {
+    foreach term [punvar::capacitance::capacitance_terms $::design] {
         lassign $term name pair value
         dict set sums $pair [expr {[dict get $sums $pair] + $value * 1e-18}]
     }
@@ -261,7 +261,7 @@ test floorplan-wiring-pure {single_p's wiring leaves the floorplan's dimensions 
 # the buses' 27.36 um and 1.2 um, at 120 aF/um2
 test floorplan-pfet-well {the n-well's capacitance to the substrate against a hand product} -body {
     set place [punvar::floorplan::place $::pair_p]
-    format %.4e [lindex [punvar::floorplan::pfet_outside $::pair_p $place] 2]
+    format %.4e [lindex [punvar::capacitance::pfet_outside $::pair_p $place] 2]
 } -result [format %.4e [expr {6.07 * 28.56 * 120e-18}]]
 
 # Each form's test design drawn by the generator: the bounding box of its
@@ -332,7 +332,7 @@ test floorplan-pfet-extracted {the pFET forms' capacitance estimate lies within 
         set case [punvar::design::load [file join $::root tests cases forms $form.tcl]]
         set extracted [punvar::design::read_data [file join $::root tests cases forms ${form}_extracted.tcl] \
             "extracted capacitances" extracted]
-        set caps [punvar::floorplan::capacitances $case]
+        set caps [punvar::capacitance::capacitances $case]
         foreach name {rf_gnd rf_tune tune_gnd} {
             set ratio [expr {[dict get $caps $name] * 1e15 / [dict get $extracted $name]}]
             if {abs($ratio - 1.0) > 0.15} {

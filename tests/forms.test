@@ -110,7 +110,7 @@ test floorplan-single-wide-mim {a MIM wider than the plate allows fails} -body {
 # singles should come within 10 % of it in each net pair.
 test floorplan-single-extracted {the single_n capacitance model against the extraction of its test design, within 10 %} -body {
     set extracted [punvar::design::read_data [file join $cases single_n_extracted.tcl] "extracted capacitances" extracted]
-    set modelled [punvar::floorplan::capacitances $single]
+    set modelled [punvar::capacitance::capacitances $single]
     set far {}
     foreach name {rf_gnd rf_tune tune_gnd} {
         set ratio [expr {[dict get $modelled $name] * 1e15 / [dict get $extracted $name]}]
@@ -164,15 +164,15 @@ test best-of-passing {a passing candidate is kept over a failing one with more p
 test worst-at-order {the worst corner of a min and a max figure, the corners given in both orders} -body {
     set one {a {phase_range_deg 48.0 loss_variation_db 0.2} b {phase_range_deg 47.0 loss_variation_db 0.3}}
     set two {b {phase_range_deg 47.0 loss_variation_db 0.3} a {phase_range_deg 48.0 loss_variation_db 0.2}}
-    list [punvar::size::worst_at $one phase_range_deg min] [punvar::size::worst_at $two phase_range_deg min] \
-        [punvar::size::worst_at $one loss_variation_db max] [punvar::size::worst_at $two loss_variation_db max]
+    list [punvar::figures::worst_at $one phase_range_deg min] [punvar::figures::worst_at $two phase_range_deg min] \
+        [punvar::figures::worst_at $one loss_variation_db max] [punvar::figures::worst_at $two loss_variation_db max]
 } -result {{47.0 b} {47.0 b} {0.3 b} {0.3 b}}
 
 # the prediction of a single's bypass
 
 set kit [dict create]
 foreach form {pair_n pair_p single_n single_p} {
-    dict set kit $form [punvar::compare::fits $fits_folder $form]
+    dict set kit $form [punvar::fits::folder $fits_folder $form]
 }
 
 test terms-bypass-same {a single's terms with its characterised bypass given equal those without it} -body {
@@ -285,7 +285,7 @@ foreach form {pair_n pair_p single_n single_p} {
         punvar::schematic::netlist $root [file join $folder phase_term.sch] [file join $folder phase_term.spice]
         set simulated [punvar::restore::simulate [file join $folder phase_term.spice] $tt {} $root \
             [file join $folder runs] $library 1 $form rf]
-        set predicted [punvar::compare::predict $design [dict get $kit $form] tt "" $bare]
+        set predicted [punvar::predict::design_figures $design [dict get $kit $form] tt "" $bare]
         set close {}
         foreach figure {phase_range_deg loss_variation_db loss_mean_db} goal {2.0 0.1 0.1} {
             set p [dict get $predicted tt $figure]
@@ -297,12 +297,12 @@ foreach form {pair_n pair_p single_n single_p} {
     } -result {1 1 1}
 }
 
-# the lumped schematic of each form's candidate, run by punvar size
+# the lumped schematic of each form's candidate, run by punvar forms
 
-set check_path [file join $root build size forms_check.tcl]
+set check_path [file join $root build forms forms_check.tcl]
 set check [punvar::design::read_data $check_path "forms check" check]
 foreach form {pair_n pair_p single_n single_p} {
-    test forms-lumped-$form "punvar size ran the $form candidate's lumped schematic at every corner within the goal of its prediction" -body {
+    test forms-lumped-$form "punvar forms ran the $form candidate's lumped schematic at every corner within the goal of its prediction" -body {
         set rows [lsearch -all -inline -index 0 [dict get $check rows] $form]
         set kit_rows [lsearch -all -inline -index 1 $rows kit]
         set beyond [lsearch -all -inline -index 0 [dict get $check misses] $form]

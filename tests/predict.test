@@ -7,7 +7,7 @@ lappend auto_path [file join $root lib]
 package require punvar
 
 set fits_folder [file join $root build fits]
-set fits [punvar::compare::fits $fits_folder pair_n]
+set fits [punvar::fits::folder $fits_folder pair_n]
 set omega [punvar::fits::omega [dict get $fits form]]
 set op [punvar::fits::op_at [dict get $fits device] 5 2 tt 1.0]
 set share [dict get $fits form shares tt]

@@ -73,7 +73,7 @@ test restore-nokit {punvar restore on the kit nokit exits with its reason} -body
 # rows and limits
 
 test specs-binding {the binding rf rows at the corners are phase range, loss variation and mean loss} -body {
-    lmap row [punvar::restore::binding_rf [punvar::restore::specs $limits]] {dict get $row name}
+    lmap row [punvar::corners::binding_rf [punvar::corners::specs $limits]] {dict get $row name}
 } -result {phase_range loss_variation loss_mean}
 
 set phase_row {name phase_range figure rf.phase_range_deg min 45}
@@ -130,14 +130,14 @@ test leak-missing {a leak run that printed no figure is an error} -body {
 
 # the NQS rows and the rows that the sizing's trim kept
 
-set nqs_specs [punvar::restore::nqs_rows [punvar::restore::specs $limits]]
+set nqs_specs [punvar::corners::nqs_rows [punvar::corners::specs $limits]]
 
 test nqs-rows-limits {the NQS rows are the loss variation and mean loss rows at their limits} -body {
     lmap spec $nqs_specs {list [dict get $spec figure] [dict get $spec max]}
 } -result {{rf.loss_variation_db 1.0} {rf.loss_mean_db 3.0}}
 
 test nqs-rows-missing {limits without the mean loss row are an error} -body {
-    punvar::restore::nqs_rows [lrange [punvar::restore::specs $limits] 0 0]
+    punvar::corners::nqs_rows [lrange [punvar::corners::specs $limits] 0 0]
 } -returnCodes error -result {the limits give 0 of the NQS rows on loss_variation_db, loss_mean_db}
 
 proc nqs_verdict {lv mean} {
@@ -187,7 +187,7 @@ test cut-bench-past {a cut past the grid is refused} -body {
 } -returnCodes error -result {the control grid can't be cut to 68 points}
 
 test binding-benches {the binding rows of both benches are the rf rows and the control leakage} -body {
-    lmap spec [punvar::restore::binding_benches [punvar::restore::specs $limits]] {dict get $spec name}
+    lmap spec [punvar::restore::binding_benches [punvar::corners::specs $limits]] {dict get $spec name}
 } -result {phase_range loss_variation loss_mean ctl_leakage}
 
 test crossings-cut-off-grid {a control cut off the 0.05 V grid is refused before any run} -body {
@@ -233,7 +233,7 @@ proc block {} {
 
 foreach {name figure} {nqs-loss-variation loss_variation_db nqs-loss-mean loss_mean_db} {
     test $name "the NQS row on $figure holds on the restored netlist with acnqsmod = 1 at [join $punvar::corners::nqs {, }]" -body {
-        set rows [punvar::restore::nqs_rows [punvar::restore::specs $limits]]
+        set rows [punvar::corners::nqs_rows [punvar::corners::specs $limits]]
         set rows [lsearch -all -inline -glob $rows "* rf.$figure *"]
         set verdict [punvar::restore::verdict $rows [dict get [block] nqs]]
         foreach row $verdict {

@@ -10,7 +10,7 @@ set cases [file join $root tests cases size]
 set limits [file join $root signoff phase_term.limits.toml]
 set fits_folder [file join $root build fits]
 set margins [punvar::design::margins [file join $root design margins.tcl]]
-set specs [punvar::restore::specs $limits]
+set specs [punvar::corners::specs $limits]
 set rows [punvar::size::rows $specs $margins]
 
 # bisection and peak
@@ -79,10 +79,10 @@ test size-meets-any-corner {a row missed at one corner of two fails} -body {
 test size-worst-orders {the worst corner is found in either order} -body {
     set a [dict create phase_range_deg 50 loss_variation_db 0.3]
     set b [dict create phase_range_deg 60 loss_variation_db 0.2]
-    list [punvar::size::worst [dict create x $a y $b] phase_range_deg min] \
-        [punvar::size::worst [dict create y $b x $a] phase_range_deg min] \
-        [punvar::size::worst [dict create x $a y $b] loss_variation_db max] \
-        [punvar::size::worst [dict create y $b x $a] loss_variation_db max]
+    list [punvar::figures::worst [dict create x $a y $b] phase_range_deg min] \
+        [punvar::figures::worst [dict create y $b x $a] phase_range_deg min] \
+        [punvar::figures::worst [dict create x $a y $b] loss_variation_db max] \
+        [punvar::figures::worst [dict create y $b x $a] loss_variation_db max]
 } -result {50 50 0.3 0.3}
 
 # the winner
@@ -237,15 +237,15 @@ test size-lengths-none {a window wholly above the longest Rp gives no length} -b
 # fit tables
 
 test size-fits-missing {a missing fit table fails} -body {
-    punvar::compare::fits [file join $cases absent] pair_n
+    punvar::fits::folder [file join $cases absent] pair_n
 } -returnCodes error -match glob -result {fit file *absent/pair_n.tcl can't be read}
 
 test size-fits-garbled {a garbled fit table fails} -body {
-    punvar::compare::fits [file join $cases garbled] pair_n
+    punvar::fits::folder [file join $cases garbled] pair_n
 } -returnCodes error -match glob -result {fit file *garbled/pair_n.tcl can't be read as Tcl*}
 
 test size-fits-nokit {a form made of the device of kit nokit fails against the kit's device fit} -body {
-    set fits [punvar::compare::fits [file join $cases nokit] pair_n $fits_folder]
+    set fits [punvar::fits::folder [file join $cases nokit] pair_n $fits_folder]
     punvar::predict::terms [dict get $fits form] [dict get $fits device] 5 2 tt
 } -returnCodes error -result {form pair_n is made of nokit_nfet, not sky130_fd_pr__nfet_g5v0d10v5}
 
@@ -264,9 +264,9 @@ test size-margins-negative {a negative guard band fails} -body {
 # the search on the kit fits
 
 test size-search-first-block {the first block's geometry, W 5 um and L 2 um, needs fewer fingers than it has} -body {
-    set fits [dict create pair_n [punvar::compare::fits $fits_folder pair_n] \
+    set fits [dict create pair_n [punvar::fits::folder $fits_folder pair_n] \
         resistor [punvar::fits::load_resistor [file join $fits_folder sky130_fd_pr__res_high_po.tcl]]]
-    set nqs [dict create pair_n [punvar::compare::fits [file join $fits_folder nqs] pair_n $fits_folder]]
+    set nqs [dict create pair_n [punvar::fits::folder [file join $fits_folder nqs] pair_n $fits_folder]]
     set corners {}
     foreach corner [punvar::corners::read $limits] {
         lappend corners [dict get $corner name]
@@ -275,7 +275,7 @@ test size-search-first-block {the first block's geometry, W 5 um and L 2 um, nee
     set base [dict merge {rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 3.0} $punvar::size::bias]
     set found [punvar::size::search $state $base $rows 10000]
     list [dict get $found meets] [expr {[dict get $found count] % 4}] [expr {[dict get $found count] < 56}] \
-        [expr {[punvar::size::worst [dict get $found figures] phase_range_deg min] >= $phase_line}]
+        [expr {[punvar::figures::worst [dict get $found figures] phase_range_deg min] >= $phase_line}]
 } -result {1 0 1 1}
 
 # the bypass grid taken lower while the winner sits at its least ratio

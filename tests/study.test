@@ -10,7 +10,7 @@ set cases [file join $root tests cases study]
 set scratch [file join $root build tests study]
 set limits [file join $root signoff phase_term.limits.toml]
 set margins [punvar::design::margins [file join $root design margins.tcl]]
-set rows [punvar::size::rows [punvar::restore::specs $limits] $margins]
+set rows [punvar::size::rows [punvar::corners::specs $limits] $margins]
 
 proc write_file {path text} {
     file mkdir [file dirname $path]

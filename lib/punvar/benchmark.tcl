@@ -140,7 +140,7 @@ proc punvar::benchmark::run {root workers} {
     set limits [file join $root signoff phase_term.limits.toml]
     set runs [file join $root build runs benchmark]
     file delete -force $runs
-    set fits [punvar::compare::fits [file join $root build fits] $form]
+    set fits [punvar::fits::folder [file join $root build fits] $form]
     set terms [punvar::predict::terms [dict get $fits form] [dict get $fits device] $w $l $corner]
     set omega [punvar::fits::omega [dict get $fits form]]
     set library [punvar::ngspice::kit_library ""]

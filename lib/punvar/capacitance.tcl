@@ -1,4 +1,4 @@
-namespace eval punvar::floorplan {
+namespace eval punvar::capacitance {
     # Coefficients in aF/um2 (area, overlap) and aF/um (perimeter,
     # sidewall, sideoverlap), nominal variants of style ngspice. Layers go
     # by plane: diff (allactivenonfet), poly (*poly, and as a target
@@ -59,7 +59,7 @@ namespace eval punvar::floorplan {
 }
 
 # the share of an edge's fringe that lands between near and far
-proc punvar::floorplan::fringe_share {k near far} {
+proc punvar::capacitance::fringe_share {k near far} {
     variable sidehalo
     set near [expr {max(0.0, min($near, $sidehalo))}]
     set far [expr {max(0.0, min($far, $sidehalo))}]
@@ -70,7 +70,7 @@ proc punvar::floorplan::fringe_share {k near far} {
 }
 
 # the fringe constant from one layer toward another, or toward sub
-proc punvar::floorplan::fringe_k {layer target} {
+proc punvar::capacitance::fringe_k {layer target} {
     variable areacap
     variable overlap
     variable fringe_mult
@@ -88,16 +88,16 @@ proc punvar::floorplan::fringe_k {layer target} {
 }
 
 # the part of a viali run that its mcon cuts cover
-proc punvar::floorplan::cut_cover {length} {
-    variable cut_rule
-    return [expr {[cuts mcon $length] * [lindex [dict get $cut_rule mcon] 0]}]
+proc punvar::capacitance::cut_cover {length} {
+    namespace upvar ::punvar::floorplan cut_rule cut_rule
+    return [expr {[punvar::floorplan::cuts mcon $length] * [lindex [dict get $cut_rule mcon] 0]}]
 }
 
 # The bands that an edge at distance d0 beside the array sees, across a
 # strip of strip_net (zone strip) or across the gate poly alone (zone
 # gates). Magic hides the substrate share of every same-net shape it
 # finds, stacked or not, so a strip of the edge's own net lists all three.
-proc punvar::floorplan::across_array {geometry zone strip_net edge_net d0} {
+proc punvar::capacitance::across_array {geometry zone strip_net edge_net d0} {
     variable sidehalo
     foreach key {n pitch sd li_margin m1_margin contact strap} {
         set $key [dict get $geometry $key]
@@ -130,7 +130,7 @@ proc punvar::floorplan::across_array {geometry zone strip_net edge_net d0} {
 }
 
 # the reported pair of two nets, or nothing for a net with itself or ctl
-proc punvar::floorplan::cap_pair {a b} {
+proc punvar::capacitance::cap_pair {a b} {
     switch -- [lsort [list $a $b]] {
         {gnd rf} { return rf_gnd }
         {rf tune} { return rf_tune }
@@ -139,7 +139,7 @@ proc punvar::floorplan::cap_pair {a b} {
     return ""
 }
 
-proc punvar::floorplan::cap_term {termsName name a b value} {
+proc punvar::capacitance::cap_term {termsName name a b value} {
     upvar 1 $termsName terms
     set pair [cap_pair $a $b]
     if {$pair ne "" && $value != 0.0} {
@@ -154,7 +154,7 @@ proc punvar::floorplan::cap_term {termsName name a b value} {
 # {net dist ?counted? ?layer?}, ends the halo there and couples by
 # sidewall unless the facing edge has counted it. With perimeter 0 only
 # the coupling is added, where another call holds the edge's substrate.
-proc punvar::floorplan::fringe_edge {termsName name net layer length targets {block {}} {perimeter 1}} {
+proc punvar::capacitance::fringe_edge {termsName name net layer length targets {block {}} {perimeter 1}} {
     upvar 1 $termsName terms
     variable perimc
     variable sidewall
@@ -209,23 +209,23 @@ proc punvar::floorplan::fringe_edge {termsName name net layer length targets {bl
 # Each term of the wiring capacitance as {name pair aF}. The pwell, and
 # so Magic's substrate, is gnd, so every capacitance to the substrate
 # counts toward gnd.
-proc punvar::floorplan::capacitance_terms {design} {
+proc punvar::capacitance::capacitance_terms {design} {
     variable areacap
     variable overlap
-    variable drawn
+    namespace upvar ::punvar::floorplan drawn drawn
     variable sidehalo
-    variable bus_height
-    variable bus_gap
-    variable bar_gap
-    variable bar_height
-    variable endcap
-    variable ring_width
-    variable ring_clear
-    variable strap_width
-    variable tune_width
-    variable head_length
+    namespace upvar ::punvar::floorplan bus_height bus_height
+    namespace upvar ::punvar::floorplan bus_gap bus_gap
+    namespace upvar ::punvar::floorplan bar_gap bar_gap
+    namespace upvar ::punvar::floorplan bar_height bar_height
+    namespace upvar ::punvar::floorplan endcap endcap
+    namespace upvar ::punvar::floorplan ring_width ring_width
+    namespace upvar ::punvar::floorplan ring_clear ring_clear
+    namespace upvar ::punvar::floorplan strap_width strap_width
+    namespace upvar ::punvar::floorplan tune_width tune_width
+    namespace upvar ::punvar::floorplan head_length head_length
 
-    set place [place $design]
+    set place [punvar::floorplan::place $design]
     foreach key {per_row pitch sd unit_height gnd_x tune_x array_x array_end rf_x ring_x \
             height rp_y rbias_y ring_y buses strips} {
         set $key [dict get $place $key]
@@ -593,7 +593,7 @@ proc punvar::floorplan::capacitance_terms {design} {
 }
 
 # the wiring capacitance of a floorplan by net pair, in F
-proc punvar::floorplan::capacitances {design} {
+proc punvar::capacitance::capacitances {design} {
     variable capacitance_memo
     switch -- [dict get $design form] {
         pair_p {
@@ -616,7 +616,7 @@ proc punvar::floorplan::capacitances {design} {
     return $sums
 }
 
-namespace eval punvar::floorplan {
+namespace eval punvar::capacitance {
     # metal4 plate capacitance in aF/um2, from the same file's extract
     # section: to the substrate and over metal2
     variable plate_cap {sub 8.42 m2 20.33}
@@ -631,13 +631,13 @@ namespace eval punvar::floorplan {
 # n-well and the straps of pfet_outside. The tune plate
 # of the bypass adds its overlap of the buses (rf in single_n) or of the
 # rf lines over the bars (single_p) and of the substrate elsewhere.
-proc punvar::floorplan::single_capacitances {design} {
+proc punvar::capacitance::single_capacitances {design} {
     variable plate_cap
-    variable bus_height
-    variable bar_height
-    variable strap_width
+    namespace upvar ::punvar::floorplan bus_height bus_height
+    namespace upvar ::punvar::floorplan bar_height bar_height
+    namespace upvar ::punvar::floorplan strap_width strap_width
     set form [dict get $design form]
-    set place [place $design]
+    set place [punvar::floorplan::place $design]
     set equivalent [dict replace [dict remove $design mim_model mim_w mim_l] form pair_n \
         fingers [expr {[dict get $design fingers] / 2}] rows [dict get $place rows]]
     set pair [capacitances $equivalent]
@@ -667,7 +667,7 @@ proc punvar::floorplan::single_capacitances {design} {
         tune_gnd [expr {$well + $strap_tune + $plate_gnd}]]
 }
 
-namespace eval punvar::floorplan {
+namespace eval punvar::capacitance {
     # sky130A.tech, extract section: the n-well's area capacitance to the
     # substrate, aF/um2
     variable well_cap 120.0
@@ -677,14 +677,14 @@ namespace eval punvar::floorplan {
 # strap's metal3 from Rp to the pin and the tune strap's toward the
 # substrate (area and perimeter, without fringe shares), and the n-well's
 # area toward the substrate.
-proc punvar::floorplan::pfet_outside {design place} {
+proc punvar::capacitance::pfet_outside {design place} {
     variable areacap
     variable perimc
     variable well_cap
-    variable well_x
-    variable well_y
-    variable strap_width
-    variable tune_width
+    namespace upvar ::punvar::floorplan well_x well_x
+    namespace upvar ::punvar::floorplan well_y well_y
+    namespace upvar ::punvar::floorplan strap_width strap_width
+    namespace upvar ::punvar::floorplan tune_width tune_width
     set buses [dict get $place buses]
     set rf_length [expr {[dict get $place height] - [dict get $place rp_y]}]
     set strap_rf [expr {([dict get $areacap m3] * $strap_width * $rf_length \
@@ -702,8 +702,8 @@ proc punvar::floorplan::pfet_outside {design place} {
 # and its bars alternate between rf and gnd, so the bars' terms toward
 # the strips and the substrate split evenly between rf_tune and tune_gnd.
 # The n-well and the straps outside the array add their terms.
-proc punvar::floorplan::pair_p_capacitances {design} {
-    set place [place $design]
+proc punvar::capacitance::pair_p_capacitances {design} {
+    set place [punvar::floorplan::place $design]
     set pair [capacitances [dict replace $design form pair_n]]
     set bars [expr {([dict get $pair rf_tune] + [dict get $pair tune_gnd]) / 2.0}]
     lassign [pfet_outside $design $place] strap_rf strap_tune well

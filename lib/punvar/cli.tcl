@@ -194,24 +194,22 @@ proc punvar::cli::compare {root arguments} {
 }
 
 proc punvar::cli::size {root arguments} {
-    set usage "usage: punvar size \[--margins FILE\] \[--fits DIR\] \[--limits FILE\] \[--design FILE\] \[--table FILE\] \[--forms FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set usage "usage: punvar size \[--margins FILE\] \[--fits DIR\] \[--limits FILE\] \[--design FILE\] \[--table FILE\] \[--results FILE\] \[--workers N\]"
     set defaults [dict create \
         margins [file join $root design margins.tcl] \
         fits [file join $root build fits] \
         limits [file join $root signoff phase_term.limits.toml] \
         design [file join $root build size phase_term.tcl] \
         table [file join $root build size sizing_tables.rst] \
-        forms [file join $root build size forms_tables.rst] \
-        out [file join $root build size] \
-        runs [file join $root build runs] \
-        kit - workers -]
+        results [file join $root build size results.tcl] \
+        workers -]
     set values [words $arguments $defaults $usage]
     set options [dict create \
         margins_path [dict get $values margins] fits_folder [dict get $values fits] \
         limits [dict get $values limits] design_out [dict get $values design] \
-        table_path [dict get $values table] forms_path [dict get $values forms] \
-        out [dict get $values out] runs [dict get $values runs] root $root \
-        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]
+        table_path [dict get $values table] results_path [dict get $values results] \
+        out [file dirname [dict get $values results]] root $root \
+        workers [pool_size [dict get $values workers]]]
     set sized [punvar::size::run $options]
     set drawn [dict get $sized drawn]
     set winner [dict get $sized winner]
@@ -228,10 +226,32 @@ proc punvar::cli::size {root arguments} {
         [expr {[llength [dict get $design nqs_kept]] ? [join [dict get $design nqs_kept] {, }] : "none"}]]
     puts [format "size: predicted loss variation of the rp_quarter fault (four parallel copies of Rp): %.3f dB at worst" \
         [dict get $sized quarter]]
-    set misses [dict get $sized misses]
-    puts [format "size: lumped schematics of the forms beyond the goal of their predictions: %s" \
-        [expr {[llength $misses] ? [join [lmap row $misses {join [list [lindex $row 0] [lindex $row 2]] " at "}] {, }] : "none"}]]
     puts [format "size: wall time %.1f s" [dict get $sized seconds]]
+}
+
+# each form's candidate as a lumped schematic, run against its prediction
+proc punvar::cli::forms {root arguments} {
+    set usage "usage: punvar forms \[--results FILE\] \[--fits DIR\] \[--limits FILE\] \[--table FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        results [file join $root build size results.tcl] \
+        fits [file join $root build fits] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        table [file join $root build forms forms_tables.rst] \
+        out [file join $root build forms] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::compare::forms_run [dict create \
+        results_path [dict get $values results] fits_folder [dict get $values fits] \
+        limits [dict get $values limits] table_path [dict get $values table] \
+        out [dict get $values out] runs [dict get $values runs] root $root \
+        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]] \
+        rows misses seconds
+    puts [format "forms: %d rows of lumped schematic runs beside their predictions; tables in %s" \
+        [llength $rows] [dict get $values table]]
+    puts [format "forms: lumped schematics beyond the goal of their predictions: %s" \
+        [expr {[llength $misses] ? [join [lmap row $misses {join [list [lindex $row 0] [lindex $row 2]] " at "}] {, }] : "none"}]]
+    puts [format "forms: wall time %.1f s" $seconds]
 }
 
 # the NQS study
@@ -312,4 +332,53 @@ proc punvar::cli::pool_size {value} {
 
 proc punvar::cli::kit_name {value} {
     return [expr {$value eq "-" ? "" : $value}]
+}
+
+# an optional -o OUTPUT and at most one positional argument
+proc punvar::cli::output_option {arguments usage} {
+    set output {}
+    set rest {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {$word eq "-o"} {
+            if {[llength $arguments] == 0} {
+                error "-o needs a path\n$usage"
+            }
+            set arguments [lassign $arguments output]
+        } elseif {[string match -* $word]} {
+            error "unknown option $word\n$usage"
+        } else {
+            lappend rest $word
+        }
+    }
+    if {[llength $rest] > 1} {
+        error $usage
+    }
+    return [list $output [lindex $rest 0]]
+}
+
+proc punvar::cli::schematic {root arguments} {
+    lassign [output_option $arguments "usage: punvar schematic \[DESIGN\] \[-o SCH\]"] output path
+    if {$path eq ""} {
+        set path [file join $root design phase_term.tcl]
+    }
+    if {$output eq ""} {
+        set output [file join $root xschem $punvar::schematic::cell.sch]
+    }
+    set design [punvar::design::load $path]
+    file mkdir [file dirname $output]
+    punvar::schematic::write $design [punvar::schematic::relative $root $path] $output
+}
+
+proc punvar::cli::netlist {root arguments} {
+    lassign [output_option $arguments "usage: punvar netlist \[SCH\] \[-o SPICE\]"] output path
+    if {$path eq ""} {
+        set path [file join $root xschem $punvar::schematic::cell.sch]
+    }
+    set cell [file rootname [file tail $path]]
+    if {$output eq ""} {
+        set output [file join $root netlist $cell.spice]
+    }
+    file mkdir [file dirname $output]
+    punvar::schematic::netlist $root $path $output
 }

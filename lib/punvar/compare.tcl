@@ -14,55 +14,9 @@ namespace eval punvar::compare {
     variable drawn_forms {pair_n pair_p single_n single_p}
     # Rp lengths of the floorplan check, in um, at the block's width
     variable rp_lengths {2.0 3.0 5.0}
-    # Goals of the design's predictions: without wiring against its
-    # schematic netlist, which holds the fits and the junctions, and with
-    # the floorplan wiring against the restored netlist on the kit cards.
-    # The NQS predictions and each form's lumped schematic keep the wider
-    # goal.
-    variable schematic_goal {phase_range_deg 0.3 loss_variation_db 0.02 loss_mean_db 0.02}
-    variable restored_goal {phase_range_deg 1.0 loss_variation_db 0.05 loss_mean_db 0.05}
-    variable goal {phase_range_deg 2.0 loss_variation_db 0.1 loss_mean_db 0.1}
     variable names {phase_range_deg loss_variation_db loss_mean_db}
 
-    namespace export predict floorplan_check design_check
-}
-
-# The fits a prediction needs, from one folder
-proc punvar::compare::fits {folder form {resistor_folder ""}} {
-    if {$resistor_folder eq ""} {
-        set resistor_folder $folder
-    }
-    set form_fit [punvar::fits::load [file join $folder $form.tcl]]
-    set device_fit [punvar::fits::load [file join $folder [dict get $form_fit device].tcl]]
-    set resistor [punvar::fits::load_resistor [file join $resistor_folder sky130_fd_pr__res_high_po.tcl]]
-    return [dict create form $form_fit device $device_fit resistor $resistor]
-}
-
-# The predicted rf figures of a design at the named corners, with the Rp
-# of the design unless rp_l is given
-proc punvar::compare::predict {design fits corners {rp_l ""} {wiring ""}} {
-    set form_fit [dict get $fits form]
-    if {[dict get $form_fit form] ne [dict get $design form]} {
-        error "the fits are of [dict get $form_fit form], the design is [dict get $design form]"
-    }
-    if {$rp_l eq ""} {
-        set rp_l [dict get $design rp_l]
-    }
-    if {$wiring eq ""} {
-        set wiring [punvar::predict::wiring $design]
-    }
-    set scale [punvar::predict::junction_scale $design]
-    set omega [punvar::fits::omega $form_fit]
-    set figures [dict create]
-    foreach corner $corners {
-        set terms [punvar::predict::terms $form_fit [dict get $fits device] \
-            [dict get $design w] [dict get $design l] $corner \
-            [punvar::predict::bypass_of $design $form_fit $corner]]
-        set rp [punvar::predict::rp_ohm [dict get $fits resistor] [dict get $design rp_w] $rp_l $corner]
-        set table [punvar::predict::gamma $terms [dict get $design fingers] $wiring $rp $omega $scale]
-        dict set figures $corner [punvar::figures::figures $table]
-    }
-    return $figures
+    namespace export floorplan_check design_check forms_run
 }
 
 # A netlist's Rp given another drawn length. The Rp instance is the one
@@ -263,9 +217,9 @@ proc punvar::compare::goal_text {goal} {
 # schematic netlist, which checks the tables and the junctions rescaled to
 # the design's count and rows. Returns the lines and the count of misses.
 proc punvar::compare::schematic_check {design fits schematic} {
-    variable schematic_goal
+    set schematic_goal $punvar::design::schematic_goal
     set bare [dict create rf 0 gnd 0 gate 0 body 0 shared 0 rf_gnd 0 rf_tune 0 tune_gnd 0]
-    set predicted [predict $design $fits [dict keys $schematic] "" $bare]
+    set predicted [punvar::predict::design_figures $design $fits [dict keys $schematic] "" $bare]
     set rows [rows $predicted $schematic $schematic_goal]
     set lines [list "prediction without wiring against the schematic netlist ([goal_text $schematic_goal])" \
         [format "  %-18s %-18s %9s %9s %8s" corner figure predicted schematic diff]]
@@ -278,7 +232,7 @@ proc punvar::compare::schematic_check {design fits schematic} {
 # kit-card runs and the acnqsmod = 1 fits with the runs on that copy.
 # Returns the lines to print and the count of misses.
 proc punvar::compare::design_check {design fits restored signoff goal {cards "the kit cards"}} {
-    set predicted [predict $design $fits [dict keys $restored]]
+    set predicted [punvar::predict::design_figures $design $fits [dict keys $restored]]
     set rows [rows $predicted $restored $goal]
     set title "prediction against the restored netlist on $cards ([goal_text $goal])"
     set header [format "  %-18s %-18s %9s %9s %8s" corner figure predicted restored diff]
@@ -340,9 +294,9 @@ proc punvar::compare::floorplan_check {root references fits nqs_fits corners mar
         lassign [dict get $references $tag] design
         foreach {model title} {kit "kit cards" nqs "acnqsmod = 1"} {
             set figures [dict get $results $model $name]
-            lassign [punvar::size::worst_at $figures phase_range_deg min] phase phase_at
-            lassign [punvar::size::worst_at $figures loss_variation_db max] variation variation_at
-            lassign [punvar::size::worst_at $figures loss_mean_db max] mean mean_at
+            lassign [punvar::figures::worst_at $figures phase_range_deg min] phase phase_at
+            lassign [punvar::figures::worst_at $figures loss_variation_db max] variation variation_at
+            lassign [punvar::figures::worst_at $figures loss_mean_db max] mean mean_at
             lappend lines [format "  %s as drawn (Rp l = %s um), restored, worst of %d corners on the %s:\
                 phase range %.2f deg at %s, loss variation %.3f dB at %s, mean loss %.3f dB at %s" \
                 $tag [dict get $design rp_l] [dict size $figures] $title $phase $phase_at \
@@ -363,7 +317,7 @@ proc punvar::compare::floorplan_check {root references fits nqs_fits corners mar
         dict for {name entry} $designs {
             lassign $entry design length
             set reference [dict get $results $model $name]
-            set predicted [predict $design $model_fits [dict keys $reference] $length]
+            set predicted [punvar::predict::design_figures $design $model_fits [dict keys $reference] $length]
             set rows [rows $predicted $reference $bounds]
             lappend lines "  $name ([dict get $design rows] rows, [dict get $design fingers] fingers, Rp l = $length um)"
             lappend lines {*}[lines $rows]
@@ -463,18 +417,18 @@ proc punvar::compare::wiring_lines {references model} {
 proc punvar::compare::run {options} {
     variable first_block
     variable floorplans
-    variable restored_goal
-    variable goal
+    set restored_goal $punvar::design::restored_goal
+    set goal $punvar::design::goal
     dict with options {}
     set design [punvar::design::load $design_path]
     set margins [punvar::design::margins $margins_path]
-    set fits [fits $fits_folder [dict get $design form]]
+    set fits [punvar::fits::folder $fits_folder [dict get $design form]]
     set restored [restored_values $restored_path]
     set schematic [restored_values $schematic_path]
     set signoff [signoff_values $values_path \
         {phase_range phase_range_deg loss_variation loss_variation_db loss_mean loss_mean_db}]
     set nqs_restored [restored_values $nqs_path]
-    set nqs_fits [fits [file join $fits_folder nqs] [dict get $design form] $fits_folder]
+    set nqs_fits [punvar::fits::folder [file join $fits_folder nqs] [dict get $design form] $fits_folder]
     lassign [schematic_check $design $fits $schematic] lines schematic_misses
     lassign [design_check $design $fits $restored $signoff $restored_goal] design_lines misses
     lappend lines {*}$design_lines
@@ -490,8 +444,8 @@ proc punvar::compare::run {options} {
         dict set references $tag [list $floorplan $netlist]
     }
     lappend lines {*}[wiring_lines $references [dict get $first_block device]]
-    set block_fits [fits $fits_folder [dict get $first_block form]]
-    set block_nqs [fits [file join $fits_folder nqs] [dict get $first_block form] $fits_folder]
+    set block_fits [punvar::fits::folder $fits_folder [dict get $first_block form]]
+    set block_nqs [punvar::fits::folder [file join $fits_folder nqs] [dict get $first_block form] $fits_folder]
     lassign [floorplan_check $root $references $block_fits $block_nqs $corners $margins $library $runs $workers] \
         floorplan floorplan_misses - floorplan_nqs_misses
     lappend lines {*}$floorplan
@@ -535,15 +489,15 @@ proc punvar::compare::drawn_form {root form folder fits_folder corners margins l
     set lines [list "$form test design (tests/cases/forms): drc and lvs pass (signoff run --only drc,lvs),\
         bounding box [format %.0f [punvar::floorplan::area $case]] um2"]
     set line "  wiring capacitance (fF), floorplan model / extracted netlist:"
-    set modelled [punvar::floorplan::capacitances $case]
+    set modelled [punvar::capacitance::capacitances $case]
     set measured [extracted_caps $netlist]
     foreach name {rf_gnd rf_tune tune_gnd} {
         append line [format " %s %.2f/%.2f" $name [expr {[dict get $modelled $name] * 1e15}] \
             [expr {[dict get $measured $name] * 1e15}]]
     }
     lappend lines $line
-    lassign [floorplan_check $root [dict create form_$form [list $case $netlist]] [fits $fits_folder $form] \
-        [fits [file join $fits_folder nqs] $form $fits_folder] $corners $margins $library $runs $workers 1] \
+    lassign [floorplan_check $root [dict create form_$form [list $case $netlist]] [punvar::fits::folder $fits_folder $form] \
+        [punvar::fits::folder [file join $fits_folder nqs] $form $fits_folder] $corners $margins $library $runs $workers 1] \
         form_lines kit_misses - nqs_misses
     lappend lines {*}$form_lines
     if {[string match *_p $form]} {
@@ -785,4 +739,169 @@ proc punvar::compare::extracted_wiring {path model} {
     return [dict create rf [expr {$pairs * $p_rf}] gnd [expr {$pairs * $p_gnd}] \
         body [expr {$pairs * $p_body}] shared [expr {$pairs * ($p_both - $p_gnd - $p_body) / 2.0}] \
         gate [expr {$pairs * $p_gate}]]
+}
+
+# The search results that punvar size wrote: {results ratios corners}
+proc punvar::compare::search_results {path} {
+    set value [punvar::design::read_data $path "search results" results]
+    foreach key {results ratios corners} {
+        if {![dict exists $value $key]} {
+            error "search results $path have no $key"
+        }
+    }
+    if {[llength [dict get $value results]] == 0} {
+        error "search results $path hold no result"
+    }
+    return $value
+}
+
+# The smallest passing candidate of each form, or where none passes the
+# one with the best worst-corner phase range, its schematic netlist with
+# the floorplan lumps run at every corner, and with the acnqsmod = 1 cards
+# at the NQS corners, beside the prediction. Returns {rows misses
+# designs}: a row per form and corner, the rows beyond the goal, and each
+# form's design.
+proc punvar::compare::forms_check {options results} {
+    set goal $punvar::design::goal
+    dict with options {}
+    set library [punvar::ngspice::kit_library $kit]
+    set corners [punvar::corners::read $limits]
+    set nqs_corners [punvar::corners::named $corners $punvar::corners::nqs]
+    set names [lmap corner $corners {dict get $corner name}]
+
+    set rows {}
+    set misses {}
+    set designs [dict create]
+    foreach form $punvar::size::forms {
+        set mine [punvar::size::of_forms $results [list $form]]
+        if {[llength $mine] == 0} {
+            continue
+        }
+        set fits [punvar::fits::folder $fits_folder $form]
+        set nqs_fits [punvar::fits::folder [file join $fits_folder nqs] $form $fits_folder]
+        set best [punvar::size::best_of $mine]
+        set design [punvar::forms::design_of $best [dict get $fits resistor]]
+        dict set design meets [dict get $best meets]
+        dict set designs $form $design
+        set folder [file join $out $form]
+        punvar::schematic::lumped_files $root $design $folder "punvar forms"
+
+        set kit_predicted [punvar::predict::design_figures $design $fits $names]
+        set nqs_predicted [punvar::predict::design_figures $design $nqs_fits $punvar::corners::nqs]
+        set simulated [punvar::restore::simulate [file join $folder lumped.spice] $corners $nqs_corners \
+            $root $runs $library $workers forms_$form rf]
+        foreach {model predicted} [list kit $kit_predicted nqs $nqs_predicted] {
+            dict for {corner values} $predicted {
+                set row [list $form $model $corner]
+                set beyond 0
+                foreach figure {phase_range_deg loss_variation_db loss_mean_db} {
+                    set p [dict get $values $figure]
+                    set v [dict get $simulated $model $corner $figure]
+                    lappend row $p $v
+                    if {$model eq "kit" && abs($p - $v) > [dict get $goal $figure]} {
+                        set beyond 1
+                    }
+                }
+                lappend rows $row
+                if {$beyond} {
+                    lappend misses $row
+                }
+            }
+        }
+    }
+    return [list $rows $misses $designs]
+}
+
+# the lumped schematic runs beside the predictions
+proc punvar::compare::forms_check_table {rows} {
+    set table [list {form cards corner "phase pred" "phase sim" "lv pred" "lv sim" "mean pred" "mean sim"}]
+    foreach row $rows {
+        lassign $row form model corner
+        set cells [list $form [expr {$model eq "kit" ? "kit" : "acnqsmod = 1"}] $corner]
+        foreach value [lrange $row 3 end] format {%.2f %.2f %.3f %.3f %.3f %.3f} {
+            lappend cells [format $format $value]
+        }
+        lappend table $cells
+    }
+    return [punvar::figures::rst_table $table]
+}
+
+# doc/forms_tables.rst
+proc punvar::compare::forms_tables {results winner drawn corners rows misses designs} {
+    set goal $punvar::design::goal
+    set names [join $punvar::corners::nqs {, }]
+    set parts [list ".. generated by punvar forms, do not edit" "" \
+        "Forms by gate length" "--------------------" "" \
+        "Made by \`\`punvar size\`\` on the kit and acnqsmod = 1 fits with the floorplan model. Each row is the least\
+        block of a form and gate length over the finger widths and, for a single, the bypass ratios, with the smallest\
+        count that meets every binding row at every corner ([join $corners {, }]) with the guard bands; a row marked\
+        FAILS has the count with the best worst-corner phase range instead. The area is the bounding box with Rp and\
+        any bypass, the gate area that of every finger. The kit figures are the worst over the corners, with the corner\
+        where each is worst; the NQS loss variation and mean loss are at $names." "" \
+        [punvar::size::length_table $results] "" \
+        "Winner" "------" "" \
+        "Over the four forms the least block is [punvar::size::describe $winner],\
+        [format %.0f [dict get $winner area]] um2. The design file holds [punvar::size::describe $drawn],\
+        [format %.0f [dict get $drawn area]] um2, the least block of the forms that the layout script draws\
+        ([join $punvar::size::drawable {, }])." "" \
+        "Lumped schematic against the prediction" "---------------------------------------" "" \
+        "The smallest passing candidate of each form (where none passes, the candidate with the best worst-corner\
+        phase range), its Rp of the search drawn as a res_high_po of\
+        the narrowest of [join $punvar::forms::rp_widths {, }] um that reaches it at 0.5 um or longer, written as an xschem schematic and netlisted; each finger then reaches\
+        its nets through its share of the floorplan model's wiring resistance and the model's wiring capacitance sits\
+        between the nets. The rf deck ran on it at every corner, and with the acnqsmod = 1 cards at $names\
+        (\`\`punvar forms\`\`). The goal is [dict get $goal phase_range_deg] deg of phase range and\
+        [dict get $goal loss_variation_db] dB of loss variation and mean loss between the prediction and the\
+        kit-card run." ""]
+    dict for {form design} $designs {
+        set text "$form: W [dict get $design w] um, L [dict get $design l] um, [dict get $design fingers] fingers,\
+            Rp [dict get $design rp_model] l = [dict get $design rp_l] um"
+        if {[dict exists $design mim_l]} {
+            append text ", MIM [dict get $design mim_w] by [dict get $design mim_l] um"
+        }
+        if {![dict get $design meets]} {
+            append text " (fails the rows; no candidate of $form meets them)"
+        }
+        lappend parts "- $text."
+    }
+    lappend parts "" [forms_check_table $rows] ""
+    if {[llength $misses] == 0} {
+        lappend parts "Every kit-card run is within the goal of its prediction."
+    } else {
+        set where [lmap row $misses {list [lindex $row 0] [lindex $row 2]}]
+        lappend parts "Beyond the goal: [join [lmap item $where {join $item { at }}] {, }]."
+    }
+    return "[join $parts \n]\n"
+}
+
+# punvar forms: the lumped schematic runs of each form's candidate from the
+# results of punvar size, and the form comparison's tables. Returns {rows
+# misses seconds}.
+proc punvar::compare::forms_run {options} {
+    dict with options {}
+    set start [clock milliseconds]
+    set searched [search_results $results_path]
+    set results [dict get $searched results]
+    set winner [punvar::size::choose $results]
+    if {$winner eq ""} {
+        error "no result of $results_path meets every row"
+    }
+    set drawn [punvar::size::choose [punvar::size::of_forms $results $punvar::size::drawable]]
+    if {$drawn eq ""} {
+        error "no result of $results_path of a form that the layout script draws meets every row"
+    }
+    lassign [forms_check $options $results] rows misses designs
+
+    file mkdir [file dirname $table_path]
+    set channel [open $table_path w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel [forms_tables $results $winner $drawn [dict get $searched corners] $rows $misses $designs]
+    close $channel
+    file mkdir $out
+    set channel [open [file join $out forms_check.tcl] w]
+    fconfigure $channel -translation lf
+    puts $channel "# generated by punvar forms: the lumped schematic runs of each form beside their predictions"
+    puts $channel [list set check [dict create goal $punvar::design::goal rows $rows misses $misses]]
+    close $channel
+    return [list $rows $misses [expr {([clock milliseconds] - $start) / 1000.0}]]
 }

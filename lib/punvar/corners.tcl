@@ -3,8 +3,10 @@ namespace eval punvar::corners {
     # coldest slow corner, and the two hot corners that hold the least
     # phase range (ff and the skewed sf, whose nfet threshold moves most).
     variable nqs {tt ss_cold ff_hot sf_hot}
+    # the figures of the NQS rows
+    variable nqs_figures {loss_variation_db loss_mean_db}
 
-    namespace export tables read groups named grid
+    namespace export tables read groups named grid specs binding_rf nqs_rows
 }
 
 # The corners are read from the locked limits file, which is TOML. Only what
@@ -181,4 +183,56 @@ proc punvar::corners::named {corners names} {
         error "no corner named [join $missing {, }]"
     }
     return $found
+}
+
+# the [[spec]] rows of a limits file
+proc punvar::corners::specs {path} {
+    set rows {}
+    foreach table [tables $path spec] {
+        foreach key {name figure} {
+            if {![dict exists $table $key]} {
+                error "limits file $path has a \[\[spec\]\] without $key"
+            }
+        }
+        if {![dict exists $table min] && ![dict exists $table max]} {
+            error "limits file $path: spec [dict get $table name] has neither min nor max"
+        }
+        lappend rows $table
+    }
+    return $rows
+}
+
+# the rows that the restored netlist stands in for: binding rows of the
+# rf bench at the corners, without the mismatch samples
+proc punvar::corners::binding_rf {specs} {
+    set rows {}
+    foreach spec $specs {
+        if {![string match rf.* [dict get $spec figure]]} {
+            continue
+        }
+        if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
+            continue
+        }
+        if {[dict exists $spec samples]} {
+            continue
+        }
+        lappend rows $spec
+    }
+    return $rows
+}
+
+# The NQS rows: the binding rf rows whose figures the NQS study holds, with
+# their limits as the specification gives them
+proc punvar::corners::nqs_rows {specs} {
+    variable nqs_figures
+    set rows {}
+    foreach spec [binding_rf $specs] {
+        if {[lindex [split [dict get $spec figure] .] end] in $nqs_figures} {
+            lappend rows $spec
+        }
+    }
+    if {[llength $rows] != [llength $nqs_figures]} {
+        error "the limits give [llength $rows] of the NQS rows on [join $nqs_figures {, }]"
+    }
+    return $rows
 }

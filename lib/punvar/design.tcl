@@ -1,4 +1,13 @@
 namespace eval punvar::design {
+    # Goals of the design's predictions: without wiring against its
+    # schematic netlist, which holds the fits and the junctions, and with
+    # the floorplan wiring against the restored netlist on the kit cards.
+    # The NQS predictions and each form's lumped schematic keep the wider
+    # goal.
+    variable schematic_goal {phase_range_deg 0.3 loss_variation_db 0.02 loss_mean_db 0.02}
+    variable restored_goal {phase_range_deg 1.0 loss_variation_db 0.05 loss_mean_db 0.05}
+    variable goal {phase_range_deg 2.0 loss_variation_db 0.1 loss_mean_db 0.1}
+
     namespace export load margins read_data
 }
 

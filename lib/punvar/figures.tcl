@@ -6,7 +6,8 @@ namespace eval punvar::figures {
     variable degrees_per_radian [expr {180.0 / acos(-1.0)}]
 
     namespace export read_table phase_deg loss_db phase_range_deg \
-        loss_variation_db loss_mean_db phase_error_deg phase_span_mid_deg figures
+        loss_variation_db loss_mean_db phase_error_deg phase_span_mid_deg figures \
+        worst_at worst rst_table
 }
 
 # A plain decimal with an optional exponent. Anything else, including the
@@ -239,4 +240,57 @@ proc punvar::figures::figures {table} {
         loss_mean_db [loss_mean_db $table] \
         phase_error_deg [phase_error_deg $table] \
         phase_span_mid_deg [phase_span_mid_deg $table]]
+}
+
+# the worst value of a figure over the corners, least for a min row, and
+# the corner where it lies
+proc punvar::figures::worst_at {figures figure bound} {
+    set worst ""
+    set where ""
+    dict for {corner values} $figures {
+        set value [dict get $values $figure]
+        if {$worst eq "" || ($bound eq "min" && $value < $worst) || ($bound eq "max" && $value > $worst)} {
+            set worst $value
+            set where $corner
+        }
+    }
+    return [list $worst $where]
+}
+
+proc punvar::figures::worst {figures figure bound} {
+    return [lindex [worst_at $figures $figure $bound] 0]
+}
+
+# a reStructuredText simple table
+proc punvar::figures::rst_table {rows} {
+    set widths {}
+    foreach row $rows {
+        for {set i 0} {$i < [llength $row]} {incr i} {
+            set length [string length [lindex $row $i]]
+            if {$i >= [llength $widths]} {
+                lappend widths $length
+            } elseif {$length > [lindex $widths $i]} {
+                lset widths $i $length
+            }
+        }
+    }
+    set rule {}
+    foreach width $widths {
+        lappend rule [string repeat = $width]
+    }
+    set lines [list [join $rule " "]]
+    set first 1
+    foreach row $rows {
+        set cells {}
+        for {set i 0} {$i < [llength $widths]} {incr i} {
+            lappend cells [format "%-*s" [lindex $widths $i] [lindex $row $i]]
+        }
+        lappend lines [string trimright [join $cells " "]]
+        if {$first} {
+            lappend lines [join $rule " "]
+            set first 0
+        }
+    }
+    lappend lines [join $rule " "]
+    return [join $lines \n]
 }

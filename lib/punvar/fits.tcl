@@ -3,7 +3,7 @@ namespace eval punvar::fits {
     # (extract section, allpolynonres, typical corner)
     variable poly_ohm_sq 48.2
 
-    namespace export load column at admittance impedance kit_rs capacitance steepest physical
+    namespace export load column at admittance impedance kit_rs capacitance steepest physical folder
 }
 
 proc punvar::fits::read_fit {path} {
@@ -495,4 +495,88 @@ proc punvar::fits::quasi_static {fit device_fit w l corner vctl} {
     set bypass [bypass_y $fit $w $l $corner]
     set y [network [dict get $fit form] $op [omega $fit] [dict get $fit shares $corner] $bypass 0 0 $w $l]
     return [punvar::complex::div {1.0 0.0} $y]
+}
+
+# The fits a prediction needs, from one folder
+proc punvar::fits::folder {folder form {resistor_folder ""}} {
+    if {$resistor_folder eq ""} {
+        set resistor_folder $folder
+    }
+    set form_fit [load [file join $folder $form.tcl]]
+    set device_fit [load [file join $folder [dict get $form_fit device].tcl]]
+    set resistor [load_resistor [file join $resistor_folder sky130_fd_pr__res_high_po.tcl]]
+    return [dict create form $form_fit device $device_fit resistor $resistor]
+}
+
+# The Vctl points of the direct check of every geometry: 0, the steepest
+# point of the fit and 3.3 V. Returns {number {vctl ...}} for each cell.
+proc punvar::fits::check_points {device fits corner} {
+    set points [dict create]
+    foreach cell [punvar::characterise::cells $device] {
+        lassign $cell number form w l
+        set fit [dict get $fits $form]
+        set grid [dict get $fit grid]
+        set steepest [lindex $grid [steepest $fit $w $l $corner]]
+        dict set points $number [lsort -real -unique [list [lindex $grid 0] $steepest [lindex $grid end]]]
+    }
+    return $points
+}
+
+# Holds count times each fit against the direct run. Returns one row per
+# cell and point: form w l vctl C_fit C_direct Rs_fit Rs_direct, in fF and
+# ohm, with the relative errors.
+proc punvar::fits::compare_direct {device fits corner log points {count 56}} {
+    set frequency $punvar::characterise::frequency
+    set name "direct $device [dict get $corner name]"
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set printed [dict create]
+    foreach {point values} [punvar::ngspice::read_prints $name $log] {
+        dict set printed [format %.2f $point] $values
+    }
+    set rows {}
+    foreach cell [punvar::characterise::cells $device] {
+        lassign $cell number form w l
+        set fit [dict get $fits $form]
+        foreach vctl [dict get $points $number] {
+            set key [format %.2f $vctl]
+            foreach item {g b} {
+                if {![dict exists $printed $key $item$number]} {
+                    error "ngspice run $name printed no $item$number at Vctl $key V"
+                }
+            }
+            set y [list [dict get $printed $key g$number] [dict get $printed $key b$number]]
+            set z [punvar::complex::div {1.0 0.0} $y]
+            if {[lindex $z 1] >= 0} {
+                error "ngspice run $name: cell $number is not capacitive at Vctl $key V"
+            }
+            set c_direct [expr {-1e15 / ($omega * [lindex $z 1])}]
+            set r_direct [lindex $z 0]
+            set c_fit [expr {[capacitance $fit $w $l [dict get $corner name] $vctl $count] * 1e15}]
+            set r_fit [kit_rs $fit $w $l [dict get $corner name] $vctl $count]
+            lappend rows [list $form $w $l $key $c_fit $c_direct $r_fit $r_direct \
+                [expr {abs($c_fit / $c_direct - 1)}] [expr {abs($r_fit / $r_direct - 1)}]]
+        }
+    }
+    return $rows
+}
+
+# the relative difference of a from b, which must be non-zero
+proc punvar::fits::deviation {a b} {
+    if {$b == 0} {
+        error "can't compare $a with zero"
+    }
+    return [expr {abs(double($a) / $b - 1.0)}]
+}
+
+# rows of compare_direct whose capacitance or series loss is off by more
+# than its limit
+proc punvar::fits::beyond {rows c_limit r_limit} {
+    set failing {}
+    foreach row $rows {
+        lassign $row - - - - c_fit c_direct r_fit r_direct
+        if {[deviation $c_fit $c_direct] > $c_limit || [deviation $r_fit $r_direct] > $r_limit} {
+            lappend failing $row
+        }
+    }
+    return $failing
 }

@@ -8,7 +8,7 @@ namespace eval punvar::predict {
     # model takes the middle of that range; it is not derived from geometry.
     variable body_ohm 10.0
 
-    namespace export cell_ratios terms junction_scale admittances gamma wiring rp_ohm
+    namespace export cell_ratios terms junction_scale admittances gamma wiring rp_ohm design_figures
 }
 
 # The quasi-static currents of one cell with rf at 1 V and gnd and ctl at 0,
@@ -282,7 +282,7 @@ proc punvar::predict::wiring {design} {
     } else {
         dict set wiring body [expr {$fingers * $body_ohm}]
     }
-    dict for {name value} [punvar::floorplan::capacitances $design] {
+    dict for {name value} [punvar::capacitance::capacitances $design] {
         dict set wiring $name $value
     }
     set wiring_memo($design) $wiring
@@ -334,4 +334,31 @@ proc punvar::predict::bypass_of {design form_fit corner} {
     set y [punvar::fits::mim_y [dict get $form_fit mim] [dict get $design mim_w] [dict get $design mim_l] \
         $corner [punvar::fits::omega $form_fit]]
     return [punvar::complex::scale $y [expr {1.0 / [dict get $design fingers]}]]
+}
+
+# The predicted rf figures of a design at the named corners, with the Rp
+# of the design unless rp_l is given
+proc punvar::predict::design_figures {design fits corners {rp_l ""} {wiring ""}} {
+    set form_fit [dict get $fits form]
+    if {[dict get $form_fit form] ne [dict get $design form]} {
+        error "the fits are of [dict get $form_fit form], the design is [dict get $design form]"
+    }
+    if {$rp_l eq ""} {
+        set rp_l [dict get $design rp_l]
+    }
+    if {$wiring eq ""} {
+        set wiring [wiring $design]
+    }
+    set scale [junction_scale $design]
+    set omega [punvar::fits::omega $form_fit]
+    set figures [dict create]
+    foreach corner $corners {
+        set terms [terms $form_fit [dict get $fits device] \
+            [dict get $design w] [dict get $design l] $corner \
+            [bypass_of $design $form_fit $corner]]
+        set rp [rp_ohm [dict get $fits resistor] [dict get $design rp_w] $rp_l $corner]
+        set table [gamma $terms [dict get $design fingers] $wiring $rp $omega $scale]
+        dict set figures $corner [punvar::figures::figures $table]
+    }
+    return $figures
 }

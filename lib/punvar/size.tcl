@@ -25,8 +25,6 @@ namespace eval punvar::size {
     variable rp_shortest 0.5
     # the reference Rp whose corner spread scales an Rp value of the search
     variable rp_reference {1.41 3}
-    # the rows that the NQS figures are held to
-    variable nqs_figures {loss_variation_db loss_mean_db}
     # The bias resistor of every candidate, 31 kohm. The pair_n rows of the
     # trade table that meet the rows reach at most 344 ohm of series
     # reactance on the kit fits (W 5 um, L 2 um, 40 fingers, ff_cold, 0 V),
@@ -82,7 +80,7 @@ proc punvar::size::peak {low high value} {
 # {figure bound limit} with bound min or max.
 proc punvar::size::rows {specs margins} {
     set rows {}
-    foreach spec [punvar::restore::binding_rf $specs] {
+    foreach spec [punvar::corners::binding_rf $specs] {
         set figure [lindex [split [dict get $spec figure] .] end]
         if {![dict exists $margins $figure]} {
             error "the margins have no guard band for $figure"
@@ -121,25 +119,6 @@ proc punvar::size::meets {figures rows} {
         }
     }
     return 1
-}
-
-# the worst value of a figure over the corners, least for a min row, and
-# the corner where it lies
-proc punvar::size::worst_at {figures figure bound} {
-    set worst ""
-    set where ""
-    dict for {corner values} $figures {
-        set value [dict get $values $figure]
-        if {$worst eq "" || ($bound eq "min" && $value < $worst) || ($bound eq "max" && $value > $worst)} {
-            set worst $value
-            set where $corner
-        }
-    }
-    return [list $worst $where]
-}
-
-proc punvar::size::worst {figures figure bound} {
-    return [lindex [worst_at $figures $figure $bound] 0]
 }
 
 # A candidate design of the search: the base design with the form's
@@ -271,7 +250,7 @@ proc punvar::size::evaluate {state base rows count} {
         set rp [expr {$rp0 * $factor}]
         set figures [figures $state $design [dict get $state terms] $rp]
         set ok [meets $figures $rows]
-        set lv [worst $figures loss_variation_db max]
+        set lv [punvar::figures::worst $figures loss_variation_db max]
         if {$best eq "" || ($ok && ![dict get $best meets]) || \
                 ($ok == [dict get $best meets] && $lv < [dict get $best lv])} {
             set best [dict create count $count rs $rs rp0 $rp0 rp $rp meets $ok lv $lv figures $figures]
@@ -287,7 +266,7 @@ proc punvar::size::evaluate {state base rows count} {
 proc punvar::size::phase_of {state base count} {
     set design [candidate $base $state $count]
     lassign [eq7_rp $state $design] rs rp0
-    return [worst [figures $state $design [dict get $state terms] $rp0] phase_range_deg min]
+    return [punvar::figures::worst [figures $state $design [dict get $state terms] $rp0] phase_range_deg min]
 }
 
 proc punvar::size::cached {cache key script} {
@@ -349,7 +328,7 @@ proc punvar::size::search {state base rows area_limit} {
 
 # the worst NQS loss variation of a result
 proc punvar::size::nqs_lv {result} {
-    return [worst [dict get $result nqs] loss_variation_db max]
+    return [punvar::figures::worst [dict get $result nqs] loss_variation_db max]
 }
 
 # The winner among the results that meet the rows: the least block area,
@@ -378,10 +357,9 @@ proc punvar::size::choose {results} {
 # The NQS rows that a result meets with the guard bands of their kit rows,
 # as rows of the form that meets takes
 proc punvar::size::nqs_kept {result rows} {
-    variable nqs_figures
     set kept {}
     foreach row $rows {
-        if {[lindex $row 0] in $nqs_figures && [meets [dict get $result nqs] [list $row]]} {
+        if {[lindex $row 0] in $punvar::corners::nqs_figures && [meets [dict get $result nqs] [list $row]]} {
             lappend kept $row
         }
     }
@@ -451,7 +429,7 @@ proc punvar::size::trim {state base rows result fits {kept {}}} {
             if {![punvar::size::admits $kit $nqs $rows $kept]} {
                 return ""
             }
-            return [list [punvar::size::worst $nqs loss_variation_db max] $kit $nqs $rp]
+            return [list [punvar::figures::worst $nqs loss_variation_db max] $kit $nqs $rp]
         }} $state $design $rows $kept $table $rp_w]
         set coarse ""
         foreach length [lengths $table $rp_w [dict get $result rp0] $rp_shortest $longest] {
@@ -536,10 +514,10 @@ proc punvar::size::trade_table {results} {
             [expr {[dict get $result bypass_ratio] eq "" ? "-" : [dict get $result bypass_ratio]}] \
             [expr {[dict get $result meets] ? "yes" : "FAILS"}] \
             [format %.0f [dict get $result area]] [format %.0f [dict get $result gate_area]] \
-            [format %.2f [worst [dict get $result figures] phase_range_deg min]] \
-            [format %.3f [worst [dict get $result figures] loss_variation_db max]] \
-            [format %.3f [worst [dict get $result figures] loss_mean_db max]] \
-            [format %.2f [worst [dict get $result nqs] phase_range_deg min]]]
+            [format %.2f [punvar::figures::worst [dict get $result figures] phase_range_deg min]] \
+            [format %.3f [punvar::figures::worst [dict get $result figures] loss_variation_db max]] \
+            [format %.3f [punvar::figures::worst [dict get $result figures] loss_mean_db max]] \
+            [format %.2f [punvar::figures::worst [dict get $result nqs] phase_range_deg min]]]
         foreach corner $nqs_corners {
             lappend row [format %.3f [dict get $result nqs $corner loss_variation_db]]
         }
@@ -548,41 +526,39 @@ proc punvar::size::trade_table {results} {
         }
         lappend rows $row
     }
-    return [rst_table $rows]
+    return [punvar::figures::rst_table $rows]
 }
 
-# a reStructuredText simple table
-proc punvar::size::rst_table {rows} {
-    set widths {}
-    foreach row $rows {
-        for {set i 0} {$i < [llength $row]} {incr i} {
-            set length [string length [lindex $row $i]]
-            if {$i >= [llength $widths]} {
-                lappend widths $length
-            } elseif {$length > [lindex $widths $i]} {
-                lset widths $i $length
+# The comparison of the forms by gate length, each row the least block
+# over the widths and bypass ratios, or the best failing candidate
+proc punvar::size::length_table {results} {
+    set nqs_corners $punvar::corners::nqs
+    set header {form L W count bypass meets "area um2" "gate um2" "phase kit" "at" "lv kit" "at" "mean kit" "at"}
+    foreach corner $nqs_corners {
+        lappend header "lv nqs $corner"
+    }
+    foreach corner $nqs_corners {
+        lappend header "mean nqs $corner"
+    }
+    set rows [list $header]
+    foreach result [grouped $results {form l}] {
+        set figures [dict get $result figures]
+        set row [list [dict get $result form] [dict get $result l] [dict get $result w] [dict get $result count] \
+            [expr {[dict get $result bypass_ratio] eq "" ? "-" : [dict get $result bypass_ratio]}] \
+            [expr {[dict get $result meets] ? "yes" : "FAILS"}] \
+            [format %.0f [dict get $result area]] [format %.0f [dict get $result gate_area]]]
+        foreach figure {phase_range_deg loss_variation_db loss_mean_db} bound {min max max} format {%.2f %.3f %.3f} {
+            lassign [punvar::figures::worst_at $figures $figure $bound] value corner
+            lappend row [format $format $value] $corner
+        }
+        foreach name {loss_variation_db loss_mean_db} {
+            foreach corner $nqs_corners {
+                lappend row [format %.3f [dict get $result nqs $corner $name]]
             }
         }
+        lappend rows $row
     }
-    set rule {}
-    foreach width $widths {
-        lappend rule [string repeat = $width]
-    }
-    set lines [list [join $rule " "]]
-    set first 1
-    foreach row $rows {
-        set cells {}
-        for {set i 0} {$i < [llength $widths]} {incr i} {
-            lappend cells [format "%-*s" [lindex $widths $i] [lindex $row $i]]
-        }
-        lappend lines [string trimright [join $cells " "]]
-        if {$first} {
-            lappend lines [join $rule " "]
-            set first 0
-        }
-    }
-    lappend lines [join $rule " "]
-    return [join $lines \n]
+    return [punvar::figures::rst_table $rows]
 }
 
 # per-corner figures of a design as table rows
@@ -600,7 +576,7 @@ proc punvar::size::corner_rows {kit nqs} {
         }
         lappend rows $row
     }
-    return [rst_table $rows]
+    return [punvar::figures::rst_table $rows]
 }
 
 # The inputs that every search shares, from the options of punvar size
@@ -608,7 +584,7 @@ proc punvar::size::context {options} {
     variable forms
     variable bias
     dict with options {}
-    set specs [punvar::restore::specs $limits]
+    set specs [punvar::corners::specs $limits]
     set margins [punvar::design::margins $margins_path]
     set corners {}
     foreach corner [punvar::corners::read $limits] {
@@ -617,8 +593,8 @@ proc punvar::size::context {options} {
     set fits [dict create]
     set nqs_fits [dict create]
     foreach form $forms {
-        dict set fits $form [punvar::compare::fits $fits_folder $form]
-        dict set nqs_fits $form [punvar::compare::fits [file join $fits_folder nqs] $form $fits_folder]
+        dict set fits $form [punvar::fits::folder $fits_folder $form]
+        dict set nqs_fits $form [punvar::fits::folder [file join $fits_folder nqs] $form $fits_folder]
     }
     dict set fits resistor [dict get $fits pair_n resistor]
     return [dict create base [dict merge {rp_model sky130_fd_pr__res_high_po_1p41 rp_w 1.41 rp_l 3.0} $bias] \
@@ -766,8 +742,8 @@ proc punvar::size::best_of {results} {
         return $best
     }
     foreach result $results {
-        if {$best eq "" || [worst [dict get $result figures] phase_range_deg min] \
-                > [worst [dict get $best figures] phase_range_deg min]} {
+        if {$best eq "" || [punvar::figures::worst [dict get $result figures] phase_range_deg min] \
+                > [punvar::figures::worst [dict get $best figures] phase_range_deg min]} {
             set best $result
         }
     }
@@ -868,17 +844,12 @@ proc punvar::size::run {options} {
     lassign [eq7_rp $state $design $bare] cell_rs cell_rp
     lassign [eq7_rp $state $design] wired_rs wired_rp
 
-    # each form's smallest passing candidate as a lumped schematic
-    lassign [punvar::forms::check $options $results $context] check_rows check_misses designs
-    file mkdir [file dirname $forms_path]
-    set channel [open $forms_path w]
+    # every result, for the form comparison of punvar forms
+    file mkdir [file dirname $results_path]
+    set channel [open $results_path w]
     fconfigure $channel -translation lf
-    puts -nonewline $channel [punvar::forms::tables $results $winner $drawn $corners $check_rows $check_misses $designs]
-    close $channel
-    set channel [open [file join $out forms_check.tcl] w]
-    fconfigure $channel -translation lf
-    puts $channel "# generated by punvar size: the lumped schematic runs of each form beside their predictions"
-    puts $channel [list set check [dict create goal $punvar::compare::goal rows $check_rows misses $check_misses]]
+    puts $channel "# generated by punvar size: every search result, the bypass ratios and the corners"
+    puts $channel [list set results [dict create results $results ratios $ratios corners $corners]]
     close $channel
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
@@ -886,13 +857,13 @@ proc punvar::size::run {options} {
     set nqs_rows [list {row limit "guarded line" "Eq. (7) Rp" "trimmed Rp" "held by the trim"}]
     foreach row $rows {
         lassign $row figure bound guarded limit
-        if {$figure ni $punvar::size::nqs_figures} {
+        if {$figure ni $punvar::corners::nqs_figures} {
             continue
         }
         set word [expr {$bound eq "min" ? "at least" : "at most"}]
         lappend nqs_rows [list $figure "$word $limit" [format %.2f $guarded] \
-            [format %.3f [worst [dict get $drawn nqs] $figure $bound]] \
-            [format %.3f [worst [dict get $rp nqs] $figure $bound]] \
+            [format %.3f [punvar::figures::worst [dict get $drawn nqs] $figure $bound]] \
+            [format %.3f [punvar::figures::worst [dict get $rp nqs] $figure $bound]] \
             [expr {[lsearch -index 0 $kept $figure] >= 0 ? "yes" : "no, not met before the trim"}]]
     }
     set same [expr {[describe $winner] eq [describe $drawn]}]
@@ -912,9 +883,9 @@ proc punvar::size::run {options} {
         with the floorplan wiring, Rs = [format %.3f $wired_rs] ohm and Rp = [format %.0f $wired_rp] ohm\
         (tt, mean over the grid). The trim chose [format %.0f [dict get $rp rp tt]] ohm at tt." "" \
         "The NQS rows at $nqs_names, worst over those corners. The trim keeps each row that the Rp of Eq. (7)\
-        meets within the guard band of its kit row:" "" [rst_table $nqs_rows] "" \
+        meets within the guard band of its kit row:" "" [punvar::figures::rst_table $nqs_rows] "" \
         "With four parallel copies of the trimmed Rp (the rp_quarter fault) the predicted loss variation is\
-        [format %.3f [worst $cut loss_variation_db max]] dB at worst ([format %.3f [dict get $cut tt loss_variation_db]] dB at tt)." "" \
+        [format %.3f [punvar::figures::worst $cut loss_variation_db max]] dB at worst ([format %.3f [dict get $cut tt loss_variation_db]] dB at tt)." "" \
         "Winner over the four forms" "--------------------------" "" \
         "[describe $winner], bounding box [format %.0f [dict get $winner area]] um2 with its Rp of Eq. (7)\
         ([expr {$same ? "the design above" : "not the design above, because the layout script draws only [join $drawable {, }]"}])." "" \
@@ -934,6 +905,6 @@ proc punvar::size::run {options} {
     puts -nonewline $channel $text
     close $channel
     return [dict create winner $winner drawn $drawn design $design results $results geometries $geometries \
-        searched $searched seconds $seconds jobs [llength $jobs] quarter [worst $cut loss_variation_db max] \
-        context $context misses $check_misses]
+        searched $searched seconds $seconds jobs [llength $jobs] quarter [punvar::figures::worst $cut loss_variation_db max] \
+        context $context]
 }

@@ -112,7 +112,7 @@ proc punvar::study::verdicts {figures rows} {
     }
     foreach row $rows {
         lassign $row figure bound guarded
-        lassign [punvar::size::worst_at [dict get $figures kit] $figure $bound] value corner
+        lassign [punvar::figures::worst_at [dict get $figures kit] $figure $bound] value corner
         dict set worst kit_$figure [list $value $corner]
         set ok [expr {$bound eq "min" ? $value >= $guarded : $value <= $guarded}]
         lappend [expr {$ok ? "met" : "missed"}] kit_$figure
@@ -122,7 +122,7 @@ proc punvar::study::verdicts {figures rows} {
             continue
         }
         dict for {figure limit} $nqs_rows {
-            lassign [punvar::size::worst_at [dict get $figures $card] $figure max] value corner
+            lassign [punvar::figures::worst_at [dict get $figures $card] $figure max] value corner
             dict set worst ${card}_$figure [list $value $corner]
             lappend [expr {$value <= $limit ? "met" : "missed"}] ${card}_$figure
         }
@@ -225,7 +225,7 @@ proc punvar::study::table {predicted lumped restored} {
             lappend rows $row
         }
     }
-    return [punvar::size::rst_table [list $header {*}$rows]]
+    return [punvar::figures::rst_table [list $header {*}$rows]]
 }
 
 proc punvar::study::worst_text {verdicts key format {unit ""}} {
@@ -255,7 +255,7 @@ proc punvar::study::run {options} {
     set names [lmap corner $corners {dict get $corner name}]
     set nqs_corners [punvar::corners::named $corners $punvar::corners::nqs]
     set stretch ""
-    foreach spec [punvar::restore::specs $limits] {
+    foreach spec [punvar::corners::specs $limits] {
         if {[dict get $spec name] eq "phase_range_stretch"} {
             set stretch [dict get $spec min]
         }
@@ -274,10 +274,10 @@ proc punvar::study::run {options} {
         set design [punvar::forms::design_of $result $table]
         set form [dict get $design form]
         set predicted [dict create \
-            kit [punvar::compare::predict $design [dict get $fits $form] $names] \
-            nqs [punvar::compare::predict $design [dict get $nqs_fits $form] $punvar::corners::nqs]]
+            kit [punvar::predict::design_figures $design [dict get $fits $form] $names] \
+            nqs [punvar::predict::design_figures $design [dict get $nqs_fits $form] $punvar::corners::nqs]]
         set folder [file join $out $name]
-        set lumped_path [punvar::forms::lumped_files $root $design $folder "punvar study"]
+        set lumped_path [punvar::schematic::lumped_files $root $design $folder "punvar study"]
         set simulated [punvar::restore::simulate $lumped_path $corners $nqs_corners $root $runs $library \
             $workers study_$name rf]
         set lumped [dict create kit [dict get $simulated kit] nqs [dict get $simulated nqs] \
@@ -348,7 +348,7 @@ proc punvar::study::tables {results chosen rows stretch names} {
             [worst_text $verdicts sections_loss_variation_db %.3f] [worst_text $verdicts sections_loss_mean_db %.3f] \
             "$met of $all"]
     }
-    lappend parts [punvar::size::rst_table [list $header {*}$summary]] "" \
+    lappend parts [punvar::figures::rst_table [list $header {*}$summary]] "" \
         "The worst figures are those of the lumped schematic. The best attempt, the one that meets the most rows\
         and then has the largest worst-corner kit phase range, is $chosen; it is drawn by the layout script,\
         extracted with \`\`signoff extract\`\`, restored and run alike (restored columns)." ""

@@ -1,0 +1,2 @@
+# a garbled results file
+set results {results {

@@ -1,0 +1,4 @@
+# appended to size.tcl: a namespace that is no module
+proc punvar::size::planted {} {
+    return [punvar::nokit::cards]
+}

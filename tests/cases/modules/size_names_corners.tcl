@@ -1,0 +1,4 @@
+# appended to size.tcl: a higher module naming a lower one
+proc punvar::size::planted {} {
+    return $punvar::corners::nqs
+}

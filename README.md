@@ -1,8 +1,10 @@
 # punvar
 
-punvar designs `phase_term`, the phase-modulating termination of a 2.44 GHz backscatter tag on SKY130. The termination is a one-port between the antenna pad net `rf` and ground. Thick-oxide nFET varactors in anti-series set the phase of the reflection coefficient from the control voltage on `ctl`, and a high-resistance poly resistor across them keeps the reflected amplitude nearly constant. The design follows Design of Compact Broadband Phase Shifter with Constant Loss Variation (Section 2, the Type 2 termination without its inductor).
+punvar designs `phase_term`, the phase-modulating termination of a 2.44 GHz backscatter tag on SKY130. The termination is a one-port between the antenna pad net `rf` and ground, whose reflection phase is set by the control voltage on `ctl` (0 to 3.3 V). It follows Design of Compact Broadband Phase Shifter with Constant Loss Variation (Section 2): a varactor of series loss Rs and capacitance C(Vctl), shunted by a resistor Rp that keeps the reflected amplitude nearly constant, without the paper's inductor.
 
-punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout and abstract of the block from one parameter file, and the block is judged by `signoff`.
+The block as designed (`design/phase_term.tcl`, written by `punvar size`) is the form single_n: 56 fingers of the thick-oxide nFET sky130_fd_pr__nfet_g5v0d10v5, W 5 um and L 2 um, in 4 rows, with source and drain on `rf` and the gates on the internal net `tune`. A sky130_fd_pr__cap_mim_m3_2 bypass of 32.31 by 25.53 um, stacked over the array, holds `tune` at RF ground, and the bias resistor sky130_fd_pr__res_xhigh_po_0p69 (W 0.69 um, L 10 um) feeds it from `ctl`. Rp is a sky130_fd_pr__res_high_po_2p85 of L 3.33 um from `rf` to `gnd`. The floorplan model of `punvar size` gives a bounding box of 1727 um2, and the drawn abstract (`lef/phase_term.lef`) is 48.41 by 35.66 um.
+
+punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout and abstract of the block from the design file, and the block is judged by `signoff`.
 
 ## Commands
 
@@ -11,7 +13,21 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`make views` copies the built schematic, netlist and LEF over the committed copies after a design change, `make fits` copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst`, and `make size` copies the sized design and its tables over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst`. `.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. `make study` copies the study's tables over `doc/nqs_study_tables.rst`. `make restored` extracts the layout with `signoff extract`, puts the drawn junctions back into that rc netlist with `punvar restore`, runs the rf and leak decks on it at every locked corner and, at the NQS corners tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and prints both tables with the verdicts of the binding rf rows and of the two NQS rows (loss variation at most 1.0 dB, mean loss at most 3.0 dB). A binding rf row that the restored netlist misses fails it, and so does an NQS row that `punvar size` reported as kept by its trim. The NQS rows are the project's own; the kit cards gate sign-off. `make compare` prints the tool's predicted figures for the design against the restored netlist at every corner, with `signoff`'s own figures beside them, and its NQS predictions against the restored NQS runs, and runs the floorplan check on two extracted floorplans of the first block and on the drawn test design of each of the four forms (tests/cases/forms), which must first pass `signoff`'s drc and lvs, at three Rp values, with each test design's worst restored figures at its own Rp printed and, for the pFET forms, a body probe (the restored netlist at tt and sf_cold with every body tied to its drain), on the kit cards at every corner and with the acnqsmod = 1 copy at the NQS corners; a difference beyond its goal is printed as a miss, and a missing or garbled input fails it. `make benchmark` times one bisection on the fit tables against the same bisection on ngspice, and fails if their answers differ by more than 1 deg. `make crossings`, which CI does not run, extracts the layout, runs the restored netlist's rf and leak decks at the crossing grid and the rf deck with the control cut to 0 to 3.0 V at the worst crossing of each rf row, and copies its tables over `doc/crossings_tables.rst`.
+`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. The other targets:
+
+| Target | Does |
+|---|---|
+| `make views` | copies the built schematic, netlist and LEF over `xschem/`, `netlist/` and `lef/` after a design change |
+| `make fits` | copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst` |
+| `make size` | copies the sized design, the trade table and the form comparison over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst` |
+| `make restored` | after `signoff run`: extracts the layout with `signoff extract`, puts the drawn junctions back with `punvar restore`, and runs the rf and leak decks on that netlist at every locked corner and, at tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1; fails on a binding rf row missed on the kit cards or an NQS row that the design file names as kept by the trim |
+| `make compare` | after `make restored`: the design's predictions against the restored netlist and `signoff`'s figures, its NQS predictions against the restored NQS runs, and the floorplan check on two extracted floorplans of the first block and on the drawn test design of each form (tests/cases/forms) at three Rp values; a difference beyond its goal is printed as a miss, a missing or garbled input fails |
+| `make benchmark` | one bisection on the fit tables against the same bisection on ngspice, timed; fails when they differ by more than 1 deg |
+| `make study` | the NQS study, its tables copied over `doc/nqs_study_tables.rst` |
+| `make crossings` | outside CI: the restored netlist at the 30 crossings and with the control cut to 0 to 3.0 V at the worst crossing of each rf row, its tables copied over `doc/crossings_tables.rst` |
+| `make clean` | removes `build/` |
+
+The NQS rows (loss variation at most 1.0 dB and mean loss at most 3.0 dB at the NQS corners) are the project's own; the kit cards gate sign-off.
 
 ## Equations
 
@@ -39,11 +55,12 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 
 ## Sizing
 
-`punvar size` searches the four forms (pair_n, pair_p, single_n and single_p) over six gate lengths, four finger widths and, for the singles, seven bypass ratios (0.5 to 4.5 times the fingers' oxide capacitance, taken lower while the winner sits at the least) for the smallest finger count that meets every binding rf row at every locked corner with the guard bands of `design/margins.tcl`, predicting each candidate from the fit tables with the floorplan wiring and, for a single, its cap_mim_m3_2 bypass added. The searches are shared among `--workers` processes. The least block area (the floorplan's bounding box with Rp and any bypass) wins, the smaller NQS loss variation breaks a tie. The design file gets the least block of the forms that the layout script draws (all four), and the winner over all four forms is printed beside it. The design's Rp is trimmed over the kit's res_high_po widths and lengths. The trim keeps every kit row and every NQS row that the untrimmed Rp meets, each with the guard band of its kit row, and the design file names the NQS rows it kept (`nqs_kept`). It prints the predicted loss variation of the rp_quarter fault. Each form's smallest passing candidate (or best failing one) is written as an xschem schematic, netlisted, given the floorplan model's lumps and run at every corner, beside its prediction. It writes the design, the trade table and the form comparison under `build/size/` and prints its wall time. The Sizing and Device forms documents describe the method, the floorplan models and their checks.
+`punvar size` searches the four forms (pair_n, pair_p, single_n and single_p) over six gate lengths, four finger widths and, for the singles, seven bypass ratios (0.5 to 4.5 times the fingers' oxide capacitance, taken lower while the winner sits at the least) for the smallest finger count that meets every binding rf row at every locked corner with the guard bands of `design/margins.tcl`, predicting each candidate from the fit tables with the floorplan wiring and, for a single, its cap_mim_m3_2 bypass added. It runs no simulation. The searches are shared among `--workers` processes. The least block area (the floorplan's bounding box with Rp and any bypass) wins, the smaller NQS loss variation breaks a tie. The design file gets the least block of the forms that the layout script draws (all four), and the winner over all four forms is printed beside it. The design's Rp is trimmed over the kit's res_high_po widths and lengths. The trim keeps every kit row and every NQS row that the untrimmed Rp meets, each with the guard band of its kit row, and the design file names the NQS rows it kept (`nqs_kept`). It prints the predicted loss variation of the rp_quarter fault and its wall time, and writes the design, the trade table and every search result under `build/size/`. `punvar forms` then writes each form's smallest passing candidate (or best failing one) as an xschem schematic, netlists it, gives it the floorplan model's lumps and runs it at every corner beside its prediction, and writes the form comparison under `build/forms/`. The Sizing and Device forms documents describe the method, the floorplan models and their checks.
 
 | Command | Does |
 |---|---|
-| `punvar size [--margins FILE] [--fits DIR] [--limits FILE] [--design FILE] [--table FILE] [--forms FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the sized design, the trade table and the form comparison |
+| `punvar size [--margins FILE] [--fits DIR] [--limits FILE] [--design FILE] [--table FILE] [--results FILE] [--workers N]` | the sized design, the trade table and the search results |
+| `punvar forms [--results FILE] [--fits DIR] [--limits FILE] [--table FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | each form's candidate as a lumped schematic run against its prediction, and the form comparison |
 | `punvar compare [--design FILE] [--workers N] ...` | predictions against the restored netlist and signoff's figures, and the floorplan check |
 | `punvar benchmark [--workers N]` | one bisection on the tables and on ngspice, timed |
 | `punvar study [--attempts FILE] [--fits DIR] [--table FILE] [--out DIR] [--workers N] ...` | the NQS study: each attempt of `design/nqs_attempts.tcl` as `punvar size` searches its geometry, predicted and run as a lumped schematic on the kit cards at every corner, with acnqsmod = 1 and with its fingers cut into series sections at the NQS corners, and the best attempt drawn, extracted and restored; the tables go to `build/study/nqs_study_tables.rst` |
@@ -64,8 +81,8 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `benchmark`, `sections`, `schematic`, `netlist`) |
-| lib/punvar/ | the Tcl package |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `forms`, `benchmark`, `sections`, `schematic`, `netlist`) |
+| lib/punvar/ | the Tcl package, one module a file (see Package) |
 | design/phase_term.tcl | the block's parameters, generated by `punvar size` |
 | design/margins.tcl | the guard bands of the sizing |
 | design/nqs_attempts.tcl | the attempts of the NQS study, each a geometry of the search |
@@ -76,3 +93,19 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables) and the crossing grid (crossings.rst, with its generated tables) |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
+
+## Package
+
+The modules of `lib/punvar/` name each other in one direction, lower first, and a module may call only the modules before it. A reader, goal or table writer that two layers need lives in the lower one. `tests/modules.test` holds the order and fails on a reference against it.
+
+| Layer | Modules |
+|---|---|
+| numbers and readers | complex, rtps, corners (the limits file, its corners and rows), figures (rf figures, worst values and reStructuredText tables), ngspice, junctions (netlist cards), geometry, design (design and margins files, the prediction goals) |
+| device data | characterise, fits (the fit files and folders, and their direct check), report |
+| models | floorplan, capacitance, predict |
+| searches | forms, size, detector |
+| writers | schematic (and the lumped netlists), model, datasheet |
+| runs on drawn layouts | restore, compare (and the form comparison's runs), sections, study, benchmark |
+| command line | cli |
+
+The detector, model and datasheet modules are not written yet.
