@@ -214,16 +214,9 @@ proc punvar::capacitance::capacitance_terms {design} {
     variable overlap
     namespace upvar ::punvar::floorplan drawn drawn
     variable sidehalo
-    namespace upvar ::punvar::floorplan bus_height bus_height
-    namespace upvar ::punvar::floorplan bus_gap bus_gap
-    namespace upvar ::punvar::floorplan bar_gap bar_gap
-    namespace upvar ::punvar::floorplan bar_height bar_height
-    namespace upvar ::punvar::floorplan endcap endcap
-    namespace upvar ::punvar::floorplan ring_width ring_width
-    namespace upvar ::punvar::floorplan ring_clear ring_clear
-    namespace upvar ::punvar::floorplan strap_width strap_width
-    namespace upvar ::punvar::floorplan tune_width tune_width
-    namespace upvar ::punvar::floorplan head_length head_length
+    namespace upvar ::punvar::floorplan bus_height bus_height bus_gap bus_gap bar_gap bar_gap \
+        bar_height bar_height endcap endcap ring_width ring_width ring_clear ring_clear \
+        strap_width strap_width tune_width tune_width head_length head_length
 
     set place [punvar::floorplan::place $design]
     foreach key {per_row pitch sd unit_height gnd_x tune_x array_x array_end rf_x ring_x \
@@ -633,9 +626,8 @@ namespace eval punvar::capacitance {
 # rf lines over the bars (single_p) and of the substrate elsewhere.
 proc punvar::capacitance::single_capacitances {design} {
     variable plate_cap
-    namespace upvar ::punvar::floorplan bus_height bus_height
-    namespace upvar ::punvar::floorplan bar_height bar_height
-    namespace upvar ::punvar::floorplan strap_width strap_width
+    namespace upvar ::punvar::floorplan bus_height bus_height bar_height bar_height \
+        strap_width strap_width
     set form [dict get $design form]
     set place [punvar::floorplan::place $design]
     set equivalent [dict replace [dict remove $design mim_model mim_w mim_l] form pair_n \
@@ -681,10 +673,8 @@ proc punvar::capacitance::pfet_outside {design place} {
     variable areacap
     variable perimc
     variable well_cap
-    namespace upvar ::punvar::floorplan well_x well_x
-    namespace upvar ::punvar::floorplan well_y well_y
-    namespace upvar ::punvar::floorplan strap_width strap_width
-    namespace upvar ::punvar::floorplan tune_width tune_width
+    namespace upvar ::punvar::floorplan well_x well_x well_y well_y strap_width strap_width \
+        tune_width tune_width
     set buses [dict get $place buses]
     set rf_length [expr {[dict get $place height] - [dict get $place rp_y]}]
     set strap_rf [expr {([dict get $areacap m3] * $strap_width * $rf_length \
