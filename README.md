@@ -2,7 +2,19 @@
 
 punvar designs `phase_term`, the phase-modulating termination of a 2.44 GHz backscatter tag on SKY130. The termination is a one-port between the antenna pad net `rf` and ground, whose reflection phase is set by the control voltage on `ctl` (0 to 3.3 V). It follows Design of Compact Broadband Phase Shifter with Constant Loss Variation (Section 2): a varactor of series loss Rs and capacitance C(Vctl), shunted by a resistor Rp that keeps the reflected amplitude nearly constant, without the paper's inductor.
 
-The block as designed (`design/phase_term.tcl`, written by `punvar size`) is the form single_n: 56 fingers of the thick-oxide nFET sky130_fd_pr__nfet_g5v0d10v5, W 5 um and L 2 um, in 4 rows, with source and drain on `rf` and the gates on the internal net `tune`. A sky130_fd_pr__cap_mim_m3_2 bypass of 32.31 by 25.53 um, stacked over the array, holds `tune` at RF ground, and the bias resistor sky130_fd_pr__res_xhigh_po_0p69 (W 0.69 um, L 10 um) feeds it from `ctl`. Rp is a sky130_fd_pr__res_high_po_2p85 of L 3.33 um from `rf` to `gnd`. The floorplan model of `punvar size` gives a bounding box of 1727 um2, and the drawn abstract (`lef/phase_term.lef`) is 48.41 by 35.66 um.
+The block as designed is the form single_n: one thick-oxide nFET varactor with source and drain on `rf` and its gates on the internal net `tune`, which a MIM bypass stacked over the array holds at RF ground while the bias resistor feeds it from `ctl`. Its parameters, in the keys of `design/phase_term.tcl` (written by `punvar size`), are:
+
+| Keys | Value | Part |
+|---|---|---|
+| form | single_n | varactor from `rf` to `tune`, `tune` bypassed to `gnd` |
+| device, w, l | sky130_fd_pr__nfet_g5v0d10v5, 5 um, 2 um | the varactor's fingers |
+| fingers, rows | 56, 4 | the array |
+| mim_model, mim_w, mim_l | sky130_fd_pr__cap_mim_m3_2, 32.31 um, 25.53 um | bypass from `tune` to `gnd`, once the fingers' oxide capacitance |
+| rp_model, rp_w, rp_l | sky130_fd_pr__res_high_po_2p85, 2.85 um, 3.33 um | Rp from `rf` to `gnd`, about 523 ohm at tt on the Rp table of `punvar size` |
+| rbias_model, rbias_w, rbias_l | sky130_fd_pr__res_xhigh_po_0p69, 0.69 um, 10 um | bias resistor from `ctl` to `tune` |
+| nqs_kept | none | NQS rows that the trim of Rp held |
+
+The floorplan model of `punvar size` gives a bounding box of 1727 um2, and the drawn abstract (`lef/phase_term.lef`) is 48.41 by 35.66 um.
 
 punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout and abstract of the block from the design file, and the block is judged by `signoff`.
 
