@@ -384,7 +384,9 @@ Comparison), which ``make`` runs after the search. Run on the same host
 pinned to two processors with ``--workers 2`` and the fits of a fresh
 ``punvar characterise``, ``punvar size`` took 81.5 s with those runs inside it
 (39.3 s of searches) and 41.6 s without them (40.0 s of searches), and
-``punvar forms`` took 41.3 s. Before the split, ``.ci/run`` on 2 cores had
-taken 45.4 to 71.7 s for the 384 searches and 92.9 to 130.8 s for the whole
-command, so the host's load moves these figures by a third. CI prints both
+``punvar forms`` took 41.3 s. In the make step of ``.ci/run`` on 2 cores (a
+clean clone of the commit that split them) ``punvar size`` took 39.5 s, 37.9 s
+of it searches, and ``punvar forms`` 43.2 s. Before the split, ``.ci/run`` on
+2 cores had taken 45.4 to 71.7 s for the 384 searches and 92.9 to 130.8 s for
+the whole command, so the host's load moves these figures by a third. CI prints both
 figures of ``punvar size`` and the wall time of ``punvar forms``.
