@@ -1,5 +1,6 @@
 TCLSH ?= tclsh
 MAGIC ?= magic
+OPENVAF ?= openvaf
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PUNVAR = $(TCLSH) bin/punvar
 DESIGN = design/phase_term.tcl
@@ -13,11 +14,12 @@ RUNS = $(addprefix lib/punvar/,compare.tcl restore.tcl schematic.tcl junctions.t
 SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/results.tcl
 FORMS = build/forms/forms_tables.rst build/forms/forms_check.tcl
 
-.PHONY: all views fits size test restored crossings compare benchmark study clean
+.PHONY: all views fits size test restored model model-check crossings compare benchmark study clean
 
 BUILT = build/views/xschem/phase_term.sch build/views/netlist/phase_term.spice build/lef/phase_term.lef
 
-all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE) $(FORMS)
+all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE) $(FORMS) \
+	build/model/phase_term.osdi
 
 # cell fits on the kit cards, with the typical acnqsmod = 1 ones in build/fits/nqs
 $(FITS) &: $(CHARACTERISE) $(LIMITS)
@@ -75,6 +77,21 @@ test: all
 restored: build/gds/phase_term.gds
 	signoff extract signoff/phase_term.toml
 	$(PUNVAR) restore
+
+# the committed Verilog-A model, compiled for ngspice's OSDI
+build/model/phase_term.osdi: models/phase_term.va
+	mkdir -p build/model
+	$(OPENVAF) models/phase_term.va -o $@
+
+# after restored: the committed model compiled and run at every corner
+# against the restored runs, and its own terms through Eq. (4) and (5)
+model-check:
+	$(PUNVAR) model-check
+
+# after restored, outside CI: the model written from the restored runs
+# over the committed one
+model:
+	$(PUNVAR) model
 
 # outside CI: the restored netlist at every crossing of the five sections
 # with typical, high and low passives at -40 and 125 C, and the control

@@ -438,9 +438,10 @@ Review after the four-form search
 ---------------------------------
 
 Rows 29 to 31 come from review runs on the 52-finger single_n block that was
-signed off after the four-form search, rows 37 and 38 from a reading of the
-package and of the sizing budget. Rows 32 to 36 belong to parts not built
-yet and are held by their pending rows.
+signed off after the four-form search, row 34 from a reading of the planned
+model, and rows 37 and 38 from a reading of the package and of the sizing
+budget. Rows 32, 33, 35 and 36 belong to parts not built yet and are held
+by their pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -505,6 +506,25 @@ yet and are held by their pending rows.
        at 0.5 or 0.75.
      - lower-ratio-* and size-jobs-* in tests/size.test; Sizing, Trade
        table, whose rows give each geometry's best ratio.
+   * - 34
+     - Taken from the tool's predicted admittance, the Verilog-A model would
+       read the NQS loss variation about 1.4 dB high (about 6.5 dB against
+       the restored 5.09 dB at ss_cold) and the kit phase range up to 2.7 deg
+       high, and its only check against the block was printed, not held.
+     - serious
+     - ``punvar model`` fits Rp, Rs(Vctl) and C(Vctl) at 2.44 GHz to the
+       restored netlist's Gamma, on the kit cards at the 13 locked corners
+       and with acnqsmod = 1 at the 4 NQS corners, Rp being the netlist's DC
+       resistance from rf to gnd (Behavioural model). make model-check in
+       .ci/run compiles the committed model after make restored and holds
+       it through OSDI against the fresh restored runs within 0.1 deg and
+       0.01 dB at every grid point, and holds Eq. (4) and (5) on the
+       model's own Rp, Rs and C at tt and 1.65 V against its OSDI run
+       within 0.01 deg and 0.001 dB.
+     - make model-check in .ci/run; model-compare-*, model-osdi-* and
+       model-equations-* in tests/model.test (a point just past and within
+       each goal, one Rs value moved past and within, a missing corner, the
+       reactance's sign swapped and omega doubled).
    * - 37
      - ``punvar size`` also ran each form's lumped schematic through the
        schematic writer and the ngspice runner, so the search layer ran

@@ -64,6 +64,23 @@ test restore-no-control {a bench without a control section is an error} -body {
         {name tt process tt res typ cap typ temp 27} [file join $cases split.spice]
 } -returnCodes error -match glob -result {bench * has no control section}
 
+test save-gamma {each rf run's Gamma table is saved by model and corner} -body {
+    set runs_folder [makeDirectory save_gamma]
+    foreach job {restored_rf_tt restored_rf_ff_hot restored_nqs_rf_tt} {
+        file mkdir [file join $runs_folder restored $job]
+        makeFile "table of $job" gamma.txt [file join $runs_folder restored $job]
+    }
+    set folder [file join $runs_folder saved]
+    punvar::restore::save_gamma $runs_folder restored {{name tt} {name ff_hot}} {{name tt}} $folder
+    lsort [glob -tails -directory $folder *.txt]
+} -result {kit_ff_hot.txt kit_tt.txt nqs_tt.txt}
+
+test save-gamma-missing {an rf run without its Gamma table is an error} -body {
+    set runs_folder [makeDirectory save_gamma_missing]
+    file mkdir [file join $runs_folder restored restored_rf_tt]
+    punvar::restore::save_gamma $runs_folder restored {{name tt}} {} [file join $runs_folder saved]
+} -returnCodes error -match glob -result {the rf run at tt wrote no Gamma table *}
+
 test restore-nokit {punvar restore on the kit nokit exits with its reason} -body {
     lassign [punvar_command restore --extracted [file join $cases split.spice] --kit nokit \
         --out [file join $runs nokit] --runs [file join $runs nokit_runs] --workers 1] status stdout stderr

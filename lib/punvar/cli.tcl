@@ -382,3 +382,41 @@ proc punvar::cli::netlist {root arguments} {
     file mkdir [file dirname $output]
     punvar::schematic::netlist $root $path $output
 }
+
+# the Verilog-A model from the Gamma tables of a restored run
+proc punvar::cli::model {root arguments} {
+    set usage "usage: punvar model \[--restored DIR\] \[--limits FILE\] \[--out FILE\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        restored [file join $root build restored] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        out [file join $root models phase_term.va] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::model::run [dict create restored [dict get $values restored] \
+        limits [dict get $values limits] out [dict get $values out] runs [dict get $values runs] \
+        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]] terms rps
+    set ohms [lsort -real [dict values $rps]]
+    puts [format "model: %d tables, Rp %.1f to %.1f ohm over the corners; written to %s" \
+        [dict size $terms] [lindex $ohms 0] [lindex $ohms end] [dict get $values out]]
+}
+
+# the committed model compiled, run through OSDI at every corner against
+# the fresh restored runs, and its own terms through Eq. (4) and (5)
+proc punvar::cli::model_check {root arguments} {
+    set usage "usage: punvar model-check \[--model FILE\] \[--osdi FILE\] \[--restored DIR\] \[--limits FILE\] \[--runs DIR\] \[--workers N\]"
+    set defaults [dict create \
+        model [file join $root models phase_term.va] \
+        osdi [file join $root build model check phase_term.osdi] \
+        restored [file join $root build restored] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        runs [file join $root build runs] \
+        workers -]
+    set values [words $arguments $defaults $usage]
+    dict with values {}
+    lassign [punvar::model::check $model $osdi $restored $limits $runs [pool_size $workers]] text holds
+    puts $text
+    if {!$holds} {
+        error "the model misses the restored runs or its own equations beyond the goal"
+    }
+}

@@ -3,7 +3,7 @@ namespace eval punvar::ngspice {
     variable devices {sky130_fd_pr__nfet_g5v0d10v5 sky130_fd_pr__pfet_g5v0d10v5}
     variable done "punvar: run complete"
 
-    namespace export kit_library model_lines nqs_card run_pool check_log read_prints
+    namespace export kit_library model_lines nqs_card run_pool check_log read_prints deck
 }
 
 # The kit named by PDK (sky130A unless set) under PDK_ROOT.
@@ -57,6 +57,22 @@ proc punvar::ngspice::section_lines {path section} {
         }
     }
     error "section $section of $path has no .endl"
+}
+
+# A bench's deck with the head lines after its title and the end of the
+# run echoed before its last .endc
+proc punvar::ngspice::deck {bench head} {
+    variable done
+    set lines [split [read_text $bench] \n]
+    set end [lsearch -regexp -all $lines {^\.endc}]
+    if {[llength $end] == 0} {
+        error "bench $bench has no control section"
+    }
+    set lines [linsert $lines [lindex $end end] "echo $done"]
+    set text "[lindex $lines 0]\n"
+    append text [join $head \n]\n
+    append text [join [lrange $lines 1 end] \n]
+    return $text
 }
 
 # The model lines of one corner. The kit pairs its passive corners with

@@ -109,18 +109,9 @@ proc punvar::restore::verdict {specs figures} {
 # title line, and the line that marks a finished run at the end of its
 # control section.
 proc punvar::restore::deck {bench library corner netlist {nqs ""}} {
-    set lines [split [punvar::ngspice::read_text $bench] \n]
-    set end [lsearch -regexp -all $lines {^\.endc}]
-    if {[llength $end] == 0} {
-        error "bench $bench has no control section"
-    }
-    set lines [linsert $lines [lindex $end end] "echo $punvar::ngspice::done"]
-    set text "[lindex $lines 0]\n"
-    append text [join [punvar::ngspice::model_lines $library $corner $nqs] \n]\n
-    append text ".temp [dict get $corner temp]\n"
-    append text ".include [file normalize $netlist]\n"
-    append text [join [lrange $lines 1 end] \n]
-    return $text
+    set head [punvar::ngspice::model_lines $library $corner $nqs]
+    lappend head ".temp [dict get $corner temp]" ".include [file normalize $netlist]"
+    return [punvar::ngspice::deck $bench $head]
 }
 
 # The figures of finished runs: the rf deck's from its Gamma table, the
@@ -190,6 +181,23 @@ proc punvar::restore::simulate {netlist kit_corners nqs_corners root runs librar
     return $results
 }
 
+# The Gamma tables of simulate's rf runs, copied to folder as kit_CORNER.txt
+# and nqs_CORNER.txt
+proc punvar::restore::save_gamma {runs tag kit_corners nqs_corners folder} {
+    file delete -force $folder
+    file mkdir $folder
+    foreach {model corners job} [list kit $kit_corners ${tag}_rf nqs $nqs_corners ${tag}_nqs_rf] {
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set table [file join $runs $tag ${job}_$name gamma.txt]
+            if {![file readable $table]} {
+                error "the rf run at $name wrote no Gamma table $table"
+            }
+            file copy $table [file join $folder ${model}_$name.txt]
+        }
+    }
+}
+
 proc punvar::restore::table {title figures names} {
     set lines [list $title]
     set header [format "%-18s" corner]
@@ -256,6 +264,7 @@ proc punvar::restore::run {options} {
     set results [simulate $path $corners [punvar::corners::named $corners $punvar::corners::nqs] \
         $root $runs $library $workers restored]
     set direct [simulate $schematic $corners {} $root $runs $library $workers schematic rf]
+    save_gamma $runs restored $corners [punvar::corners::named $corners $punvar::corners::nqs] [file join $out gamma]
 
     foreach {file source figures} [list figures.tcl [file tail $path] [dict get $results kit] \
             schematic.tcl [file tail $schematic] [dict get $direct kit]] {

@@ -25,14 +25,16 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. The other targets:
+`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make model-check`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. The other targets:
 
 | Target | Does |
 |---|---|
 | `make views` | copies the built schematic, netlist and LEF over `xschem/`, `netlist/` and `lef/` after a design change |
 | `make fits` | copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst` |
 | `make size` | copies the sized design, the trade table and the form comparison over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst` |
-| `make restored` | after `signoff run`: extracts the layout with `signoff extract`, puts the drawn junctions back with `punvar restore`, and runs the rf and leak decks on that netlist at every locked corner and, at tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1; fails on a binding rf row missed on the kit cards or an NQS row that the design file names as kept by the trim |
+| `make model-check` | after `make restored`: compiles the committed model, runs it through OSDI at every locked corner and, with nqs = 1, at the NQS corners against the restored runs (within 0.1 deg and 0.01 dB at every point), and holds its own Rp, Rs and C through Eq. (4) and (5) against its OSDI run at tt and 1.65 V (within 0.01 deg and 0.001 dB) |
+| `make model` | after `make restored`, outside CI: writes the model from the restored runs over `models/phase_term.va` |
+| `make restored` | after `signoff run`: extracts the layout with `signoff extract`, puts the drawn junctions back with `punvar restore`, and runs the rf and leak decks on that netlist at every locked corner and, at tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, saving each rf run's Gamma table under `build/restored/gamma/`; fails on a binding rf row missed on the kit cards or an NQS row that the design file names as kept by the trim |
 | `make compare` | after `make restored`: the design's predictions against the restored netlist and `signoff`'s figures, its NQS predictions against the restored NQS runs, and the floorplan check on two extracted floorplans of the first block and on the drawn test design of each form (tests/cases/forms) at three Rp values; a difference beyond its goal is printed as a miss, a missing or garbled input fails |
 | `make benchmark` | one bisection on the fit tables against the same bisection on ngspice, timed; fails when they differ by more than 1 deg |
 | `make study` | the NQS study, its tables copied over `doc/nqs_study_tables.rst` |
@@ -79,7 +81,7 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 
 ## Tools
 
-The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout, Netgen and `signoff`, with the sky130A kit under `$PDK_ROOT`. The equation tests also need Python 3 with sympy, which `.ci/run` installs. `signoff` runs DRC, LVS, extraction and the specification table over corners and mismatch on the extracted netlist. Its last line gives the verdict, and only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means every failing item is listed in `signoff/pending` with its reason.
+The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem, KLayout, Netgen and `signoff`, with the sky130A kit under `$PDK_ROOT`. The equation tests also need Python 3 with sympy, which `.ci/run` installs. `signoff` runs DRC, LVS, extraction and the specification table over corners and mismatch on the extracted netlist. Its last line gives the verdict, and only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means every failing item is listed in `signoff/pending` with its reason.
 
 ## Pins
 
@@ -89,21 +91,36 @@ The flow needs tclsh with tcltest, make, patch, ngspice, Magic, xschem, KLayout,
 | ctl | input | control voltage, 0 to 3.3 V, high impedance |
 | gnd | inout | ground and substrate |
 
+## Views
+
+| View | Path | Made by |
+|---|---|---|
+| parameters | design/phase_term.tcl | `punvar size` |
+| schematic | xschem/phase_term.sch | `punvar schematic` |
+| symbol | xschem/phase_term.sym | `punvar schematic` |
+| testbench through the symbol | xschem/phase_term_tb.sch | `punvar schematic` |
+| netlist | netlist/phase_term.spice | `punvar netlist`, xschem in batch |
+| layout | build/gds/phase_term.gds, not committed | layout/phase_term.tcl in Magic |
+| abstract | lef/phase_term.lef | layout/phase_term.tcl, Magic's `lef write` |
+| behavioural model | models/phase_term.va, compiled into build/model/phase_term.osdi | `punvar model` from the restored netlist, openvaf (doc/model.rst) |
+
+`signoff`'s [[rebuilt]] entries hold the committed schematic, symbol, testbench, netlist and LEF equal to the ones `make` builds. The model comes from the extracted layout, so it is not rebuilt; `make model-check` holds it against the fresh restored runs.
+
 ## Files
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `forms`, `benchmark`, `sections`, `schematic`, `netlist`) |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `forms`, `model`, `model-check`, `benchmark`, `sections`, `schematic`, `netlist`) |
 | lib/punvar/ | the Tcl package, one module a file (see Package) |
 | design/phase_term.tcl | the block's parameters, generated by `punvar size` |
 | design/margins.tcl | the guard bands of the sizing |
 | design/nqs_attempts.tcl | the attempts of the NQS study, each a geometry of the search |
 | layout/phase_term.tcl | the Magic script that draws the layout of any of the four forms from the design file and writes GDS and LEF |
-| xschem/, netlist/, lef/ | committed views, generated |
+| xschem/, netlist/, lef/, models/ | committed views, generated (see Views) |
 | data/fits/ | the cell fit tables and the Rp table, generated |
 | benches/ | the ngspice decks that `signoff` runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables) and the crossing grid (crossings.rst, with its generated tables) |
+| doc/ | the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables), the crossing grid (crossings.rst, with its generated tables) and the behavioural model (model.rst) |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
 
 ## Package
@@ -116,8 +133,8 @@ The modules of `lib/punvar/` name each other in one direction, lower first, and 
 | device data | characterise, fits (the fit files and folders, and their direct check), report |
 | models | floorplan, capacitance, predict |
 | searches | forms, size, detector |
-| writers | schematic (and the lumped netlists), model, datasheet |
+| writers | schematic (and the lumped netlists), model (the Verilog-A model and its checks), datasheet |
 | runs on drawn layouts | restore, compare (and the form comparison's runs), sections, study, benchmark |
 | command line | cli |
 
-The detector, model and datasheet modules are not written yet.
+The detector and datasheet modules are not written yet.
