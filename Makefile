@@ -15,7 +15,8 @@ FORMS = build/forms/forms_tables.rst build/forms/forms_check.tcl
 
 .PHONY: all views fits size test restored crossings compare benchmark study clean
 
-BUILT = build/views/xschem/phase_term.sch build/views/netlist/phase_term.spice build/lef/phase_term.lef
+XSCHEM_VIEWS = build/views/xschem/phase_term.sch build/views/xschem/phase_term.sym build/views/xschem/phase_term_tb.sch
+BUILT = $(XSCHEM_VIEWS) build/views/netlist/phase_term.spice build/lef/phase_term.lef
 
 all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE) $(FORMS)
 
@@ -38,10 +39,13 @@ $(FORMS) &: build/size/results.tcl $(FITS) $(SIZING) $(RUNS) $(LIMITS)
 build/doc/characterisation_tables.rst: $(FITS) lib/punvar/report.tcl lib/punvar/fits.tcl
 	$(PUNVAR) report characterisation --fits build/fits --out $@
 
-build/views/xschem/phase_term.sch: $(DESIGN) $(LIB)
-	$(PUNVAR) schematic $(DESIGN) -o $@
+# the schematic, its symbol and the testbench with the rf deck's control
+# section
+$(XSCHEM_VIEWS) &: $(DESIGN) $(LIB) benches/phase_term_rf.sp
+	$(PUNVAR) schematic $(DESIGN) -o build/views/xschem/phase_term.sch
 
-build/views/netlist/phase_term.spice: build/views/xschem/phase_term.sch $(LIB)
+# the symbol sets the pin order of the .subckt line
+build/views/netlist/phase_term.spice: build/views/xschem/phase_term.sch build/views/xschem/phase_term.sym $(LIB)
 	$(PUNVAR) netlist $< -o $@
 
 build/gds/phase_term.gds build/lef/phase_term.lef &: layout/phase_term.tcl $(DESIGN) $(LIB)
@@ -52,6 +56,8 @@ build/gds/phase_term.gds build/lef/phase_term.lef &: layout/phase_term.tcl $(DES
 # copy the built views over the committed ones after a design change
 views: $(BUILT)
 	cp build/views/xschem/phase_term.sch xschem/phase_term.sch
+	cp build/views/xschem/phase_term.sym xschem/phase_term.sym
+	cp build/views/xschem/phase_term_tb.sch xschem/phase_term_tb.sch
 	cp build/views/netlist/phase_term.spice netlist/phase_term.spice
 	cp build/lef/phase_term.lef lef/phase_term.lef
 

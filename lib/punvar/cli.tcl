@@ -366,8 +366,16 @@ proc punvar::cli::schematic {root arguments} {
         set output [file join $root xschem $punvar::schematic::cell.sch]
     }
     set design [punvar::design::load $path]
-    file mkdir [file dirname $output]
-    punvar::schematic::write $design [punvar::schematic::relative $root $path] $output
+    set source [punvar::schematic::relative $root $path]
+    set bench [file join $root benches phase_term_rf.sp]
+    set control [punvar::schematic::control_section $bench]
+
+    # the symbol and the testbench beside the schematic, named after it
+    set stem [file rootname $output]
+    punvar::schematic::write $design $source $output
+    punvar::schematic::write_symbol $design $source $stem.sym
+    punvar::schematic::write_bench [file tail $stem] $control \
+        [punvar::schematic::relative $root $bench] ${stem}_tb.sch
 }
 
 proc punvar::cli::netlist {root arguments} {

@@ -1,0 +1,7 @@
+rf deck without a control section
+X1 rf ctl 0 phase_term
+VS src 0 dc 0 ac 1
+RS src rf 50
+VC ctl 0 dc 0
+.ac lin 1 2.44e9 2.44e9
+.end
