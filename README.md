@@ -104,6 +104,8 @@ The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem,
 | abstract | lef/phase_term.lef | layout/phase_term.tcl, Magic's `lef write` |
 | behavioural model | models/phase_term.va, compiled into build/model/phase_term.osdi | `punvar model` from the restored netlist, openvaf (doc/model.rst) |
 
+`punvar schematic [DESIGN] [-o SCH]` writes the schematic and, beside it, the symbol and the testbench. The symbol has `rf` and `gnd` on the left and `ctl` on the right, in the pin order of the netlist's .subckt line, and names the form, the fingers and Rp. The testbench places it with the rf deck's 50 ohm source at `rf`, the 50 fF detector budget and the source on `ctl`, and holds the deck's control section as a code block; netlisted by xschem in batch and run at tt it gives the rf deck's figures (tests/schematic.test). `punvar netlist` puts the testbench's folder first on xschem's library path, so the symbol is found there; the xschem GUI finds it when started in `xschem/` or with that folder on its library path.
+
 `signoff`'s [[rebuilt]] entries hold the committed schematic, symbol, testbench, netlist and LEF equal to the ones `make` builds. The model comes from the extracted layout, so it is not rebuilt; `make model-check` holds it against the fresh restored runs.
 
 ## Files
