@@ -279,7 +279,12 @@ test model-osdi-missing-corner {a model copy without the sf_hot table fails its 
     set end [expr {$end + [string length "            endcase\n        end\n"]}]
     set copy [model_copy no_sf_hot [list [string range $text $start [expr {$end - 1}]] ""]]
     punvar::model::osdi_runs [osdi_of $copy] $bench {{kit sf_hot}} [file join $scratch no_sf_hot] 1
-} -returnCodes error -match glob -result *
+} -returnCodes error -match glob -result {ngspice run model_kit_sf_hot exited with status 1*}
+
+test model-check-no-restored {the check without the restored runs' Gamma tables fails} -body {
+    punvar::model::check $committed [file join $scratch check.osdi] [makeDirectory no_restored] \
+        [file join $root signoff phase_term.limits.toml] [file join $scratch check_runs] 1
+} -returnCodes error -match glob -result {Gamma table *kit_tt.txt can't be read}
 
 test model-compile-garbled {a model that openvaf can't compile fails} -body {
     osdi_of [model_copy no_compile {"endmodule" "endmodul"}]
