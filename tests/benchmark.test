@@ -50,26 +50,26 @@ test benchmark-deck-bench {the run is the rf bench with the subcircuit, the corn
 # gamma reader
 
 test benchmark-gamma-grid {a table on the grid is read whole} -body {
-    llength [punvar::benchmark::read_gamma [write_file [file join $runs grid.txt] [gamma_text 67]]]
+    llength [punvar::characterise::read_gamma [write_file [file join $runs grid.txt] [gamma_text 67]]]
 } -result 67
 
 test benchmark-gamma-garbled {a garbled line of the table is an error naming the line} -body {
     set text [gamma_text 67]
     set text [string map {"1.0000000e-01  7.0000000e-01" "1.0000000e-01  7.0000000e-01 oops"} $text]
-    punvar::benchmark::read_gamma [write_file [file join $runs garbled.txt] $text]
+    punvar::characterise::read_gamma [write_file [file join $runs garbled.txt] $text]
 } -returnCodes error -match glob -result {*garbled.txt line 4: expected 3 numbers*}
 
 test benchmark-gamma-nan {a NaN in the table is an error} -body {
     set text [string map {"-4.9000000e-01" "nan"} [gamma_text 67]]
-    punvar::benchmark::read_gamma [write_file [file join $runs nan.txt] $text]
+    punvar::characterise::read_gamma [write_file [file join $runs nan.txt] $text]
 } -returnCodes error -match glob -result {*gim is nan, not a finite number}
 
 test benchmark-gamma-short {a run that stopped short of the grid is an error} -body {
-    punvar::benchmark::read_gamma [write_file [file join $runs short.txt] [gamma_text 66]]
+    punvar::characterise::read_gamma [write_file [file join $runs short.txt] [gamma_text 66]]
 } -returnCodes error -match glob -result {*holds 66 points, not 67}
 
 test benchmark-gamma-missing {a run that wrote no table is an error} -body {
-    punvar::benchmark::read_gamma [file join $runs none.txt]
+    punvar::characterise::read_gamma [file join $runs none.txt]
 } -returnCodes error -match glob -result {table * does not exist}
 
 # cache

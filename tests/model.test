@@ -151,12 +151,12 @@ test model-read-no-table {a file without a table is refused} -body {
 } -returnCodes error -match glob -result {model * holds no table}
 
 test model-gamma-off-grid {a Gamma table off the control grid is refused} -body {
-    punvar::model::read_gamma [file join $cases off_grid.txt]
-} -returnCodes error -match glob -result {Gamma table * has Vctl 0.06 where the grid has 0.05}
+    punvar::characterise::read_gamma [file join $cases off_grid.txt]
+} -returnCodes error -match glob -result {table * has vctl 0.06 where the grid has 0.05}
 
 test model-gamma-short {a Gamma table with too few points is refused} -body {
-    punvar::model::read_gamma [file join $cases short.txt]
-} -returnCodes error -match glob -result {Gamma table * has 3 points where the control grid has 67}
+    punvar::characterise::read_gamma [file join $cases short.txt]
+} -returnCodes error -match glob -result {table * holds 3 points, not 67}
 
 # the comparison: a case just past each goal, and the larger difference
 # picked in both orders
@@ -284,7 +284,7 @@ test model-osdi-missing-corner {a model copy without the sf_hot table fails its 
 test model-check-no-restored {the check without the restored runs' Gamma tables fails} -body {
     punvar::model::check $committed [file join $scratch check.osdi] [makeDirectory no_restored] \
         [file join $root signoff phase_term.limits.toml] [file join $scratch check_runs] 1
-} -returnCodes error -match glob -result {Gamma table *kit_tt.txt can't be read}
+} -returnCodes error -match glob -result {table *kit_tt.txt does not exist}
 
 test model-compile-garbled {a model that openvaf can't compile fails} -body {
     osdi_of [model_copy no_compile {"endmodule" "endmodul"}]

@@ -11,7 +11,7 @@ namespace eval punvar::benchmark {
     variable most 64
     variable wiring {rf 0 gnd 0 gate 0 body 0 shared 0 rf_gnd 0 rf_tune 0 tune_gnd 0}
 
-    namespace export run netlist read_gamma
+    namespace export run netlist
 }
 
 # One evaluation per side and unit count; later asks return the first
@@ -69,21 +69,6 @@ proc punvar::benchmark::netlist {count} {
     return $text
 }
 
-# The Gamma table of a run, which must hold exactly the Vctl grid
-proc punvar::benchmark::read_gamma {path} {
-    set table [punvar::figures::read_table $path]
-    set grid [punvar::characterise::grid]
-    if {[llength $table] != [llength $grid]} {
-        error "table $path holds [llength $table] points, not [llength $grid]"
-    }
-    foreach row $table vctl $grid {
-        if {abs([lindex $row 0] - $vctl) > 1e-6} {
-            error "table $path has vctl [lindex $row 0] where the grid has $vctl"
-        }
-    }
-    return $table
-}
-
 proc punvar::benchmark::simulate {root runs library corner count workers} {
     set name benchmark_$count
     set folder [file join $runs $name]
@@ -96,7 +81,7 @@ proc punvar::benchmark::simulate {root runs library corner count workers} {
     set bench [file join $root benches phase_term_rf.sp]
     punvar::ngspice::run_pool [list [dict create name $name folder $folder \
         deck [punvar::restore::deck $bench $library $corner $path]]] $workers
-    return [punvar::figures::figures [read_gamma [file join $folder gamma.txt]]]
+    return [punvar::figures::figures [punvar::characterise::read_gamma [file join $folder gamma.txt]]]
 }
 
 proc punvar::benchmark::corner_of {limits name} {

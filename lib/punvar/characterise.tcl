@@ -41,7 +41,7 @@ namespace eval punvar::characterise {
     variable mim_sides {4 12 36}
     variable mim_check {10 30}
 
-    namespace export grid bypass_side run
+    namespace export grid read_gamma bypass_side run
 }
 
 proc punvar::characterise::grid {} {
@@ -52,6 +52,21 @@ proc punvar::characterise::grid {} {
         lappend values [format %.2f [expr {$i * $step}]]
     }
     return $values
+}
+
+# The Gamma table of a run, which must hold exactly the Vctl grid
+proc punvar::characterise::read_gamma {path} {
+    set table [punvar::figures::read_table $path]
+    set grid [grid]
+    if {[llength $table] != [llength $grid]} {
+        error "table $path holds [llength $table] points, not [llength $grid]"
+    }
+    foreach row $table vctl $grid {
+        if {abs([lindex $row 0] - $vctl) > 1e-6} {
+            error "table $path has vctl [lindex $row 0] where the grid has $vctl"
+        }
+    }
+    return $table
 }
 
 proc punvar::characterise::key {value} {

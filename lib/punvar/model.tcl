@@ -20,24 +20,6 @@ proc punvar::model::omega {} {
     return [expr {2.0 * acos(-1.0) * $punvar::characterise::frequency}]
 }
 
-# A Gamma table of the rf deck, which must lie on the control grid
-proc punvar::model::read_gamma {path} {
-    if {![file readable $path]} {
-        error "Gamma table $path can't be read"
-    }
-    set table [punvar::figures::read_table $path]
-    set grid [punvar::characterise::grid]
-    if {[llength $table] != [llength $grid]} {
-        error "Gamma table $path has [llength $table] points where the control grid has [llength $grid]"
-    }
-    foreach row $table vctl $grid {
-        if {abs([lindex $row 0] - $vctl) > 1e-6} {
-            error "Gamma table $path has Vctl [lindex $row 0] where the grid has $vctl"
-        }
-    }
-    return $table
-}
-
 # Rs and C of the series branch that, with rp across it and the bench's
 # load beside it, gives the reflection coefficient re + j im into z0
 proc punvar::model::branch {re im rp} {
@@ -256,7 +238,7 @@ proc punvar::model::osdi_runs {osdi bench keys runs workers} {
     set tables [dict create]
     foreach key $keys {
         lassign $key model name
-        dict set tables $key [read_gamma [file join $runs model model_${model}_$name gamma.txt]]
+        dict set tables $key [punvar::characterise::read_gamma [file join $runs model model_${model}_$name gamma.txt]]
     }
     return $tables
 }
@@ -389,10 +371,10 @@ proc punvar::model::run {options} {
     set tables [dict create]
     foreach corner $corners {
         set name [dict get $corner name]
-        dict set tables [list kit $name] [read_gamma [file join $restored gamma kit_$name.txt]]
+        dict set tables [list kit $name] [punvar::characterise::read_gamma [file join $restored gamma kit_$name.txt]]
     }
     foreach name $punvar::corners::nqs {
-        dict set tables [list nqs $name] [read_gamma [file join $restored gamma nqs_$name.txt]]
+        dict set tables [list nqs $name] [punvar::characterise::read_gamma [file join $restored gamma nqs_$name.txt]]
     }
     set netlist [file join $restored phase_term.spice]
     set rps [rp_runs $netlist $corners $library $runs $workers]
@@ -420,10 +402,10 @@ proc punvar::model::check {va osdi restored limits runs workers} {
     set reference [dict create]
     foreach corner [punvar::corners::read $limits] {
         set name [dict get $corner name]
-        dict set reference [list kit $name] [read_gamma [file join $restored gamma kit_$name.txt]]
+        dict set reference [list kit $name] [punvar::characterise::read_gamma [file join $restored gamma kit_$name.txt]]
     }
     foreach name $punvar::corners::nqs {
-        dict set reference [list nqs $name] [read_gamma [file join $restored gamma nqs_$name.txt]]
+        dict set reference [list nqs $name] [punvar::characterise::read_gamma [file join $restored gamma nqs_$name.txt]]
     }
     set tables [osdi_runs $osdi $bench [dict keys $reference] $runs $workers]
     lassign [compare $tables $reference $restored_goal] rows misses
