@@ -85,30 +85,38 @@ proc osdi_of {va} {
 
 test model-branch-hand {Rs and C come back from a Gamma made with the load and Rp} -body {
     lassign [direct_gamma 500.0 4.0 1e-12 50e-15] re im
-    lassign [punvar::model::branch $re $im 500.0] rs c
+    lassign [punvar::model::branch $re $im 500.0 50e-15] rs c
     list [format %.6f $rs] [format %.6e $c]
 } -result {4.000000 1.000000e-12}
 
 test model-branch-load {the load taken out moves C by its own size, so a branch fitted without it reads 50 fF high} -body {
     lassign [direct_gamma 500.0 4.0 1e-12 0.0] re im
-    lassign [punvar::model::branch $re $im 500.0] rs c
+    lassign [punvar::model::branch $re $im 500.0 50e-15] rs c
     expr {abs($c - 1e-12) > 40e-15}
 } -result 1
 
+test model-bench-load {the load is the rf deck's detector budget} -body {
+    punvar::model::bench_load [file join $root benches phase_term_rf.sp]
+} -result 5e-14
+
+test model-bench-no-load {a bench without the load is refused} -body {
+    punvar::model::bench_load [file join $cases no_load.sp]
+} -returnCodes error -match glob -result {bench * has no load CL from rf to 0 in fF}
+
 test model-branch-inductive {an inductive branch is refused} -body {
     lassign [direct_gamma 500.0 4.0 1e-12 50e-15] re im
-    punvar::model::branch $re [expr {-$im}] 500.0
+    punvar::model::branch $re [expr {-$im}] 500.0 50e-15
 } -returnCodes error -match glob -result {*leaves no lossy capacitive branch*}
 
 test model-terms-digits {the terms are rounded to four significant digits, Rs and C fitted with the rounded Rp} -body {
     lassign [direct_gamma 523.4 4.123456 1.234567e-12 50e-15] re im
-    set terms [punvar::model::terms [dict create {kit tt} [flat_table [list $re $im]]] {tt 523.4049}]
+    set terms [punvar::model::terms [dict create {kit tt} [flat_table [list $re $im]]] {tt 523.4049} 50e-15]
     set entry [dict get $terms {kit tt}]
     list [dict get $entry rp] [lrange [lindex [dict get $entry points] 0] 1 2]
 } -result {523.4 {4.123 1.235e-12}}
 
 test model-terms-no-rp {a corner without Rp is refused} -body {
-    punvar::model::terms [dict create {kit ff_hot} [flat_table {-0.5 -0.5}]] {tt 500}
+    punvar::model::terms [dict create {kit ff_hot} [flat_table {-0.5 -0.5}]] {tt 500} 50e-15
 } -returnCodes error -result {no Rp for the corner ff_hot}
 
 # the model text and its reader

@@ -1,9 +1,6 @@
 namespace eval punvar::model {
     variable cell phase_term
     variable z0 50.0
-    # The rf deck places the detector budget at rf. It belongs to the bench,
-    # so it is taken out of each restored Gamma before the branch is fitted.
-    variable load 50e-15
     variable digits 4
     # goals of the model against the restored runs, and of Eq. (4) and (5)
     # on the model's own terms against its OSDI run
@@ -13,18 +10,29 @@ namespace eval punvar::model {
     variable bench [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
         benches phase_term_rf.sp]
 
-    namespace export branch terms text read_terms compile osdi_runs compare check_equations run
+    namespace export bench_load branch terms text read_terms compile osdi_runs compare check_equations run
 }
 
 proc punvar::model::omega {} {
     return [expr {2.0 * acos(-1.0) * $punvar::characterise::frequency}]
 }
 
-# Rs and C of the series branch that, with rp across it and the bench's
-# load beside it, gives the reflection coefficient re + j im into z0
-proc punvar::model::branch {re im rp} {
+# The capacitance that the rf deck places at rf, the detector budget. It
+# belongs to the bench, so it is taken out of each restored Gamma before
+# the branch is fitted.
+proc punvar::model::bench_load {bench} {
+    foreach line [split [punvar::ngspice::read_text $bench] \n] {
+        if {[regexp -nocase {^CL\s+rf\s+0\s+([0-9.]+)f\s*$} $line -> femtofarads]} {
+            return [expr {$femtofarads * 1e-15}]
+        }
+    }
+    error "bench $bench has no load CL from rf to 0 in fF"
+}
+
+# Rs and C of the series branch that, with rp across it and the load
+# beside it, gives the reflection coefficient re + j im into z0
+proc punvar::model::branch {re im rp load} {
     variable z0
-    variable load
     set omega [omega]
     set gamma [list $re $im]
     set admittance [punvar::complex::scale \
@@ -47,7 +55,7 @@ proc punvar::model::rounded {value} {
 # The model's terms from the Gamma tables and Rp of each corner: a dict
 # from {kit NAME} or {nqs NAME} to {rp OHM points {{vctl rs c} ...}}, each
 # value rounded to the model's digits
-proc punvar::model::terms {tables rps} {
+proc punvar::model::terms {tables rps load} {
     set terms [dict create]
     dict for {key table} $tables {
         lassign $key model name
@@ -58,7 +66,7 @@ proc punvar::model::terms {tables rps} {
         set points {}
         foreach row $table {
             lassign $row vctl re im
-            lassign [branch $re $im $rp] rs c
+            lassign [branch $re $im $rp $load] rs c
             lappend points [list [format %.2f $vctl] [rounded $rs] [rounded $c]]
         }
         dict set terms $key [dict create rp $rp points $points]
@@ -365,6 +373,7 @@ proc punvar::model::check_equations {va osdi corner vctl runs} {
 # punvar model: the Gamma tables of a restored run and its netlist's Rp
 # at every corner, written as the Verilog-A model
 proc punvar::model::run {options} {
+    variable bench
     dict with options {}
     set library [punvar::ngspice::kit_library $kit]
     set corners [punvar::corners::read $limits]
@@ -378,7 +387,7 @@ proc punvar::model::run {options} {
     }
     set netlist [file join $restored phase_term.spice]
     set rps [rp_runs $netlist $corners $library $runs $workers]
-    set terms [terms $tables $rps]
+    set terms [terms $tables $rps [bench_load $bench]]
     file mkdir [file dirname $out]
     set channel [open $out w]
     fconfigure $channel -translation lf
