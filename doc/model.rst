@@ -104,15 +104,17 @@ Checks
        NQS corners, against the fresh restored runs at every point, within
        0.1 deg of phase and 0.01 dB of loss. A stale model, a missing
        corner, an unparsed line or an openvaf failure fails it.
-     - On the restored run above, at most 0.0195 deg (ff_cold) and
-       0.00014 dB on the kit cards and 0.0158 deg and 0.00237 dB (ss_cold)
-       with acnqsmod = 1, from the rounding to four digits.
+     - In the clean-clone ``.ci/run`` of the commit that added the model,
+       at most 0.0195 deg (ff_cold) and 0.00014 dB (passive_high_hot) on
+       the kit cards and 0.0158 deg (sf_hot) and 0.00237 dB (ss_cold) with
+       acnqsmod = 1, from the rounding to four digits.
    * - the second check of ``make model-check``
      - Gamma from the model's own Rp, Rs and C at tt and 1.65 V through
        Eq. (4) and Eq. (5) of ``punvar``, against the OSDI run of the model
        at that point with no load, within 0.01 deg and 0.001 dB.
-     - Rp 541 ohm, Rs 4.841 ohm, C 1.687 pF: -105.0455 deg and 1.64919 dB
-       by the equations and -105.0455 deg and 1.64920 dB by OSDI.
+     - In the same run, Rp 541 ohm, Rs 4.841 ohm, C 1.687 pF:
+       -105.0455 deg and 1.64919 dB by the equations and -105.0455 deg and
+       1.64920 dB by OSDI.
 
 tests/model.test holds both checks' cases: a point turned by 0.101 and
 0.099 deg and one moved by 0.0101 and 0.0099 dB, a model copy with one Rs
