@@ -14,10 +14,13 @@ RUNS = $(addprefix lib/punvar/,compare.tcl restore.tcl schematic.tcl junctions.t
 SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/results.tcl
 FORMS = build/forms/forms_tables.rst build/forms/forms_check.tcl
 
-.PHONY: all views fits size test restored model model-check crossings compare benchmark study clean
+.PHONY: all views fits size test restored model model-check cace crossings compare benchmark study clean
 
 XSCHEM_VIEWS = build/views/xschem/phase_term.sch build/views/xschem/phase_term.sym build/views/xschem/phase_term_tb.sch
-BUILT = $(XSCHEM_VIEWS) build/views/netlist/phase_term.spice build/lef/phase_term.lef
+CACE_VIEWS = build/views/cace/phase_term.yaml build/views/cace/templates/phase_term_rf.sch \
+	build/views/cace/templates/phase_term_leak.sch
+BUILT = $(XSCHEM_VIEWS) build/views/netlist/phase_term.spice build/lef/phase_term.lef $(CACE_VIEWS)
+CACE_VENV = build/cace/venv
 
 all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE) $(FORMS) \
 	build/model/phase_term.osdi
@@ -62,6 +65,9 @@ views: $(BUILT)
 	cp build/views/xschem/phase_term_tb.sch xschem/phase_term_tb.sch
 	cp build/views/netlist/phase_term.spice netlist/phase_term.spice
 	cp build/lef/phase_term.lef lef/phase_term.lef
+	mkdir -p cace/templates
+	cp build/views/cace/phase_term.yaml cace/phase_term.yaml
+	cp build/views/cace/templates/phase_term_rf.sch build/views/cace/templates/phase_term_leak.sch cace/templates/
 
 # the fits and their tables, after a change to the characterisation
 fits: $(FITS) build/doc/characterisation_tables.rst
@@ -83,6 +89,20 @@ test: all
 restored: build/gds/phase_term.gds
 	signoff extract signoff/phase_term.toml
 	$(PUNVAR) restore
+
+# the CACE datasheet and its templates, from the limits and the decks
+$(CACE_VIEWS) &: $(LIMITS) benches/phase_term_rf.sp benches/phase_term_leak.sp $(LIB)
+	$(PUNVAR) datasheet --out build/views/cace
+
+# CACE in a virtual environment of its own, without a cache under HOME
+$(CACE_VENV)/bin/cace:
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install --quiet --no-cache-dir cace==2.13.0
+
+# after restored: CACE on the schematic netlist at every locked corner,
+# its figures against the rf and leak decks on the same netlist
+cace: $(CACE_VENV)/bin/cace
+	$(PUNVAR) cace
 
 # the committed Verilog-A model, compiled for ngspice's OSDI
 build/model/phase_term.osdi: models/phase_term.va

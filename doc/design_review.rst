@@ -438,10 +438,10 @@ Review after the four-form search
 ---------------------------------
 
 Rows 29 to 31 come from review runs on the 52-finger single_n block that was
-signed off after the four-form search, row 34 from a reading of the planned
-model, and rows 37 and 38 from a reading of the package and of the sizing
-budget. Rows 32, 33, 35 and 36 belong to parts not built yet and are held
-by their pending rows.
+signed off after the four-form search, row 32 from a reading of CACE 2.13,
+row 34 from a reading of the planned model, and rows 37 and 38 from a
+reading of the package and of the sizing budget. Rows 33, 35 and 36 belong
+to parts not built yet and are held by their pending rows.
 
 .. list-table::
    :header-rows: 1
@@ -506,6 +506,25 @@ by their pending rows.
        at 0.5 or 0.75.
      - lower-ratio-* and size-jobs-* in tests/size.test; Sizing, Trade
        table, whose rows give each geometry's best ratio.
+   * - 32
+     - CACE 2.13's ngspice parameter stops with an error on a template whose
+       extension is .spice (its source says that the substitution is not
+       implemented), so CACE templates written as deck copies would never
+       run.
+     - major
+     - ``punvar datasheet`` writes the templates as xschem testbenches that
+       place the symbol in the circuit of the rf or leak deck and hold the
+       deck's control section as a code block, with CACE's substitution
+       names for the corner's models and the block's netlist; the rf
+       figures come from ``punvar figures``, as in ``signoff``'s rf bench
+       (CACE datasheet).
+     - make cace in .ci/run: CACE on the schematic netlist at every locked
+       corner, each figure held against the rf and leak decks on the same
+       netlist within 0.05 deg, 0.005 dB and 0.001 nA; cace-* in
+       tests/cace.test (a figure just past and within each goal, a missing
+       corner or figure, a garbled summary). The loss variation row fails on
+       the schematic netlist at passive_low_cold, held open by
+       punvar:cace:schematic_loss_variation.
    * - 34
      - Taken from the tool's predicted admittance, the Verilog-A model would
        read the NQS loss variation about 1.4 dB high (about 6.5 dB against

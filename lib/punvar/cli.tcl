@@ -428,3 +428,34 @@ proc punvar::cli::model_check {root arguments} {
         error "the model misses the restored runs or its own equations beyond the goal"
     }
 }
+
+# the CACE datasheet and its templates
+proc punvar::cli::datasheet {root arguments} {
+    set usage "usage: punvar datasheet \[--limits FILE\] \[--out DIR\]"
+    set defaults [dict create \
+        limits [file join $root signoff phase_term.limits.toml] \
+        out [file join $root cace]]
+    set values [words $arguments $defaults $usage]
+    foreach name [punvar::datasheet::write $root [dict get $values limits] [dict get $values out]] {
+        puts "datasheet: [file join [dict get $values out] $name]"
+    }
+}
+
+# CACE on the schematic netlist at every locked corner, against the rf and
+# leak decks on the same netlist
+proc punvar::cli::cace {root arguments} {
+    set usage "usage: punvar cace \[--cace PROGRAM\] \[--restored DIR\] \[--limits FILE\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        cace [file join $root build cace venv bin cace] \
+        restored [file join $root build restored] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::compare::cace_run [dict create root $root cace [dict get $values cace] \
+        restored [dict get $values restored] limits [dict get $values limits] \
+        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]] text holds
+    puts $text
+    if {!$holds} {
+        error "a CACE figure differs from the deck's on the schematic netlist beyond the goal"
+    }
+}

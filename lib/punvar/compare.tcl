@@ -905,3 +905,168 @@ proc punvar::compare::forms_run {options} {
     close $channel
     return [list $rows $misses [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
+
+namespace eval punvar::compare {
+    # goal of each CACE figure against the deck's on the same netlist, by unit
+    variable cace_goal {deg 0.05 dB 0.005 nA 0.001}
+}
+
+# CACE's figures of one parameter from its simulation summary: a dict from
+# corner to figure values. A line that is not one run at one corner with a
+# number for each figure is an error.
+proc punvar::compare::cace_summary {path} {
+    if {![file readable $path]} {
+        error "CACE summary $path can't be read"
+    }
+    set lines [split [string trim [punvar::ngspice::read_text $path]] \n]
+    set header [split [lindex $lines 0] ,]
+    if {[lrange $header 0 1] ne {run corner} || [llength $header] < 3} {
+        error "CACE summary $path starts \"[lindex $lines 0]\", not run,corner and its figures"
+    }
+    set figures [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set cells [split $line ,]
+        if {[llength $cells] != [llength $header]} {
+            error "CACE summary $path line $number: [llength $cells] cells where the header has [llength $header]"
+        }
+        set corner [lindex $cells 1]
+        if {[dict exists $figures $corner]} {
+            error "CACE summary $path line $number: a second run at $corner"
+        }
+        set values [dict create]
+        foreach name [lrange $header 2 end] cell [lrange $cells 2 end] {
+            if {$name eq "null"} {
+                continue
+            }
+            if {![punvar::rtps::finite $cell]} {
+                error "CACE summary $path line $number: $name is \"$cell\", not a number"
+            }
+            dict set values $name $cell
+        }
+        dict set figures $corner $values
+    }
+    if {[dict size $figures] == 0} {
+        error "CACE summary $path holds no run"
+    }
+    return $figures
+}
+
+# CACE's figures against the decks' at every corner: rows of corner,
+# figure, CACE's value, the deck's and their difference, and the rows
+# beyond the goal of the figure's unit. A corner or figure that either side
+# lacks is an error.
+proc punvar::compare::cace_check {cace deck corners names} {
+    variable cace_goal
+    set rows {}
+    set misses {}
+    foreach corner $corners {
+        foreach {side values} [list CACE $cace deck $deck] {
+            if {![dict exists $values $corner]} {
+                error "the $side figures have no run at $corner"
+            }
+        }
+        foreach name $names {
+            foreach {side values} [list CACE $cace deck $deck] {
+                if {![dict exists $values $corner $name]} {
+                    error "the $side figures at $corner have no $name"
+                }
+            }
+            set unit [dict get {deg deg db dB na nA} [lindex [split $name _] end]]
+            set ours [dict get $cace $corner $name]
+            set theirs [dict get $deck $corner $name]
+            set row [list $corner $name $ours $theirs [expr {abs($ours - $theirs)}]]
+            lappend rows $row
+            if {[lindex $row 4] > [dict get $cace_goal $unit]} {
+                lappend misses $row
+            }
+        }
+    }
+    return [list $rows $misses]
+}
+
+# punvar cace: the corner library, CACE on the schematic netlist at every
+# locked corner, and its figures against the rf and leak decks that make
+# restored ran on the same netlist. Returns the text and whether every
+# figure is within its goal.
+proc punvar::compare::cace_run {options} {
+    variable cace_goal
+    dict with options {}
+    if {[auto_execok $cace] eq ""} {
+        error "CACE $cace can't be run; make build/cace/venv/bin/cace installs it"
+    }
+    set library [punvar::ngspice::kit_library $kit]
+    set corners [punvar::corners::read $limits]
+    set names [lmap corner $corners {dict get $corner name}]
+    set deck [punvar::design::read_data [file join $restored schematic.tcl] "the deck figures of the schematic netlist" figures]
+
+    set folder [file join $root build cace]
+    set library_path [file join $root $punvar::datasheet::corner_library]
+    file mkdir [file dirname $library_path]
+    set channel [open $library_path w]
+    puts -nonewline $channel [punvar::datasheet::corner_library_text $limits $library]
+    close $channel
+    file delete -force [file join $folder runs]
+    set log [file join $folder cace.log]
+    set here [pwd]
+    cd $root
+    try {
+        set status [catch {exec env PYTHONDONTWRITEBYTECODE=1 MPLCONFIGDIR=[file join $folder matplotlib] \
+            $cace cace/phase_term.yaml -s schematic -j $workers --no-progress-bar > $log 2>@1}]
+    } finally {
+        cd $here
+    }
+    set code [expr {$status ? [lindex $::errorCode 2] : 0}]
+    if {$code ni {0 2}} {
+        error "CACE exited with status $code; see $log"
+    }
+    set runs [glob -nocomplain -directory [file join $folder runs] RUN_*]
+    if {[llength $runs] != 1} {
+        error "CACE left [llength $runs] run folders in [file join $folder runs], not one"
+    }
+    set cace_figures [cace_summary [file join [lindex $runs 0] parameters rf simulation_summary.csv]]
+    dict for {corner values} [cace_summary [file join [lindex $runs 0] parameters leak simulation_summary.csv]] {
+        if {![dict exists $values ctl_leakage]} {
+            error "CACE's leak summary at $corner has no ctl_leakage"
+        }
+        # CACE holds the leakage in amperes
+        dict set cace_figures $corner ctl_leakage_na [expr {[dict get $values ctl_leakage] * 1e9}]
+    }
+    set figures {phase_range_deg loss_variation_db loss_mean_db phase_error_deg phase_span_mid_deg ctl_leakage_na}
+    lassign [cace_check $cace_figures $deck $names $figures] rows misses
+
+    set lines [list [format "CACE 2.13 on the schematic netlist at every locked corner (exit status %d: %s), against the rf and\
+        leak decks on the same netlist (make restored); goal within %g deg, %g dB and %g nA:" $code \
+        [expr {$code == 0 ? "every row met" : "a row failed"}] \
+        [dict get $cace_goal deg] [dict get $cace_goal dB] [dict get $cace_goal nA]]]
+    set header [format "  %-17s" corner]
+    foreach name $figures {
+        append header [format " %22s" $name]
+    }
+    lappend lines $header
+    set by [dict create]
+    foreach row $rows {
+        dict set by [lrange $row 0 1] $row
+    }
+    foreach corner $names {
+        set line [format "  %-17s" $corner]
+        foreach name $figures {
+            lassign [dict get $by [list $corner $name]] - - ours theirs
+            append line [format " %10.4g / %-10.4g" $ours $theirs]
+        }
+        lappend lines $line
+    }
+    lappend lines "  (CACE / deck)"
+    if {[llength $misses]} {
+        foreach row $misses {
+            lappend lines [format "  MISS %s %s: CACE %.6g, deck %.6g" {*}[lrange $row 0 3]]
+        }
+    } else {
+        lappend lines "  every figure within its goal"
+    }
+    set verdict [punvar::restore::verdict [punvar::restore::binding_benches [punvar::corners::specs $limits]] $cace_figures]
+    lappend lines "binding rows on CACE's figures of the schematic netlist (the extracted block is signed off by signoff):" \
+        [punvar::restore::verdict_lines $verdict]
+    return [list [join $lines \n] [expr {[llength $misses] == 0}]]
+}

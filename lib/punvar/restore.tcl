@@ -263,7 +263,7 @@ proc punvar::restore::run {options} {
     set nqs_specs [punvar::corners::nqs_rows [punvar::corners::specs $limits]]
     set results [simulate $path $corners [punvar::corners::named $corners $punvar::corners::nqs] \
         $root $runs $library $workers restored]
-    set direct [simulate $schematic $corners {} $root $runs $library $workers schematic rf]
+    set direct [simulate $schematic $corners {} $root $runs $library $workers schematic]
     save_gamma $runs restored $corners [punvar::corners::named $corners $punvar::corners::nqs] [file join $out gamma]
 
     foreach {file source figures} [list figures.tcl [file tail $path] [dict get $results kit] \
@@ -309,8 +309,8 @@ proc punvar::restore::run {options} {
         lappend lines "  MISSED: [lindex $row 0] was kept by the sizing's trim"
     }
 
-    lappend lines [table "the schematic netlist, with the same junctions and no wiring (punvar restore, rf deck)" \
-        [dict get $direct kit] [lrange $names 0 4]]
+    lappend lines [table "the schematic netlist, with the same junctions and no wiring (punvar restore, rf and leak decks)" \
+        [dict get $direct kit] $names]
     set compare [dict create "restored tt" [dict get $results kit tt] "schematic tt" [dict get $direct kit tt]]
     lappend lines [table "the schematic netlist at tt beside the restored one" $compare [lrange $names 0 4]]
     set saved [open [file join $out nqs.tcl] w]
