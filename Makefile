@@ -14,7 +14,7 @@ RUNS = $(addprefix lib/punvar/,compare.tcl restore.tcl schematic.tcl junctions.t
 SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/results.tcl
 FORMS = build/forms/forms_tables.rst build/forms/forms_check.tcl
 
-.PHONY: all views fits size test restored model model-check cace crossings compare benchmark study clean
+.PHONY: all views datasheet datasheet-runs datasheet-check fits size test restored model model-check cace crossings compare benchmark study clean
 
 XSCHEM_VIEWS = build/views/xschem/phase_term.sch build/views/xschem/phase_term.sym build/views/xschem/phase_term_tb.sch
 CACE_VIEWS = build/views/cace/phase_term.yaml build/views/cace/templates/phase_term_rf.sch \
@@ -23,7 +23,7 @@ BUILT = $(XSCHEM_VIEWS) build/views/netlist/phase_term.spice build/lef/phase_ter
 CACE_VENV = build/cace/venv
 
 all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE) $(FORMS) \
-	build/model/phase_term.osdi
+	build/model/phase_term.osdi build/views/doc/phase_term_design.rst
 
 # cell fits on the kit cards, with the typical acnqsmod = 1 ones in build/fits/nqs
 $(FITS) &: $(CHARACTERISE) $(LIMITS)
@@ -99,9 +99,35 @@ $(CACE_VENV)/bin/cace:
 	python3 -m venv $(CACE_VENV)
 	$(CACE_VENV)/bin/pip install --quiet --no-cache-dir cace==2.13.0
 
-# after restored: CACE on the schematic netlist at every locked corner,
-# its figures against the rf and leak decks on the same netlist
-cace: $(CACE_VENV)/bin/cace
+# CACE on the schematic netlist at every locked corner
+CACE_RUN = build/cace/figures.tcl
+$(CACE_RUN): $(CACE_VENV)/bin/cace cace/phase_term.yaml cace/templates/phase_term_rf.sch \
+		cace/templates/phase_term_leak.sch cace/scripts/rf_figures.py xschem/phase_term.sch xschem/phase_term.sym \
+		$(LIMITS) $(LIB)
+	$(PUNVAR) cace-run
+
+# the datasheet's part from committed inputs: pins, design, predictions and
+# CACE's figures
+build/views/doc/phase_term_design.rst: $(DESIGN) $(FITS) $(CACE_RUN) $(LIMITS) $(LIB)
+	$(PUNVAR) datasheet-design --out $@
+
+# copy the datasheet's part from committed inputs over the committed one
+datasheet: build/views/doc/phase_term_design.rst
+	cp build/views/doc/phase_term_design.rst doc/phase_term_design.rst
+
+# after restored and signoff run: the datasheet's part from the runs over
+# the committed one
+datasheet-runs:
+	$(PUNVAR) datasheet-runs --out doc/phase_term_runs.rst --plots doc/plots
+
+# after restored and signoff run: the committed part from the runs against
+# the fresh runs, and its extra capacitance at rf through the rf deck
+datasheet-check:
+	$(PUNVAR) datasheet-check
+
+# after restored: CACE's figures against the rf and leak decks on the same
+# netlist
+cace: $(CACE_RUN)
 	$(PUNVAR) cace
 
 # the committed Verilog-A model, compiled for ngspice's OSDI

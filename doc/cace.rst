@@ -26,7 +26,7 @@ The corners are one CACE condition, ``corner``, with the 13 locked names,
 so that CACE runs exactly one simulation a corner rather than a product of
 process and temperature. The templates read the corner from a library with
 one section a corner, the kit's model lines and the temperature, which
-``punvar cace`` writes to ``build/cace/phase_term_corners.spice`` from the
+``punvar cace-run`` writes to ``build/cace/phase_term_corners.spice`` from the
 limits before each run, because it names the kit's files on the machine
 that runs it. Every folder that CACE writes (its netlist, its runs and its
 documentation) lies under ``build/cace``.
@@ -39,29 +39,32 @@ without a cache under HOME::
 
     make build/cace/venv/bin/cace
 
-After ``make restored``, which runs the rf and leak decks on the schematic
-netlist at every locked corner, ``make cace`` writes the corner library,
-runs CACE on the schematic netlist and holds each of its figures against
-the decks' within 0.05 deg, 0.005 dB and 0.001 nA, failing on a missing
-corner, a missing figure or an unparsed line of CACE's summary. The same
-run by hand, from the top of the checkout once the corner library is
-written::
+``make`` writes the corner library and runs CACE on the schematic netlist
+(``punvar cace-run``), and keeps its exit status and figures in
+``build/cace/figures.tcl`` for the datasheet. After ``make restored``, which
+runs the rf and leak decks on the schematic netlist at every locked corner,
+``make cace`` holds each of CACE's figures against the decks' within
+0.05 deg, 0.005 dB and 0.001 nA, failing on a missing corner, a missing
+figure or an unparsed line of CACE's summary. The same CACE run by hand,
+from the top of the checkout once the corner library is written::
 
     PYTHONDONTWRITEBYTECODE=1 build/cace/venv/bin/cace cace/phase_term.yaml -s schematic -j 2
 
 CACE writes ``summary.md`` and each parameter's ``simulation_summary.csv``
 under ``build/cace/runs/RUN_*``. Its exit status is 2 when a row fails,
-which ``make cace`` reports and accepts, because CACE runs the schematic
-netlist and the block is signed off on its extraction by ``signoff``.
+which ``punvar cace-run`` reports and accepts, because CACE runs the
+schematic netlist and the block is signed off on its extraction by
+``signoff``.
 
 Figures
 -------
 
 CACE on the schematic netlist beside the rf and leak decks on the same
-netlist, at every locked corner (``punvar cace --workers 4`` before CI,
-with the decks run on ``netlist/phase_term.spice`` by the simulation
-procedure of ``punvar restore``; the ``.ci/run`` step ``make cace`` repeats
-the comparison on every landing). CACE's summary gives three decimals. The leakage is the same in both, 6.9 to
+netlist, at every locked corner (``punvar cace-run`` and ``punvar cace``
+before CI, with the decks run on ``netlist/phase_term.spice`` by the
+simulation procedure of ``punvar restore``; the ``.ci/run`` step ``make
+cace`` repeats the comparison on every landing). The datasheet's part from
+committed inputs carries the same CACE table. CACE's summary gives three decimals. The leakage is the same in both, 6.9 to
 13.9 aA, which is the cards' lack of gate tunnelling rather than a measured
 leakage.
 

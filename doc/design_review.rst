@@ -438,10 +438,11 @@ Review after the four-form search
 ---------------------------------
 
 Rows 29 to 31 come from review runs on the 52-finger single_n block that was
-signed off after the four-form search, row 32 from a reading of CACE 2.13,
-row 34 from a reading of the planned model, and rows 37 and 38 from a
-reading of the package and of the sizing budget. Rows 33, 35 and 36 belong
-to parts not built yet and are held by their pending rows.
+signed off after the four-form search, rows 32 and 33 from a reading of
+CACE 2.13 and of the planned datasheet, row 34 from a reading of the
+planned model, row 36 from review runs of the crossings, and rows 37 and 38
+from a reading of the package and of the sizing budget. Row 35 belongs to
+the large-signal study, not built yet, and is held by its pending row.
 
 .. list-table::
    :header-rows: 1
@@ -525,6 +526,26 @@ to parts not built yet and are held by their pending rows.
        corner or figure, a garbled summary). The loss variation row fails on
        the schematic netlist at passive_low_cold, held open by
        punvar:cace:schematic_loss_variation.
+   * - 33
+     - The datasheet's figures come from report.json, the restored and NQS
+       runs and the large-signal study, none of which exists when signoff
+       run compares its [[rebuilt]] entries, so a rebuilt copy would be
+       missing on every landing, and a byte comparison of extracted figures
+       would fail between machines.
+     - serious
+     - The datasheet (doc/phase_term.rst) has two parts. Pins, design,
+       predictions and CACE on the schematic netlist come from committed
+       inputs, are written by make (punvar datasheet-design) and are a
+       [[rebuilt]] entry. The tables from signoff's values, the restored
+       and NQS runs and the crossing grid are written by punvar
+       datasheet-runs and committed, and make datasheet-check in .ci/run
+       writes them again from the fresh runs and holds every figure within
+       0.05 deg, 0.005 dB, 0.001 nA, 0.5 fF and 0.5 ns, failing on a stale,
+       missing or unparsed figure or a changed line of text.
+     - make datasheet-check in .ci/run; datasheet-stale-* in
+       tests/datasheet.test (a figure just past and within the deg and dB
+       goals, an unparsed figure, a missing table, another setting
+       corner).
    * - 34
      - Taken from the tool's predicted admittance, the Verilog-A model would
        read the NQS loss variation about 1.4 dB high (about 6.5 dB against
@@ -544,6 +565,25 @@ to parts not built yet and are held by their pending rows.
        model-equations-* in tests/model.test (a point just past and within
        each goal, one Rs value moved past and within, a missing corner, the
        reactance's sign swapped and omega doubled).
+   * - 36
+     - Taken over the locked corners only, the largest pad capacitance and
+       the largest input power would rest on sf_hot, while sf with low
+       passives at 125 C and the control cut to 3.0 V leaves less range, so
+       the stated headroom would be several times too large.
+     - major
+     - make restored also runs the rf deck on the restored netlist at the 30
+       crossings of the grid, and the largest extra capacitance at rf for
+       45 deg is found by bisection on every corner's Gamma, cut to 0 to
+       3.0 V, with the capacitance added at the port, naming the corner that
+       sets it. On the 56-finger block it is sf_low_hot, with 39.4 fF
+       against 69.7 fF at the locked sf_hot (punvar datasheet-runs on a
+       restored run before CI). make datasheet-check runs the rf deck there
+       with that capacitance beside the 50 fF load and must find 45 deg
+       within 0.05 deg. The largest input power waits for the large-signal
+       study (punvar:datasheet).
+     - make datasheet-check in .ci/run; datasheet-headroom-*,
+       datasheet-headrooms-* and datasheet-capacitance-* in
+       tests/datasheet.test.
    * - 37
      - ``punvar size`` also ran each form's lumped schematic through the
        schematic writer and the ngspice runner, so the search layer ran

@@ -174,10 +174,14 @@ test cace-check-missing-figure {a figure that the deck lacks fails} -body {
     punvar::compare::cace_check $cace $deck tt phase_error_deg
 } -returnCodes error -result {the deck figures at tt have no phase_error_deg}
 
-test cace-run-no-cace {punvar cace without CACE installed fails} -body {
-    punvar::compare::cace_run [dict create root $root cace [file join $cases nocace] restored $cases \
-        limits $limits kit "" workers 1]
+test cace-run-no-cace {punvar cace-run without CACE installed fails} -body {
+    punvar::compare::cace_simulate [dict create root $root cace [file join $cases nocace] \
+        limits $limits kit "" workers 1 out [file join [makeDirectory no_cace] figures.tcl]]
 } -returnCodes error -match glob -result {CACE * can't be run*}
+
+test cace-check-no-figures {punvar cace without CACE's figures fails} -body {
+    punvar::compare::cace_run [dict create figures_path [file join $cases absent.tcl] restored $cases limits $limits]
+} -returnCodes error -match glob -result *
 
 # the per-run script of the rf figures
 

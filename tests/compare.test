@@ -31,23 +31,23 @@ test compare-rp-two {a netlist with two Rp cards fails} -body {
 # signoff's per-corner figures
 
 test compare-values {the rf rows of the extracted layout are read per corner} -body {
-    punvar::compare::signoff_values [file join $cases values.csv] $rows
+    punvar::corners::signoff_values [file join $cases values.csv] $rows
 } -result {tt {phase_range_deg 72.9317 loss_variation_db 0.397019 loss_mean_db 1.32176} ff_hot {phase_range_deg 56.2252 loss_variation_db 0.283131 loss_mean_db 1.31713}}
 
 test compare-values-missing {a missing table fails} -body {
-    punvar::compare::signoff_values [file join $cases absent.csv] $rows
+    punvar::corners::signoff_values [file join $cases absent.csv] $rows
 } -returnCodes error -match glob -result {signoff's table *absent.csv can't be read; run signoff run first}
 
 test compare-values-nan {a value that is no number fails} -body {
-    punvar::compare::signoff_values [file join $cases values_nan.csv] $rows
+    punvar::corners::signoff_values [file join $cases values_nan.csv] $rows
 } -returnCodes error -match glob -result {*values_nan.csv: loss_variation at ff_hot is "nan", not a number}
 
 test compare-values-garbled {a line of another shape fails} -body {
-    punvar::compare::signoff_values [file join $cases values_garbled.csv] $rows
+    punvar::corners::signoff_values [file join $cases values_garbled.csv] $rows
 } -returnCodes error -match glob -result {*values_garbled.csv: can't read the line "phase_range;tt;1"}
 
 test compare-values-header {a table of another header fails} -body {
-    punvar::compare::signoff_values [file join $cases values_header.csv] $rows
+    punvar::corners::signoff_values [file join $cases values_header.csv] $rows
 } -returnCodes error -match glob -result {*values_header.csv does not begin with the header row,where,value,unit,netlist}
 
 # restored figures

@@ -66,19 +66,20 @@ test restore-no-control {a bench without a control section is an error} -body {
 
 test save-gamma {each rf run's Gamma table is saved by model and corner} -body {
     set runs_folder [makeDirectory save_gamma]
-    foreach job {restored_rf_tt restored_rf_ff_hot restored_nqs_rf_tt} {
-        file mkdir [file join $runs_folder restored $job]
-        makeFile "table of $job" gamma.txt [file join $runs_folder restored $job]
+    foreach {tag job} {restored restored_rf_tt restored restored_rf_ff_hot restored restored_nqs_rf_tt crossing crossing_rf_sf_low_hot} {
+        file mkdir [file join $runs_folder $tag $job]
+        makeFile "table of $job" gamma.txt [file join $runs_folder $tag $job]
     }
     set folder [file join $runs_folder saved]
-    punvar::restore::save_gamma $runs_folder restored {{name tt} {name ff_hot}} {{name tt}} $folder
+    punvar::restore::save_gamma $runs_folder $folder {{kit restored {{name tt} {name ff_hot}}} {nqs restored {{name tt}}}
+        {crossing crossing {{name sf_low_hot}}}}
     lsort [glob -tails -directory $folder *.txt]
-} -result {kit_ff_hot.txt kit_tt.txt nqs_tt.txt}
+} -result {crossing_sf_low_hot.txt kit_ff_hot.txt kit_tt.txt nqs_tt.txt}
 
 test save-gamma-missing {an rf run without its Gamma table is an error} -body {
     set runs_folder [makeDirectory save_gamma_missing]
     file mkdir [file join $runs_folder restored restored_rf_tt]
-    punvar::restore::save_gamma $runs_folder restored {{name tt}} {} [file join $runs_folder saved]
+    punvar::restore::save_gamma $runs_folder [file join $runs_folder saved] {{kit restored {{name tt}}}}
 } -returnCodes error -match glob -result {the rf run at tt wrote no Gamma table *}
 
 test restore-nokit {punvar restore on the kit nokit exits with its reason} -body {

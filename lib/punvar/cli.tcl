@@ -441,21 +441,103 @@ proc punvar::cli::datasheet {root arguments} {
     }
 }
 
-# CACE on the schematic netlist at every locked corner, against the rf and
-# leak decks on the same netlist
-proc punvar::cli::cace {root arguments} {
-    set usage "usage: punvar cace \[--cace PROGRAM\] \[--restored DIR\] \[--limits FILE\] \[--kit NAME\] \[--workers N\]"
+# CACE on the schematic netlist at every locked corner
+proc punvar::cli::cace_run {root arguments} {
+    set usage "usage: punvar cace-run \[--cace PROGRAM\] \[--limits FILE\] \[--out FILE\] \[--kit NAME\] \[--workers N\]"
     set defaults [dict create \
         cace [file join $root build cace venv bin cace] \
-        restored [file join $root build restored] \
         limits [file join $root signoff phase_term.limits.toml] \
+        out [file join $root build cace figures.tcl] \
         kit - workers -]
     set values [words $arguments $defaults $usage]
-    lassign [punvar::compare::cace_run [dict create root $root cace [dict get $values cace] \
-        restored [dict get $values restored] limits [dict get $values limits] \
-        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]] text holds
+    lassign [punvar::compare::cace_simulate [dict create root $root cace [dict get $values cace] \
+        limits [dict get $values limits] out [dict get $values out] \
+        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]] code figures
+    puts [format "cace-run: %d corners, CACE exit status %d (%s); figures in %s" [dict size $figures] $code \
+        [expr {$code == 0 ? "every row met" : "a row failed"}] [dict get $values out]]
+}
+
+# CACE's figures against the rf and leak decks on the same netlist
+proc punvar::cli::cace {root arguments} {
+    set usage "usage: punvar cace \[--figures FILE\] \[--restored DIR\] \[--limits FILE\]"
+    set defaults [dict create \
+        figures [file join $root build cace figures.tcl] \
+        restored [file join $root build restored] \
+        limits [file join $root signoff phase_term.limits.toml]]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::compare::cace_run [dict create figures_path [dict get $values figures] \
+        restored [dict get $values restored] limits [dict get $values limits]]] text holds
     puts $text
     if {!$holds} {
         error "a CACE figure differs from the deck's on the schematic netlist beyond the goal"
+    }
+}
+
+# the datasheet's part from committed inputs
+proc punvar::cli::datasheet_design {root arguments} {
+    set usage "usage: punvar datasheet-design \[--design FILE\] \[--fits DIR\] \[--limits FILE\] \[--cace FILE\] \[--out FILE\]"
+    set defaults [dict create \
+        design [file join $root design phase_term.tcl] \
+        fits [file join $root build fits] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        cace [file join $root build cace figures.tcl] \
+        out [file join $root build views doc phase_term_design.rst]]
+    set values [words $arguments $defaults $usage]
+    set design [punvar::design::load [dict get $values design]]
+    set form [dict get $design form]
+    set folder [dict get $values fits]
+    set fits [dict create $form [punvar::fits::folder $folder $form]]
+    dict set fits resistor [dict get $fits $form resistor]
+    set nqs_fits [dict create $form [punvar::fits::folder [file join $folder nqs] $form $folder]]
+    set cace [punvar::design::read_data [dict get $values cace] "CACE's figures" cace]
+    set path [dict get $values out]
+    punvar::schematic::save $path [punvar::datasheet::design_text $design $fits $nqs_fits [dict get $values limits] $cace]
+    puts "datasheet-design: $path"
+}
+
+# the datasheet's part after the runs
+proc punvar::cli::datasheet_runs {root arguments} {
+    set usage "usage: punvar datasheet-runs \[--values FILE\] \[--restored DIR\] \[--design FILE\] \[--limits FILE\] \[--out FILE\] \[--plots DIR\] \[--runs DIR\] \[--kit NAME\]"
+    set defaults [dict create \
+        values [file join $root build signoff phase_term spec values.csv] \
+        restored [file join $root build restored] \
+        design [file join $root design phase_term.tcl] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        out [file join $root build datasheet phase_term_runs.rst] \
+        plots [file join $root build datasheet plots] \
+        runs [file join $root build runs] \
+        kit -]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::datasheet::runs_text [dict get $values values] [dict get $values restored] \
+        [dict get $values limits] [punvar::design::load [dict get $values design]] [dict get $values runs] \
+        [punvar::ngspice::kit_library [kit_name [dict get $values kit]]]] text least extra gamma
+    punvar::schematic::save [dict get $values out] $text
+    set names [lmap corner [punvar::corners::read [dict get $values limits]] {dict get $corner name}]
+    punvar::datasheet::write_plots $gamma $names $least [dict get $values plots]
+    puts [format "datasheet-runs: %s; the least extra capacitance at rf, %.1f fF, at %s" \
+        [dict get $values out] [expr {$extra * 1e15}] $least]
+}
+
+# the committed after-run datasheet against the fresh runs
+proc punvar::cli::datasheet_check {root arguments} {
+    set usage "usage: punvar datasheet-check \[--committed FILE\] \[--values FILE\] \[--restored DIR\] \[--design FILE\] \[--limits FILE\] \[--runs DIR\] \[--kit NAME\]"
+    set defaults [dict create \
+        committed [file join $root doc phase_term_runs.rst] \
+        design [file join $root design phase_term.tcl] \
+        values [file join $root build signoff phase_term spec values.csv] \
+        restored [file join $root build restored] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        runs [file join $root build runs] \
+        kit -]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::compare::datasheet_check [dict create root $root \
+        committed_path [dict get $values committed] values_path [dict get $values values] \
+        design_path [dict get $values design] \
+        restored [dict get $values restored] limits [dict get $values limits] runs [dict get $values runs] \
+        fresh_path [file join $root build datasheet phase_term_runs.rst] \
+        kit [kit_name [dict get $values kit]]]] text holds
+    puts $text
+    if {!$holds} {
+        error "the after-run datasheet is stale, or its extra capacitance misses the phase range limit"
     }
 }

@@ -6,7 +6,7 @@ namespace eval punvar::corners {
     # the figures of the NQS rows
     variable nqs_figures {loss_variation_db loss_mean_db}
 
-    namespace export tables read groups named grid specs binding_rf nqs_rows
+    namespace export tables read groups named grid specs binding_rf nqs_rows signoff_values
 }
 
 # The corners are read from the locked limits file, which is TOML. Only what
@@ -235,4 +235,38 @@ proc punvar::corners::nqs_rows {specs} {
         error "the limits give [llength $rows] of the NQS rows on [join $nqs_figures {, }]"
     }
     return $rows
+}
+
+# signoff's own per-corner figures of the rf rows, from its values.csv.
+# Returns {corner {figure value}} for the rows named in rows, which maps a
+# spec row to a figure.
+proc punvar::corners::signoff_values {path rows} {
+    if {![file readable $path]} {
+        error "signoff's table $path can't be read; run signoff run first"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [::read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path does not begin with the header row,where,value,unit,netlist"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$path: can't read the line \"$line\""
+        }
+        lassign $fields row where value unit netlist
+        if {![dict exists $rows $row] || $netlist ne "layout"} {
+            continue
+        }
+        if {![punvar::rtps::finite $value]} {
+            error "$path: $row at $where is \"$value\", not a number"
+        }
+        dict set values $where [dict get $rows $row] $value
+    }
+    if {[dict size $values] == 0} {
+        error "$path holds none of the rows [join [dict keys $rows] {, }]"
+    }
+    return $values
 }

@@ -181,12 +181,15 @@ proc punvar::restore::simulate {netlist kit_corners nqs_corners root runs librar
     return $results
 }
 
-# The Gamma tables of simulate's rf runs, copied to folder as kit_CORNER.txt
-# and nqs_CORNER.txt
-proc punvar::restore::save_gamma {runs tag kit_corners nqs_corners folder} {
+# The Gamma tables of simulate's rf runs, copied to folder as
+# MODEL_CORNER.txt. Each set is {model tag corners}, the kit tables of tag
+# under model kit or crossing and its acnqsmod = 1 tables under nqs.
+proc punvar::restore::save_gamma {runs folder sets} {
     file delete -force $folder
     file mkdir $folder
-    foreach {model corners job} [list kit $kit_corners ${tag}_rf nqs $nqs_corners ${tag}_nqs_rf] {
+    foreach set $sets {
+        lassign $set model tag corners
+        set job [expr {$model eq "nqs" ? "${tag}_nqs_rf" : "${tag}_rf"}]
         foreach corner $corners {
             set name [dict get $corner name]
             set table [file join $runs $tag ${job}_$name gamma.txt]
@@ -264,7 +267,11 @@ proc punvar::restore::run {options} {
     set results [simulate $path $corners [punvar::corners::named $corners $punvar::corners::nqs] \
         $root $runs $library $workers restored]
     set direct [simulate $schematic $corners {} $root $runs $library $workers schematic]
-    save_gamma $runs restored $corners [punvar::corners::named $corners $punvar::corners::nqs] [file join $out gamma]
+    # the crossing grid on the rf deck, for the datasheet's headroom
+    set grid [punvar::corners::grid $corners]
+    simulate $path $grid {} $root $runs $library $workers crossing rf
+    save_gamma $runs [file join $out gamma] [list [list kit restored $corners] \
+        [list nqs restored [punvar::corners::named $corners $punvar::corners::nqs]] [list crossing crossing $grid]]
 
     foreach {file source figures} [list figures.tcl [file tail $path] [dict get $results kit] \
             schematic.tcl [file tail $schematic] [dict get $direct kit]] {

@@ -25,7 +25,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make model-check`, `make cace`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. The other targets:
+`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make model-check`, `make cace`, `make datasheet-check`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. The other targets:
 
 | Target | Does |
 |---|---|
@@ -33,10 +33,13 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make fits` | copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst` |
 | `make size` | copies the sized design, the trade table and the form comparison over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst` |
 | `make model-check` | after `make restored`: compiles the committed model, runs it through OSDI at every locked corner and, with nqs = 1, at the NQS corners against the restored runs (within 0.1 deg and 0.01 dB at every point), and holds its own Rp, Rs and C through Eq. (4) and (5) against its OSDI run at tt and 1.65 V (within 0.01 deg and 0.001 dB) |
-| `make cace` | after `make restored`: CACE 2.13 on the schematic netlist at every locked corner, each figure held against the rf and leak decks on the same netlist within 0.05 deg, 0.005 dB and 0.001 nA (doc/cace.rst) |
+| `make cace` | after `make restored`: CACE's figures on the schematic netlist, from the CACE run that `make` makes, held against the rf and leak decks on the same netlist within 0.05 deg, 0.005 dB and 0.001 nA (doc/cace.rst) |
+| `make datasheet` | copies the datasheet's part from committed inputs over `doc/phase_term_design.rst` |
+| `make datasheet-runs` | after `signoff run` and `make restored`: writes the datasheet's part from the runs over `doc/phase_term_runs.rst` and its plots over `doc/plots/` |
+| `make datasheet-check` | after `signoff run` and `make restored`: writes that part again from the fresh runs and holds it against the committed one within 0.05 deg, 0.005 dB, 0.001 nA, 0.5 fF and 0.5 ns; runs the rf deck with the least extra capacitance at rf, where the phase range must come out at 45 deg; and holds the simulated control step within 25 % of the hand calculation |
 | `make build/cace/venv/bin/cace` | installs CACE 2.13.0 into a virtual environment under `build/` |
 | `make model` | after `make restored`, outside CI: writes the model from the restored runs over `models/phase_term.va` |
-| `make restored` | after `signoff run`: extracts the layout with `signoff extract`, puts the drawn junctions back with `punvar restore`, and runs the rf and leak decks on that netlist at every locked corner and, at tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, saving each rf run's Gamma table under `build/restored/gamma/`; fails on a binding rf row missed on the kit cards or an NQS row that the design file names as kept by the trim |
+| `make restored` | after `signoff run`: extracts the layout with `signoff extract`, puts the drawn junctions back with `punvar restore`, and runs the rf and leak decks on that netlist at every locked corner and, at tt, ss_cold, ff_hot and sf_hot, with a run-time copy of the thick-oxide cards set to acnqsmod = 1, and the rf deck at the 30 crossings of the crossing grid, saving each rf run's Gamma table under `build/restored/gamma/`; fails on a binding rf row missed on the kit cards or an NQS row that the design file names as kept by the trim |
 | `make compare` | after `make restored`: the design's predictions against the restored netlist and `signoff`'s figures, its NQS predictions against the restored NQS runs, and the floorplan check on two extracted floorplans of the first block and on the drawn test design of each form (tests/cases/forms) at three Rp values; a difference beyond its goal is printed as a miss, a missing or garbled input fails |
 | `make benchmark` | one bisection on the fit tables against the same bisection on ngspice, timed; fails when they differ by more than 1 deg |
 | `make study` | the NQS study, its tables copied over `doc/nqs_study_tables.rst` |
@@ -104,18 +107,19 @@ The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem,
 | netlist | netlist/phase_term.spice | `punvar netlist`, xschem in batch |
 | layout | build/gds/phase_term.gds, not committed | layout/phase_term.tcl in Magic |
 | abstract | lef/phase_term.lef | layout/phase_term.tcl, Magic's `lef write` |
+| datasheet | doc/phase_term.rst with doc/phase_term_design.rst (rebuilt), doc/phase_term_runs.rst and doc/plots/*.svg (after the runs) | `punvar datasheet-design`, `punvar datasheet-runs` |
 | CACE datasheet | cace/phase_term.yaml, cace/templates/*.sch, and cace/scripts/rf_figures.py, a committed source that CACE runs after each rf run | `punvar datasheet` |
 | behavioural model | models/phase_term.va, compiled into build/model/phase_term.osdi | `punvar model` from the restored netlist, openvaf (doc/model.rst) |
 
 `punvar schematic [DESIGN] [-o SCH]` writes the schematic and, beside it, the symbol and the testbench. The symbol has `rf` and `gnd` on the left and `ctl` on the right, in the pin order of the netlist's .subckt line, and names the form, the fingers and Rp. The testbench places it with the rf deck's 50 ohm source at `rf`, the 50 fF detector budget and the source on `ctl`, and holds the deck's control section as a code block; netlisted by xschem in batch and run at tt it gives the rf deck's figures (tests/schematic.test). `punvar netlist` puts the testbench's folder first on xschem's library path, so the symbol is found there; the xschem GUI finds it when started in `xschem/` or with that folder on its library path.
 
-`signoff`'s [[rebuilt]] entries hold the committed schematic, symbol, testbench, netlist, LEF and CACE datasheet with its templates equal to the ones `make` builds. The model comes from the extracted layout, so it is not rebuilt; `make model-check` holds it against the fresh restored runs.
+`signoff`'s [[rebuilt]] entries hold the committed schematic, symbol, testbench, netlist, LEF, CACE datasheet with its templates and the datasheet's part from committed inputs equal to the ones `make` builds. The datasheet's part from the runs is held by `make datasheet-check`. The model comes from the extracted layout, so it is not rebuilt; `make model-check` holds it against the fresh restored runs.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `forms`, `model`, `model-check`, `datasheet`, `cace`, `benchmark`, `sections`, `schematic`, `netlist`) |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `forms`, `model`, `model-check`, `datasheet`, `datasheet-design`, `datasheet-runs`, `datasheet-check`, `cace-run`, `cace`, `benchmark`, `sections`, `schematic`, `netlist`) |
 | lib/punvar/ | the Tcl package, one module a file (see Package) |
 | design/phase_term.tcl | the block's parameters, generated by `punvar size` |
 | design/margins.tcl | the guard bands of the sizing |
@@ -125,7 +129,7 @@ The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem,
 | data/fits/ | the cell fit tables and the Rp table, generated |
 | benches/ | the ngspice decks that `signoff` runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables), the crossing grid (crossings.rst, with its generated tables) the behavioural model (model.rst) and the CACE datasheet (cace.rst) |
+| doc/ | the datasheet (phase_term.rst, with its two generated parts and plots/), the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables), the crossing grid (crossings.rst, with its generated tables) the behavioural model (model.rst) and the CACE datasheet (cace.rst) |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
 
 ## Package
@@ -138,8 +142,8 @@ The modules of `lib/punvar/` name each other in one direction, lower first, and 
 | device data | characterise, fits (the fit files and folders, and their direct check), report |
 | models | floorplan, capacitance, predict |
 | searches | forms, size, detector |
-| writers | schematic (and the lumped netlists), model (the Verilog-A model and its checks), datasheet (the CACE datasheet and its templates) |
-| runs on drawn layouts | restore, compare (and the form comparison's runs and the CACE run), sections, study, benchmark |
+| writers | schematic (and the lumped netlists), model (the Verilog-A model and its checks), datasheet (the CACE datasheet, the datasheet's two parts and their plots) |
+| runs on drawn layouts | restore, compare (and the form comparison's runs, the CACE run and the datasheet check), sections, study, benchmark |
 | command line | cli |
 
-The detector module is not written yet, and the datasheet module writes only the CACE datasheet so far.
+The detector module is not written yet.
