@@ -466,7 +466,11 @@ proc punvar::datasheet::runs_text {values_path restored limits design runs libra
         (\`\`make restored\`\`, kit cards):" "" [punvar::figures::rst_table $restored_table] "" \
         "Non-quasi-static figures" "------------------------" "" \
         "The restored netlist with the acnqsmod = 1 copy of the thick-oxide cards (\`\`make restored\`\`). The\
-        loss-variation row is not met on this card; the mean-loss row is (NQS study)." "" \
+        kit cards are quasi-static and hide the channel's loss at 2.44 GHz, which this card shows. On it the\
+        loss-variation row (at most 1 dB) is not met, and the mean-loss row (at most 3 dB) is. The NQS study\
+        found the loss-variation row out of reach on one control pin for any design that meets the kit rows:\
+        gates short enough to meet it leave too little phase range at the hot corners, and a second control\
+        pin, outside the specification, is the route it names." "" \
         [punvar::figures::rst_table $nqs_table] "" \
         "Extra capacitance at rf" "-----------------------" "" \
         "The largest extra capacitance at \`\`rf\`\` (pad and ESD), beside the 50 fF detector budget, for which\
