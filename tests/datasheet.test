@@ -104,6 +104,20 @@ test datasheet-settling-half {a step half the hand value does not} -body {
     punvar::compare::settling_agrees 52.5e-9 105e-9
 } -result 0
 
+# the limits
+
+test datasheet-limit-min {the phase range row's limit is its min} -body {
+    punvar::corners::limit [punvar::corners::specs $limits] rf.phase_range_deg min
+} -result 45
+
+test datasheet-limit-max {the loss variation row's limit is its max} -body {
+    punvar::corners::limit [punvar::corners::specs $limits] rf.loss_variation_db max
+} -result 1.0
+
+test datasheet-limit-none {a figure without a binding row fails} -body {
+    punvar::corners::limit [punvar::corners::specs $limits] rf.phase_error_deg max
+} -returnCodes error -result {the limits have no binding row on rf.phase_error_deg with a max}
+
 # the tables of a datasheet
 
 test datasheet-rst-tables {two tables and the text around them are read} -body {

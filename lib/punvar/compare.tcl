@@ -1195,12 +1195,7 @@ proc punvar::compare::datasheet_check {options} {
 
     set corners [punvar::corners::read $limits]
     set corner [lsearch -inline -index 1 [concat $corners [punvar::corners::grid $corners]] $least]
-    set limit ""
-    foreach spec [punvar::corners::binding_rf [punvar::corners::specs $limits]] {
-        if {[dict get $spec figure] eq "rf.phase_range_deg"} {
-            set limit [dict get $spec min]
-        }
-    }
+    set limit [punvar::corners::limit [punvar::corners::specs $limits] rf.phase_range_deg min]
     set points [expr {int(round($punvar::datasheet::cut_volts / $punvar::characterise::step)) + 1}]
     set text [punvar::restore::cut_bench [punvar::ngspice::read_text [file join $root benches phase_term_rf.sp]] $points]
     set load [expr {50e-15 + $extra}]

@@ -6,7 +6,7 @@ namespace eval punvar::corners {
     # the figures of the NQS rows
     variable nqs_figures {loss_variation_db loss_mean_db}
 
-    namespace export tables read groups named grid specs binding_rf nqs_rows signoff_values
+    namespace export tables read groups named grid specs binding_rf nqs_rows signoff_values limit
 }
 
 # The corners are read from the locked limits file, which is TOML. Only what
@@ -269,4 +269,14 @@ proc punvar::corners::signoff_values {path rows} {
         error "$path holds none of the rows [join [dict keys $rows] {, }]"
     }
     return $values
+}
+
+# the limit of the binding row on a figure, min or max as bound
+proc punvar::corners::limit {specs figure bound} {
+    foreach spec [binding_rf $specs] {
+        if {[dict get $spec figure] eq $figure && [dict exists $spec $bound]} {
+            return [dict get $spec $bound]
+        }
+    }
+    error "the limits have no binding row on $figure with a $bound"
 }

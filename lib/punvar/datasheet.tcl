@@ -372,16 +372,7 @@ proc punvar::datasheet::runs_text {values_path restored limits design runs libra
     variable cut_volts
     set corners [punvar::corners::read $limits]
     set names [lmap corner $corners {dict get $corner name}]
-    set specs [punvar::corners::specs $limits]
-    set limit ""
-    foreach spec [punvar::corners::binding_rf $specs] {
-        if {[dict get $spec figure] eq "rf.phase_range_deg"} {
-            set limit [dict get $spec min]
-        }
-    }
-    if {$limit eq ""} {
-        error "the limits have no phase range row"
-    }
+    set limit [punvar::corners::limit [punvar::corners::specs $limits] rf.phase_range_deg min]
 
     set header {corner "phase range (deg)" "loss variation (dB)" "mean loss (dB)" "ctl leakage (nA)"}
     set signoff [punvar::corners::signoff_values $values_path $signoff_rows]
