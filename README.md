@@ -29,7 +29,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 
 | Target | Does |
 |---|---|
-| `make views` | copies the built schematic, netlist and LEF over `xschem/`, `netlist/` and `lef/` after a design change |
+| `make views` | copies the built schematic, symbol, testbench, netlist, LEF and CACE datasheet with its templates over `xschem/`, `netlist/`, `lef/` and `cace/` after a design change |
 | `make fits` | copies the built fit tables and their report over `data/fits/` and `doc/characterisation_tables.rst` |
 | `make size` | copies the sized design, the trade table and the form comparison over `design/phase_term.tcl`, `doc/sizing_tables.rst` and `doc/forms_tables.rst` |
 | `make model-check` | after `make restored`: compiles the committed model, runs it through OSDI at every locked corner and, with nqs = 1, at the NQS corners against the restored runs (within 0.1 deg and 0.01 dB at every point), and holds its own Rp, Rs and C through Eq. (4) and (5) against its OSDI run at tt and 1.65 V (within 0.01 deg and 0.001 dB) |
