@@ -51,12 +51,12 @@ turns the phase of Gamma by 2 (atan(omega Cmax Z0) - atan(omega Cmin Z0)).
 For a given ratio Cmax / Cmin the turn is largest when the two reactances
 lie either side of Z0, omega sqrt(Cmin Cmax) Z0 = 1, and it reaches 80 deg
 only from a ratio of tan(65 deg) squared, 4.60, with the capacitance
-running from 0.61 to 2.79 pF at 2.44 GHz. Rp and the series loss take a
+running from 0.61 to 2.80 pF at 2.44 GHz. Rp and the series loss take a
 little more away.
 
 The behavioural model gives the block's series capacitance at each corner
 (Behavioural model, the restored netlist at 2.44 GHz). At tt it runs from
-0.42 to 1.70 pF, a ratio of 4.0, for 69.4 deg by the formula against
+0.42 to 1.70 pF, a ratio of 4.0, for 69.1 deg by the formula against
 66.92 deg on the restored netlist. At sf_hot it runs only from 0.68 to
 1.68 pF, a ratio of 2.5, for 49.2 deg against 47.47 deg: at the hot
 corners the threshold falls, so part of the channel already forms at
