@@ -14,15 +14,19 @@ RUNS = $(addprefix lib/punvar/,compare.tcl restore.tcl schematic.tcl junctions.t
 SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/results.tcl
 FORMS = build/forms/forms_tables.rst build/forms/forms_check.tcl
 
-.PHONY: all views datasheet datasheet-runs datasheet-check fits size test restored model model-check cace crossings compare benchmark study clean
+.PHONY: all views datasheet datasheet-runs datasheet-check fits size test restored model model-check cace crossings compare benchmark study clean \
+	detector detector-runs detector-views
 
 XSCHEM_VIEWS = build/views/xschem/phase_term.sch build/views/xschem/phase_term.sym build/views/xschem/phase_term_tb.sch
 CACE_VIEWS = build/views/cace/phase_term.yaml build/views/cace/templates/phase_term_rf.sch \
 	build/views/cace/templates/phase_term_leak.sch
+DETECTOR_VIEWS = build/views/design/detector.tcl build/views/xschem/detector.sch build/views/doc/detector_sizing.rst
+DETECTOR_BENCHES = benches/detector_input.sp benches/detector_output.sp
 BUILT = $(XSCHEM_VIEWS) build/views/netlist/phase_term.spice build/lef/phase_term.lef $(CACE_VIEWS)
+DETECTOR_BUILT = $(DETECTOR_VIEWS) build/views/netlist/detector.spice
 CACE_VENV = build/cace/venv
 
-all: $(BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE) $(FORMS) \
+all: $(BUILT) $(DETECTOR_BUILT) build/gds/phase_term.gds $(FITS) build/doc/characterisation_tables.rst $(SIZE) $(FORMS) \
 	build/model/phase_term.osdi build/views/doc/phase_term_design.rst
 
 # cell fits on the kit cards, with the typical acnqsmod = 1 ones in build/fits/nqs
@@ -51,6 +55,16 @@ $(XSCHEM_VIEWS) &: $(DESIGN) $(LIB) benches/phase_term_rf.sp
 
 # the symbol sets the pin order of the .subckt line
 build/views/netlist/phase_term.spice: build/views/xschem/phase_term.sch build/views/xschem/phase_term.sym $(LIB)
+	$(PUNVAR) netlist $< -o $@
+
+# the detector sized at every corner with the block's schematic netlist at
+# rf, its design file, schematic and the search's tables
+$(DETECTOR_VIEWS) &: netlist/phase_term.spice $(DETECTOR_BENCHES) $(LIMITS) $(LIB)
+	$(PUNVAR) detector --block netlist/phase_term.spice --design build/views/design/detector.tcl \
+		--schematic build/views/xschem/detector.sch --table build/views/doc/detector_sizing.rst
+
+# the pin instances' order sets the detector's .subckt line
+build/views/netlist/detector.spice: build/views/xschem/detector.sch $(LIB)
 	$(PUNVAR) netlist $< -o $@
 
 build/gds/phase_term.gds build/lef/phase_term.lef &: layout/phase_term.tcl $(DESIGN) $(LIB)
@@ -175,3 +189,22 @@ benchmark: $(FITS)
 
 clean:
 	rm -rf build
+
+# after restored: the detector's benches at every corner with the restored
+# block at rf, held against its targets, its hand calculation and the
+# committed doc/detector_tables.rst
+RESTORED ?= build/restored/phase_term.spice
+detector:
+	$(PUNVAR) detector-check --restored $(RESTORED)
+
+# after restored, outside CI: the detector's tables from the benches over
+# the committed ones
+detector-runs:
+	$(PUNVAR) detector-runs --restored $(RESTORED) --out doc/detector_tables.rst
+
+# copy the detector's built views over the committed ones after a change
+detector-views: $(DETECTOR_BUILT)
+	cp build/views/design/detector.tcl design/detector.tcl
+	cp build/views/xschem/detector.sch xschem/detector.sch
+	cp build/views/netlist/detector.spice netlist/detector.spice
+	cp build/views/doc/detector_sizing.rst doc/detector_sizing.rst

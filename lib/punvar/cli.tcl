@@ -541,3 +541,105 @@ proc punvar::cli::datasheet_check {root arguments} {
         error "the after-run datasheet is stale, or its extra capacitance misses the phase range limit"
     }
 }
+
+# the detector sized over the corners, its design file, schematic and the
+# search's tables
+proc punvar::cli::detector {root arguments} {
+    set usage "usage: punvar detector \[--block FILE\] \[--limits FILE\] \[--design FILE\] \[--schematic FILE\] \[--table FILE\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        block [file join $root netlist phase_term.spice] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        design [file join $root build views design detector.tcl] \
+        schematic [file join $root build views xschem detector.sch] \
+        table [file join $root build views doc detector_sizing.rst] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    set start [clock milliseconds]
+    set block [dict get $values block]
+    if {![file readable $block]} {
+        error "the block's netlist $block can't be read"
+    }
+    set workers [pool_size [dict get $values workers]]
+    lassign [punvar::detector::search [dict create block $block limits [dict get $values limits] \
+        runs [file join [dict get $values runs] detector_search] kit [kit_name [dict get $values kit]] \
+        workers $workers]] design figures results count
+    set path [dict get $values design]
+    set source [punvar::schematic::relative $root $path]
+    if {[string match build/views/* $source]} {
+        set source [string range $source [string length build/views/] end]
+    }
+    punvar::schematic::save $path [punvar::detector::design_text $design \
+        "a search on [punvar::schematic::relative $root $block] at every locked corner"]
+    punvar::schematic::write_detector $design $source [dict get $values schematic]
+    punvar::schematic::save [dict get $values table] [punvar::detector::sizing_text $design $figures $results \
+        [punvar::schematic::relative $root $block]]
+    foreach result $results {
+        lassign $result load candidate - worst meets
+        puts [format "detector: load L %s um, R_REF %s um: worst %.2f fF, %.2f nA, %.2f mV, %s us  %s" $load \
+            [dict get $candidate rref_l] [lindex [dict get $worst cin_ff] 0] [lindex [dict get $worst supply_na] 0] \
+            [lindex [dict get $worst step_mv] 0] [punvar::detector::formatted [lindex [dict get $worst rise_us] 0] %.2f] \
+            [expr {$meets ? "met" : "missed"}]]
+    }
+    puts [format "detector: load L %s um and R_REF %s um written to %s; %d ngspice runs on %d workers in %.1f s" \
+        [dict get $design p_l] [dict get $design rref_l] $path $count $workers \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+# the detector's benches at every corner with the restored block, run and
+# written as the tables of doc/detector_tables.rst, or held against them
+proc punvar::cli::detector_bench {root arguments command} {
+    set usage "usage: punvar $command \[--restored FILE\] \[--netlist FILE\] \[--limits FILE\] \[--committed FILE\] \[--out FILE\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        restored [file join $root build restored phase_term.spice] \
+        netlist [file join $root netlist detector.spice] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        committed [file join $root doc detector_tables.rst] \
+        out [file join $root build detector detector_tables.rst] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    set start [clock milliseconds]
+    set committed [expr {$command eq "detector-check" ? [dict get $values committed] : ""}]
+    lassign [punvar::compare::detector_run [dict create restored [dict get $values restored] \
+        netlist [dict get $values netlist] limits [dict get $values limits] committed $committed \
+        runs [dict get $values runs] kit [kit_name [dict get $values kit]] \
+        workers [pool_size [dict get $values workers]]]] text tables holds
+    punvar::schematic::save [dict get $values out] $tables
+    puts $text
+    puts [format "%s: tables in %s; wall time %.1f s" $command [dict get $values out] \
+        [expr {([clock milliseconds] - $start) / 1000.0}]]
+    if {!$holds} {
+        error "a target is missed, the hand calculation disagrees or the committed tables are stale"
+    }
+}
+
+proc punvar::cli::detector_runs {root arguments} {
+    detector_bench $root $arguments detector-runs
+}
+
+proc punvar::cli::detector_check {root arguments} {
+    detector_bench $root $arguments detector-check
+}
+
+# the benches' output step against a direct carrier run at one corner
+proc punvar::cli::detector_envelope {root arguments} {
+    set usage "usage: punvar detector-envelope \[--corner NAME\] \[--vctl VOLTS\] \[--restored FILE\] \[--netlist FILE\] \[--limits FILE\] \[--runs DIR\] \[--kit NAME\]"
+    set defaults [dict create \
+        corner tt vctl 3.3 \
+        restored [file join $root build restored phase_term.spice] \
+        netlist [file join $root netlist detector.spice] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        runs [file join $root build runs] \
+        kit -]
+    set values [words $arguments $defaults $usage]
+    set start [clock milliseconds]
+    lassign [punvar::compare::detector_envelope [dict create corner [dict get $values corner] \
+        vctl [dict get $values vctl] restored [dict get $values restored] netlist [dict get $values netlist] \
+        limits [dict get $values limits] runs [dict get $values runs] kit [kit_name [dict get $values kit]]]] text holds
+    puts "detector-envelope: $text"
+    puts [format "detector-envelope: wall time %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+    if {!$holds} {
+        error "the carrier run has not settled or differs from the benches' step beyond the agreement"
+    }
+}

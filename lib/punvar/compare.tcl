@@ -1114,8 +1114,11 @@ proc punvar::compare::rst_tables {text} {
 # runs: the text outside the tables equal, the tables of the same shape,
 # each figure within the goal of its column's unit and each other cell
 # equal. Returns the differences; an unparsed figure is one.
-proc punvar::compare::datasheet_differences {committed fresh} {
+proc punvar::compare::datasheet_differences {committed fresh {goals ""}} {
     variable datasheet_goal
+    if {$goals eq ""} {
+        set goals $datasheet_goal
+    }
     lassign [rst_tables $committed] old_tables old_prose
     lassign [rst_tables $fresh] new_tables new_prose
     set differences {}
@@ -1142,8 +1145,8 @@ proc punvar::compare::datasheet_differences {committed fresh} {
         foreach old_row [lrange $old 1 end] new_row [lrange $new 1 end] {
             foreach title $header a $old_row b $new_row {
                 set goal ""
-                if {[regexp {\((deg|dB|nA|fF|ns)\)$} $title -> unit]} {
-                    set goal [dict get $datasheet_goal $unit]
+                if {[regexp {\(([^()]+)\)$} $title -> unit] && [dict exists $goals $unit]} {
+                    set goal [dict get $goals $unit]
                 }
                 if {$goal eq ""} {
                     if {$a ne $b} {
@@ -1227,4 +1230,197 @@ proc punvar::compare::datasheet_check {options} {
     lappend lines [format "the control's time constant at tt: %.1f ns simulated against %.1f ns by hand, within %.0f %%  %s" \
         [expr {$simulated * 1e9}] [expr {$hand * 1e9}] [expr {$settling_agreement * 100}] [expr {$agrees ? "pass" : "MISS"}]]
     return [list [join $lines \n] [expr {[llength $differences] == 0 && $holds && $agrees}]]
+}
+
+namespace eval punvar::compare {
+    # goals of the detector's committed tables against the fresh runs, by
+    # the unit in a column's header
+    variable detector_goal {fF 0.5 nA 0.5 mV 0.05 us 0.05 pA 0.5 Mohm 0.5 deg 0.05 dB 0.005 uS 0.5 1 0.005}
+}
+
+# The detector's benches at every locked corner on its netlist with the
+# restored block attached. Returns {corners logs figures}; a missing
+# netlist, an unsettled output or an unparsed value fails.
+proc punvar::compare::detector_measure {options} {
+    dict with options {}
+    foreach {what path} [list "restored netlist" $restored "detector netlist" $netlist] {
+        if {![file readable $path]} {
+            error "the $what $path can't be read"
+        }
+    }
+    set library [punvar::ngspice::kit_library $kit]
+    set corners [punvar::corners::read $limits]
+    set logs [punvar::detector::simulate $restored $netlist $corners $library $runs detector $workers]
+    set figures [dict create]
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set figures $name [punvar::detector::figures [dict get $logs $name input] [dict get $logs $name output] \
+            [dict get $logs $name rectify] [dict get $corner temp]]
+    }
+    return [list $corners $logs $figures]
+}
+
+# The hand calculation at the detector's hand corner and the worse control
+# state of its step, beside the bench: a dict of the inputs, both rectified
+# currents and both steps
+proc punvar::compare::detector_hand {corners logs figures} {
+    set name $punvar::detector::hand_corner
+    set corner [lindex [punvar::corners::named $corners [list $name]] 0]
+    set celsius [dict get $corner temp]
+    lassign [dict get [punvar::detector::worse [dict get $figures $name]] step_mv] step vctl
+    set state [dict get $figures $name $vctl]
+    dict with state {}
+    lassign [punvar::detector::hand $current_na $source_mv $slope $celsius $degeneration $rout_mohm] x rectified hand_step
+    return [dict create corner $name vctl $vctl swing_mv $source_mv slope $slope \
+        thermal_mv [expr {[punvar::detector::thermal_volts $celsius] * 1e3}] x $x current_na $current_na \
+        degeneration $degeneration rout_mohm $rout_mohm hand_pa $rectified bench_pa $rectified_pa hand_mv $hand_step \
+        bench_mv $step]
+}
+
+# whether the hand step agrees with the bench's within the agreement
+proc punvar::compare::detector_agrees {hand} {
+    set ratio [expr {[dict get $hand hand_mv] / [dict get $hand bench_mv]}]
+    return [expr {abs($ratio - 1.0) <= $punvar::detector::agreement}]
+}
+
+# doc/detector_tables.rst from the measured figures and the hand calculation
+proc punvar::compare::detector_text {figures hand} {
+    set both [list [list corner "pad at 0 V (mV)" "pad at 3.3 V (mV)" "step at 0 V (mV)" "step at 3.3 V (mV)" \
+        "carrier on out at 0 V (mV)" "output resistance (Mohm)" "source slope (1)" "gate slope (1)"]]
+    set budget [list [list corner "input conductance (uS)" "phase at 0 V (deg)" "phase at 3.3 V (deg)" \
+        "loss at 0 V (dB)" "loss at 3.3 V (dB)"]]
+    dict for {corner states} $figures {
+        set low [dict get $states 0]
+        set high [dict get $states 3.3]
+        lappend both [list $corner [format %.3f [dict get $low pad_mv]] [format %.3f [dict get $high pad_mv]] \
+            [format %.2f [dict get $low step_mv]] [format %.2f [dict get $high step_mv]] \
+            [format %.2f [dict get $low drain_mv]] [format %.1f [dict get $low rout_mohm]] [format %.3f [dict get $low slope]] \
+            [format %.3f [dict get $low gate_slope]]]
+        lappend budget [list $corner [format %.1f [dict get $low gin_us]] [format %.3f [dict get $low phase_deg]] \
+            [format %.3f [dict get $high phase_deg]] [format %.4f [dict get $low loss_db]] \
+            [format %.4f [dict get $high loss_db]]]
+    }
+    dict with hand {}
+    set hand_table [list [list case "source swing (mV)" "source slope (1)" "Ut (mV)" "x (1)" \
+            "quiescent current (nA)" "rectified by hand (pA)" "rectified, bench (pA)" "degeneration (1)" \
+            "output resistance (Mohm)" "step by hand (mV)" "step, bench (mV)"] \
+        [list "$corner, Vctl $vctl V" [format %.3f $swing_mv] [format %.3f $slope] [format %.3f $thermal_mv] \
+            [format %.4f $x] [format %.2f $current_na] [format %.1f $hand_pa] [format %.1f $bench_pa] \
+            [format %.4f $degeneration] [format %.1f $rout_mohm] [format %.2f $hand_mv] [format %.2f $bench_mv]]]
+    set parts [list ".. generated by punvar detector-runs, do not edit" "" \
+        "Figures at every corner" "-----------------------" "" \
+        "Each figure at its worse control state, from the benches with the restored netlist of the block\
+        (\`\`make restored\`\`) attached at \`\`rf\`\` (\`\`make detector\`\`, \`\`punvar detector-check\`\`, each corner as named):" "" \
+        [punvar::detector::corner_table $figures] "" \
+        "The corner and control state of each figure's worst:" "" [punvar::detector::worst_table $figures] "" \
+        "Both control states" "-------------------" "" \
+        "The pad's amplitude at 2.44 GHz and the output step at Vctl = 0 and 3.3 V, the carrier's amplitude on\
+        \`\`out\`\` at Vctl = 0, the output resistance from the probe's response, and the source and gate slopes\
+        of the input transistor's copy (\`\`punvar detector-check\`\`, each corner as named):" "" [punvar::figures::rst_table $both] "" \
+        "Beside the 50 fF budget" "-----------------------" "" \
+        "The detector's input conductance, and the reflection coefficient of the termination with the detector\
+        against the same termination with the 50 fF budget of its benches: phase moved and loss added\
+        (\`\`punvar detector-check\`\`, each corner as named):" "" [punvar::figures::rst_table $budget] "" \
+        "Hand calculation" "----------------" "" \
+        "The square law at the hand corner and its worse control state: the normalised swing x = A / (n Ut) of the input\
+        transistor's source, with the source slope n of the kit's DC run of its copy, raises its mean drain current\
+        by I0 x^2 / 4, which the drop through R_SRC divides by the degeneration 1 + Vs / (n Ut) and the output\
+        resistance turns into the step (\`\`punvar detector-check\`\`, tt):" "" \
+        [punvar::figures::rst_table $hand_table]]
+    return "[join $parts \n]\n"
+}
+
+# punvar detector-runs and detector-check: the benches at every corner,
+# their tables, and with committed the tables held against the committed
+# ones. Returns {text tables holds}: every target met, the hand
+# calculation within its agreement and, with committed, the tables equal.
+proc punvar::compare::detector_run {options} {
+    variable detector_goal
+    dict with options {}
+    lassign [detector_measure $options] corners logs figures
+    set hand [detector_hand $corners $logs $figures]
+    set tables [detector_text $figures $hand]
+
+    set worse [dict create]
+    dict for {corner states} $figures {
+        dict set worse $corner [punvar::detector::worse $states]
+    }
+    set rows [punvar::detector::verdict [punvar::detector::worst $worse]]
+    set lines [list "the detector's benches at [llength $corners] corners with the restored block at rf:"]
+    foreach row $rows {
+        lassign $row figure value corner vctl limit pass
+        lappend lines [format "  %-10s worst %8.3f %s at %s, Vctl %s V; target %s %g  %s" $figure $value \
+            [dict get $punvar::detector::units $figure] $corner $vctl \
+            [expr {[dict get $punvar::detector::targets $figure bound] eq "min" ? "at least" : "at most"}] $limit \
+            [expr {$pass ? "pass" : "MISS"}]]
+    }
+    set met [expr {[llength [lsearch -all -index 5 $rows 0]] == 0}]
+    set agrees [detector_agrees $hand]
+    lappend lines [format "hand calculation at %s, Vctl %s V: %.2f mV against the bench's %.2f mV, within %.0f %%  %s" \
+        [dict get $hand corner] [dict get $hand vctl] [dict get $hand hand_mv] [dict get $hand bench_mv] \
+        [expr {$punvar::detector::agreement * 100}] [expr {$agrees ? "pass" : "MISS"}]]
+    set fresh 1
+    if {$committed ne ""} {
+        if {![file readable $committed]} {
+            error "the committed tables $committed can't be read"
+        }
+        set differences [datasheet_differences [punvar::ngspice::read_text $committed] $tables $detector_goal]
+        lappend lines "the committed tables $committed against the fresh runs:\
+            [expr {[llength $differences] ? "[llength $differences] differences" : "equal"}]"
+        foreach difference $differences {
+            lappend lines "  STALE $difference"
+        }
+        set fresh [expr {[llength $differences] == 0}]
+    }
+    return [list [join $lines \n] $tables [expr {$met && $agrees && $fresh}]]
+}
+
+namespace eval punvar::compare {
+    # the direct carrier run against the benches' step, and how still its
+    # last two microseconds must be
+    variable envelope_agreement 0.05
+    variable envelope_settle 0.01
+}
+
+# punvar detector-envelope: at one corner and control state, the benches'
+# output step with the restored block at rf against a transient of the
+# detector alone with the carrier at 2.44 GHz, its pad driven at the
+# amplitude that the output bench found. Returns {text holds}.
+proc punvar::compare::detector_envelope {options} {
+    variable envelope_agreement
+    variable envelope_settle
+    dict with options {}
+    foreach {what path} [list "restored netlist" $restored "detector netlist" $netlist] {
+        if {![file readable $path]} {
+            error "the $what $path can't be read"
+        }
+    }
+    set library [punvar::ngspice::kit_library $kit]
+    set chosen [punvar::corners::named [punvar::corners::read $limits] [list $corner]]
+    if {$vctl ni $punvar::detector::states} {
+        error "Vctl $vctl is not one of the control states [join $punvar::detector::states {, }]"
+    }
+    set logs [punvar::detector::simulate $restored $netlist $chosen $library $runs envelope 2]
+    dict with logs $corner {}
+    set state [dict get [punvar::detector::figures $input $output $rectify [dict get [lindex $chosen 0] temp]] $vctl]
+
+    set bench [file join $punvar::detector::root benches detector_envelope.sp]
+    set head [punvar::ngspice::model_lines $library [lindex $chosen 0]]
+    lappend head ".temp [dict get [lindex $chosen 0] temp]" ".include [file normalize $netlist]" \
+        ".param pad_amplitude = [format %.10g [expr {[dict get $state pad_mv] * 1e-3}]]"
+    set name envelope_carrier_$corner
+    set run [punvar::ngspice::run_pool [list [dict create name $name folder [file join $runs envelope carrier_$corner] \
+        deck [punvar::ngspice::deck $bench $head]]] 1]
+    set points [punvar::ngspice::read_prints $name [dict get $run $name]]
+    set quiescent [dict get [punvar::detector::values $points $name quiescent {quiescent_v}] quiescent_v]
+    set carrier [punvar::detector::values $points $name carrier {early_v late_v}]
+    set direct [expr {($quiescent - [dict get $carrier late_v]) * 1e3}]
+    set drift [expr {abs([dict get $carrier early_v] - [dict get $carrier late_v]) * 1e3}]
+    set settled [expr {$drift <= $envelope_settle * $direct}]
+    set agrees [expr {abs($direct / [dict get $state step_mv] - 1.0) <= $envelope_agreement}]
+    set text [format "at %s, Vctl %s V, pad %.3f mV: the benches give a step of %.3f mV, the carrier run %.3f mV after\
+        25 us, moving %.4f mV over its last microsecond (settled within %.0f %%: %s); within %.0f %%  %s" $corner $vctl \
+        [dict get $state pad_mv] [dict get $state step_mv] $direct $drift [expr {$envelope_settle * 100}] \
+        [expr {$settled ? "yes" : "no"}] [expr {$envelope_agreement * 100}] [expr {$settled && $agrees ? "pass" : "MISS"}]]
+    return [list $text [expr {$settled && $agrees}]]
 }
