@@ -1,0 +1,9 @@
+# the detector tests' one corner, tt of the locked limits
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
