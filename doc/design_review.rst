@@ -390,7 +390,9 @@ the requirements and the revised plan.
        large-signal run in CI is at tt and sf_hot. The crossings for the
        nFET forms are fs with low passives at -40 C and sf with high
        passives at 125 C, with the senses reversed for the pFET forms.
-     - Not built yet. The rules stand in the pending rows punvar:detector,
+     - The detector's figure table at every locked corner in ``make
+       detector`` (Envelope detector, Figures). The large-signal and
+       crossing rules are not built yet and stand in the pending rows
        punvar:large_signal and punvar:crossings.
    * - 27
      - The NQS-minimising trim stops where the predicted NQS mean loss
@@ -624,3 +626,50 @@ the large-signal study, not built yet, and is held by its pending row.
        (size naming corners) passing, a procedure of cli defined in
        schematic.tcl failing, and a missing folder, an empty folder, a
        module outside the order and a namespace that is no module failing.
+
+Review of the detector
+----------------------
+
+Rows 39 and 40 come from the sizing of the envelope detector: row 39 from
+the kit's subthreshold slopes, row 40 from review probes of a first
+candidate at tt, its pad driven from an ideal source at 3.45 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 39
+     - The plan's detector, a weak-inversion nFET driven at its gate with a
+       resistive load, can't give 5 mV. The kit's gate slope at its bias is
+       n = 2.19 at tt, not the 1.3 to 1.5 that the first estimate took, and
+       a resistive load holds the step under its drop times x^2 / 4: 2.6 mV
+       at tt for the 3.21 mV that reaches the transistor at Vctl = 3.3 V,
+       and about 3.2 mV at 125 C even with the source driven.
+     - serious
+     - The carrier drives the source of a common-gate nFET, whose slope is
+       1.50 at tt, and a pFET current-source load turns the rectified
+       current into the step through 160 to 200 Mohm (Envelope detector,
+       Choice of circuit).
+     - ``make detector`` at every locked corner, whose tables give both
+       slopes; detector-measure-tt in tests/detector.test.
+   * - 40
+     - A 2.44 GHz transient of the detector at ngspice's default tolerance
+       reads its rectified current ten times too high: Newton errors in
+       about 0.5 uA of transcapacitance current pump the gate through its
+       bias resistor. The probe's output fell by 174 mV in 25 us at the
+       default tolerance and by 10.3 mV at reltol = 1e-6, where a
+       free-running run at 244 MHz also settled at 10.3 mV.
+     - major
+     - The rectified current comes from a copy of the input transistor
+       driven at 1 MHz with the terminal swings that the ac analysis finds
+       at 2.44 GHz, which the quasi-static cards allow, and the carrier
+       transient that checks the method runs at reltol = 1e-5.
+     - ``punvar detector-envelope`` at tt and Vctl = 3.3 V: 11.517 mV from
+       the carrier against 11.609 mV from the benches (Envelope detector,
+       Benches).
+

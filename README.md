@@ -25,7 +25,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make model-check`, `make cace`, `make datasheet-check`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. The other targets:
+`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make model-check`, `make detector`, `make cace`, `make datasheet-check`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. The other targets:
 
 | Target | Does |
 |---|---|
@@ -43,6 +43,9 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make compare` | after `make restored`: the design's predictions against the restored netlist and `signoff`'s figures, its NQS predictions against the restored NQS runs, and the floorplan check on two extracted floorplans of the first block and on the drawn test design of each form (tests/cases/forms) at three Rp values; a difference beyond its goal is printed as a miss, a missing or garbled input fails |
 | `make benchmark` | one bisection on the fit tables against the same bisection on ngspice, timed; fails when they differ by more than 1 deg |
 | `make study` | the NQS study, its tables copied over `doc/nqs_study_tables.rst` |
+| `make detector` | after `make restored`: the detector's benches at every locked corner with the restored netlist at `rf` (`RESTORED=FILE` names another), held against its targets, its hand calculation (within 30 %) and the committed `doc/detector_tables.rst` (within 0.05 mV, 0.05 us, 0.5 nA and 0.5 fF) |
+| `make detector-runs` | after `make restored`, outside CI: the same benches, their tables written over `doc/detector_tables.rst` |
+| `make detector-views` | copies the built design file, schematic, netlist and search tables of the detector over the committed ones after a change |
 | `make crossings` | outside CI: the restored netlist at the 30 crossings and with the control cut to 0 to 3.0 V at the worst crossing of each rf row, its tables copied over `doc/crossings_tables.rst` |
 | `make clean` | removes `build/` |
 
@@ -84,6 +87,26 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 | `punvar benchmark [--workers N]` | one bisection on the tables and on ngspice, timed |
 | `punvar study [--attempts FILE] [--fits DIR] [--table FILE] [--out DIR] [--workers N] ...` | the NQS study: each attempt of `design/nqs_attempts.tcl` as `punvar size` searches its geometry, predicted and run as a lumped schematic on the kit cards at every corner, with acnqsmod = 1 and with its fingers cut into series sections at the NQS corners, and the best attempt drawn, extracted and restored; the tables go to `build/study/nqs_study_tables.rst` |
 
+## Detector
+
+The 3.3 V wake-up envelope detector shares `rf` with the termination and is sized and measured over the locked corners only; its layout is for the next release. The carrier reaches the source of a common-gate thick-oxide nFET in weak inversion through a MIM capacitor, and a pFET current-source load turns the rise of its mean drain current into a fall of `out`. Its targets are the project's own: input capacitance at 2.44 GHz at most 50 fF, supply current at most 100 nA, output step at least 5 mV for -40 dBm available at the pad and a 10 to 90 % rise of at most 10 us, each at the worse of Vctl = 0 and 3.3 V. The Envelope detector document gives the circuit, its sizes and its figures.
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf | inout | the antenna pad, shared with `phase_term` |
+| out | output | falls by the output step when a carrier arrives |
+| vdd | inout | 3.3 V |
+| gnd | inout | ground and substrate |
+
+| Command | Does |
+|---|---|
+| `punvar detector [--block FILE] [--limits FILE] [--design FILE] [--schematic FILE] [--table FILE] [--runs DIR] [--kit NAME] [--workers N]` | the search over load length and reference resistor on the block's schematic netlist at every locked corner; writes the design file, the schematic and the search's tables (by default under `build/views/`) |
+| `punvar detector-runs [--restored FILE] [--netlist FILE] [--out FILE] ...` | the benches `benches/detector_input.sp`, `detector_output.sp` and `detector_rectify.sp` at every locked corner with the restored netlist at `rf`, and their tables |
+| `punvar detector-check [--restored FILE] [--netlist FILE] [--committed FILE] ...` | the same, held against the targets, the hand calculation and the committed tables |
+| `punvar detector-envelope [--corner NAME] [--vctl VOLTS] [--restored FILE] ...` | outside CI: the benches' output step at one corner and control state against a 25 us transient of the detector with the carrier at 2.44 GHz (about 12 minutes) |
+
+`make` builds `design/detector.tcl`, `xschem/detector.sch`, `netlist/detector.spice` and `doc/detector_sizing.rst` under `build/views/` (the search takes about 95 s on 2 cores), `make detector-views` copies them over the committed ones, and `signoff`'s [[rebuilt]] entries hold the committed copies equal to them.
+
 ## Tools
 
 The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem, KLayout, Netgen, Python 3 with venv (for CACE, which `.ci/run` installs) and `signoff`, with the sky130A kit under `$PDK_ROOT`. The equation tests also need Python 3 with sympy, which `.ci/run` installs. `signoff` runs DRC, LVS, extraction and the specification table over corners and mismatch on the extracted netlist. Its last line gives the verdict, and only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means every failing item is listed in `signoff/pending` with its reason.
@@ -119,17 +142,18 @@ The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem,
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `forms`, `model`, `model-check`, `datasheet`, `datasheet-design`, `datasheet-runs`, `datasheet-check`, `cace-run`, `cace`, `benchmark`, `sections`, `schematic`, `netlist`) |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `forms`, `model`, `model-check`, `datasheet`, `datasheet-design`, `datasheet-runs`, `datasheet-check`, `cace-run`, `cace`, `benchmark`, `sections`, `schematic`, `netlist`, `detector`, `detector-runs`, `detector-check`, `detector-envelope`) |
 | lib/punvar/ | the Tcl package, one module a file (see Package) |
 | design/phase_term.tcl | the block's parameters, generated by `punvar size` |
 | design/margins.tcl | the guard bands of the sizing |
 | design/nqs_attempts.tcl | the attempts of the NQS study, each a geometry of the search |
+| design/detector.tcl | the envelope detector's parameters, generated by `punvar detector` |
 | layout/phase_term.tcl | the Magic script that draws the layout of any of the four forms from the design file and writes GDS and LEF |
 | xschem/, netlist/, lef/, models/, cace/ | committed views, generated (see Views) |
 | data/fits/ | the cell fit tables and the Rp table, generated |
 | benches/ | the ngspice decks that `signoff` runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet (phase_term.rst, with its two generated parts and plots/), the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables), the crossing grid (crossings.rst, with its generated tables) the behavioural model (model.rst) and the CACE datasheet (cace.rst) |
+| doc/ | the datasheet (phase_term.rst, with its two generated parts and plots/), the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables), the crossing grid (crossings.rst, with its generated tables) the behavioural model (model.rst), the CACE datasheet (cace.rst) and the envelope detector (detector.rst, with its generated tables) |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
 
 ## Package
@@ -146,4 +170,4 @@ The modules of `lib/punvar/` name each other in one direction, lower first, and 
 | runs on drawn layouts | restore, compare (and the form comparison's runs, the CACE run and the datasheet check), sections, study, benchmark |
 | command line | cli |
 
-The detector module is not written yet.
+The detector module sizes the envelope detector; its schematic writer is in schematic and the runs of its benches with the restored block at `rf` are in compare.
