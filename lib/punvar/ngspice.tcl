@@ -189,8 +189,11 @@ proc punvar::ngspice::read_prints {name text} {
 
 # Runs every job in its own folder, at most workers at a time, one thread
 # each. A job is a name, a folder and the deck text. Returns the log text of
-# each job by name; any failed job is an error after all have ended.
-proc punvar::ngspice::run_pool {jobs workers} {
+# each job by name; any failed job is an error after all have ended. follow,
+# where given, is called with the name and log of each job that ends well
+# and returns the jobs that follow it, which join the queue. An error of
+# follow empties the queue and fails the pool once the running jobs end.
+proc punvar::ngspice::run_pool {jobs workers {follow ""}} {
     variable pool
     set program [auto_execok ngspice]
     if {$program eq ""} {
@@ -201,6 +204,7 @@ proc punvar::ngspice::run_pool {jobs workers} {
     }
     set pool [dict create queue $jobs running 0 logs {} failures {}]
     set here [pwd]
+    set followed {}
     while {1} {
         while {[dict get $pool running] < $workers && [llength [dict get $pool queue]] > 0} {
             set queue [dict get $pool queue]
@@ -212,6 +216,22 @@ proc punvar::ngspice::run_pool {jobs workers} {
             break
         }
         vwait punvar::ngspice::pool
+        if {$follow eq ""} {
+            continue
+        }
+        foreach name [dict keys [dict get $pool logs]] {
+            if {$name in $followed} {
+                continue
+            }
+            lappend followed $name
+            if {[catch {{*}$follow $name [dict get $pool logs $name]} more]} {
+                dict lappend pool failures "after ngspice run $name: $more"
+                dict set pool queue {}
+                set follow ""
+                break
+            }
+            dict set pool queue [concat [dict get $pool queue] $more]
+        }
     }
     if {[llength [dict get $pool failures]] > 0} {
         error [join [dict get $pool failures] \n]
