@@ -13,7 +13,7 @@ set order {
     floorplan capacitance predict
     forms size detector
     schematic model datasheet
-    restore compare sections study benchmark
+    restore compare sections study largesignal benchmark
     cli
 }
 

@@ -541,3 +541,27 @@ proc punvar::cli::datasheet_check {root arguments} {
         error "the after-run datasheet is stale, or its extra capacitance misses the phase range limit"
     }
 }
+
+# the large-signal study: the calibration, the comparison with the rf deck
+# and the largest available power per corner
+proc punvar::cli::largesignal {root arguments} {
+    set usage "usage: punvar largesignal \[--restored FILE\] \[--limits FILE\] \[--corners NAMES\] \[--check NAMES\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        restored [file join $root build restored phase_term.spice] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        corners tt,sf_hot,worst \
+        check tt \
+        out [file join $root build largesignal] \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::largesignal::run [dict create root $root \
+        netlist [dict get $values restored] limits_path [dict get $values limits] \
+        corner_names [split [dict get $values corners] ,] check_names [split [dict get $values check] ,] \
+        out [dict get $values out] runs [dict get $values runs] \
+        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]] text holds
+    puts $text
+    if {!$holds} {
+        error "the calibration, the comparison with the rf deck or a corner's lowest power fails"
+    }
+}
