@@ -24,7 +24,7 @@ namespace eval punvar::largesignal {
     variable columns {time rf src}
 
     namespace export grid fundamental read_wave windows agree settled point bench_words \
-        coarse_bench deck next_power narrow bisect misses calibration_error check_rows prepare calibrate run
+        coarse_bench deck next_power narrow bisect misses calibration_error check_rows prepare calibration calibrate run
 }
 
 proc punvar::largesignal::grid {} {
@@ -471,18 +471,24 @@ proc punvar::largesignal::prepare {bench library netlist runs limits} {
         words [bench_words [punvar::ngspice::read_text $bench]]]
 }
 
-# The calibration alone with the given bench at a corner: the deviation in
-# dB and whether it is within the goal
-proc punvar::largesignal::calibrate {bench library corner runs workers} {
-    variable context
+# the finished calibration at a corner: the deviation in dB and whether it
+# is within the goal
+proc punvar::largesignal::calibration {corner} {
     variable levels
     variable calibration_dbm
     variable calibration_db
+    set deviation [calibration_error $levels([list calibration [dict get $corner name] $calibration_dbm])]
+    return [list $deviation [expr {abs($deviation) <= $calibration_db}]]
+}
+
+# The calibration alone with the given bench at a corner, as calibration
+# returns it
+proc punvar::largesignal::calibrate {bench library corner runs workers} {
+    variable calibration_dbm
     prepare $bench $library "" $runs {}
     punvar::ngspice::run_pool [list [job calibration $corner $calibration_dbm]] \
         $workers punvar::largesignal::follow
-    set deviation [calibration_error $levels([list calibration [dict get $corner name] $calibration_dbm])]
-    return [list $deviation [expr {abs($deviation) <= $calibration_db}]]
+    return [calibration $corner]
 }
 
 proc punvar::largesignal::write_text {path text} {
@@ -526,9 +532,6 @@ proc punvar::largesignal::run {options} {
     set checked [corners_of $check_names $locked $gamma $limits_path]
     set limits [limits [punvar::corners::specs $limits_path]]
     set bench [file join $root benches phase_term_large.sp]
-    set tt [lindex [punvar::corners::named $locked tt] 0]
-    lassign [calibrate $bench $library $tt $runs $workers] deviation calibrated
-
     prepare $bench $library $netlist $runs $limits
     set words [dict get $context words]
     set folder [file join $runs largesignal]
@@ -537,6 +540,7 @@ proc punvar::largesignal::run {options} {
 
     # the bisections first, since their runs follow each other
     set queue {}
+    set tt [lindex [punvar::corners::named $locked tt] 0]
     foreach corner $study {
         set name [dict get $corner name]
         set states($name) [start]
@@ -548,7 +552,9 @@ proc punvar::largesignal::run {options} {
             deck [punvar::restore::deck $coarse $library $corner $netlist]]
         lappend queue [job check $corner $check_dbm]
     }
+    lappend queue [job calibration $tt $calibration_dbm]
     punvar::ngspice::run_pool $queue $workers punvar::largesignal::follow
+    lassign [calibration $tt] deviation calibrated
 
     # the comparison with the rf deck
     set check [dict create]
@@ -637,7 +643,10 @@ proc punvar::largesignal::run {options} {
     dict for {name entry} $largest {
         set bound [dict get $entry bound]
         set dbm [dict get $entry dbm]
-        set shown [expr {$bound eq "at least" ? "at least +$dbm" : ($bound eq "below" ? "below $dbm" : [format %+d $dbm])}]
+        set shown [format %+d $dbm]
+        if {$bound ne "found"} {
+            set shown "$bound $shown"
+        }
         set missed [expr {[dict exists $entry missed] ? "[join [dict get $entry missed] {, }] at [format %+d [dict get $entry above]]" : "-"}]
         if {$bound eq "below"} {
             set at [dict get $figures $name $lowest_dbm]
@@ -652,6 +661,6 @@ proc punvar::largesignal::run {options} {
     lappend lines "the largest available power at which every binding row holds, by bisection to 1 dB (figures at\
         that power, or at $lowest_dbm dBm where it fails):" [punvar::figures::rst_table $table]
     lappend lines [format "largesignal: %d ngspice runs on %d workers in %.1f s; figures in %s" \
-        [expr {[array size jobs] + [llength $checked] + 1}] $workers $seconds $data]
+        [expr {[array size jobs] + [llength $checked]}] $workers $seconds $data]
     return [list [join $lines \n] [expr {$calibrated && $agreed && $bottom}]]
 }
