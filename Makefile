@@ -14,7 +14,7 @@ RUNS = $(addprefix lib/punvar/,compare.tcl restore.tcl schematic.tcl junctions.t
 SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/results.tcl
 FORMS = build/forms/forms_tables.rst build/forms/forms_check.tcl
 
-.PHONY: all views datasheet datasheet-runs datasheet-check fits size test restored model model-check cace crossings compare benchmark study clean
+.PHONY: all views datasheet datasheet-runs datasheet-check fits size test restored model model-check cace crossings compare benchmark study largesignal largesignal-all clean
 
 XSCHEM_VIEWS = build/views/xschem/phase_term.sch build/views/xschem/phase_term.sym build/views/xschem/phase_term_tb.sch
 CACE_VIEWS = build/views/cace/phase_term.yaml build/views/cace/templates/phase_term_rf.sch \
@@ -172,6 +172,17 @@ study: $(STUDY)
 # table bisection against the same bisection in ngspice, on one geometry
 benchmark: $(FITS)
 	$(PUNVAR) benchmark
+
+# after restored: the large-signal study's calibration, its comparison
+# with the rf deck at tt and the largest available power at tt, sf_hot and
+# the worst crossing
+RESTORED ?= build/restored/phase_term.spice
+largesignal:
+	$(PUNVAR) largesignal --restored $(RESTORED)
+
+# outside CI: the same at every locked corner and the worst crossing
+largesignal-all:
+	$(PUNVAR) largesignal --restored $(RESTORED) --corners locked,worst --check locked,worst
 
 clean:
 	rm -rf build

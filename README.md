@@ -25,7 +25,7 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make` | builds every view from source into `build/` |
 | `make test` | runs the project's tests, ending with a line 'N passed, N failed' |
 
-`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make model-check`, `make cace`, `make datasheet-check`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. The other targets:
+`.ci/run` installs what it uses, runs both commands, then `signoff run signoff/phase_term.toml`, `make restored`, `make model-check`, `make cace`, `make datasheet-check`, `make largesignal`, `make compare`, `make benchmark` and the NQS study (`make build/study/nqs_study_tables.rst`, whose summary table it prints), and prints `signoff/pending`. The other targets:
 
 | Target | Does |
 |---|---|
@@ -43,6 +43,8 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make compare` | after `make restored`: the design's predictions against the restored netlist and `signoff`'s figures, its NQS predictions against the restored NQS runs, and the floorplan check on two extracted floorplans of the first block and on the drawn test design of each form (tests/cases/forms) at three Rp values; a difference beyond its goal is printed as a miss, a missing or garbled input fails |
 | `make benchmark` | one bisection on the fit tables against the same bisection on ngspice, timed; fails when they differ by more than 1 deg |
 | `make study` | the NQS study, its tables copied over `doc/nqs_study_tables.rst` |
+| `make largesignal` | after `make restored`: the large-signal study's calibration, its comparison with the rf deck at tt and the largest available power at tt, sf_hot and the worst crossing (`RESTORED=FILE` names another restored netlist) |
+| `make largesignal-all` | after `make restored`, outside CI: the same with the comparison and the bisection at every locked corner and the worst crossing |
 | `make crossings` | outside CI: the restored netlist at the 30 crossings and with the control cut to 0 to 3.0 V at the worst crossing of each rf row, its tables copied over `doc/crossings_tables.rst` |
 | `make clean` | removes `build/` |
 
@@ -84,6 +86,20 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 | `punvar benchmark [--workers N]` | one bisection on the tables and on ngspice, timed |
 | `punvar study [--attempts FILE] [--fits DIR] [--table FILE] [--out DIR] [--workers N] ...` | the NQS study: each attempt of `design/nqs_attempts.tcl` as `punvar size` searches its geometry, predicted and run as a lumped schematic on the kit cards at every corner, with acnqsmod = 1 and with its fingers cut into series sections at the NQS corners, and the best attempt drawn, extracted and restored; the tables go to `build/study/nqs_study_tables.rst` |
 
+## Large-signal study
+
+`punvar largesignal` drives `rf` from the 50 ohm source of `benches/phase_term_large.sp` in a transient and takes Gamma = 2 V(rf) / V(src) - 1 from the 2.44 GHz fundamentals of both. The source's open-circuit amplitude is 2 sqrt(2 Z0 P) for an available power P, so a matched load sees sqrt(2 Z0 P). The transient's largest step is 1/64 of a period (6.4 ps), its waveforms are interpolated onto the same step, and the fundamental is the Fourier component of a window of 8 whole periods (512 samples). The 12 control points from 0 to 3.3 V in steps of 0.3 V are looped inside one ngspice run per corner and power.
+
+A point has settled when two successive windows agree within 0.05 deg and 0.005 dB, and its Gamma is that of the later window of the first such pair. The bench pauses the transient after each window from the second on and leaves the point once its last two windows agree, and a point that has not settled by 400 periods fails the run. The phase range, loss variation and mean loss of the settled points are held to the binding rows of the limits file, and the largest available power at which all three hold is found per corner by bisection on whole dBm between -20 and +10 dBm, five runs a corner, each started as the one before it ends. It is reported as at least +10 dBm where +10 dBm holds, and a corner that misses a row at -20 dBm fails.
+
+Note that the bias resistor and the capacitance on `tune` settle in about 260 carrier periods (105 ns at tt), so a point can meet the rule while `tune` still drifts, and a window that moves by just under 0.05 deg can leave about 1.6 deg to come. On the restored netlist of the 56-finger block, the rule gives a phase range of 47.03 deg at tt and +3 dBm against 45.85 deg when the points at 0 and 3.3 V run for 1200 periods, and the largest power after 1200 periods is -8 dBm at sf_hot and -10 dBm at sf_low_hot, against -6 and -8 dBm by the rule.
+
+Two checks come with it. A 50 ohm resistor in place of the block must see 0.1 V of fundamental at `rf` at -10 dBm within 0.1 dB, and the figures at -40 dBm must agree with those of the rf deck, run on the same 12 points, within 0.3 deg and 0.02 dB. The checks, the figures of every run and the largest power per corner go to `build/largesignal/largest.tcl`.
+
+| Command | Does |
+|---|---|
+| `punvar largesignal [--restored FILE] [--limits FILE] [--corners NAMES] [--check NAMES] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the calibration, the comparison at -40 dBm at the `--check` corners (tt unless given) and the bisection at the `--corners` corners (tt, sf_hot and worst unless given); names are separated by commas and are locked corners, crossings of the crossing grid, `locked` for every locked corner or `worst` for the crossing with the least extra capacitance at `rf`, found as the datasheet finds it from the Gamma tables beside the restored netlist |
+
 ## Tools
 
 The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem, KLayout, Netgen, Python 3 with venv (for CACE, which `.ci/run` installs) and `signoff`, with the sky130A kit under `$PDK_ROOT`. The equation tests also need Python 3 with sympy, which `.ci/run` installs. `signoff` runs DRC, LVS, extraction and the specification table over corners and mismatch on the extracted netlist. Its last line gives the verdict, and only a last line of SIGNOFF PASS means the block is signed off. SIGNOFF OPEN means every failing item is listed in `signoff/pending` with its reason.
@@ -119,7 +135,7 @@ The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem,
 
 | Path | Contents |
 |---|---|
-| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `forms`, `model`, `model-check`, `datasheet`, `datasheet-design`, `datasheet-runs`, `datasheet-check`, `cace-run`, `cace`, `benchmark`, `sections`, `schematic`, `netlist`) |
+| bin/punvar | the command (`figures`, `rp`, `loss`, `range`, `characterise`, `report`, `restore`, `crossings`, `compare`, `size`, `forms`, `model`, `model-check`, `datasheet`, `datasheet-design`, `datasheet-runs`, `datasheet-check`, `cace-run`, `cace`, `benchmark`, `sections`, `study`, `largesignal`, `schematic`, `netlist`) |
 | lib/punvar/ | the Tcl package, one module a file (see Package) |
 | design/phase_term.tcl | the block's parameters, generated by `punvar size` |
 | design/margins.tcl | the guard bands of the sizing |
@@ -127,7 +143,7 @@ The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem,
 | layout/phase_term.tcl | the Magic script that draws the layout of any of the four forms from the design file and writes GDS and LEF |
 | xschem/, netlist/, lef/, models/, cace/ | committed views, generated (see Views) |
 | data/fits/ | the cell fit tables and the Rp table, generated |
-| benches/ | the ngspice decks that `signoff` runs |
+| benches/ | the ngspice decks that `signoff` runs, and the large-signal deck of `punvar largesignal` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet (phase_term.rst, with its two generated parts and plots/), the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables), the crossing grid (crossings.rst, with its generated tables) the behavioural model (model.rst) and the CACE datasheet (cace.rst) |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
@@ -143,7 +159,7 @@ The modules of `lib/punvar/` name each other in one direction, lower first, and 
 | models | floorplan, capacitance, predict |
 | searches | forms, size, detector |
 | writers | schematic (and the lumped netlists), model (the Verilog-A model and its checks), datasheet (the CACE datasheet, the datasheet's two parts and their plots) |
-| runs on drawn layouts | restore, compare (and the form comparison's runs, the CACE run and the datasheet check), sections, study, benchmark |
+| runs on drawn layouts | restore, compare (and the form comparison's runs, the CACE run and the datasheet check), sections, study, largesignal, benchmark |
 | command line | cli |
 
 The detector module is not written yet.
