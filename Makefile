@@ -14,7 +14,7 @@ RUNS = $(addprefix lib/punvar/,compare.tcl restore.tcl schematic.tcl junctions.t
 SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/results.tcl
 FORMS = build/forms/forms_tables.rst build/forms/forms_check.tcl
 
-.PHONY: all views datasheet datasheet-runs datasheet-check fits size test restored model model-check cace crossings compare benchmark study clean \
+.PHONY: all views datasheet datasheet-runs datasheet-check fits size test restored model model-check cace crossings compare benchmark study largesignal largesignal-all clean \
 	detector detector-runs detector-views
 
 XSCHEM_VIEWS = build/views/xschem/phase_term.sch build/views/xschem/phase_term.sym build/views/xschem/phase_term_tb.sch
@@ -187,13 +187,23 @@ study: $(STUDY)
 benchmark: $(FITS)
 	$(PUNVAR) benchmark
 
+# after restored: the large-signal study's calibration, its comparison
+# with the rf deck at tt and the largest available power at tt, sf_hot and
+# the worst crossing
+RESTORED ?= build/restored/phase_term.spice
+largesignal:
+	$(PUNVAR) largesignal --restored $(RESTORED)
+
+# outside CI: the same at every locked corner and the worst crossing
+largesignal-all:
+	$(PUNVAR) largesignal --restored $(RESTORED) --corners locked,worst --check locked,worst
+
 clean:
 	rm -rf build
 
 # after restored: the detector's benches at every corner with the restored
 # block at rf, held against its targets, its hand calculation and the
 # committed doc/detector_tables.rst
-RESTORED ?= build/restored/phase_term.spice
 detector:
 	$(PUNVAR) detector-check --restored $(RESTORED)
 
