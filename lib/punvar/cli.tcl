@@ -641,6 +641,9 @@ proc punvar::cli::detector_envelope {root arguments} {
     puts [format "detector-envelope: wall time %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {!$holds} {
         error "the carrier run has not settled or differs from the benches' step beyond the agreement"
+    }
+}
+
 # the large-signal study: the calibration, the comparison with the rf deck
 # and the largest available power per corner
 proc punvar::cli::largesignal {root arguments} {
