@@ -366,6 +366,15 @@ test largesignal-pool-follow {a run started by another runs after it} -body {
     lsort [dict keys $logs]
 } -result {first second}
 
+test largesignal-pool-follow-first {a run started by another goes before the queued ones} -body {
+    set deck "a pool test\nR1 a 0 1\nV1 a 0 dc 1\n.control\nop\necho $punvar::ngspice::done\n.endc\n.end\n"
+    set jobs [lmap name {first other} {dict create name $name folder [file join $runs pool $name] deck $deck}]
+    set second [dict create name second folder [file join $runs pool second] deck $deck]
+    dict keys [punvar::ngspice::run_pool $jobs 1 [list apply {{second name log} {
+        expr {$name eq "first" ? [list $second] : {}}
+    }} $second]]
+} -result {first second other}
+
 test largesignal-pool-follow-error {an error after a run fails the pool} -body {
     set deck "a pool test\nR1 a 0 1\nV1 a 0 dc 1\n.control\nop\necho $punvar::ngspice::done\n.endc\n.end\n"
     punvar::ngspice::run_pool [list [dict create name first folder [file join $runs pool first] deck $deck]] 1 \
