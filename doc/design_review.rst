@@ -443,8 +443,8 @@ Rows 29 to 31 come from review runs on the 52-finger single_n block that was
 signed off after the four-form search, rows 32 and 33 from a reading of
 CACE 2.13 and of the planned datasheet, row 34 from a reading of the
 planned model, row 36 from review runs of the crossings, and rows 37 and 38
-from a reading of the package and of the sizing budget. Row 35 belongs to
-the large-signal study, not built yet, and is held by its pending row.
+from a reading of the package and of the sizing budget, and row 35 from
+the review runs of the large-signal study.
 
 .. list-table::
    :header-rows: 1
@@ -567,6 +567,27 @@ the large-signal study, not built yet, and is held by its pending row.
        model-equations-* in tests/model.test (a point just past and within
        each goal, one Rs value moved past and within, a missing corner, the
        reactance's sign swapped and omega doubled).
+   * - 35
+     - The only planned large-signal check was at -40 dBm, where the figures
+       do not depend on amplitude, so a source of half its amplitude would
+       shift every reported power by 6 dB unseen; the sweep climbed in 1 dB
+       steps without a ceiling; and ``tune``, fed through the bias resistor,
+       drifts under drive (6 mV and 0.15 deg over 300 periods at 0 dBm,
+       sf_hot, Vctl = 0.6 V).
+     - serious
+     - ``punvar largesignal`` calibrates the source with 50 ohm in place of
+       the block at -10 dBm (0.1 V of fundamental within 0.1 dB), holds the
+       figures at -40 dBm against the rf deck on the same 12 points within
+       0.3 deg and 0.02 dB, bisects the power on whole dBm between -20 and
+       +10 dBm, and runs each point until two windows of 8 periods agree,
+       failing a point that has not settled by 400 periods. The rule reads
+       the largest power about 2 dB high against 1200-period runs at
+       sf_hot and sf_low_hot, because ``tune`` settles in about 260
+       periods; the pending row punvar:large_signal says so, and the
+       datasheet's largest power waits for it.
+     - make largesignal in .ci/run (calibration, the -40 dBm check at tt,
+       the bisection at tt, sf_hot and the worst crossing); largesignal-* in
+       tests/largesignal.test, with a planted half-amplitude source.
    * - 36
      - Taken over the locked corners only, the largest pad capacitance and
        the largest input power would rest on sf_hot, while sf with low
