@@ -12,7 +12,7 @@ customer's table. Each holds at every locked corner at the worse of
 Vctl = 0 and 3.3 V on the termination, with the termination's restored
 netlist attached at ``rf``.
 
-===========.. list-table::
+.. list-table::
    :header-rows: 1
    :widths: 18 46 36
 
