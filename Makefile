@@ -14,7 +14,7 @@ RUNS = $(addprefix lib/punvar/,compare.tcl restore.tcl schematic.tcl junctions.t
 SIZE = build/size/phase_term.tcl build/size/sizing_tables.rst build/size/results.tcl
 FORMS = build/forms/forms_tables.rst build/forms/forms_check.tcl
 
-.PHONY: all views datasheet datasheet-runs datasheet-check fits size test restored model model-check cace crossings compare benchmark study largesignal largesignal-all clean \
+.PHONY: all views datasheet datasheet-runs datasheet-check fits size test restored model model-check cace crossings compare benchmark study largesignal largesignal-all largesignal-forms clean \
 	detector detector-runs detector-views
 
 XSCHEM_VIEWS = build/views/xschem/phase_term.sch build/views/xschem/phase_term.sym build/views/xschem/phase_term_tb.sch
@@ -189,14 +189,22 @@ benchmark: $(FITS)
 
 # after restored: the large-signal study's calibration, its comparison
 # with the rf deck at tt and the largest available power at tt, sf_hot and
-# the worst crossing
+# the worst crossing, held against the committed study
 RESTORED ?= build/restored/phase_term.spice
 largesignal:
-	$(PUNVAR) largesignal --restored $(RESTORED)
+	$(PUNVAR) largesignal --restored $(RESTORED) --committed data/largesignal.tcl
 
-# outside CI: the same at every locked corner and the worst crossing
+# after restored, outside CI: the same at every locked corner and every
+# crossing of the crossing grid, its figures over the committed study
 largesignal-all:
-	$(PUNVAR) largesignal --restored $(RESTORED) --corners locked,worst --check locked,worst
+	$(PUNVAR) largesignal --restored $(RESTORED) --corners locked,grid --check locked --out build/largesignal-all
+	cp build/largesignal-all/largest.tcl data/largesignal.tcl
+
+# outside CI: the large-signal column of the form comparison, the study at
+# every locked corner on each form's lumped schematic from punvar forms
+largesignal-forms: $(FORMS)
+	$(PUNVAR) largesignal-forms
+	cp build/largesignal-forms/forms_large_tables.rst doc/forms_large_tables.rst
 
 clean:
 	rm -rf build

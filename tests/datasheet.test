@@ -192,8 +192,29 @@ test datasheet-stale-corner {a headroom set by another corner is a difference} -
     lindex [punvar::compare::datasheet_differences [planted "The least is set by" "The least is set by tt, not"] $committed] 0
 } -match glob -result {text *}
 
+# the largest input power from a committed large-signal study
+
+test datasheet-largest-power {the least power and every corner that sets it, the least first} -body {
+    set path [file join [makeDirectory datasheet_large] largest.tcl]
+    set channel [open $path w]
+    puts $channel {set largest {tt {dbm 3 bound found missed phase_range_deg} sf_hot {dbm -8 bound found missed phase_range_deg} sf_low_hot {dbm -10 bound found missed loss_variation_db} ff_cold {dbm -10 bound found missed phase_range_deg}}}
+    puts $channel {set figures {tt {3 {phase_range_deg 45.9 loss_variation_db 0.64 loss_mean_db 1.74}} sf_hot {-8 {phase_range_deg 45.3 loss_variation_db 0.12 loss_mean_db 1.57}} sf_low_hot {-10 {phase_range_deg 45.1 loss_variation_db 0.13 loss_mean_db 1.58}} ff_cold {-10 {phase_range_deg 60.1 loss_variation_db 0.99 loss_mean_db 1.2}}}}
+    close $channel
+    lassign [punvar::datasheet::largest_power $path] table least setting count
+    list $least $setting $count [lmap row [lrange $table 1 end] {lindex $row 0}] [lindex $table 2 3]
+} -result {-10 {ff_cold sf_low_hot} 4 {ff_cold sf_low_hot sf_hot tt} 45.10}
+
+test datasheet-largest-power-missing {a corner without its power fails} -body {
+    set path [file join [makeDirectory datasheet_large_missing] largest.tcl]
+    set channel [open $path w]
+    puts $channel {set largest {tt {bound found}}}
+    puts $channel {set figures {}}
+    close $channel
+    punvar::datasheet::largest_power $path
+} -returnCodes error -match glob -result {the committed large-signal study * has no dbm at tt}
+
 test datasheet-runs-no-values {the after-run part without signoff's values fails} -body {
-    punvar::datasheet::runs_text [file join $cases absent.csv] $cases $limits {} $cases {}
+    punvar::datasheet::runs_text [file join $cases absent.csv] $cases [file join $cases absent.tcl] $limits {} $cases {}
 } -returnCodes error -match glob -result {signoff's table * can't be read*}
 
 cleanupTests

@@ -497,10 +497,11 @@ proc punvar::cli::datasheet_design {root arguments} {
 
 # the datasheet's part after the runs
 proc punvar::cli::datasheet_runs {root arguments} {
-    set usage "usage: punvar datasheet-runs \[--values FILE\] \[--restored DIR\] \[--design FILE\] \[--limits FILE\] \[--out FILE\] \[--plots DIR\] \[--runs DIR\] \[--kit NAME\]"
+    set usage "usage: punvar datasheet-runs \[--values FILE\] \[--restored DIR\] \[--large FILE\] \[--design FILE\] \[--limits FILE\] \[--out FILE\] \[--plots DIR\] \[--runs DIR\] \[--kit NAME\]"
     set defaults [dict create \
         values [file join $root build signoff phase_term spec values.csv] \
         restored [file join $root build restored] \
+        large [file join $root data largesignal.tcl] \
         design [file join $root design phase_term.tcl] \
         limits [file join $root signoff phase_term.limits.toml] \
         out [file join $root build datasheet phase_term_runs.rst] \
@@ -509,7 +510,8 @@ proc punvar::cli::datasheet_runs {root arguments} {
         kit -]
     set values [words $arguments $defaults $usage]
     lassign [punvar::datasheet::runs_text [dict get $values values] [dict get $values restored] \
-        [dict get $values limits] [punvar::design::load [dict get $values design]] [dict get $values runs] \
+        [dict get $values large] [dict get $values limits] [punvar::design::load [dict get $values design]] \
+        [dict get $values runs] \
         [punvar::ngspice::kit_library [kit_name [dict get $values kit]]]] text least extra gamma
     punvar::schematic::save [dict get $values out] $text
     set names [lmap corner [punvar::corners::read [dict get $values limits]] {dict get $corner name}]
@@ -520,9 +522,10 @@ proc punvar::cli::datasheet_runs {root arguments} {
 
 # the committed after-run datasheet against the fresh runs
 proc punvar::cli::datasheet_check {root arguments} {
-    set usage "usage: punvar datasheet-check \[--committed FILE\] \[--values FILE\] \[--restored DIR\] \[--design FILE\] \[--limits FILE\] \[--runs DIR\] \[--kit NAME\]"
+    set usage "usage: punvar datasheet-check \[--committed FILE\] \[--values FILE\] \[--restored DIR\] \[--large FILE\] \[--design FILE\] \[--limits FILE\] \[--runs DIR\] \[--kit NAME\]"
     set defaults [dict create \
         committed [file join $root doc phase_term_runs.rst] \
+        large [file join $root data largesignal.tcl] \
         design [file join $root design phase_term.tcl] \
         values [file join $root build signoff phase_term spec values.csv] \
         restored [file join $root build restored] \
@@ -533,8 +536,8 @@ proc punvar::cli::datasheet_check {root arguments} {
     lassign [punvar::compare::datasheet_check [dict create root $root \
         committed_path [dict get $values committed] values_path [dict get $values values] \
         design_path [dict get $values design] \
-        restored [dict get $values restored] limits [dict get $values limits] runs [dict get $values runs] \
-        fresh_path [file join $root build datasheet phase_term_runs.rst] \
+        restored [dict get $values restored] large_path [dict get $values large] limits [dict get $values limits] \
+        runs [dict get $values runs] fresh_path [file join $root build datasheet phase_term_runs.rst] \
         kit [kit_name [dict get $values kit]]]] text holds
     puts $text
     if {!$holds} {
@@ -647,12 +650,13 @@ proc punvar::cli::detector_envelope {root arguments} {
 # the large-signal study: the calibration, the comparison with the rf deck
 # and the largest available power per corner
 proc punvar::cli::largesignal {root arguments} {
-    set usage "usage: punvar largesignal \[--restored FILE\] \[--limits FILE\] \[--corners NAMES\] \[--check NAMES\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set usage "usage: punvar largesignal \[--restored FILE\] \[--limits FILE\] \[--corners NAMES\] \[--check NAMES\] \[--committed FILE|-\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
     set defaults [dict create \
         restored [file join $root build restored phase_term.spice] \
         limits [file join $root signoff phase_term.limits.toml] \
         corners tt,sf_hot,worst \
         check tt \
+        committed - \
         out [file join $root build largesignal] \
         runs [file join $root build runs] \
         kit - workers -]
@@ -660,10 +664,30 @@ proc punvar::cli::largesignal {root arguments} {
     lassign [punvar::largesignal::run [dict create root $root \
         netlist [dict get $values restored] limits_path [dict get $values limits] \
         corner_names [split [dict get $values corners] ,] check_names [split [dict get $values check] ,] \
+        committed [expr {[dict get $values committed] eq "-" ? "" : [dict get $values committed]}] \
         out [dict get $values out] runs [dict get $values runs] \
         kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]] text holds
     puts $text
     if {!$holds} {
-        error "the calibration, the comparison with the rf deck or a corner's lowest power fails"
+        error "the calibration, the comparison with the rf deck, a corner's lowest power or the committed study fails"
     }
+}
+
+proc punvar::cli::largesignal_forms {root arguments} {
+    set usage "usage: punvar largesignal-forms \[--forms DIR\] \[--limits FILE\] \[--table FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        forms [file join $root build forms] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        table [file join $root build largesignal-forms forms_large_tables.rst] \
+        out [file join $root build largesignal-forms] \
+        runs [file join $root build runs largesignal-forms] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    lassign [punvar::largesignal::forms [dict create root $root \
+        forms_folder [dict get $values forms] limits_path [dict get $values limits] \
+        out [dict get $values out] runs [dict get $values runs] \
+        kit [kit_name [dict get $values kit]] workers [pool_size [dict get $values workers]]]] table text
+    punvar::schematic::save [dict get $values table] ".. generated by punvar largesignal-forms, do not edit\n\n$table"
+    puts $text
+    puts "largesignal-forms: [dict get $values table]"
 }

@@ -1188,8 +1188,8 @@ proc punvar::compare::datasheet_check {options} {
     variable settling_agreement
     dict with options {}
     set library [punvar::ngspice::kit_library $kit]
-    lassign [punvar::datasheet::runs_text $values_path $restored $limits [punvar::design::load $design_path] \
-        $runs $library] fresh least extra - hand simulated
+    lassign [punvar::datasheet::runs_text $values_path $restored $large_path $limits \
+        [punvar::design::load $design_path] $runs $library] fresh least extra - hand simulated
     punvar::schematic::save $fresh_path $fresh
     if {![file readable $committed_path]} {
         error "the committed datasheet $committed_path can't be read"

@@ -364,9 +364,59 @@ proc punvar::datasheet::settling_run {netlist limits library runs} {
     return [dict get $printed step tau]
 }
 
+# The largest input power of the committed large-signal study in path:
+# the eight least corners as a table, the least power, its corners and the
+# count of corners. Every corner must have a power found or bounded.
+proc punvar::datasheet::largest_power {path} {
+    set largest [punvar::design::read_data $path "the committed large-signal study" largest]
+    set figures [punvar::design::read_data $path "the committed large-signal study" figures]
+    set order {}
+    dict for {name entry} $largest {
+        foreach key {dbm bound} {
+            if {![dict exists $entry $key]} {
+                error "the committed large-signal study $path has no $key at $name"
+            }
+        }
+        lappend order [list $name [dict get $entry dbm]]
+    }
+    if {[llength $order] == 0} {
+        error "the committed large-signal study $path has no corner"
+    }
+    set order [lsort -integer -index 1 [lsort -index 0 $order]]
+    set least [lindex $order 0 1]
+    set setting [lmap item $order {expr {[lindex $item 1] == $least ? [lindex $item 0] : [continue]}}]
+    # The figures come from the same committed file as in the check, so
+    # they are held as text, not to the tolerance of a unit
+    set table [list [list corner "largest power (dBm)" "missed 1 dB above" "phase range, deg" "loss variation, dB" \
+        "mean loss, dB"]]
+    foreach item [lrange $order 0 7] {
+        lassign $item name dbm
+        set entry [dict get $largest $name]
+        set bound [dict get $entry bound]
+        set shown [format %+d $dbm]
+        if {$bound ne "found"} {
+            set shown "$bound $shown"
+        }
+        set missed -
+        if {[dict exists $entry missed]} {
+            set missed [join [dict get $entry missed] {, }]
+        }
+        set row [list $name $shown $missed]
+        foreach figure {phase_range_deg loss_variation_db loss_mean_db} format {%.2f %.3f %.3f} {
+            if {$bound eq "below" || ![dict exists $figures $name $dbm $figure]} {
+                lappend row -
+            } else {
+                lappend row [format $format [dict get $figures $name $dbm $figure]]
+            }
+        }
+        lappend table $row
+    }
+    return [list $table $least $setting [llength $order]]
+}
+
 # doc/phase_term_runs.rst from signoff's values, the restored runs and
-# their Gamma tables
-proc punvar::datasheet::runs_text {values_path restored limits design runs library} {
+# their Gamma tables, and the committed large-signal study in large
+proc punvar::datasheet::runs_text {values_path restored large limits design runs library} {
     variable signoff_rows
     variable mismatch_rows
     variable cut_volts
@@ -442,6 +492,8 @@ proc punvar::datasheet::runs_text {values_path restored limits design runs libra
             [format %.1f [expr {[dict get $headroom $name extra] * 1e15}]]]
     }
 
+    lassign [largest_power $large] power_table least_dbm setting counted
+
     lassign [settling_hand $design] ohm farads hand
     set simulated [settling_run [file join $restored phase_term.spice] $limits $library $runs]
     set settling_table [list {figure "hand calculation (ns)" "simulated step, tt (ns)"} \
@@ -469,6 +521,13 @@ proc punvar::datasheet::runs_text {values_path restored limits design runs libra
         the restored netlist's Gamma at the locked corners and the 30 crossings of the crossing grid\
         (\`\`make restored\`\`, \`\`punvar datasheet-runs\`\`). The least is set by $least; the eight least\
         are:" "" [punvar::figures::rst_table $headroom_table] "" \
+        "Largest input power" "-------------------" "" \
+        "The largest available power at \`\`rf\`\` for which every binding row holds, with the control over 0 to\
+        3.3 V and cut to $cut_volts V, found by bisection on whole dBm between -20 and +10 dBm in the large-signal\
+        study on the restored netlist (\`\`make largesignal-all\`\`: the transient bench with a 50 ohm source at\
+        $counted corners, the locked corners and the crossing grid, committed as its figures file and held in CI at\
+        tt, sf_hot and the worst crossing by \`\`make largesignal\`\`). The least is [format %+d $least_dbm] dBm\
+        available, set by [join $setting {, }]; the eight least are:" "" [punvar::figures::rst_table $power_table] "" \
         "Control settling" "----------------" "" \
         "The bias resistor and the capacitance on \`\`tune\`\` set how fast the phase follows \`\`ctl\`\`. By\
         hand at tt, the bias resistor is [format %.1f [expr {$ohm / 1e3}]] kohm and the bypass MIM beside the\

@@ -11,6 +11,16 @@ namespace eval punvar::largesignal {
     variable agree_db 0.005
     variable stop_share 0.999
     variable limit_periods 400
+    # the periods of the source's start before any window of a point or
+    # of its probes
+    variable lead 2
+    # The probes before each point's transient (the bench says why): the
+    # periods of each of their two windows, the second probe's start from
+    # the point in volts, and the squared difference of the first two
+    # probes' drifts above which the start is moved
+    variable probe_window 2
+    variable probe_shift -0.01
+    variable probe_floor 1e-10
     variable lowest_dbm -20
     variable highest_dbm 10
     # a matched 50 ohm load at -10 dBm sees 0.1 V peak
@@ -19,12 +29,15 @@ namespace eval punvar::largesignal {
     variable calibration_db 0.1
     variable check_dbm -40
     variable check_goal {phase_range_deg 0.3 loss_variation_db 0.02 loss_mean_db 0.02}
+    # the fresh study's figures at the largest power against the committed
+    # study's, as the datasheet's tables made after the runs are held
+    variable committed_goal {phase_range_deg 0.05 loss_variation_db 0.005 loss_mean_db 0.005}
     # the binding rows, their figures and bounds
     variable rows {phase_range_deg min loss_variation_db max loss_mean_db max}
     variable columns {time rf src}
 
-    namespace export grid fundamental read_wave windows agree settled point bench_words \
-        coarse_bench deck next_power narrow bisect misses calibration_error check_rows prepare calibration calibrate run
+    namespace export grid fundamental read_wave windows agree settled probe spread point bench_words \
+        coarse_bench deck next_power narrow bisect misses level_misses reach against_committed forms forms_row shown_power calibration_error check_rows prepare calibration calibrate run
 }
 
 proc punvar::largesignal::grid {} {
@@ -151,8 +164,9 @@ proc punvar::largesignal::windows {wave} {
     return $result
 }
 
-# whether two Gammas agree within the settling bounds, in phase and in loss
-proc punvar::largesignal::agree {one other} {
+# Whether two Gammas agree within the settling bounds over spread, in
+# phase and in loss
+proc punvar::largesignal::agree {one other {spread 1}} {
     variable agree_deg
     variable agree_db
     set turn [expr {[punvar::complex::arg_deg $other] - [punvar::complex::arg_deg $one]}]
@@ -160,34 +174,96 @@ proc punvar::largesignal::agree {one other} {
     set loss [expr {10.0 * log10([punvar::complex::abs2 $one] / [punvar::complex::abs2 $other])}]
     # a hair of rounding is allowed, so that a difference of exactly the
     # bound agrees
-    return [expr {abs($turn) <= $agree_deg * (1 + 1e-9) && abs($loss) <= $agree_db * (1 + 1e-9)}]
+    return [expr {abs($turn) * $spread <= $agree_deg * (1 + 1e-9) && abs($loss) * $spread <= $agree_db * (1 + 1e-9)}]
 }
 
 # the index of the later window of the first two successive windows that
-# agree, or -1 where none do
-proc punvar::largesignal::settled {gammas} {
+# agree within the bounds over spread, or -1 where none do
+proc punvar::largesignal::settled {gammas {spread 1}} {
     for {set i 1} {$i < [llength $gammas]} {incr i} {
-        if {[agree [lindex $gammas [expr {$i - 1}]] [lindex $gammas $i]]} {
+        if {[agree [lindex $gammas [expr {$i - 1}]] [lindex $gammas $i] $spread]} {
             return $i
         }
     }
     return -1
 }
 
-# One point's run: whether it settled, the periods it took, and the Gamma
-# and fundamentals of the window where it did.
+# A probe's waveform as {level drift}: Gamma over its second window and
+# its change from the first, the windows being probe_window periods each
+# after the lead. The probe must hold both windows.
+proc punvar::largesignal::probe {path} {
+    variable lead
+    variable probe_window
+    lassign [read_wave $path] times rf src
+    set frequency $punvar::characterise::frequency
+    set step [expr {[lindex $times 1] - [lindex $times 0]}]
+    if {[llength $times] < 2 || $step <= 0} {
+        error "probe $path does not advance in time"
+    }
+    set per_period [expr {1.0 / ($frequency * $step)}]
+    if {abs($per_period - round($per_period)) > 1e-3} {
+        error [format "probe %s: a step of %.6g s gives %.4f samples a period, not a whole number" $path $step $per_period]
+    }
+    set per_period [expr {int(round($per_period))}]
+    set size [expr {$probe_window * $per_period}]
+    set first [expr {$lead * $per_period}]
+    if {[llength $times] < $first + 2 * $size} {
+        error "probe $path holds [llength $times] samples, fewer than the [expr {$first + 2 * $size}] of its two windows"
+    }
+    set gammas {}
+    foreach start [list $first [expr {$first + $size}]] {
+        set last [expr {$start + $size - 1}]
+        set part [lrange $times $start $last]
+        set at_rf [fundamental $part [lrange $rf $start $last] $frequency]
+        set at_src [fundamental $part [lrange $src $start $last] $frequency]
+        lappend gammas [punvar::complex::sub [punvar::complex::scale [punvar::complex::div $at_rf $at_src] 2.0] {1.0 0.0}]
+    }
+    lassign $gammas one two
+    return [list $two [punvar::complex::sub $two $one]]
+}
+
+# The factor by which the settling bounds shrink, from the first two
+# probes, each {level drift}: the change of level between them over the
+# change of their drifts is q / (1 - q), q being what is left of the slow
+# mode after one probe window; after a window of 8 periods q8 = q^(8 /
+# probe_window) is left, and what is still to come after a change d
+# between two windows is d q8 / (1 - q8). At least 1, and 1 where the
+# drifts do not differ.
+proc punvar::largesignal::spread {first second} {
+    variable window
+    variable probe_window
+    lassign $first level_one drift_one
+    lassign $second level_two drift_two
+    set norm [punvar::complex::abs2 [punvar::complex::sub $drift_two $drift_one]]
+    if {$norm <= 0} {
+        return 1.0
+    }
+    set factor [expr {sqrt([punvar::complex::abs2 [punvar::complex::sub $level_two $level_one]] / $norm)}]
+    set left [expr {($factor / (1.0 + $factor)) ** (double($window) / $probe_window)}]
+    return [expr {max(1.0, $left / (1.0 - $left))}]
+}
+
+# One point's run: whether it settled, the periods it took with the lead,
+# the spread of its bounds, and the Gamma and fundamentals of the window
+# where it did. The waveform wave_V, which starts after the lead, lies
+# beside its probes probe_V and shifted_V.
 proc punvar::largesignal::point {path} {
     variable window
+    variable lead
     set parts [windows [read_wave $path]]
     if {[llength $parts] < 2} {
         error "waveform $path holds [llength $parts] whole windows of $window periods, at least 2 are needed"
     }
-    set index [settled [lmap part $parts {lindex $part 0}]]
+    set folder [file dirname $path]
+    set word [string range [file tail $path] [string length wave_] end]
+    set spread [spread [probe [file join $folder probe_$word]] [probe [file join $folder shifted_$word]]]
+    set index [settled [lmap part $parts {lindex $part 0}] $spread]
     if {$index < 0} {
-        return [dict create settled 0 periods [expr {[llength $parts] * $window}]]
+        return [dict create settled 0 periods [expr {$lead + [llength $parts] * $window}] spread $spread]
     }
     lassign [lindex $parts $index] gamma rf src
-    return [dict create settled 1 periods [expr {($index + 1) * $window}] gamma $gamma rf $rf src $src]
+    return [dict create settled 1 periods [expr {$lead + ($index + 1) * $window}] spread $spread \
+        gamma $gamma rf $rf src $src]
 }
 
 # The control values of the bench's one "foreach point" line, which must
@@ -236,10 +312,16 @@ proc punvar::largesignal::deck {bench library corner netlist power} {
     variable agree_deg
     variable agree_db
     variable stop_share
+    variable lead
+    variable probe_window
+    variable probe_shift
+    variable probe_floor
     set head [punvar::ngspice::model_lines $library $corner]
     lappend head ".temp [dict get $corner temp]" ".include [file normalize $netlist]" \
         ".param power_dbm = $power" ".csparam periods = $limit_periods" \
-        ".csparam turn_deg = [expr {$agree_deg * $stop_share}]" ".csparam loss_db = [expr {$agree_db * $stop_share}]"
+        ".csparam turn_deg = [expr {$agree_deg * $stop_share}]" ".csparam loss_db = [expr {$agree_db * $stop_share}]" \
+        ".csparam lead = $lead" ".csparam probe_window = $probe_window" \
+        ".csparam probe_shift = $probe_shift" ".csparam probe_floor = $probe_floor"
     set text [punvar::ngspice::deck $bench $head]
     bench_words $text
     return $text
@@ -291,6 +373,24 @@ proc punvar::largesignal::misses {figures limits} {
         set value [dict get $figures $figure]
         if {($bound eq "min" && $value < $limit) || ($bound eq "max" && $value > $limit)} {
             lappend missed $figure
+        }
+    }
+    return $missed
+}
+
+# The binding rows that a level's Gamma table (in the grid's order) misses:
+# over the whole control range, and with the control cut to the
+# datasheet's cut, where a row missed only there is named with the cut
+proc punvar::largesignal::level_misses {table limits} {
+    variable step
+    set cut [expr {int(round($punvar::datasheet::cut_volts / $step)) + 1}]
+    if {[llength $table] <= $cut} {
+        error "a level's table of [llength $table] points does not reach past the cut to $punvar::datasheet::cut_volts V"
+    }
+    set missed [misses [punvar::figures::binding $table] $limits]
+    foreach figure [misses [punvar::figures::binding [lrange $table 0 [expr {$cut - 1}]]] $limits] {
+        if {$figure ni $missed} {
+            lappend missed "$figure to $punvar::datasheet::cut_volts V"
         }
     }
     return $missed
@@ -363,12 +463,24 @@ proc punvar::largesignal::job {kind corner power} {
         deck [deck [dict get $context bench] [dict get $context library] $corner $netlist $power]]
 }
 
+# the periods at which the bench stops a point that has not settled: the
+# lead and the whole windows within the limit
+proc punvar::largesignal::reach {} {
+    variable lead
+    variable window
+    variable limit_periods
+    return [expr {$lead + (($limit_periods - $lead) / $window) * $window}]
+}
+
 # The jobs that follow a finished run: the bisection's next power after a
-# level. A point that has not settled by the limit is an error, and so is
-# one whose run ended short of the limit before it settled.
+# level. A level with a point that has not settled by the limit does not
+# hold, since its figures are not known; in the calibration and the check
+# such a point is an error, and so is a point whose run ended short of the
+# limit before it settled.
 proc punvar::largesignal::follow {name log} {
     variable jobs
     variable levels
+    variable unsettled
     variable states
     variable context
     variable limit_periods
@@ -386,7 +498,7 @@ proc punvar::largesignal::follow {name log} {
         set entry [point [file join [dict get $job folder] wave_$word]]
         if {[dict get $entry settled]} {
             dict set levels($key) $word $entry
-        } elseif {[dict get $entry periods] < $limit_periods} {
+        } elseif {[dict get $entry periods] < [reach]} {
             lappend short "$word V after [dict get $entry periods]"
         } else {
             lappend open $word
@@ -396,17 +508,21 @@ proc punvar::largesignal::follow {name log} {
     if {[llength $short] > 0} {
         error "$where the run left points before they settled: [join $short {, }] periods"
     }
-    if {[llength $open] > 0} {
-        error "$where the points at [join $open {, }] V did not settle within $limit_periods periods"
+    if {[llength $open] > 0 && $kind ne "level"} {
+        error "$where the points at [join $open {, }] V did not settle within [reach] periods"
     }
     if {$kind ne "level"} {
         return {}
     }
 
     set name [dict get $corner name]
-    set figures [punvar::figures::binding [table $levels($key)]]
-    set missed [misses $figures [dict get $context limits]]
-    set states($name) [narrow $states($name) $power [expr {[llength $missed] == 0}]]
+    if {[llength $open] > 0} {
+        set unsettled($key) $open
+        set holds 0
+    } else {
+        set holds [expr {[llength [level_misses [table $levels($key)] [dict get $context limits]]] == 0}]
+    }
+    set states($name) [narrow $states($name) $power $holds]
     set next [next_power $states($name)]
     if {$next eq ""} {
         return {}
@@ -415,7 +531,8 @@ proc punvar::largesignal::follow {name log} {
 }
 
 # The corners of names: a locked corner, a crossing of the crossing grid,
-# "locked" for every locked corner, or "worst" for the crossing with the
+# "locked" for every locked corner, "grid" for every crossing of the
+# crossing grid, or "worst" for the crossing with the
 # least extra capacitance at rf as the datasheet finds it, from the Gamma
 # tables of make restored in gamma.
 proc punvar::largesignal::corners_of {names corners gamma limits} {
@@ -424,6 +541,8 @@ proc punvar::largesignal::corners_of {names corners gamma limits} {
     foreach name $names {
         if {$name eq "locked"} {
             set more $corners
+        } elseif {$name eq "grid"} {
+            set more [punvar::corners::grid $corners]
         } elseif {$name eq "worst"} {
             set more [punvar::corners::named $known [list [worst_crossing $gamma $corners $limits]]]
         } else {
@@ -460,9 +579,11 @@ proc punvar::largesignal::prepare {bench library netlist runs limits} {
     variable context
     variable jobs
     variable levels
+    variable unsettled
     variable states
     array unset jobs
     array unset levels
+    array unset unsettled
     array unset states
     set load [file join $runs largesignal load_50.spice]
     punvar::schematic::save $load "* generated by punvar largesignal: 50 ohm in place of the block, for the calibration\n.subckt\
@@ -492,6 +613,47 @@ proc punvar::largesignal::calibrate {bench library corner runs workers} {
 }
 
 
+# The largest power of each corner of largest, with its figures in
+# figures, against a committed study read from path: the same power and
+# bound, and at that power the binding figures within goal. A corner that
+# the committed study lacks, or a figure missing from either, fails.
+# Returns {corner dbm committed_dbm figure difference pass} rows.
+proc punvar::largesignal::against_committed {largest figures path} {
+    variable committed_goal
+    set committed_largest [punvar::design::read_data $path "the committed large-signal study" largest]
+    set committed_figures [punvar::design::read_data $path "the committed large-signal study" figures]
+    set rows {}
+    dict for {name entry} $largest {
+        if {![dict exists $committed_largest $name]} {
+            error "the committed large-signal study $path has no corner $name"
+        }
+        set other [dict get $committed_largest $name]
+        foreach key {dbm bound} {
+            if {![dict exists $other $key]} {
+                error "the committed large-signal study $path has no $key at $name"
+            }
+        }
+        set same [expr {[dict get $entry dbm] == [dict get $other dbm] && [dict get $entry bound] eq [dict get $other bound]}]
+        lappend rows [list $name [dict get $entry bound] [dict get $entry dbm] [dict get $other bound] [dict get $other dbm] \
+            power - $same]
+        if {!$same || [dict get $entry bound] eq "below"} {
+            continue
+        }
+        set power [dict get $entry dbm]
+        dict for {figure goal} $committed_goal {
+            foreach source [list $figures $committed_figures] {
+                if {![dict exists $source $name $power $figure]} {
+                    error "no $figure at $name and $power dBm in the fresh or the committed large-signal study"
+                }
+            }
+            set difference [expr {[dict get $figures $name $power $figure] - [dict get $committed_figures $name $power $figure]}]
+            lappend rows [list $name [dict get $entry bound] $power [dict get $other bound] [dict get $other dbm] \
+                $figure $difference [expr {abs($difference) <= $goal}]]
+        }
+    }
+    return $rows
+}
+
 # The calibration, then the comparison at check_dbm with the rf deck and
 # the bisection per corner in one pool whose runs start the ones that
 # follow them. Writes the figures of every level and the largest power
@@ -501,7 +663,9 @@ proc punvar::largesignal::run {options} {
     variable context
     variable jobs
     variable levels
+    variable unsettled
     variable states
+    variable limit_periods
     variable calibration_dbm
     variable calibration_db
     variable calibration_volts
@@ -577,11 +741,23 @@ proc punvar::largesignal::run {options} {
     foreach corner $study {
         set name [dict get $corner name]
         set powers [dict create]
-        foreach key [lsort -index 2 -integer [array names levels [list level $name *]]] {
+        set keys {}
+        foreach job [array names jobs] {
+            set entry $jobs($job)
+            if {[dict get $entry kind] eq "level" && [dict get $entry corner name] eq $name} {
+                lappend keys [list level $name [dict get $entry power]]
+            }
+        }
+        foreach key [lsort -index 2 -integer $keys] {
             set power [lindex $key 2]
+            if {[info exists unsettled($key)]} {
+                # a level with a point that did not settle has no figures
+                dict set powers $power [dict create missed settling unsettled $unsettled($key) periods [reach]]
+                continue
+            }
             set entries $levels($key)
             set values [punvar::figures::binding [table $entries]]
-            dict set values missed [misses $values $limits]
+            dict set values missed [level_misses [table $entries] $limits]
             dict set values periods [tcl::mathfunc::max {*}[lmap {word entry} $entries {dict get $entry periods}]]
             dict set powers $power $values
         }
@@ -596,19 +772,28 @@ proc punvar::largesignal::run {options} {
         if {$bound ne "at least"} {
             dict set entry above $high
             dict set entry missed [dict get $powers $high missed]
+            if {[dict exists $powers $high unsettled]} {
+                dict set entry unsettled [dict get $powers $high unsettled]
+            }
         }
         dict set largest $name $entry
     }
     set seconds [expr {([clock milliseconds] - $begin) / 1000.0}]
 
-    set text "# generated by punvar largesignal from [file normalize $netlist], do not edit\n"
+    set shown_netlist [file normalize $netlist]
+    set prefix "[file normalize $root]/"
+    if {[string first $prefix $shown_netlist] == 0} {
+        set shown_netlist [string range $shown_netlist [string length $prefix] end]
+    }
+    set text "# generated by punvar largesignal from $shown_netlist, do not edit\n"
     append text "# the source's fundamental at rf into 50 ohm at $calibration_dbm dBm, its deviation from\
         $calibration_volts V in dB\n"
     append text [list set calibration [dict create dbm $calibration_dbm deviation_db $deviation holds $calibrated]]\n
     append text "# the binding figures at $check_dbm dBm beside the rf deck's on the same [llength $words] points\n"
     append text [list set check $check]\n
     append text "# the binding figures per corner and available power in dBm, the rows missed and the longest\
-        settling in periods\n"
+        settling in periods; a level with a point that did not settle within [reach] periods misses\
+        settling, names the points and has no figures\n"
     append text [list set figures $figures]\n
     append text "# the largest available power in dBm at which every binding row holds, per corner, by bisection\
         between $lowest_dbm and $highest_dbm dBm: found, at least $highest_dbm, or below $lowest_dbm; above is the\
@@ -640,20 +825,119 @@ proc punvar::largesignal::run {options} {
         if {$bound ne "found"} {
             set shown "$bound $shown"
         }
-        set missed [expr {[dict exists $entry missed] ? "[join [dict get $entry missed] {, }] at [format %+d [dict get $entry above]]" : "-"}]
+        set missed -
+        if {[dict exists $entry missed]} {
+            set missed [join [dict get $entry missed] {, }]
+            if {[dict exists $entry unsettled]} {
+                append missed " ([join [dict get $entry unsettled] {, }] V)"
+            }
+            append missed " at [format %+d [dict get $entry above]]"
+        }
         if {$bound eq "below"} {
             set at [dict get $figures $name $lowest_dbm]
         } else {
             set at [dict get $figures $name $dbm]
         }
         set longest [tcl::mathfunc::max {*}[lmap {power values} [dict get $figures $name] {dict get $values periods}]]
-        lappend table [list $name $shown $missed [format %.2f [dict get $at phase_range_deg]] \
-            [format %.3f [dict get $at loss_variation_db]] [format %.3f [dict get $at loss_mean_db]] \
-            [dict get $at periods] $longest]
+        set shown_figures {}
+        foreach figure {phase_range_deg loss_variation_db loss_mean_db} format {%.2f %.3f %.3f} {
+            lappend shown_figures [expr {[dict exists $at $figure] ? [format $format [dict get $at $figure]] : "-"}]
+        }
+        lappend table [list $name $shown $missed {*}$shown_figures [dict get $at periods] $longest]
     }
     lappend lines "the largest available power at which every binding row holds, by bisection to 1 dB (figures at\
         that power, or at $lowest_dbm dBm where it fails):" [punvar::figures::rst_table $table]
+    set kept 1
+    if {$committed ne ""} {
+        set rows [against_committed $largest $figures $committed]
+        set table [list [list corner "largest power (dBm)" "committed (dBm)" figure difference goal verdict]]
+        foreach row $rows {
+            lassign $row name bound dbm other_bound other_dbm figure difference holds
+            if {!$holds} {
+                set kept 0
+            }
+            set goal [expr {$figure eq "power" ? "equal" : [dict get $punvar::largesignal::committed_goal $figure]}]
+            set shown -
+            if {$figure ne "power"} {
+                set shown [format %+.4f $difference]
+            }
+            lappend table [list $name "$bound [format %+d $dbm]" "$other_bound [format %+d $other_dbm]" $figure $shown \
+                $goal [expr {$holds ? "pass" : "STALE"}]]
+        }
+        lappend lines "the largest power and its figures against the committed study $committed:" \
+            [punvar::figures::rst_table $table]
+    }
     lappend lines [format "largesignal: %d ngspice runs on %d workers in %.1f s; figures in %s" \
         [expr {[array size jobs] + [llength $checked]}] $workers $seconds $data]
-    return [list [join $lines \n] [expr {$calibrated && $agreed && $bottom}]]
+    return [list [join $lines \n] [expr {$calibrated && $agreed && $bottom && $kept}]]
+}
+
+# The form comparison's large-signal column: the study at every locked
+# corner on the lumped schematic of each form's candidate that punvar
+# forms wrote under forms, each form's figures in out/FORM/largest.tcl,
+# and the table of the least largest power per form. A corner that misses
+# a row at the lowest power (a candidate that fails the small-signal
+# rows) is reported as such, not as an error.
+proc punvar::largesignal::forms {options} {
+    variable lowest_dbm
+    dict with options {}
+    set rows [list [list form "largest power (dBm)" "set by" "missed 1 dB above" "at tt (dBm)"]]
+    set lines {}
+    foreach form $punvar::size::forms {
+        set netlist [file join $forms_folder $form lumped.spice]
+        if {![file readable $netlist]} {
+            error "the lumped schematic $netlist of $form can't be read; run punvar forms first"
+        }
+        set folder [file join $out $form]
+        lassign [run [dict create root $root netlist $netlist limits_path $limits_path \
+            corner_names locked check_names tt committed "" out $folder \
+            runs [file join $runs $form] kit $kit workers $workers]] text
+        lappend lines "$form:" $text
+        set largest [punvar::design::read_data [file join $folder largest.tcl] "the study of $form" largest]
+        lappend rows [forms_row $form $largest]
+    }
+    set table "[punvar::figures::rst_table $rows]\n"
+    return [list $table [join $lines \n]]
+}
+
+# One form's row of the column from its largest powers by corner: the
+# least power with every corner that sets it and the rows missed 1 dB
+# above at the first of them, and the power at tt. Corners that miss a row
+# at the lowest power (below it) set the row where there are any.
+proc punvar::largesignal::forms_row {form largest} {
+    variable lowest_dbm
+    set order {}
+    dict for {name entry} $largest {
+        foreach key {dbm bound} {
+            if {![dict exists $entry $key]} {
+                error "the study of $form has no $key at $name"
+            }
+        }
+        # below the span ranks under every power of it
+        set rank [expr {[dict get $entry bound] eq "below" ? $lowest_dbm - 1 : [dict get $entry dbm]}]
+        lappend order [list $name $rank]
+    }
+    if {[llength $order] == 0} {
+        error "the study of $form has no corner"
+    }
+    set order [lsort -integer -index 1 [lsort -index 0 $order]]
+    set least [lindex $order 0 1]
+    set setting [lmap item $order {expr {[lindex $item 1] == $least ? [lindex $item 0] : [continue]}}]
+    set first [dict get $largest [lindex $setting 0]]
+    set missed [expr {[dict exists $first missed] ? [join [dict get $first missed] {, }] : "-"}]
+    set at_tt -
+    if {[dict exists $largest tt]} {
+        set at_tt [shown_power [dict get $largest tt]]
+    }
+    return [list $form [shown_power $first] [join $setting {, }] $missed $at_tt]
+}
+
+# a largest power as the tables show it: the power with its sign, after
+# "at least" or "below" where it is a bound
+proc punvar::largesignal::shown_power {entry} {
+    set shown [format %+d [dict get $entry dbm]]
+    if {[dict get $entry bound] ne "found"} {
+        set shown "[dict get $entry bound] $shown"
+    }
+    return $shown
 }

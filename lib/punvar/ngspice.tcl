@@ -191,9 +191,10 @@ proc punvar::ngspice::read_prints {name text} {
 # each. A job is a name, a folder and the deck text. Returns the log text of
 # each job by name; any failed job is an error after all have ended. follow,
 # where given, is called with the name and log of each job that ends well
-# and returns the jobs that follow it, which go before the queued ones so
-# that a chain of runs keeps its pace. An error of follow empties the queue
-# and fails the pool once the running jobs end.
+# and returns the jobs that follow it, which join the back of the queue, so
+# that more chains of runs than workers share them and the pool ends with
+# its work spread evenly. An error of follow empties the queue and fails
+# the pool once the running jobs end.
 proc punvar::ngspice::run_pool {jobs workers {follow ""}} {
     variable pool
     set program [auto_execok ngspice]
@@ -231,7 +232,7 @@ proc punvar::ngspice::run_pool {jobs workers {follow ""}} {
                 set follow ""
                 break
             }
-            dict set pool queue [concat $more [dict get $pool queue]]
+            dict set pool queue [concat [dict get $pool queue] $more]
         }
     }
     if {[llength [dict get $pool failures]] > 0} {

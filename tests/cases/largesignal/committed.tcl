@@ -1,0 +1,3 @@
+# a committed large-signal study for the tests: tt holds to +3 dBm, sf_hot to -8 dBm
+set largest {tt {dbm 3 bound found above 4 missed phase_range_deg} sf_hot {dbm -8 bound found above -7 missed phase_range_deg}}
+set figures {tt {3 {phase_range_deg 45.90 loss_variation_db 0.640 loss_mean_db 1.740 missed {} periods 120} 4 {phase_range_deg 44.80 loss_variation_db 0.750 loss_mean_db 1.790 missed phase_range_deg periods 130}} sf_hot {-8 {phase_range_deg 45.30 loss_variation_db 0.120 loss_mean_db 1.570 missed {} periods 40} -7 {phase_range_deg 44.70 loss_variation_db 0.140 loss_mean_db 1.572 missed phase_range_deg periods 40}}}
