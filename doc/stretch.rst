@@ -86,3 +86,64 @@ pending row punvar:linearity:phase_span_mid and the listed miss mid-span
 keep the span printed. A tag that needs evenly spaced phase steps sets
 them by a control table (the phase against Vctl is in the datasheet's
 plots), not by a straight line.
+
+The table gives the span at the corners where it is least and greatest,
+beside the phase range of the same run, for the block and for each form's
+candidate of ``punvar forms`` (the smallest passing one, or the best
+failing one of a form that none passes). The nFET candidates, like the
+block, turn at most 2.50 deg inside the mid half at every corner, while
+the pFET candidates turn most of their range there (48.16 of 48.84 deg for
+pair_p at sf_cold) but meet none of the binding rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 10 9 9 10 9 16
+
+   * - Design
+     - Least span (deg)
+     - At
+     - Phase range there (deg)
+     - Greatest span (deg)
+     - At
+     - Phase range there (deg)
+     - Run
+   * - the block, restored netlist
+     - 1.03
+     - sf_cold
+     - 71.41
+     - 1.79
+     - fs_hot
+     - 56.38
+     - ``make restored``, kit cards
+   * - pair_n (W 5 um, L 2 um, 48 fingers a side)
+     - 1.50
+     - sf_cold
+     - 69.57
+     - 2.50
+     - fs_hot
+     - 56.57
+     - ``punvar forms``, lumped schematic, kit cards
+   * - pair_p (W 7 um, L 2 um, 88 fingers a side)
+     - 18.80
+     - fs_hot
+     - 43.67
+     - 48.16
+     - sf_cold
+     - 48.84
+     - ``punvar forms``, lumped schematic, kit cards
+   * - single_n (W 5 um, L 2 um, 56 fingers)
+     - 1.03
+     - sf_cold
+     - 72.74
+     - 1.79
+     - fs_hot
+     - 57.35
+     - ``punvar forms``, lumped schematic, kit cards
+   * - single_p (W 7 um, L 2 um, 56 fingers)
+     - 16.72
+     - fs_hot
+     - 41.82
+     - 46.27
+     - sf_cold
+     - 46.97
+     - ``punvar forms``, lumped schematic, kit cards

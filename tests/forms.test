@@ -270,6 +270,28 @@ test lumped-garbled {a finger that the form does not have fails} -body {
         {form single_n fingers 2} $lumps
 } -returnCodes error -match glob -result {a single_n netlist has no finger XM_B*}
 
+# the rows of the form comparison
+
+# The phase rises by 2, 3, 4 and 5 deg across the window's five points,
+# a span of 14 deg, and by far more outside it.
+set span_phases {0.0 -40 0.4 -20 0.825 10 1.2 12 1.65 15 2.1 19 2.475 24 3.0 30 3.3 32}
+set span_lines [list "vctl gre gim"]
+foreach {vctl degrees} $span_phases {
+    set radians [expr {$degrees * acos(-1.0) / 180.0}]
+    lappend span_lines [format "%.3f %.12f %.12f" $vctl [expr {0.5 * cos($radians)}] [expr {0.5 * sin($radians)}]]
+}
+write_file [file join $scratch span gamma.txt] "[join $span_lines \n]\n"
+
+test forms-row-span {a kit row's span column is the mid-half span of its run, 14 deg by hand, and an NQS row has none} -body {
+    set simulated [punvar::restore::rf_figures [file join $scratch span]]
+    lassign [punvar::compare::forms_row pair_n kit tt $simulated $simulated] kit_row
+    lassign [punvar::compare::forms_row pair_n nqs tt $simulated $simulated] nqs_row
+    set lines [split [punvar::compare::forms_check_table [list $kit_row $nqs_row]] \n]
+    set spans [lmap line [lrange $lines 3 4] {lindex $line end}]
+    set table [punvar::figures::read_table [file join $scratch span gamma.txt]]
+    list [format %.6f [lindex $kit_row end]] [format %.2f [punvar::figures::phase_span_mid_deg $table]] $spans
+} -result {14.000000 14.00 {14.00 -}}
+
 # each form's schematic, netlisted and run at tt against the prediction
 # without wiring, which holds the single's bypass at another size than
 # the characterised one
@@ -308,6 +330,15 @@ foreach form {pair_n pair_p single_n single_p} {
         set beyond [lsearch -all -inline -index 0 [dict get $check misses] $form]
         list [expr {[llength $kit_rows] == [llength $corners]}] $beyond
     } -result {1 {}}
+}
+
+foreach form {pair_n pair_p single_n single_p} {
+    test forms-span-$form "the span column of the $form candidate's kit row at tt is the mid-half span of its run's Gamma table" -body {
+        set row [lsearch -inline -index 2 [lsearch -all -inline -index 1 \
+            [lsearch -all -inline -index 0 [dict get $check rows] $form] kit] tt]
+        set table [punvar::figures::read_table [file join $root build runs forms_$form forms_${form}_rf_tt gamma.txt]]
+        expr {[lindex $row 9] == [punvar::figures::phase_span_mid_deg $table]}
+    } -result 1
 }
 
 cleanupTests

@@ -731,7 +731,6 @@ proc punvar::compare::search_results {path} {
 # designs}: a row per form and corner, the rows beyond the goal, and each
 # form's design.
 proc punvar::compare::forms_check {options results} {
-    set goal $punvar::design::goal
     dict with options {}
     set library [punvar::ngspice::kit_library $kit]
     set corners [punvar::corners::read $limits]
@@ -761,16 +760,7 @@ proc punvar::compare::forms_check {options results} {
             $root $runs $library $workers forms_$form rf]
         foreach {model predicted} [list kit $kit_predicted nqs $nqs_predicted] {
             dict for {corner values} $predicted {
-                set row [list $form $model $corner]
-                set beyond 0
-                foreach figure {phase_range_deg loss_variation_db loss_mean_db} {
-                    set p [dict get $values $figure]
-                    set v [dict get $simulated $model $corner $figure]
-                    lappend row $p $v
-                    if {$model eq "kit" && abs($p - $v) > [dict get $goal $figure]} {
-                        set beyond 1
-                    }
-                }
+                lassign [forms_row $form $model $corner $values [dict get $simulated $model $corner]] row beyond
                 lappend rows $row
                 if {$beyond} {
                     lappend misses $row
@@ -781,14 +771,40 @@ proc punvar::compare::forms_check {options results} {
     return [list $rows $misses $designs]
 }
 
+# One row of the form comparison: the prediction and the run of each
+# binding figure, then on the kit cards the run's mid-half phase span.
+# Returns {row beyond}, beyond set where a kit-card figure misses the goal.
+proc punvar::compare::forms_row {form model corner predicted simulated} {
+    set goal $punvar::design::goal
+    set row [list $form $model $corner]
+    set beyond 0
+    foreach figure {phase_range_deg loss_variation_db loss_mean_db} {
+        set p [dict get $predicted $figure]
+        set v [dict get $simulated $figure]
+        lappend row $p $v
+        if {$model eq "kit" && abs($p - $v) > [dict get $goal $figure]} {
+            set beyond 1
+        }
+    }
+    if {$model eq "kit"} {
+        lappend row [dict get $simulated phase_span_mid_deg]
+    }
+    return [list $row $beyond]
+}
+
 # the lumped schematic runs beside the predictions
 proc punvar::compare::forms_check_table {rows} {
-    set table [list {form cards corner "phase pred" "phase sim" "lv pred" "lv sim" "mean pred" "mean sim"}]
+    set table [list {form cards corner "phase pred" "phase sim" "lv pred" "lv sim" "mean pred" "mean sim" "span sim"}]
     foreach row $rows {
         lassign $row form model corner
         set cells [list $form [expr {$model eq "kit" ? "kit" : "acnqsmod = 1"}] $corner]
-        foreach value [lrange $row 3 end] format {%.2f %.2f %.3f %.3f %.3f %.3f} {
+        foreach value [lrange $row 3 8] format {%.2f %.2f %.3f %.3f %.3f %.3f} {
             lappend cells [format $format $value]
+        }
+        if {[llength $row] > 9} {
+            lappend cells [format %.2f [lindex $row 9]]
+        } else {
+            lappend cells -
         }
         lappend table $cells
     }
