@@ -31,6 +31,9 @@ set step = "$&step"
 set stop = "$&stop"
 set wr_singlescale
 set wr_vecnames
+* 16 digits in the written waveforms, so that the settling judged again
+* from them sees the differences that the bench saw
+set numdgt = 15
 
 * The drive moves the mean charge of the varactor as it starts, and the
 * varactor rectifies a little, so under drive tune leaves its point and

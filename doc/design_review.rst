@@ -82,9 +82,12 @@ First review
      - A large input swings rf below ground, the n+ junctions clamp it, and
        the phase step shrinks from 51.2 to 44.2 deg at 0 dBm.
      - serious
-     - A transient study at -20, -10 and 0 dBm with the same figure
-       procedures.
-     - Not built yet (pending row punvar:large_signal).
+     - A transient study with the same figure procedures, the largest
+       available power by bisection at every locked corner and crossing
+       (row 35).
+     - make largesignal in .ci/run and make largesignal-all outside it: on
+       the 56-finger block the least largest power is -10 dBm, at
+       sf_low_hot (Large-signal study).
    * - 7
      - The comparison of predictions with extracted figures ran before the
        report it reads existed.
@@ -98,8 +101,8 @@ First review
      - major
      - Every bench loads rf with 50 fF, and the datasheet gives the largest
        extra pad capacitance for which 45 deg holds.
-     - The rf bench (CL on rf). The pad capacitance figure is not built yet
-       (pending row punvar:datasheet).
+     - The rf bench (CL on rf). The datasheet's extra capacitance at rf
+       (row 36), held by make datasheet-check.
    * - 9
      - A single-varactor form cannot fit a bypass of ten times Cmax in the
        area limit.
@@ -160,8 +163,8 @@ First review
      - minor
      - The leak bench still runs at every corner. The figure reads about
        2e-7 nA and is printed as it is (as_printed in the bench).
-     - signoff run, spec row ctl_leakage. The datasheet note is not built
-       yet (pending row punvar:datasheet).
+     - signoff run, spec row ctl_leakage, and the note in the datasheet
+       (phase_term datasheet, Control leakage).
 
 Second review
 -------------
@@ -391,9 +394,11 @@ the requirements and the revised plan.
        nFET forms are fs with low passives at -40 C and sf with high
        passives at 125 C, with the senses reversed for the pFET forms.
      - The detector's figure table at every locked corner in ``make
-       detector`` (Envelope detector, Figures). The large-signal and
-       crossing rules are not built yet and stand in the pending rows
-       punvar:large_signal and punvar:crossings.
+       detector`` (Envelope detector, Figures). make largesignal runs at
+       tt, sf_hot and the worst crossing in CI and make largesignal-all at
+       every locked corner and the whole crossing grid; make crossings runs
+       the grid rather than a list (row 30), and punvar:crossings names what
+       the grid does not run.
    * - 27
      - The NQS-minimising trim stops where the predicted NQS mean loss
        reaches its limit at the worst NQS corner, with NQS predictions that
@@ -579,15 +584,23 @@ the review runs of the large-signal study.
        the block at -10 dBm (0.1 V of fundamental within 0.1 dB), holds the
        figures at -40 dBm against the rf deck on the same 12 points within
        0.3 deg and 0.02 dB, bisects the power on whole dBm between -20 and
-       +10 dBm, and runs each point until two windows of 8 periods agree,
-       failing a point that has not settled by 400 periods. The rule reads
-       the largest power about 2 dB high against 1200-period runs at
-       sf_hot and sf_low_hot, because ``tune`` settles in about 260
-       periods; the pending row punvar:large_signal says so, and the
-       datasheet's largest power waits for it.
+       +10 dBm, and runs each point until two windows of 8 periods agree.
+       Two windows alone read the largest power 2 dB high against
+       1200-period runs at sf_hot and sf_low_hot, because ``tune`` settles
+       in about 260 periods. Each point therefore first runs probes that
+       find the start at which Gamma does not drift and the slow mode's time
+       constant, starts there, and its windows must agree within the bounds
+       over what the slow mode still has to come; a level with a point
+       unsettled at the limit counts as a miss. At sf_hot and -7 dBm the
+       study's points are within 0.028 deg of the same points held for 1200
+       periods, and the largest powers are -8 and -10 dBm there, as the
+       held runs give.
      - make largesignal in .ci/run (calibration, the -40 dBm check at tt,
-       the bisection at tt, sf_hot and the worst crossing); largesignal-* in
-       tests/largesignal.test, with a planted half-amplitude source.
+       the bisection at tt, sf_hot and the worst crossing, held against the
+       committed study); largesignal-* in tests/largesignal.test, with a
+       planted half-amplitude source, the spread by hand and a case just
+       past it; punvar largesignal-hold outside CI (Large-signal study,
+       Second simulation).
    * - 36
      - Taken over the locked corners only, the largest pad capacitance and
        the largest input power would rest on sf_hot, while sf with low
@@ -602,11 +615,16 @@ the review runs of the large-signal study.
        against 69.7 fF at the locked sf_hot (punvar datasheet-runs on a
        restored run before CI). make datasheet-check runs the rf deck there
        with that capacitance beside the 50 fF load and must find 45 deg
-       within 0.05 deg. The largest input power waits for the large-signal
-       study (punvar:datasheet).
+       within 0.05 deg. The largest input power is taken the same way, by
+       the large-signal study at the 13 locked corners and the 30 crossings
+       with every row held over the whole control range and cut to 3.0 V:
+       -10 dBm at sf_low_hot against -8 dBm at the locked sf_hot
+       (make largesignal-all).
      - make datasheet-check in .ci/run; datasheet-headroom-*,
-       datasheet-headrooms-* and datasheet-capacitance-* in
-       tests/datasheet.test.
+       datasheet-headrooms-*, datasheet-capacitance-* and
+       datasheet-largest-power* in tests/datasheet.test;
+       largesignal-level-cut-* in tests/largesignal.test; make largesignal
+       holds the committed study at the worst crossing in CI.
    * - 37
      - ``punvar size`` also ran each form's lumped schematic through the
        schematic writer and the ngspice runner, so the search layer ran

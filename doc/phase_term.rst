@@ -15,9 +15,10 @@ The datasheet is built in two parts. The first comes from committed inputs
 netlist) and is rebuilt by ``make``. The second comes from ``signoff run``
 and the restored netlist after it, is written by ``punvar datasheet-runs``,
 and ``make datasheet-check`` holds it against the fresh runs of every CI
-run within 0.05 deg, 0.005 dB, 0.001 nA and 0.5 fF. The largest available
-input power waits for the large-signal study (pending row
-punvar:datasheet).
+run within 0.05 deg, 0.005 dB, 0.001 nA and 0.5 fF. Its largest available
+input power comes from the committed large-signal study, which
+``make largesignal`` holds at tt, sf_hot and the worst crossing in every CI
+run (same power, figures within 0.05 deg and 0.005 dB).
 
 .. include:: phase_term_design.rst
 

@@ -407,6 +407,43 @@ test largesignal-bench-deck {the deck sets the power, the limit, the stop's boun
         [lsearch -inline $lines "foreach point *"]
 } -result {{phase_term reflection coefficient at 2.44 GHz under drive over the control range} {.param power_dbm = -7} {{.csparam periods = 400} {.csparam turn_deg = 0.04995} {.csparam loss_db = 0.004995} {.csparam lead = 2} {.csparam probe_window = 2} {.csparam probe_shift = -0.01} {.csparam probe_floor = 1e-10}} {foreach point 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.4 2.7 3.0 3.3}}
 
+test largesignal-hold-deck {a hold run's deck never agrees, moves no start and runs to its limit} -body {
+    set deck [punvar::largesignal::deck $bench [punvar::ngspice::kit_library] $tt [file join $cases block.spice] -7 \
+        {limit_periods 1200 agree_deg 0.0 agree_db 0.0 probe_floor 1e300}]
+    lsearch -all -inline [split $deck \n] ".csparam *"
+} -result {{.csparam periods = 1200} {.csparam turn_deg = 0.0} {.csparam loss_db = 0.0} {.csparam lead = 2} {.csparam probe_window = 2} {.csparam probe_shift = -0.01} {.csparam probe_floor = 1e300}}
+
+test largesignal-hold-deck-setting {a setting a hold run may not replace is refused} -body {
+    punvar::largesignal::deck $bench [punvar::ngspice::kit_library] $tt [file join $cases block.spice] -7 {lead 0}
+} -returnCodes error -result {the deck's setting lead can't be replaced}
+
+test largesignal-hold-periods {a hold run shorter than four windows is refused} -body {
+    punvar::largesignal::hold [dict create root $root netlist [file join $cases block.spice] limits_path $limits \
+        corner_name sf_hot power -7 periods 31 runs [file join $scratch hold] kit "" workers 1]
+} -returnCodes error -result {a hold run needs a whole number of at least 32 periods, not 31}
+
+test largesignal-hold-netlist {a hold run without its netlist fails} -body {
+    punvar::largesignal::hold [dict create root $root netlist [file join $cases absent.spice] limits_path $limits \
+        corner_name sf_hot power -7 periods 1200 runs [file join $scratch hold] kit "" workers 1]
+} -returnCodes error -match glob -result {*absent.spice can't be read}
+
+test largesignal-hold-power {a power that is not whole dBm fails with the command} -body {
+    lassign [punvar_command largesignal-hold --restored [file join $cases block.spice] --power -7.5 \
+        --runs [file join $scratch runs]] status stdout stderr
+    list $status [string match "*the power must be whole dBm, not -7.5*" $stderr]
+} -result {1 1}
+
+test largesignal-held-worst {the largest differences over a hold run's points, in either order} -body {
+    set one [list 0 $gamma [moved $gamma -0.03 0.0] 18]
+    set two [list 0.3 $gamma [moved $gamma 0.01 0.0004] 18]
+    set result {}
+    foreach pairs [list [list $one $two] [list $two $one]] {
+        lassign [punvar::largesignal::held_differences $pairs] rows deg db
+        lappend result [format %.4f $deg] [format %.4f $db] [lindex $rows 1 3]
+    }
+    set result
+} -result {0.0300 0.0004 +0.030 0.0300 0.0004 -0.010}
+
 test largesignal-coarse {the rf bench on the study's 12 points} -body {
     set text [punvar::largesignal::coarse_bench [punvar::ngspice::read_text [file join $root benches phase_term_rf.sp]]]
     list [regexp -all -line -inline {^let vctl = .*$} $text] [regexp -all {vector\(67\)} $text] \

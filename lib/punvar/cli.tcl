@@ -673,6 +673,27 @@ proc punvar::cli::largesignal {root arguments} {
     }
 }
 
+proc punvar::cli::largesignal_hold {root arguments} {
+    set usage "usage: punvar largesignal-hold \[--restored FILE\] \[--limits FILE\] \[--corner NAME\] \[--power DBM\] \[--periods N\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
+    set defaults [dict create \
+        restored [file join $root build restored phase_term.spice] \
+        limits [file join $root signoff phase_term.limits.toml] \
+        corner sf_hot power -6 periods 1200 \
+        runs [file join $root build runs] \
+        kit - workers -]
+    set values [words $arguments $defaults $usage]
+    if {![string is integer -strict [dict get $values power]]} {
+        error "the power must be whole dBm, not [dict get $values power]"
+    }
+    lassign [punvar::largesignal::hold [dict create root $root \
+        netlist [dict get $values restored] limits_path [dict get $values limits] \
+        corner_name [dict get $values corner] power [dict get $values power] periods [dict get $values periods] \
+        runs [dict get $values runs] kit [kit_name [dict get $values kit]] \
+        workers [pool_size [dict get $values workers]]]] text deg db
+    puts $text
+    puts [format "largesignal-hold: the study within %.3f deg and %.4f dB of the held points" $deg $db]
+}
+
 proc punvar::cli::largesignal_forms {root arguments} {
     set usage "usage: punvar largesignal-forms \[--forms DIR\] \[--limits FILE\] \[--table FILE\] \[--out DIR\] \[--runs DIR\] \[--kit NAME\] \[--workers N\]"
     set defaults [dict create \

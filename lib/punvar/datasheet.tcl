@@ -527,7 +527,9 @@ proc punvar::datasheet::runs_text {values_path restored large limits design runs
         study on the restored netlist (\`\`make largesignal-all\`\`: the transient bench with a 50 ohm source at\
         $counted corners, the locked corners and the crossing grid, committed as its figures file and held in CI at\
         tt, sf_hot and the worst crossing by \`\`make largesignal\`\`). The least is [format %+d $least_dbm] dBm\
-        available, set by [join $setting {, }]; the eight least are:" "" [punvar::figures::rst_table $power_table] "" \
+        available, set by [join $setting {, }]. Where the power 1 dB up misses settling, a control point there did\
+        not settle within the study's limit of periods, which the study counts as a miss although the rows may\
+        hold. The eight least are:" "" [punvar::figures::rst_table $power_table] "" \
         "Control settling" "----------------" "" \
         "The bias resistor and the capacitance on \`\`tune\`\` set how fast the phase follows \`\`ctl\`\`. By\
         hand at tt, the bias resistor is [format %.1f [expr {$ohm / 1e3}]] kohm and the bypass MIM beside the\

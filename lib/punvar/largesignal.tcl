@@ -2,10 +2,11 @@ namespace eval punvar::largesignal {
     # the control grid of the study
     variable step 0.3
     variable points 12
-    # A point has settled when two successive windows agree, and fails
-    # when none have by the limit. The bench pauses after each window and
-    # stops a point once its last two windows agree a little within the
-    # bounds, so that the first pair that agrees here is never past its end.
+    # A point has settled when two successive windows agree within the
+    # bounds over the spread that its probes give, and has not when none
+    # have by the limit. The bench pauses after each window and stops a
+    # point once its last two windows agree a little within the bounds, so
+    # that the first pair that agrees here is never past its end.
     variable window 8
     variable agree_deg 0.05
     variable agree_db 0.005
@@ -37,7 +38,8 @@ namespace eval punvar::largesignal {
     variable columns {time rf src}
 
     namespace export grid fundamental read_wave windows agree settled probe spread point bench_words \
-        coarse_bench deck next_power narrow bisect misses level_misses reach against_committed forms forms_row shown_power calibration_error check_rows prepare calibration calibrate run
+        coarse_bench deck next_power narrow bisect misses level_misses reach hold held_differences against_committed forms \
+        forms_row shown_power calibration_error check_rows prepare calibration calibrate run
 }
 
 proc punvar::largesignal::grid {} {
@@ -307,15 +309,24 @@ proc punvar::largesignal::coarse_bench {text} {
 
 # The large-signal bench at a corner and power, with the models, the
 # netlist, the power, the limit and the bounds of its stop after its title
-proc punvar::largesignal::deck {bench library corner netlist power} {
-    variable limit_periods
-    variable agree_deg
-    variable agree_db
+proc punvar::largesignal::deck {bench library corner netlist power {overrides {}}} {
     variable stop_share
     variable lead
     variable probe_window
     variable probe_shift
-    variable probe_floor
+    # a hold run replaces some of the settings, by variable name, in this
+    # deck only
+    set settings [dict create]
+    foreach name {limit_periods agree_deg agree_db probe_floor} {
+        dict set settings $name [set [namespace current]::$name]
+    }
+    dict for {name value} $overrides {
+        if {![dict exists $settings $name]} {
+            error "the deck's setting $name can't be replaced"
+        }
+        dict set settings $name $value
+    }
+    dict with settings {}
     set head [punvar::ngspice::model_lines $library $corner]
     lappend head ".temp [dict get $corner temp]" ".include [file normalize $netlist]" \
         ".param power_dbm = $power" ".csparam periods = $limit_periods" \
@@ -531,10 +542,9 @@ proc punvar::largesignal::follow {name log} {
 }
 
 # The corners of names: a locked corner, a crossing of the crossing grid,
-# "locked" for every locked corner, "grid" for every crossing of the
-# crossing grid, or "worst" for the crossing with the
-# least extra capacitance at rf as the datasheet finds it, from the Gamma
-# tables of make restored in gamma.
+# "locked" for every locked corner, "grid" for every crossing, or "worst"
+# for the crossing with the least extra capacitance at rf as the datasheet
+# finds it, from the Gamma tables of make restored in gamma.
 proc punvar::largesignal::corners_of {names corners gamma limits} {
     set known [concat $corners [punvar::corners::grid $corners]]
     set found {}
@@ -657,8 +667,9 @@ proc punvar::largesignal::against_committed {largest figures path} {
 # The calibration, then the comparison at check_dbm with the rf deck and
 # the bisection per corner in one pool whose runs start the ones that
 # follow them. Writes the figures of every level and the largest power
-# per corner to out, and returns the text to print and whether the
-# calibration, the comparison and every corner's lowest power hold.
+# per corner to out, holds them against the committed study where one is
+# named, and returns the text to print and whether the calibration, the
+# comparison, every corner's lowest power and the committed study hold.
 proc punvar::largesignal::run {options} {
     variable context
     variable jobs
@@ -940,4 +951,91 @@ proc punvar::largesignal::shown_power {entry} {
         set shown "[dict get $entry bound] $shown"
     }
     return $shown
+}
+
+# The settling rule against hold runs at one corner and power: the study's
+# level run, and the same points held to the limit of periods with no
+# start moved and bounds that never agree, split over the workers. Each
+# point's Gamma is taken from its settled window in the level run and
+# from the last window of the hold run. Returns the text to print and the
+# largest differences in phase and loss.
+proc punvar::largesignal::hold {options} {
+    variable window
+    variable context
+    dict with options {}
+    foreach path [list $netlist $limits_path] {
+        if {![file readable $path]} {
+            error "$path can't be read"
+        }
+    }
+    if {![string is integer -strict $periods] || $periods < 4 * $window} {
+        error "a hold run needs a whole number of at least [expr {4 * $window}] periods, not $periods"
+    }
+    set library [punvar::ngspice::kit_library $kit]
+    set locked [punvar::corners::read $limits_path]
+    set corner [lindex [corners_of [list $corner_name] $locked "" $limits_path] 0]
+    set bench [file join $root benches phase_term_large.sp]
+    prepare $bench $library $netlist $runs {}
+    set words [dict get $context words]
+    set folder [file join $runs largesignal_hold]
+    set level [dict create name hold_level folder [file join $folder level] \
+        deck [deck $bench $library $corner $netlist $power]]
+    set jobs [list $level]
+    set groups [expr {min($workers, [llength $words])}]
+    set held [deck $bench $library $corner $netlist $power \
+        [dict create limit_periods $periods agree_deg 0.0 agree_db 0.0 probe_floor 1e300]]
+    for {set k 0} {$k < $groups} {incr k} {
+        set part {}
+        for {set i $k} {$i < [llength $words]} {incr i $groups} {
+            lappend part [lindex $words $i]
+        }
+        regsub -line {^foreach point .*$} $held "foreach point $part" text
+        lappend jobs [dict create name hold_$k folder [file join $folder hold_$k] deck $text]
+    }
+    punvar::ngspice::run_pool $jobs $workers
+    set pairs {}
+    foreach word $words {
+        set entry [point [file join $folder level wave_$word]]
+        if {![dict get $entry settled]} {
+            error "the level run's point at $word V did not settle"
+        }
+        set group [expr {[lsearch -exact $words $word] % $groups}]
+        set parts [windows [read_wave [file join $folder hold_$group wave_$word]]]
+        lappend pairs [list $word [dict get $entry gamma] [lindex $parts end 0] [dict get $entry periods]]
+    }
+    lassign [held_differences $pairs] rows worst_deg worst_db
+    set study_table [lmap pair $pairs {list [lindex $pair 0] {*}[lindex $pair 1]}]
+    set held_table [lmap pair $pairs {list [lindex $pair 0] {*}[lindex $pair 2]}]
+    set figures [list [list run "phase range (deg)" "loss variation (dB)" "mean loss (dB)"]]
+    foreach name {study held} table [list $study_table $held_table] {
+        set values [punvar::figures::binding $table]
+        lappend figures [list $name [format %.3f [dict get $values phase_range_deg]] \
+            [format %.4f [dict get $values loss_variation_db]] [format %.4f [dict get $values loss_mean_db]]]
+    }
+    set text [join [list "the study's points at [dict get $corner name] and $power dBm against the same points held\
+        for $periods periods:" [punvar::figures::rst_table $rows] [punvar::figures::rst_table $figures]] \n]
+    return [list $text $worst_deg $worst_db]
+}
+
+# The table of a hold run's points, each {word study held periods} with the
+# Gammas of the study and of the held run, and the largest differences in
+# phase and in loss over the points, as {rows deg dB}
+proc punvar::largesignal::held_differences {pairs} {
+    set rows [list [list "Vctl (V)" "study (deg)" "held (deg)" "difference (deg)" "study (dB)" "held (dB)" \
+        "difference (dB)" "study periods"]]
+    set worst_deg 0.0
+    set worst_db 0.0
+    foreach pair $pairs {
+        lassign $pair word gamma last periods
+        set turn [expr {[punvar::complex::arg_deg $gamma] - [punvar::complex::arg_deg $last]}]
+        set turn [expr {$turn - 360.0 * round($turn / 360.0)}]
+        set loss [expr {-10.0 * log10([punvar::complex::abs2 $gamma] / [punvar::complex::abs2 $last])}]
+        set worst_deg [expr {max($worst_deg, abs($turn))}]
+        set worst_db [expr {max($worst_db, abs($loss))}]
+        lappend rows [list $word [format %.3f [punvar::complex::arg_deg $gamma]] \
+            [format %.3f [punvar::complex::arg_deg $last]] [format %+.3f $turn] \
+            [format %.4f [expr {-10.0 * log10([punvar::complex::abs2 $gamma])}]] \
+            [format %.4f [expr {-10.0 * log10([punvar::complex::abs2 $last])}]] [format %+.4f $loss] $periods]
+    }
+    return [list $rows $worst_deg $worst_db]
 }

@@ -46,8 +46,9 @@ punvar is a Tcl program run by tclsh. It writes the schematic, netlist, layout a
 | `make detector` | after `make restored`: the detector's benches at every locked corner with the restored netlist at `rf` (`RESTORED=FILE` names another), held against its targets, its hand calculation (within 30 %) and the committed `doc/detector_tables.rst` (within 0.05 mV, 0.05 us, 0.5 nA and 0.5 fF) |
 | `make detector-runs` | after `make restored`, outside CI: the same benches, their tables written over `doc/detector_tables.rst` |
 | `make detector-views` | copies the built design file, schematic, netlist and search tables of the detector over the committed ones after a change |
-| `make largesignal` | after `make restored`: the large-signal study's calibration, its comparison with the rf deck at tt and the largest available power at tt, sf_hot and the worst crossing (`RESTORED=FILE` names another restored netlist) |
-| `make largesignal-all` | after `make restored`, outside CI: the same with the comparison and the bisection at every locked corner and the worst crossing |
+| `make largesignal` | after `make restored`: the large-signal study's calibration, its comparison with the rf deck at tt and the largest available power at tt, sf_hot and the worst crossing, held against the committed study `data/largesignal.tcl` (`RESTORED=FILE` names another restored netlist) |
+| `make largesignal-all` | after `make restored`, outside CI: the same with the comparison at every locked corner and the bisection at every locked corner and every crossing of the crossing grid, its figures copied over `data/largesignal.tcl`, from which `punvar datasheet-runs` takes the datasheet's largest input power |
+| `make largesignal-forms` | after `make`, outside CI: the study at every locked corner on the lumped schematic of each form's candidate, the form comparison's large-signal column copied over `doc/forms_large_tables.rst` |
 | `make crossings` | outside CI: the restored netlist at the 30 crossings and with the control cut to 0 to 3.0 V at the worst crossing of each rf row, its tables copied over `doc/crossings_tables.rst` |
 | `make clean` | removes `build/` |
 
@@ -113,15 +114,19 @@ The 3.3 V wake-up envelope detector shares `rf` with the termination and is size
 
 `punvar largesignal` drives `rf` from the 50 ohm source of `benches/phase_term_large.sp` in a transient and takes Gamma = 2 V(rf) / V(src) - 1 from the 2.44 GHz fundamentals of both. The source's open-circuit amplitude is 2 sqrt(2 Z0 P) for an available power P, so a matched load sees sqrt(2 Z0 P). The transient's largest step is 1/64 of a period (6.4 ps), its waveforms are interpolated onto the same step, and the fundamental is the Fourier component of a window of 8 whole periods (512 samples). The 12 control points from 0 to 3.3 V in steps of 0.3 V are looped inside one ngspice run per corner and power.
 
-A point has settled when two successive windows agree within 0.05 deg and 0.005 dB, and its Gamma is that of the later window of the first such pair. The bench pauses the transient after each window from the second on and leaves the point once its last two windows agree, and a point that has not settled by 400 periods fails the run. The phase range, loss variation and mean loss of the settled points are held to the binding rows of the limits file, and the largest available power at which all three hold is found per corner by bisection on whole dBm between -20 and +10 dBm, five runs a corner, each started as the one before it ends. It is reported as at least +10 dBm where +10 dBm holds, and a corner that misses a row at -20 dBm fails.
+Under drive the varactor's mean charge moves as the source starts and the block rectifies a little, so `tune` leaves its control point and comes back only with the time constant of the bias resistor and the capacitance on `tune`, about 260 carrier periods at tt. Two successive windows can then agree within a twentieth of a degree while the phase still has over a degree to go: on the restored netlist of the 56-finger block, a rule of two agreeing windows alone read the largest power at sf_hot and sf_low_hot 2 dB high against runs held for 1200 periods. So each control point first runs two probes of 6 periods, one from the point and one with the control 10 mV below it until 1 ps, and takes the drift of Gamma from periods 2 to 4 to periods 4 to 6 of each. The drift is near linear in the start and zero where `tune` starts where it settles, so a third probe runs where the line through the first two puts the drift at zero, and the transient starts where the line through the third and the nearer of the first two does (the start is moved only where the first two drifts differ by more than 1e-5, that is where Gamma follows `tune`). The first two probes also give the slow mode's time constant: the change of Gamma between them over the change of their drifts is q / (1 - q), q being what is left of the slow mode after a probe window, and after a window of 8 periods what is still to come is the change between two windows times q8 / (1 - q8), the spread, with q8 = q^4. A point has settled when two successive windows of 8 periods, counted after a lead of 2 periods that holds the source's switching on, agree within 0.05 deg and 0.005 dB over the spread (at least 1), and its Gamma is that of the later window of the first such pair. The bench leaves a point once its last two windows agree and stops it at the last whole window within 400 periods; `punvar largesignal` judges the settling again from the written waveform and probes.
 
-Note that the bias resistor and the capacitance on `tune` settle in about 260 carrier periods (105 ns at tt), so a point can meet the rule while `tune` still drifts, and a window that moves by just under 0.05 deg can leave about 1.6 deg to come. On the restored netlist of the 56-finger block, the rule gives a phase range of 47.03 deg at tt and +3 dBm against 45.85 deg when the points at 0 and 3.3 V run for 1200 periods, and the largest power after 1200 periods is -8 dBm at sf_hot and -10 dBm at sf_low_hot, against -6 and -8 dBm by the rule.
+A level at which a point has not settled by the limit does not hold, since its figures are not known, and is reported as missing `settling` with the points named; in the calibration and the comparison at -40 dBm such a point fails the run. A level holds when the phase range, loss variation and mean loss of the settled points meet the binding rows of the limits file over the whole control range and with the control cut to 3.0 V (the first 11 points), as the datasheet's figures are taken. The largest available power at which a level holds is found per corner by bisection on whole dBm between -20 and +10 dBm, five runs a corner, each started as the one before it ends and queued behind the runs already waiting, so that three corners share two workers. It is reported as at least +10 dBm where +10 dBm holds, and a corner that misses a row at -20 dBm fails the run. With `--committed` the largest power of each corner and the binding figures at it are held against the committed study: the same power and bound, and the figures within 0.05 deg and 0.005 dB.
+
+`punvar largesignal-hold` holds the settling rule against a second simulation: the study's level run at one corner and power beside the same 12 points run for a fixed count of periods with no start moved and bounds that never agree, each point's Gamma taken from the last window. At sf_hot and -6 dBm, held for 1200 periods, the rule's points were within 0.03 deg of the held ones and its phase range 44.23 against 44.26 deg (review runs of the same decks before the command was written); the command's own runs and the study's figures are in the large-signal study's report (Large-signal study, Second simulation).
 
 Two checks come with it. A 50 ohm resistor in place of the block must see 0.1 V of fundamental at `rf` at -10 dBm within 0.1 dB, and the figures at -40 dBm must agree with those of the rf deck, run on the same 12 points, within 0.3 deg and 0.02 dB. The checks, the figures of every run and the largest power per corner go to `build/largesignal/largest.tcl`.
 
 | Command | Does |
 |---|---|
-| `punvar largesignal [--restored FILE] [--limits FILE] [--corners NAMES] [--check NAMES] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the calibration, the comparison at -40 dBm at the `--check` corners (tt unless given) and the bisection at the `--corners` corners (tt, sf_hot and worst unless given); names are separated by commas and are locked corners, crossings of the crossing grid, `locked` for every locked corner or `worst` for the crossing with the least extra capacitance at `rf`, found as the datasheet finds it from the Gamma tables beside the restored netlist |
+| `punvar largesignal [--restored FILE] [--limits FILE] [--corners NAMES] [--check NAMES] [--committed FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the calibration, the comparison at -40 dBm at the `--check` corners (tt unless given) and the bisection at the `--corners` corners (tt, sf_hot and worst unless given), held against `--committed` where given; names are separated by commas and are locked corners, crossings of the crossing grid, `locked` for every locked corner, `grid` for every crossing or `worst` for the crossing with the least extra capacitance at `rf`, found as the datasheet finds it from the Gamma tables beside the restored netlist |
+| `punvar largesignal-forms [--forms DIR] [--limits FILE] [--table FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the study at every locked corner on each form's lumped schematic under `build/forms/`, and the table of each form's least largest power with the corners that set it |
+| `punvar largesignal-hold [--restored FILE] [--limits FILE] [--corner NAME] [--power DBM] [--periods N] [--runs DIR] [--kit NAME] [--workers N]` | the study's level run at one corner and power (sf_hot and -6 dBm unless given) beside the same points held for N periods (1200 unless given), point by point |
 
 ## Tools
 
@@ -169,7 +174,8 @@ The flow needs tclsh with tcltest, make, patch, ngspice, openvaf, Magic, xschem,
 | data/fits/ | the cell fit tables and the Rp table, generated |
 | benches/ | the ngspice decks that `signoff` runs, and the large-signal deck of `punvar largesignal` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the datasheet (phase_term.rst, with its two generated parts and plots/), the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst), the NQS study (nqs_study.rst, with its generated tables), the crossing grid (crossings.rst, with its generated tables) the behavioural model (model.rst), the CACE datasheet (cace.rst) and the envelope detector (detector.rst, with its generated tables) |
+| doc/ | the datasheet (phase_term.rst, with its two generated parts and plots/), the design review table (design_review.rst), the report on the first layout (first_layout.rst), the characterisation (characterisation.rst), the sizing (sizing.rst), the device forms (forms.rst, with its generated tables and the generated large-signal column forms_large_tables.rst), the NQS study (nqs_study.rst, with its generated tables), the crossing grid (crossings.rst, with its generated tables), the behavioural model (model.rst), the CACE datasheet (cace.rst), the envelope detector (detector.rst, with its generated tables), the large-signal study (largesignal.rst) and the stretch rows (stretch.rst) |
+| data/largesignal.tcl | the large-signal study's figures at every locked corner and crossing, written by `make largesignal-all` |
 | tests/ | tcltest files, own cases in tests/cases, fixtures in tests/fixtures |
 
 ## Package
