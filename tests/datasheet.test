@@ -213,6 +213,14 @@ test datasheet-largest-power-missing {a corner without its power fails} -body {
     punvar::datasheet::largest_power $path
 } -returnCodes error -match glob -result {the committed large-signal study * has no dbm at tt}
 
+test datasheet-power-order-below {a corner below the span ranks under one at its lowest power, in either order} -body {
+    set one {tt {dbm -20 bound found} ff_hot {dbm -20 bound below}}
+    set other {ff_hot {dbm -20 bound below} tt {dbm -20 bound found}}
+    list [punvar::datasheet::least_corners [punvar::datasheet::power_order $one study]] \
+        [punvar::datasheet::least_corners [punvar::datasheet::power_order $other study]] \
+        [punvar::datasheet::shown_power [dict get $one ff_hot]]
+} -result {ff_hot ff_hot {below -20}}
+
 test datasheet-runs-no-values {the after-run part without signoff's values fails} -body {
     punvar::datasheet::runs_text [file join $cases absent.csv] $cases [file join $cases absent.tcl] $limits {} $cases {}
 } -returnCodes error -match glob -result {signoff's table * can't be read*}

@@ -364,39 +364,66 @@ proc punvar::datasheet::settling_run {netlist limits library runs} {
     return [dict get $printed step tau]
 }
 
-# The largest input power of the committed large-signal study in path:
-# the eight least corners as a table, the least power, its corners and the
-# count of corners. Every corner must have a power found or bounded.
-proc punvar::datasheet::largest_power {path} {
-    set largest [punvar::design::read_data $path "the committed large-signal study" largest]
-    set figures [punvar::design::read_data $path "the committed large-signal study" figures]
+# A largest power as the tables show it: the power with its sign, after
+# "at least" or "below" where it is a bound
+proc punvar::datasheet::shown_power {entry} {
+    set shown [format %+d [dict get $entry dbm]]
+    if {[dict get $entry bound] ne "found"} {
+        set shown "[dict get $entry bound] $shown"
+    }
+    return $shown
+}
+
+# The corners of a study's largest powers as {name rank}, least first and
+# by name among equals, a corner below the span (whose dbm is the span's
+# lowest) ranked under it; every corner needs its dbm and bound. what names
+# the study in errors.
+proc punvar::datasheet::power_order {largest what} {
     set order {}
     dict for {name entry} $largest {
         foreach key {dbm bound} {
             if {![dict exists $entry $key]} {
-                error "the committed large-signal study $path has no $key at $name"
+                error "$what has no $key at $name"
             }
         }
-        lappend order [list $name [dict get $entry dbm]]
+        set rank [dict get $entry dbm]
+        if {[dict get $entry bound] eq "below"} {
+            incr rank -1
+        }
+        lappend order [list $name $rank]
     }
     if {[llength $order] == 0} {
-        error "the committed large-signal study $path has no corner"
+        error "$what has no corner"
     }
-    set order [lsort -integer -index 1 [lsort -index 0 $order]]
+    return [lsort -integer -index 1 [lsort -index 0 $order]]
+}
+
+# the corners of an order that share its least rank
+proc punvar::datasheet::least_corners {order} {
     set least [lindex $order 0 1]
-    set setting [lmap item $order {expr {[lindex $item 1] == $least ? [lindex $item 0] : [continue]}}]
+    return [lmap item $order {expr {[lindex $item 1] == $least ? [lindex $item 0] : [continue]}}]
+}
+
+# The largest input power of the committed large-signal study in path:
+# the eight least corners as a table, the least power, its corners and the
+# count of corners. Every corner must have a power found or bounded.
+proc punvar::datasheet::largest_power {path} {
+    set what "the committed large-signal study $path"
+    set largest [punvar::design::read_data $path "the committed large-signal study" largest]
+    set figures [punvar::design::read_data $path "the committed large-signal study" figures]
+    set order [power_order $largest $what]
+    set setting [least_corners $order]
+    set least [dict get $largest [lindex $setting 0] dbm]
     # The figures come from the same committed file as in the check, so
     # they are held as text, not to the tolerance of a unit
     set table [list [list corner "largest power (dBm)" "missed 1 dB above" "phase range, deg" "loss variation, dB" \
         "mean loss, dB"]]
     foreach item [lrange $order 0 7] {
-        lassign $item name dbm
+        set name [lindex $item 0]
         set entry [dict get $largest $name]
         set bound [dict get $entry bound]
-        set shown [format %+d $dbm]
-        if {$bound ne "found"} {
-            set shown "$bound $shown"
-        }
+        set dbm [dict get $entry dbm]
+        set shown [shown_power $entry]
         set missed -
         if {[dict exists $entry missed]} {
             set missed [join [dict get $entry missed] {, }]

@@ -39,7 +39,7 @@ namespace eval punvar::largesignal {
 
     namespace export grid fundamental read_wave windows agree settled probe spread point bench_words \
         coarse_bench deck next_power narrow bisect misses level_misses reach hold held_differences against_committed forms \
-        forms_row shown_power calibration_error check_rows prepare calibration calibrate run
+        forms_row calibration_error check_rows prepare calibration calibrate run
 }
 
 proc punvar::largesignal::grid {} {
@@ -832,10 +832,7 @@ proc punvar::largesignal::run {options} {
     dict for {name entry} $largest {
         set bound [dict get $entry bound]
         set dbm [dict get $entry dbm]
-        set shown [format %+d $dbm]
-        if {$bound ne "found"} {
-            set shown "$bound $shown"
-        }
+        set shown [punvar::datasheet::shown_power $entry]
         set missed -
         if {[dict exists $entry missed]} {
             set missed [join [dict get $entry missed] {, }]
@@ -890,7 +887,6 @@ proc punvar::largesignal::run {options} {
 # a row at the lowest power (a candidate that fails the small-signal
 # rows) is reported as such, not as an error.
 proc punvar::largesignal::forms {options} {
-    variable lowest_dbm
     dict with options {}
     set rows [list [list form "largest power (dBm)" "set by" "missed 1 dB above" "at tt (dBm)"]]
     set lines {}
@@ -916,41 +912,14 @@ proc punvar::largesignal::forms {options} {
 # above at the first of them, and the power at tt. Corners that miss a row
 # at the lowest power (below it) set the row where there are any.
 proc punvar::largesignal::forms_row {form largest} {
-    variable lowest_dbm
-    set order {}
-    dict for {name entry} $largest {
-        foreach key {dbm bound} {
-            if {![dict exists $entry $key]} {
-                error "the study of $form has no $key at $name"
-            }
-        }
-        # below the span ranks under every power of it
-        set rank [expr {[dict get $entry bound] eq "below" ? $lowest_dbm - 1 : [dict get $entry dbm]}]
-        lappend order [list $name $rank]
-    }
-    if {[llength $order] == 0} {
-        error "the study of $form has no corner"
-    }
-    set order [lsort -integer -index 1 [lsort -index 0 $order]]
-    set least [lindex $order 0 1]
-    set setting [lmap item $order {expr {[lindex $item 1] == $least ? [lindex $item 0] : [continue]}}]
+    set setting [punvar::datasheet::least_corners [punvar::datasheet::power_order $largest "the study of $form"]]
     set first [dict get $largest [lindex $setting 0]]
     set missed [expr {[dict exists $first missed] ? [join [dict get $first missed] {, }] : "-"}]
     set at_tt -
     if {[dict exists $largest tt]} {
-        set at_tt [shown_power [dict get $largest tt]]
+        set at_tt [punvar::datasheet::shown_power [dict get $largest tt]]
     }
-    return [list $form [shown_power $first] [join $setting {, }] $missed $at_tt]
-}
-
-# a largest power as the tables show it: the power with its sign, after
-# "at least" or "below" where it is a bound
-proc punvar::largesignal::shown_power {entry} {
-    set shown [format %+d [dict get $entry dbm]]
-    if {[dict get $entry bound] ne "found"} {
-        set shown "[dict get $entry bound] $shown"
-    }
-    return $shown
+    return [list $form [punvar::datasheet::shown_power $first] [join $setting {, }] $missed $at_tt]
 }
 
 # The settling rule against hold runs at one corner and power: the study's
