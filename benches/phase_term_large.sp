@@ -67,8 +67,9 @@ let probe_last = (lead + 2 * probe_window) * 64 - 1
 * One transient per control voltage, paused at the end of each window
 * from the second on and left once the last two windows agree or the
 * limit is reached, when one more window would pass it. The windows start
-* after the lead, which holds the source's switching on. A stop set while an earlier transient is paused would
-* lie in its past, so an operating point ends each control voltage.
+* after the lead, which holds the source's switching on. A stop set while
+* an earlier transient is paused would lie in its past, so an operating
+* point ends each control voltage.
 foreach point 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.4 2.7 3.0 3.3
   let spread = 1
   let offset = 0
@@ -145,7 +146,6 @@ foreach point 0 0.3 0.6 0.9 1.2 1.5 1.8 2.1 2.4 2.7 3.0 3.3
   end
   if $running > 0
     * the line through the third probe and the nearer of the first two
-    let near = 0
     let start_near = $start_0
     let real_near = $real_0
     let imag_near = $imag_0
