@@ -243,3 +243,27 @@ the schematic writer, xschem and the rf deck at tt, against the prediction
 without wiring.
 
 .. include:: forms_tables.rst
+
+Large-signal limit
+------------------
+
+The column below is the large-signal study (Large-signal study) run on
+the lumped schematic of each form's candidate at the 13 locked corners
+(``make largesignal-forms``, kit cards): the least largest available power
+at which the candidate holds every binding row, the corners that set it,
+what the first of them (by name) misses 1 dB higher, and the power at tt.
+The crossing grid is not run for the forms. pair_n holds to -5 dBm and
+single_n to -7 dBm, both set by the phase range at sf_hot; the drawn
+single_n block's restored netlist gives -8 dBm there (Large-signal study,
+Largest input power), the lumped schematic's wiring being first-order.
+pair_p misses the phase range row at -20 dBm at the four hot corners, as it
+does small-signal, and at the other nine corners a point did not settle
+within 394 periods at -20 dBm, so no power is found for it. single_p is not
+decided: at tt and -40 dBm its points at 0.9 and 1.2 V did not settle
+within 394 periods, which fails the study's comparison with the rf deck,
+so its bisection has no figures; the pending row punvar:form_comparison
+keeps both open. Many of the nFET candidates' cold and tt powers are set
+by settling rather than by a row (single_n at tt: -1 dBm, a point unsettled
+at 0 dBm), as on the block.
+
+.. include:: forms_large_tables.rst

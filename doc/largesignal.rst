@@ -103,7 +103,17 @@ periods gave -8 and -10 dBm, which the study now gives.
 Forms
 -----
 
-FORMS_TEXT
+``make largesignal-forms`` ran the study at the 13 locked corners on the
+lumped schematic of each form's candidate of ``punvar forms`` (Device
+forms, Large-signal limit). pair_n holds to -5 dBm and single_n to -7 dBm,
+both set by the phase range at sf_hot. pair_p is below -20 dBm: it misses
+the phase range at the hot corners, as it does small-signal, and its
+points do not settle within 394 periods at the others. single_p is not
+decided, because its points at 0.9 and 1.2 V do not settle within 394
+periods even at -40 dBm at tt, which fails the comparison with the rf
+deck. The settling rule, built and checked on the nFET block, does not
+serve the pFET forms, whose well is ``tune``; the pending row
+punvar:form_comparison keeps this open.
 
 Time in CI
 ----------

@@ -616,6 +616,33 @@ test largesignal-forms-row-missing {a corner without its power fails} -body {
     punvar::largesignal::forms_row pair_n {tt {bound found}}
 } -returnCodes error -result {the study of pair_n has no dbm at tt}
 
+test largesignal-forms-table {a study that ended gives its row and one that failed says so} -body {
+    set out [makeDirectory largesignal_forms_table]
+    foreach form {pair_n pair_p single_n} {
+        file mkdir [file join $out $form]
+        set channel [open [file join $out $form largest.tcl] w]
+        puts $channel {set largest {tt {dbm 3 bound found missed phase_range_deg} sf_hot {dbm -5 bound found missed phase_range_deg}}}
+        close $channel
+    }
+    file mkdir [file join $out single_p]
+    set channel [open [file join $out single_p failed.txt] w]
+    puts $channel "at tt and -40 dBm the points at 0.9 V did not settle within 394 periods"
+    close $channel
+    set lines [split [string trim [punvar::largesignal::forms_table $out]] \n]
+    list [llength $lines] [string match "single_p*not decided*at tt and -40 dBm*" [lindex $lines end-1]] \
+        [regexp -inline {pair_n\s+-5\s+sf_hot} [lindex $lines 3]]
+} -result {8 1 {{pair_n   -5                  sf_hot}}}
+
+test largesignal-forms-table-missing {a form without a study fails} -body {
+    set out [makeDirectory largesignal_forms_table_missing]
+    punvar::largesignal::forms_table $out
+} -returnCodes error -match glob -result {pair_n has no study under *}
+
+test largesignal-forms-unknown {a form that is not one of the four fails} -body {
+    punvar::largesignal::forms [dict create root $root names nokit forms_folder $scratch limits_path $limits \
+        out $scratch runs $scratch kit "" workers 1]
+} -returnCodes error -result {nokit is not one of the forms pair_n, pair_p, single_n, single_p}
+
 # the calibration, run in ngspice
 
 test largesignal-calibration {the bench's source puts 0.1 V on 50 ohm at -10 dBm} -body {

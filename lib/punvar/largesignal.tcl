@@ -38,7 +38,7 @@ namespace eval punvar::largesignal {
     variable columns {time rf src}
 
     namespace export grid fundamental read_wave windows agree settled probe spread point bench_words \
-        coarse_bench deck next_power narrow bisect misses level_misses reach hold held_differences against_committed forms \
+        coarse_bench deck next_power narrow bisect misses level_misses reach hold held_differences against_committed forms forms_table \
         forms_row calibration_error check_rows prepare calibration calibrate run
 }
 
@@ -881,35 +881,64 @@ proc punvar::largesignal::run {options} {
 }
 
 # The form comparison's large-signal column: the study at every locked
-# corner on the lumped schematic of each form's candidate that punvar
-# forms wrote under forms, each form's figures in out/FORM/largest.tcl,
-# and the table of the least largest power per form. A corner that misses
-# a row at the lowest power (a candidate that fails the small-signal
-# rows) is reported as such, not as an error.
+# corner on the lumped schematic of each form of names that punvar forms
+# wrote under forms, each form's figures in out/FORM/largest.tcl. A corner
+# that misses a row at the lowest power (a candidate that fails the
+# small-signal rows) is reported as such, not as an error; a study that
+# fails (a point of its calibration or -40 dBm check that does not settle,
+# say) leaves its message in out/FORM/failed.txt instead of figures.
+# Returns the text of the runs.
 proc punvar::largesignal::forms {options} {
     dict with options {}
-    set rows [list [list form "largest power (dBm)" "set by" "missed 1 dB above" "at tt (dBm)"]]
     set lines {}
-    foreach form $punvar::size::forms {
+    foreach form $names {
+        if {$form ni $punvar::size::forms} {
+            error "$form is not one of the forms [join $punvar::size::forms {, }]"
+        }
         set netlist [file join $forms_folder $form lumped.spice]
         if {![file readable $netlist]} {
             error "the lumped schematic $netlist of $form can't be read; run punvar forms first"
         }
         set folder [file join $out $form]
-        lassign [run [dict create root $root netlist $netlist limits_path $limits_path \
-            corner_names locked check_names tt committed "" out $folder \
-            runs [file join $runs $form] kit $kit workers $workers]] text
-        lappend lines "$form:" $text
-        set largest [punvar::design::read_data [file join $folder largest.tcl] "the study of $form" largest]
-        lappend rows [forms_row $form $largest]
+        file delete [file join $folder largest.tcl] [file join $folder failed.txt]
+        if {[catch {run [dict create root $root netlist $netlist limits_path $limits_path \
+                corner_names locked check_names tt committed "" out $folder \
+                runs [file join $runs $form] kit $kit workers $workers]} result]} {
+            punvar::schematic::save [file join $folder failed.txt] "$result\n"
+            lappend lines "$form: the study failed: $result"
+        } else {
+            lappend lines "$form:" [lindex $result 0]
+        }
     }
-    set table "[punvar::figures::rst_table $rows]\n"
-    return [list $table [join $lines \n]]
+    return [join $lines \n]
+}
+
+# The column's table from the studies under out, one row a form: its
+# figures where its study ended, or "not decided" with the first line of
+# the study's failure. A form with neither fails.
+proc punvar::largesignal::forms_table {out} {
+    set rows [list [list form "largest power (dBm)" "set by" "missed 1 dB above" "at tt (dBm)"]]
+    foreach form $punvar::size::forms {
+        set figures [file join $out $form largest.tcl]
+        set failed [file join $out $form failed.txt]
+        if {[file exists $figures]} {
+            lappend rows [forms_row $form [punvar::design::read_data $figures "the study of $form" largest]]
+        } elseif {[file exists $failed]} {
+            set message [lindex [split [string trim [punvar::ngspice::read_text $failed]] \n] 0]
+            if {$message eq ""} {
+                error "the failure $failed of $form's study is empty"
+            }
+            lappend rows [list $form "not decided" - $message -]
+        } else {
+            error "$form has no study under $out: neither $figures nor $failed"
+        }
+    }
+    return "[punvar::figures::rst_table $rows]\n"
 }
 
 # One form's row of the column from its largest powers by corner: the
 # least power with every corner that sets it and the rows missed 1 dB
-# above at the first of them, and the power at tt. Corners that miss a row
+# above at the first of them by name, and the power at tt. Corners that miss a row
 # at the lowest power (below it) set the row where there are any.
 proc punvar::largesignal::forms_row {form largest} {
     set setting [punvar::datasheet::least_corners [punvar::datasheet::power_order $largest "the study of $form"]]

@@ -125,7 +125,7 @@ Two checks come with it. A 50 ohm resistor in place of the block must see 0.1 V 
 | Command | Does |
 |---|---|
 | `punvar largesignal [--restored FILE] [--limits FILE] [--corners NAMES] [--check NAMES] [--committed FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the calibration, the comparison at -40 dBm at the `--check` corners (tt unless given) and the bisection at the `--corners` corners (tt, sf_hot and worst unless given), held against `--committed` where given; names are separated by commas and are locked corners, crossings of the crossing grid, `locked` for every locked corner, `grid` for every crossing or `worst` for the crossing with the least extra capacitance at `rf`, found as the datasheet finds it from the Gamma tables beside the restored netlist |
-| `punvar largesignal-forms [--forms DIR] [--limits FILE] [--table FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the study at every locked corner on each form's lumped schematic under `build/forms/`, and the table of each form's least largest power with the corners that set it |
+| `punvar largesignal-forms [--forms NAMES] [--lumped DIR] [--limits FILE] [--table FILE] [--out DIR] [--runs DIR] [--kit NAME] [--workers N]` | the study at every locked corner on the lumped schematic of each named form (all four unless given) under `--lumped` (`build/forms/`), each form's figures or its study's failure under `--out`, then the table of every form's least largest power with the corners that set it, written from all four forms' studies there |
 | `punvar largesignal-hold [--restored FILE] [--limits FILE] [--corner NAME] [--power DBM] [--periods N] [--runs DIR] [--kit NAME] [--workers N]` | the study's level run at one corner and power (sf_hot and -6 dBm unless given) beside the same points held for N periods (1200 unless given), point by point |
 
 ## Tools
