@@ -273,7 +273,7 @@ test largesignal-point-no-probe {a point without its probes fails} -body {
 
 test largesignal-probe-short {a probe shorter than its two windows fails} -body {
     punvar::largesignal::probe [period_file [file join $scratch probe_short] [lrepeat 5 $gamma]]
-} -returnCodes error -match glob -result {probe */probe_short holds 80 samples, fewer than the 96 of its two windows}
+} -returnCodes error -match glob -result {probe */probe_short holds 2 whole windows of 2 periods, fewer than the lead and two windows}
 
 # a point that has not settled at the limit fails its level
 

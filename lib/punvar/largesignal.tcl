@@ -137,9 +137,13 @@ proc punvar::largesignal::read_wave {path} {
 
 # Each whole window of a waveform from its start, as {gamma rf src}:
 # Gamma = 2 V(rf) / V(src) - 1 of the fundamentals, and the two
-# fundamentals. The step must give a whole number of samples a period.
-proc punvar::largesignal::windows {wave} {
+# fundamentals. A window is periods long (window unless given). The step
+# must give a whole number of samples a period.
+proc punvar::largesignal::windows {wave {periods ""}} {
     variable window
+    if {$periods eq ""} {
+        set periods $window
+    }
     lassign $wave times rf src
     set frequency $punvar::characterise::frequency
     if {[llength $times] < 2} {
@@ -153,7 +157,7 @@ proc punvar::largesignal::windows {wave} {
     if {abs($per_period - round($per_period)) > 1e-3} {
         error [format "a step of %.6g s gives %.4f samples a period, not a whole number" $step $per_period]
     }
-    set size [expr {$window * int(round($per_period))}]
+    set size [expr {$periods * int(round($per_period))}]
     set result {}
     for {set first 0} {$first + $size <= [llength $times]} {incr first $size} {
         set last [expr {$first + $size - 1}]
@@ -196,31 +200,16 @@ proc punvar::largesignal::settled {gammas {spread 1}} {
 proc punvar::largesignal::probe {path} {
     variable lead
     variable probe_window
-    lassign [read_wave $path] times rf src
-    set frequency $punvar::characterise::frequency
-    set step [expr {[lindex $times 1] - [lindex $times 0]}]
-    if {[llength $times] < 2 || $step <= 0} {
-        error "probe $path does not advance in time"
+    if {$lead % $probe_window != 0} {
+        error "a lead of $lead periods is no whole number of probe windows of $probe_window"
     }
-    set per_period [expr {1.0 / ($frequency * $step)}]
-    if {abs($per_period - round($per_period)) > 1e-3} {
-        error [format "probe %s: a step of %.6g s gives %.4f samples a period, not a whole number" $path $step $per_period]
+    set parts [windows [read_wave $path] $probe_window]
+    set first [expr {$lead / $probe_window}]
+    if {[llength $parts] < $first + 2} {
+        error "probe $path holds [llength $parts] whole windows of $probe_window periods, fewer than the lead and two windows"
     }
-    set per_period [expr {int(round($per_period))}]
-    set size [expr {$probe_window * $per_period}]
-    set first [expr {$lead * $per_period}]
-    if {[llength $times] < $first + 2 * $size} {
-        error "probe $path holds [llength $times] samples, fewer than the [expr {$first + 2 * $size}] of its two windows"
-    }
-    set gammas {}
-    foreach start [list $first [expr {$first + $size}]] {
-        set last [expr {$start + $size - 1}]
-        set part [lrange $times $start $last]
-        set at_rf [fundamental $part [lrange $rf $start $last] $frequency]
-        set at_src [fundamental $part [lrange $src $start $last] $frequency]
-        lappend gammas [punvar::complex::sub [punvar::complex::scale [punvar::complex::div $at_rf $at_src] 2.0] {1.0 0.0}]
-    }
-    lassign $gammas one two
+    set one [lindex $parts $first 0]
+    set two [lindex $parts [expr {$first + 1}] 0]
     return [list $two [punvar::complex::sub $two $one]]
 }
 
@@ -676,7 +665,6 @@ proc punvar::largesignal::run {options} {
     variable levels
     variable unsettled
     variable states
-    variable limit_periods
     variable calibration_dbm
     variable calibration_db
     variable calibration_volts
