@@ -712,3 +712,75 @@ candidate at tt, its pad driven from an ideal source at 3.45 mV.
        the carrier against 11.609 mV from the benches (Envelope detector,
        Benches).
 
+Review of the detector's documents
+----------------------------------
+
+Rows 49 to 51 come from review probes of the detector with the restored
+termination at ``rf`` and Vctl = 3.3 V, run outside the project's
+commands. They changed the README and the Envelope detector document, not
+the circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 49
+     - The documents gave a 10 to 90 % rise of at most 10 us at every
+       locked corner, and said that a wake-up comparator watches ``out``,
+       but not that the rise is that of an unloaded ``out``. With a -40 dBm
+       carrier available from 50 ohm at ``rf``, the rise was 7.65 us at tt
+       and 8.54 us at passive_high_hot with nothing on ``out``, as in the
+       tables, and 11.1 us at tt, 10.7 us at fs_hot and 12.1 us at
+       passive_high_hot with 10 fF on ``out``. The step did not change.
+     - major
+     - The README and the Envelope detector document say that the rise is
+       that of ``out`` with nothing attached, that a load lengthens it in
+       proportion to the node's capacitance, and that an ordinary
+       comparator input takes it past 10 us. The rise by hand, ln 9 times
+       the output resistance times the node's capacitance, which the
+       committed rise and output resistance put at 19.2 fF at tt and
+       19.4 fF at passive_high_hot, gives 11.6, 10.8 and 12.7 us with
+       10 fF added, 0.1 to 0.6 us above the probes. The circuit is
+       unchanged in this release.
+     - None. No bench of the project loads ``out``.
+   * - 50
+     - The open point on mismatch said only that mismatch moves ``out`` by
+       some hundreds of millivolts and that the comparator must compare
+       ``out`` with itself before the carrier. Over 30 fixed-seed mismatch
+       samples at tt the quiescent level of ``out`` spread from 0.11 to
+       3.25 V, with 10 of the 30 outside 0.5 to 2.8 V. Near a rail a
+       device leaves saturation and the output resistance falls to 1.8 %
+       (``out`` at 3.25 V) and 8.7 % (``out`` at 0.11 V) of its value
+       without mismatch, and a carrier transient at -40 dBm gave steps of
+       0.24 and 1.14 mV in those two samples. By the rectified current times
+       the output resistance, 5 of the 30 samples step less than 5 mV.
+     - serious
+     - The open point says that the output step target is not met under
+       mismatch, that ``out`` can settle at either rail, where the output
+       resistance and the step collapse, and that comparing ``out`` with
+       itself before the carrier removes the offset but does not restore
+       the step. ``out`` has no common-mode control, and the circuit is
+       unchanged in this release, so the detector's mismatch targets stay
+       unmet.
+     - None. No command of the project runs the detector under mismatch.
+   * - 51
+     - The documents gave the step for -40 dBm and said that a comparator
+       watches for it, but stated no output noise. A noise analysis at
+       Vctl = 3.3 V with 10 fF on ``out`` gave 11.7 to 12.0 mV rms from
+       1 Hz to 100 MHz and 8.2 to 8.7 mV rms above 10 kHz at tt, fs_hot and
+       passive_high_hot, where the step is 7.7 to 11.8 mV. The shot noise
+       of the two current sources on ``out`` alone, q I0 Rout / C under the
+       root with I0 = 39.85 nA, Rout = 181.3 Mohm and C the node's 19.2 fF
+       and the 10 fF added, is 6.3 mV rms at tt by hand.
+     - major
+     - The Envelope detector document says, where it describes the step,
+       that the output noise is not characterised, so the step at -40 dBm
+       is not a sensitivity. A comparator threshold set from the step alone
+       can wake on noise or miss the carrier.
+     - None. No bench of the project runs a noise analysis of the
+       detector.

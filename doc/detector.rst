@@ -10,7 +10,10 @@ next release.
 Its targets are the project's own design targets, not rows of the
 customer's table. Each holds at every locked corner at the worse of
 Vctl = 0 and 3.3 V on the termination, with the termination's restored
-netlist attached at ``rf``.
+netlist attached at ``rf``. The rise target holds only with nothing
+attached to ``out``. A load on ``out`` lengthens the rise in proportion to
+the node's capacitance, so with an ordinary comparator input attached the
+rise misses its 10 us target.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +43,19 @@ netlist attached at ``rf``.
 The output step is the rectified current of the copy, divided by
 1 + Vs / (n Ut) for the rise of the source through R_SRC (Vs is the
 source's quiescent voltage), times the output resistance, which is the
-fall of ``out`` under the 100 pA probe over 100 pA. The rise is the probe
-response's 10 to 90 % time. The response must be still at its end, within
-0.5 % of its fall over the last 10 us, or the bench fails.
+fall of ``out`` under the 100 pA probe over 100 pA. The output noise is
+not characterised, so the step at -40 dBm is not a sensitivity, and a
+comparator threshold set from the step alone can wake on noise or miss the
+carrier.
+
+The rise is the probe response's 10 to 90 % time with nothing attached to
+``out``. The response must be still at its end, within 0.5 % of its fall
+over the last 10 us, or the bench fails. The rise is ln 9 times the output
+resistance times the capacitance of ``out``, which the tables below put at
+about 19 fF at every corner. A load on ``out`` lengthens the rise in
+proportion. At passive_high_hot, where the rise is longest, about 4 fF on
+``out`` takes it past 10 us (hand calculation from ``punvar
+detector-check``, passive_high_hot).
 
 The cards are quasi-static, so the copy's mean drain current over one
 period of the swing is the same at 1 MHz as at 2.44 GHz, and the rectify
@@ -93,10 +106,14 @@ Open points
   um2 of resistor body before its spacing, several times the termination's
   bounding box. A reference of lower resistance is the first thing the
   layout release must find.
-- Mismatch is not run. ``out`` has no reference of its own and settles
-  where two mirrored currents agree, so a mismatch of a few percent
-  between them moves it by some hundreds of millivolts. The comparator
-  that follows must compare ``out`` with itself before the carrier.
+- The output step target is not met under mismatch. ``out`` has no
+  common-mode control and settles where two mirrored weak-inversion
+  currents agree, so a mismatch of a few percent can settle it at either
+  rail. There a device leaves saturation, and the output resistance and
+  the step collapse. Comparing ``out`` with itself before the carrier
+  removes the offset but does not restore the step. The review probes
+  that found this are in the Design review, Review of the detector's
+  documents.
 - ``out`` carries the carrier, 7.7 to 10.3 mV at Vctl = 0, through the
   drain-to-source transcapacitance of M_IN. An RC filter at ``out`` would
   slow the rise past its target at passive_high_hot, so the comparator's

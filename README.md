@@ -92,7 +92,7 @@ For example, `punvar rp --rs 2.5` prints Rp = 1002.5 ohm and `punvar loss --rs 2
 
 ## Detector
 
-The 3.3 V wake-up envelope detector shares `rf` with the termination and is sized and measured over the locked corners only; its layout is for the next release. The carrier reaches the source of a common-gate thick-oxide nFET in weak inversion through a MIM capacitor, and a pFET current-source load turns the rise of its mean drain current into a fall of `out`. Its targets are the project's own: input capacitance at 2.44 GHz at most 50 fF, supply current at most 100 nA, output step at least 5 mV for -40 dBm available at the pad and a 10 to 90 % rise of at most 10 us, each at the worse of Vctl = 0 and 3.3 V. The Envelope detector document gives the circuit, its sizes and its figures.
+The 3.3 V wake-up envelope detector shares `rf` with the termination and is sized and measured over the locked corners only; its layout is for the next release. The carrier reaches the source of a common-gate thick-oxide nFET in weak inversion through a MIM capacitor, and a pFET current-source load turns the rise of its mean drain current into a fall of `out`. Its targets are the project's own: input capacitance at 2.44 GHz at most 50 fF, supply current at most 100 nA, output step at least 5 mV for -40 dBm available at the pad and a 10 to 90 % rise of at most 10 us, each at the worse of Vctl = 0 and 3.3 V. The rise is that of `out` with nothing attached. A load on `out` lengthens it in proportion to the node's capacitance, so with an ordinary comparator input attached the rise misses its 10 us target. The Envelope detector document gives the circuit, its sizes, its figures and its open points, among them that the output step target is not met under mismatch and that the output noise is not characterised.
 
 | Pin | Direction | Description |
 |---|---|---|
