@@ -108,9 +108,11 @@ Open points
   layout release must find.
 - The output step target is not met under mismatch. ``out`` has no
   common-mode control and settles where two mirrored weak-inversion
-  currents agree, so a mismatch of a few percent can settle it at either
-  rail. There a device leaves saturation, and the output resistance and
-  the step collapse. Comparing ``out`` with itself before the carrier
+  currents agree. A relative difference between them moves it by that
+  difference times the quiescent current times the output resistance,
+  about 7.2 V at tt (the hand calculation above), so ``out`` can settle at
+  either rail. There a device leaves saturation, and the output resistance
+  and the step collapse. Comparing ``out`` with itself before the carrier
   removes the offset but does not restore the step. The review probes
   that found this are in the Design review, Review of the detector's
   documents.
