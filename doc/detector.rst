@@ -52,10 +52,9 @@ The rise is the probe response's 10 to 90 % time with nothing attached to
 ``out``. The response must be still at its end, within 0.5 % of its fall
 over the last 10 us, or the bench fails. The rise is ln 9 times the output
 resistance times the capacitance of ``out``, which the tables below put at
-about 19 fF at every corner. A load on ``out`` lengthens the rise in
-proportion. At passive_high_hot, where the rise is longest, about 4 fF on
-``out`` takes it past 10 us (hand calculation from ``punvar
-detector-check``, passive_high_hot).
+about 19 fF at every corner. At passive_high_hot, where the rise is
+longest, about 4 fF on ``out`` takes it past 10 us (hand calculation from
+``punvar detector-check``, passive_high_hot).
 
 The cards are quasi-static, so the copy's mean drain current over one
 period of the swing is the same at 1 MHz as at 2.44 GHz, and the rectify
